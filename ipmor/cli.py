@@ -1,0 +1,64 @@
+import argparse
+import importlib
+import os
+import sys
+
+from . import IpmorError
+
+
+def default_jobs():
+    return os.cpu_count() or 1
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="ipmor", description="interconnect model order reduction study")
+    verbs = top.add_subparsers(dest="verb", required=True)
+
+    verb = verbs.add_parser("corner", help="read the kit Liberty of a corner and choose the time step")
+    verb.add_argument("corner")
+    verb.add_argument("--net", default="bus4", help="net whose reference delays set the time step")
+    verb.add_argument("-j", "--jobs", type=int, default=default_jobs())
+    verb.set_defaults(module="liberty")
+
+    verb = verbs.add_parser("draw", help="write the DEF of a net and draw it in Magic")
+    verb.add_argument("net")
+    verb.set_defaults(module="layout")
+
+    verb = verbs.add_parser("extract", help="extract a drawn net with OpenRCX")
+    verb.add_argument("net")
+    verb.add_argument("--corner", default="ss_100C_1v40")
+    verb.set_defaults(module="extract")
+
+    verb = verbs.add_parser("reference", help="write the reference SPICE netlist of an extracted net")
+    verb.add_argument("net")
+    verb.add_argument("--corner", default="ss_100C_1v40")
+    verb.set_defaults(module="reference")
+
+    verb = verbs.add_parser("study", help="sweep the order of a method and write the lowest passing model")
+    verb.add_argument("net")
+    verb.add_argument("--corner", default="ss_100C_1v40")
+    verb.add_argument("--method", default="prima", choices=["prima"])
+    verb.add_argument("--cell", default="sky130_fd_sc_hd__buf_8")
+    verb.add_argument("-j", "--jobs", type=int, default=default_jobs())
+    verb.set_defaults(module="study")
+
+    verb = verbs.add_parser("bench", help="gate the written models on the check set (signoff bench)")
+    verb.add_argument("bench", choices=["bus"])
+    verb.add_argument("--corner", default=None, help="default: $SIGNOFF_CORNER, else ss_100C_1v40")
+    verb.add_argument("-j", "--jobs", type=int, default=None)
+    verb.set_defaults(module="bench")
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    module = importlib.import_module(f"ipmor.{args.module}")
+    try:
+        return module.run(args) or 0
+    except IpmorError as error:
+        print(f"ipmor {args.verb}: error: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

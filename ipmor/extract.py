@@ -1,0 +1,291 @@
+import json
+import os
+import re
+import time
+from pathlib import Path
+
+from . import IpmorError
+from .corners import BUILD, ROOT, corner, net_dir, pdk_root, spef_path
+from .layout import def_text, load_net, magic_spice_path, path_points, run_logged, tech_lef, tool
+
+EXTRACT_TCL = ROOT / "tcl" / "extract.tcl"
+
+# both are zero to keep every path point as a node and every coupling capacitor.
+# by default OpenRCX merges series resistors up to 50 ohm (a 50 um met2 segment
+# is 47 ohm with the min rules) and grounds couplings under 0.1 fF
+MAX_RES_OHM = 0.0
+COUPLING_THRESHOLD_FF = 0.0
+
+CAPACITANCE_LIMIT = 0.15
+SPICE_SCALE = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "": 1e15}
+SPEF_C_UNITS = {"FF": 1.0, "PF": 1e3, "NF": 1e6}
+
+
+def rules_file(rc):
+    path = pdk_root() / "libs.tech/openlane" / f"rules.openrcx.sky130A.{rc}.calibre"
+    if not path.is_file():
+        raise IpmorError(f"{path}: no OpenRCX rules for rc {rc}")
+    return path
+
+
+# openrcx
+
+def check_drawn(net, def_path):
+    """The DEF that Magic read must be the one the net definition gives now."""
+    if not Path(def_path).is_file():
+        raise IpmorError(f"{def_path}: no DEF (run ipmor draw {net.name})")
+    if Path(def_path).read_text() != def_text(net):
+        raise IpmorError(f"{def_path}: does not match {net.source} (run ipmor draw {net.name})")
+
+
+def openrcx(net, def_path, spef, rc, log):
+    if not EXTRACT_TCL.is_file():
+        raise IpmorError(f"{EXTRACT_TCL}: OpenROAD script is missing")
+    env = dict(
+        os.environ,
+        IPMOR_LEF=str(tech_lef(rc)),
+        IPMOR_DEF=str(Path(def_path).resolve()),
+        IPMOR_RULES=str(rules_file(rc)),
+        IPMOR_SPEF=str(Path(spef).resolve()),
+        IPMOR_MAX_RES=f"{MAX_RES_OHM:g}",
+        IPMOR_COUPLING_THRESHOLD=f"{COUPLING_THRESHOLD_FF:g}",
+    )
+    Path(spef).unlink(missing_ok=True)
+    command = [tool("openroad"), "-exit", "-no_init", "-no_splash", str(EXTRACT_TCL)]
+    code, lines = run_logged(command, Path(log), env, f"extract {net.name}")
+
+    trouble = [line for line in lines if re.match(r"\s*(\[(WARNING|ERROR|CRITICAL)|Error|ipmor-error)", line)]
+    if code != 0 or trouble:
+        reason = trouble[0].strip() if trouble else f"OpenROAD exited with code {code}"
+        raise IpmorError(f"{log}: {reason}")
+    if not Path(spef).is_file():
+        raise IpmorError(f"{spef}: OpenROAD did not write it (log {log})")
+
+
+# SPEF reading
+
+HEADER = {
+    "*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW", "*DIVIDER",
+    "*DELIMITER", "*BUS_DELIMITER", "*T_UNIT", "*C_UNIT", "*R_UNIT", "*L_UNIT",
+}
+
+
+def read_spef(path):
+    """Per net: the *D_NET total, ground and coupling sums in fF, ports, nodes and resistor count."""
+    path = Path(path)
+    if not path.is_file():
+        raise IpmorError(f"{path}: no SPEF")
+    names, nets = {}, {}
+    scale = None
+    section = None
+    current = None
+
+    def refuse(reason):
+        raise IpmorError(f"{path}:{line_number}: {reason}")
+
+    def number(text):
+        try:
+            return float(text)
+        except ValueError:
+            refuse(f"{text!r} is not a number")
+
+    def resolve(node):
+        head, colon, tail = node.partition(":")
+        return names.get(head, head) + colon + tail
+
+    for line_number, raw in enumerate(path.read_text().splitlines(), 1):
+        fields = raw.split()
+        if not fields or fields[0].startswith("//"):
+            continue
+        keyword = fields[0]
+
+        # header and top-level sections
+        if keyword in HEADER and current is None:
+            if keyword == "*C_UNIT":
+                if len(fields) != 3 or fields[2].upper() not in SPEF_C_UNITS:
+                    refuse(f"unknown capacitance unit {raw.strip()!r}")
+                scale = number(fields[1]) * SPEF_C_UNITS[fields[2].upper()]
+        elif keyword in ("*NAME_MAP", "*PORTS") and current is None:
+            section = keyword
+        elif keyword == "*D_NET":
+            if current is not None:
+                refuse("*D_NET inside another *D_NET")
+            if len(fields) != 3:
+                refuse("garbled *D_NET line")
+            if scale is None:
+                refuse("*D_NET before *C_UNIT")
+            current = nets[names.get(fields[1], fields[1])] = {
+                "total_ff": number(fields[2]) * scale,
+                "ground_ff": 0.0,
+                "coupling_ff": 0.0,
+                "ports": [],
+                "nodes": set(),
+                "resistors": 0,
+            }
+            section = None
+
+        # sections of one net
+        elif keyword in ("*CONN", "*CAP", "*RES") and current is not None:
+            section = keyword
+        elif keyword == "*END" and current is not None:
+            current, section = None, None
+        elif section == "*CONN" and keyword in ("*P", "*I") and len(fields) >= 3:
+            current["ports"].append(resolve(fields[1]))
+        elif section == "*CAP" and len(fields) == 3:
+            current["ground_ff"] += number(fields[2]) * scale
+            current["nodes"].add(resolve(fields[1]))
+        elif section == "*CAP" and len(fields) == 4:
+            current["coupling_ff"] += number(fields[3]) * scale
+        elif section == "*RES" and len(fields) == 4:
+            if number(fields[3]) <= 0:
+                refuse(f"resistance {fields[3]} is not positive")
+            current["resistors"] += 1
+            current["nodes"].update(resolve(node) for node in fields[1:3])
+
+        # name map and ports
+        elif section == "*NAME_MAP" and current is None and len(fields) == 2 and keyword.startswith("*"):
+            names[keyword] = fields[1]
+        elif section == "*PORTS" and current is None and len(fields) >= 2:
+            continue
+        else:
+            refuse(f"unparsed line {raw.strip()!r}")
+
+    if current is not None:
+        raise IpmorError(f"{path}: the last *D_NET has no *END")
+    if not nets:
+        raise IpmorError(f"{path}: no *D_NET section")
+    return nets
+
+
+def check_spef(net, nets, path):
+    """Every signal net is present with all of its ports and one node per path point."""
+    for name in net.signal_nets:
+        if name not in nets:
+            raise IpmorError(f"{path}: no *D_NET for net {name}")
+        found = nets[name]
+        ports = {port.name for port in net.ports if port.net == name}
+        missing = sorted(ports - set(found["ports"]))
+        if missing:
+            raise IpmorError(f"{path}: net {name} has no *CONN entry for {', '.join(missing)}")
+        points = sum(len(path_points(wire, net.ports, net.path_step)) for wire in net.wires if wire.net == name)
+        if len(found["nodes"]) != points:
+            raise IpmorError(
+                f"{path}: net {name} has {len(found['nodes'])} nodes, but its DEF path has {points} points"
+            )
+
+
+# magic lumped capacitance
+
+def read_magic(path, net):
+    """Total capacitance of each signal net in fF from Magic's ext2spice netlist, coupling included."""
+    path = Path(path)
+    if not path.is_file():
+        raise IpmorError(f"{path}: no Magic netlist (run ipmor draw {net.name})")
+    owner = {}
+    for name in net.signal_nets:
+        owner[name] = name
+    for port in net.ports:
+        owner[port.name] = port.net
+    totals = {}
+    pattern = re.compile(r"C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([afpnu]?)F?", re.IGNORECASE)
+    for line_number, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*") or line.lower() in (".end", ".ends"):
+            continue
+        match = pattern.fullmatch(line)
+        if not match:
+            raise IpmorError(f"{path}:{line_number}: unparsed line {line!r}")
+        first, second, value, unit = match.groups()
+        try:
+            femto = float(value) * SPICE_SCALE[unit.lower()]
+        except ValueError:
+            raise IpmorError(f"{path}:{line_number}: {value!r} is not a number") from None
+        ends = {owner.get(first), owner.get(second)} - {None}
+        if len(ends) == 1 and owner.get(first) == owner.get(second):
+            continue
+        for name in ends:
+            totals[name] = totals.get(name, 0.0) + femto
+    missing = sorted(set(net.signal_nets) - set(totals))
+    if missing:
+        raise IpmorError(f"{path}: no capacitance on net {', '.join(missing)}")
+    return totals
+
+
+# comparison
+
+def compare(magic, openrcx, limit=CAPACITANCE_LIMIT):
+    """Per net Magic against OpenRCX total capacitance, the worst net and the nets past the limit."""
+    rows = {}
+    for name in sorted(openrcx):
+        if name not in magic:
+            raise IpmorError(f"net {name} has no Magic capacitance")
+        reference = openrcx[name]
+        if reference <= 0:
+            raise IpmorError(f"net {name} has an OpenRCX total of {reference} fF")
+        ratio = abs(magic[name] - reference) / reference
+        rows[name] = {
+            "magic_ff": round(magic[name], 4),
+            "openrcx_ff": round(reference, 4),
+            "diff_pct": round(100 * ratio, 4),
+            "pass": ratio <= limit,
+        }
+    if not rows:
+        raise IpmorError("no nets to compare")
+    worst = max(rows, key=lambda name: abs(magic[name] - openrcx[name]) / openrcx[name])
+    return {
+        "limit_pct": 100 * limit,
+        "nets": rows,
+        "worst": {"net": worst, "diff_pct": rows[worst]["diff_pct"]},
+        "misses": [name for name, row in rows.items() if not row["pass"]],
+    }
+
+
+def write_comparison(result, path):
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(result, indent=2) + "\n")
+
+
+def check_capacitance(result, path):
+    if result["misses"]:
+        listing = ", ".join(f"{name} {result['nets'][name]['diff_pct']:.2f}%" for name in result["misses"])
+        raise IpmorError(
+            f"{path}: Magic and OpenRCX capacitance differ by more than {result['limit_pct']:g}% on {listing}"
+        )
+
+
+def run(args):
+    started = time.monotonic()
+    conditions = corner(args.corner)
+    rc = conditions["rc"]
+    net = load_net(args.net)
+    workdir = net_dir(net.name)
+    def_path = BUILD / "nets" / f"{net.name}.def"
+    spef = spef_path(net.name, args.corner)
+    log = workdir / f"openrcx.{rc}.log"
+
+    check_drawn(net, def_path)
+    openrcx(net, def_path, spef, rc, log)
+    nets = read_spef(spef)
+    check_spef(net, nets, spef)
+    nodes = ", ".join(f"{name} {len(nets[name]['nodes'])}" for name in net.signal_nets)
+    print(f"extract {net.name}: {spef.relative_to(ROOT)} nodes per net: {nodes}", flush=True)
+
+    # magic against openrcx
+    magic = read_magic(magic_spice_path(workdir, rc), net)
+    openrcx_totals = {name: nets[name]["total_ff"] for name in net.signal_nets}
+    result = compare(magic, openrcx_totals)
+    result.update(net=net.name, corner=args.corner, rc=rc)
+    target = workdir / "capacitance.json"
+    write_comparison(result, target)
+    worst = result["worst"]
+    print(
+        f"extract {net.name}: Magic against OpenRCX capacitance, worst {worst['net']} "
+        f"{worst['diff_pct']:.1f}% (limit {result['limit_pct']:g}%), {target.relative_to(ROOT)}",
+        flush=True,
+    )
+    # a miss is listed in signoff/pending and judged by the tests, so the flow goes on to the study
+    for name in result["misses"]:
+        print(f"extract {net.name}: MISS {name} Magic {result['nets'][name]['magic_ff']:.1f} fF against OpenRCX "
+              f"{result['nets'][name]['openrcx_ff']:.1f} fF ({result['nets'][name]['diff_pct']:.1f}%)", flush=True)
+    print(f"extract {net.name}: done in {time.monotonic() - started:.1f} s", flush=True)
+    return 0

@@ -1,0 +1,456 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import IpmorError
+from .corners import BUILD, CORNERS, ROOT, net_dir, pdk_root
+
+NETS = ROOT / "nets"
+DRAW_TCL = ROOT / "tcl" / "draw.tcl"
+
+DBU = 1000
+LAYERS = ("li1", "met1", "met2", "met3", "met4", "met5")
+ROLES = ("driver", "receiver")
+PIN_DIRECTIONS = {"driver": "INPUT", "receiver": "OUTPUT"}
+DIE_MARGIN_UM = 5.0
+GENERATOR = "ipmor draw"
+
+# magic extraction style for each (res, cap) pair of a corner
+MAGIC_STYLES = {
+    ("high", "high"): "ngspice(hrhc)",
+    ("high", "low"): "ngspice(hrlc)",
+    ("low", "high"): "ngspice(lrhc)",
+    ("low", "low"): "ngspice(lrlc)",
+}
+
+
+@dataclass(frozen=True)
+class Wire:
+    net: str
+    layer: str
+    width: int
+    start: tuple
+    end: tuple
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    net: str
+    role: str
+    at: tuple
+
+
+@dataclass(frozen=True)
+class Rails:
+    layer: str
+    nets: tuple
+    direction: str
+    width: int
+    pitch: int
+    first: int
+    count: int
+    span: tuple
+
+
+@dataclass(frozen=True)
+class Net:
+    name: str
+    source: Path
+    path_step: int
+    wires: tuple
+    ports: tuple
+    rails: Rails | None
+
+    @property
+    def signal_nets(self):
+        return sorted({wire.net for wire in self.wires})
+
+
+# loading
+
+def load_net(name, path=None):
+    path = Path(path) if path else NETS / f"{name}.toml"
+    if not path.is_file():
+        raise IpmorError(f"{path}: no net definition")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise IpmorError(f"{path}: not valid TOML ({error})") from None
+    return parse_net(data, path)
+
+
+def parse_net(data, path):
+    def refuse(reason):
+        raise IpmorError(f"{path}: {reason}")
+
+    def need(table, key, where):
+        if key not in table:
+            refuse(f"{where} has no {key!r}")
+        return table[key]
+
+    def text(table, key, where):
+        value = need(table, key, where)
+        if not isinstance(value, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", value):
+            refuse(f"{where} {key} must be a plain name, not {value!r}")
+        return value
+
+    def tables(value, where):
+        if not isinstance(value, list) or not all(isinstance(item, dict) for item in value):
+            refuse(f"{where} must be an array of tables")
+        return value
+
+    def length(value, where):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            refuse(f"{where} must be a number of microns, not {value!r}")
+        dbu = value * DBU
+        if abs(dbu - round(dbu)) > 1e-6:
+            refuse(f"{where} = {value} is off the 1 nm grid")
+        return int(round(dbu))
+
+    def point(value, where):
+        if not isinstance(value, list) or len(value) != 2:
+            refuse(f"{where} must be a pair [x, y] in microns, not {value!r}")
+        return (length(value[0], where), length(value[1], where))
+
+    def layer(value, where):
+        if value not in LAYERS:
+            refuse(f"{where} has unknown layer {value!r} (known: {', '.join(LAYERS)})")
+        return value
+
+    name = text(data, "name", "the net definition")
+    if name != path.stem:
+        refuse(f"name {name!r} does not match the file name")
+    path_step = length(need(data, "path_step_um", "the net definition"), "path_step_um")
+    if path_step <= 0:
+        refuse("path_step_um must be positive")
+
+    # wires
+    wires = []
+    for index, table in enumerate(tables(need(data, "wire", "the net definition"), "wire"), 1):
+        where = f"wire {index}"
+        net = text(table, "net", where)
+        wire = Wire(
+            net,
+            layer(need(table, "layer", where), where),
+            length(need(table, "width_um", where), f"{where} width_um"),
+            point(need(table, "from_um", where), f"{where} from_um"),
+            point(need(table, "to_um", where), f"{where} to_um"),
+        )
+        if wire.width <= 0:
+            refuse(f"{where} ({net}) has a width of {wire.width} nm")
+        if wire.start == wire.end:
+            refuse(f"{where} ({net}) has zero length")
+        if wire.start[0] != wire.end[0] and wire.start[1] != wire.end[1]:
+            refuse(f"{where} ({net}) is neither horizontal nor vertical")
+        wires.append(wire)
+    if not wires:
+        refuse("no wires")
+
+    # ports
+    ports = []
+    for index, table in enumerate(tables(need(data, "port", "the net definition"), "port"), 1):
+        where = f"port {index}"
+        port = Port(
+            text(table, "name", where),
+            text(table, "net", where),
+            need(table, "role", where),
+            point(need(table, "at_um", where), f"{where} at_um"),
+        )
+        if any(port.name == other.name for other in ports):
+            refuse(f"port {port.name} is defined twice")
+        if port.role not in ROLES:
+            refuse(f"port {port.name} has unknown role {port.role!r} (known: {', '.join(ROLES)})")
+        own = [wire for wire in wires if wire.net == port.net]
+        if not own:
+            refuse(f"port {port.name} is on net {port.net}, which has no wire")
+        if not any(on_wire(port.at, wire) for wire in own):
+            x, y = (value / DBU for value in port.at)
+            refuse(f"port {port.name} at ({x:g}, {y:g}) um is off every wire of net {port.net}")
+        ports.append(port)
+
+    for net in sorted({wire.net for wire in wires}):
+        roles = {port.role for port in ports if port.net == net}
+        for role in ROLES:
+            if role not in roles:
+                refuse(f"net {net} has no {role}")
+
+    # supply rails
+    rails = None
+    if "rails" in data:
+        table = data["rails"]
+        if not isinstance(table, dict):
+            refuse("rails must be a table")
+        nets = need(table, "nets", "rails")
+        if not isinstance(nets, list) or not nets:
+            refuse("rails nets must be a list of supply net names")
+        rails = Rails(
+            layer(need(table, "layer", "rails"), "rails"),
+            tuple(text({"nets": item}, "nets", "rails") for item in nets),
+            need(table, "direction", "rails"),
+            length(need(table, "width_um", "rails"), "rails width_um"),
+            length(need(table, "pitch_um", "rails"), "rails pitch_um"),
+            length(need(table, "first_um", "rails"), "rails first_um"),
+            need(table, "count", "rails"),
+            point(need(table, "span_um", "rails"), "rails span_um"),
+        )
+        if rails.direction not in ("horizontal", "vertical"):
+            refuse(f"rails direction must be horizontal or vertical, not {rails.direction!r}")
+        if set(rails.nets) & {wire.net for wire in wires}:
+            refuse("a supply net of the rails is also a signal net")
+        if rails.layer in {wire.layer for wire in wires}:
+            refuse(f"rails on {rails.layer} would short the {rails.layer} wires")
+        if isinstance(rails.count, bool) or not isinstance(rails.count, int) or rails.count < 1:
+            refuse(f"rails count must be a positive integer, not {rails.count!r}")
+        if rails.width <= 0 or rails.pitch <= 0 or rails.span[0] >= rails.span[1]:
+            refuse("rails need a positive width and pitch and an increasing span")
+
+    return Net(name, path, path_step, tuple(wires), tuple(ports), rails)
+
+
+def on_wire(at, wire):
+    (x0, y0), (x1, y1) = wire.start, wire.end
+    if y0 == y1:
+        return at[1] == y0 and min(x0, x1) <= at[0] <= max(x0, x1)
+    return at[0] == x0 and min(y0, y1) <= at[1] <= max(y0, y1)
+
+
+# geometry
+
+def path_points(wire, ports, step):
+    """Points along a wire no more than step apart, with every port on the wire as a point."""
+    axis = 0 if wire.start[1] == wire.end[1] else 1
+    low, high = sorted((wire.start[axis], wire.end[axis]))
+    fixed = sorted({low, high} | {port.at[axis] for port in ports if on_wire(port.at, wire)})
+    stops = [fixed[0]]
+    for begin, finish in zip(fixed, fixed[1:]):
+        count = math.ceil((finish - begin) / step)
+        stops += [begin + (finish - begin) * k // count for k in range(1, count + 1)]
+    if wire.start[axis] > wire.end[axis]:
+        stops.reverse()
+    other = wire.start[1 - axis]
+    return [(value, other) if axis == 0 else (other, value) for value in stops]
+
+
+def rail_segments(rails):
+    for index in range(rails.count):
+        centre = rails.first + index * rails.pitch
+        net = rails.nets[index % len(rails.nets)]
+        low, high = rails.span
+        if rails.direction == "vertical":
+            yield net, (centre, low), (centre, high)
+        else:
+            yield net, (low, centre), (high, centre)
+
+
+def die_area(net):
+    boxes = []
+    for wire in net.wires:
+        half = wire.width // 2
+        boxes += [(x - half, y - half, x + half, y + half) for x, y in (wire.start, wire.end)]
+    if net.rails:
+        half = net.rails.width // 2
+        for _, start, end in rail_segments(net.rails):
+            boxes += [(x - half, y - half, x + half, y + half) for x, y in (start, end)]
+    margin = round(DIE_MARGIN_UM * DBU)
+    return (
+        min(box[0] for box in boxes) - margin,
+        min(box[1] for box in boxes) - margin,
+        max(box[2] for box in boxes) + margin,
+        max(box[3] for box in boxes) + margin,
+    )
+
+
+# DEF
+
+def def_text(net):
+    lines = [
+        "VERSION 5.8 ;",
+        'DIVIDERCHAR "/" ;',
+        'BUSBITCHARS "[]" ;',
+        f"DESIGN {net.name} ;",
+        f"UNITS DISTANCE MICRONS {DBU} ;",
+        "DIEAREA ( {} {} ) ( {} {} ) ;".format(*die_area(net)),
+        "",
+    ]
+
+    # pins, each a square of the wire width centred on its port
+    lines.append(f"PINS {len(net.ports)} ;")
+    for port in net.ports:
+        wire = next(wire for wire in net.wires if wire.net == port.net and on_wire(port.at, wire))
+        half = wire.width // 2
+        lines += [
+            f"- {port.name} + NET {port.net} + DIRECTION {PIN_DIRECTIONS[port.role]} + USE SIGNAL",
+            f"  + PORT + LAYER {wire.layer} ( {-half} {-half} ) ( {half} {half} )",
+            f"  + PLACED ( {port.at[0]} {port.at[1]} ) N ;",
+        ]
+    lines += ["END PINS", ""]
+
+    # supply rails
+    if net.rails:
+        lines.append(f"SPECIALNETS {len(net.rails.nets)} ;")
+        for supply in net.rails.nets:
+            lines.append(f"- {supply}")
+            keyword = "+ ROUTED"
+            for owner, start, end in rail_segments(net.rails):
+                if owner == supply:
+                    lines.append(
+                        f"  {keyword} {net.rails.layer} {net.rails.width} + SHAPE STRIPE"
+                        f" ( {start[0]} {start[1]} ) ( {end[0]} {end[1]} )"
+                    )
+                    keyword = "NEW"
+            use = "GROUND" if re.search("GND|VSS", supply) else "POWER"
+            lines.append(f"  + USE {use} ;")
+        lines += ["END SPECIALNETS", ""]
+
+    # signal nets
+    lines.append(f"NETS {len(net.signal_nets)} ;")
+    for name in net.signal_nets:
+        pins = " ".join(f"( PIN {port.name} )" for port in net.ports if port.net == name)
+        lines.append(f"- {name} {pins} + USE SIGNAL")
+        keyword = "+ ROUTED"
+        for wire in net.wires:
+            if wire.net == name:
+                points = path_points(wire, net.ports, net.path_step)
+                lines.append(f"  {keyword} {wire.layer} " + " ".join(f"( {x} {y} )" for x, y in points))
+                keyword = "NEW"
+        lines.append("  ;")
+    lines += ["END NETS", "", "END DESIGN", ""]
+    return "\n".join(lines)
+
+
+def write_def(net, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(def_text(net))
+    return path
+
+
+# tools
+
+def tech_lef(rc):
+    path = pdk_root() / "libs.ref/sky130_fd_sc_hd/techlef" / f"sky130_fd_sc_hd__{rc}.tlef"
+    if not path.is_file():
+        raise IpmorError(f"{path}: no kit tech LEF for rc {rc}")
+    return path
+
+
+def tool(name):
+    found = shutil.which(name)
+    if not found:
+        raise IpmorError(f"{name}: not found on PATH")
+    return found
+
+
+def run_logged(command, log, env, prefix):
+    """Run a tool in the folder of its log, keep all output there and pass on its progress lines."""
+    log = Path(log)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    lines = []
+    with open(log, "w") as handle:
+        process = subprocess.Popen(
+            command, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+            text=True, env=env, cwd=log.parent,
+        )
+        for line in process.stdout:
+            handle.write(line)
+            lines.append(line.rstrip("\n"))
+            if line.startswith("ipmor: "):
+                print(f"{prefix}: {line[7:].rstrip()}", flush=True)
+        process.wait()
+    return process.returncode, lines
+
+
+# magic
+
+def magic_styles():
+    styles = {}
+    for name, entry in CORNERS.items():
+        key = (entry["res"], entry["cap"])
+        if key not in MAGIC_STYLES:
+            raise IpmorError(f"corner {name}: no Magic extraction style for res {key[0]} and cap {key[1]}")
+        styles[entry["rc"]] = MAGIC_STYLES[key]
+    return styles
+
+
+def magic_spice_path(workdir, rc):
+    return Path(workdir) / f"magic.{rc}.spice"
+
+
+def draw(net, def_path, mag_path, gds_path, workdir):
+    """Magic reads the DEF, checks DRC, extracts lumped capacitance per rc corner and saves the layout."""
+    kit = pdk_root()
+    rcfile = kit / "libs.tech/magic/sky130A.magicrc"
+    if not rcfile.is_file():
+        raise IpmorError(f"{rcfile}: no Magic startup file in the kit")
+    if not DRAW_TCL.is_file():
+        raise IpmorError(f"{DRAW_TCL}: Magic script is missing")
+    styles = magic_styles()
+    outputs = [Path(gds_path)] + [magic_spice_path(workdir, rc) for rc in styles]
+    for path in [Path(mag_path)] + outputs:
+        path.unlink(missing_ok=True)
+
+    # magic takes only layer and via shapes from the tech LEF, and these are
+    # the same in the three kit LEFs, so the nominal one serves every corner
+    env = dict(
+        os.environ,
+        IPMOR_LEF=str(tech_lef("nom")),
+        IPMOR_DEF=str(Path(def_path).resolve()),
+        IPMOR_CELL=net.name,
+        IPMOR_MAG=str(Path(mag_path).resolve()),
+        IPMOR_GDS=str(Path(gds_path).resolve()),
+        IPMOR_GENERATOR=GENERATOR,
+        IPMOR_WORKDIR=str(Path(workdir).resolve()),
+        IPMOR_STYLES=" ".join(f"{rc} {{{style}}}" for rc, style in styles.items()),
+    )
+    log = Path(workdir) / "draw.log"
+    command = [tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rcfile), str(DRAW_TCL)]
+    code, lines = run_logged(command, log, env, f"draw {net.name}")
+
+    # fail on a DEF or LEF read error, because magic reads past it and would
+    # then hold other geometry than OpenROAD
+    troubles = [line.strip() for line in lines if re.match(r"(DEF|LEF) read.*\((Error|Warning)\)", line)]
+    if troubles:
+        raise IpmorError(f"{def_path}: {troubles[0]} (log {log})")
+    rules = [line.split(" ", 1)[1] for line in lines if line.startswith("ipmor-drc: ")]
+    if rules:
+        raise IpmorError(f"{def_path}: DRC errors (count and rule): {'; '.join(rules)} (log {log})")
+    errors = [line.split(" ", 1)[1] for line in lines if line.startswith("ipmor-error: ")]
+    if code != 0 or errors:
+        reason = errors[-1] if errors else f"Magic exited with code {code}"
+        raise IpmorError(f"{log}: {reason}")
+
+    # outputs
+    if not Path(mag_path).is_file() or f"string generator {GENERATOR}" not in Path(mag_path).read_text():
+        raise IpmorError(f"{mag_path}: Magic did not save it with its generator property (log {log})")
+    for path in outputs:
+        if not path.is_file():
+            raise IpmorError(f"{path}: Magic did not write it (log {log})")
+
+
+def run(args):
+    started = time.monotonic()
+    net = load_net(args.net)
+    workdir = net_dir(net.name)
+    workdir.mkdir(parents=True, exist_ok=True)
+    def_path = BUILD / "nets" / f"{net.name}.def"
+    mag_path = NETS / f"{net.name}.mag"
+    gds_path = BUILD / "nets" / f"{net.name}.gds"
+
+    write_def(net, def_path)
+    rails = net.rails.count if net.rails else 0
+    print(
+        f"draw {net.name}: wrote {def_path.relative_to(ROOT)} "
+        f"({len(net.signal_nets)} nets, {len(net.ports)} pins, {rails} rails)",
+        flush=True,
+    )
+
+    draw(net, def_path, mag_path, gds_path, workdir)
+    print(f"draw {net.name}: done in {time.monotonic() - started:.1f} s", flush=True)
+    return 0

@@ -1,0 +1,110 @@
+from pathlib import Path
+
+import numpy as np
+
+from . import IpmorError
+
+FLOOR = 40e-12
+BOUND = 5.0
+
+
+def crossing(time, wave, level, edge):
+    """Last time the wave crosses level in the direction of edge, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if edge == "rise":
+        below, above = wave[:-1] < level, wave[1:] >= level
+    elif edge == "fall":
+        below, above = wave[:-1] > level, wave[1:] <= level
+    else:
+        raise IpmorError(f"edge must be rise or fall, got {edge!r}")
+    hits = np.nonzero(below & above)[0]
+    if hits.size == 0:
+        return None
+    i = hits[-1]
+    fraction = (level - wave[i]) / (wave[i + 1] - wave[i])
+    return float(time[i] + fraction * (time[i + 1] - time[i]))
+
+
+def read_raw(path, names):
+    """Time and the named vectors of one ngspice raw file."""
+    from spicelib import RawRead
+
+    path = Path(path)
+    if not path.is_file():
+        raise IpmorError(f"{path}: no raw file")
+    try:
+        raw = RawRead(str(path), verbose=False)
+        time = np.abs(np.asarray(raw.get_trace("time").get_wave(), dtype=float))
+        waves = {}
+        available = {trace.lower(): trace for trace in raw.get_trace_names()}
+        for name in names:
+            key = f"v({name})".lower()
+            if key not in available:
+                raise IpmorError(f"{path}: no vector {key}")
+            waves[name] = np.asarray(raw.get_trace(available[key]).get_wave(), dtype=float)
+    except IpmorError:
+        raise
+    except Exception as error:
+        raise IpmorError(f"{path}: unreadable raw file: {error}") from None
+    if time.size < 2 or np.any(np.diff(time) < 0):
+        raise IpmorError(f"{path}: time vector is not increasing")
+    return time, waves
+
+
+def levels(thresholds, vdd, edge):
+    """Voltages of the delay and slew thresholds of an edge."""
+    return {
+        "input": thresholds[f"input_{edge}"] * vdd,
+        "output": thresholds[f"output_{edge}"] * vdd,
+        "lower": thresholds[f"slew_lower_{edge}"] * vdd,
+        "upper": thresholds[f"slew_upper_{edge}"] * vdd,
+    }
+
+
+def measure_edge(time, source, driver, receiver, thresholds, vdd, edge):
+    """Stage delay, wire delay and slew at one receiver; None where a threshold is never crossed."""
+    level = levels(thresholds, vdd, edge)
+    start = crossing(time, source, level["input"], edge)
+    pin = crossing(time, driver, level["output"], edge)
+    arrival = crossing(time, receiver, level["input"], edge)
+    first = crossing(time, receiver, level["lower"] if edge == "rise" else level["upper"], edge)
+    last = crossing(time, receiver, level["upper"] if edge == "rise" else level["lower"], edge)
+    result = {"delay": None, "wire": None, "slew": None}
+    if start is not None and arrival is not None:
+        result["delay"] = arrival - start
+    if pin is not None and arrival is not None:
+        result["wire"] = arrival - pin
+    if first is not None and last is not None:
+        result["slew"] = (last - first) / thresholds["slew_derate"]
+    return result
+
+
+def error_pct(model, reference, window=None):
+    """|model - reference| over max(|reference|, 40 ps), in percent.
+
+    A model value of None is a failed point: its error is at least the window less the reference.
+    """
+    if reference is None:
+        raise IpmorError("the reference has no value at this point")
+    scale = max(abs(reference), FLOOR)
+    if model is None:
+        if window is None:
+            raise IpmorError("a failed point needs the window to bound its error")
+        return 100.0 * max(window - reference, 0.0) / scale
+    return 100.0 * abs(model - reference) / scale
+
+
+def worst(errors):
+    """The largest error and its point name from a mapping of name to error."""
+    if not errors:
+        raise IpmorError("no measured point to judge")
+    broken = [key for key, value in errors.items() if not np.isfinite(value)]
+    if broken:
+        raise IpmorError(f"point {broken[0]} has no finite error")
+    name = max(errors, key=lambda key: (errors[key], key))
+    return name, errors[name]
+
+
+def passes(error, bound=BOUND):
+    return error <= bound

@@ -1,0 +1,286 @@
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import IpmorError
+
+TIME_UNITS = {"S": 1.0, "MS": 1e-3, "US": 1e-6, "NS": 1e-9, "PS": 1e-12, "FS": 1e-15}
+CAP_UNITS = {"F": 1.0, "MF": 1e-3, "UF": 1e-6, "NF": 1e-9, "PF": 1e-12, "FF": 1e-15}
+RES_UNITS = {"OHM": 1.0, "KOHM": 1e3, "MOHM": 1e6}
+IND_UNITS = {"HENRY": 1.0, "MH": 1e-3, "UH": 1e-6, "NH": 1e-9, "PH": 1e-12}
+
+# *D_NET totals carry six significant digits
+TOTAL_TOLERANCE = 1e-4
+
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+@dataclass
+class Port:
+    name: str
+    net: str
+    role: str
+
+
+@dataclass
+class Network:
+    name: str
+    nodes: list = field(default_factory=list)
+    index: dict = field(default_factory=dict)
+    resistors: list = field(default_factory=list)
+    ground_caps: list = field(default_factory=list)
+    coupling_caps: list = field(default_factory=list)
+    ports: list = field(default_factory=list)
+    nets: dict = field(default_factory=dict)
+    totals: dict = field(default_factory=dict)
+    supply: tuple = ()
+
+    def node(self, name):
+        if name not in self.index:
+            self.index[name] = len(self.nodes)
+            self.nodes.append(name)
+        return self.index[name]
+
+    @property
+    def size(self):
+        return len(self.nodes)
+
+    def port_names(self):
+        return [port.name for port in self.ports]
+
+    def drivers(self):
+        return [port for port in self.ports if port.role == "driver"]
+
+    def receivers(self):
+        return [port for port in self.ports if port.role == "receiver"]
+
+
+def _number(text, where):
+    if not NUMBER.match(text):
+        raise IpmorError(f"{where}: {text!r} is not a number")
+    return float(text)
+
+
+def _unit(table, words, where):
+    if len(words) != 3:
+        raise IpmorError(f"{where}: unit line needs a scale and a unit")
+    unit = words[2].upper()
+    if unit not in table:
+        raise IpmorError(f"{where}: unknown unit {words[2]!r}")
+    return _number(words[1], where) * table[unit]
+
+
+def _tokens(path):
+    """Lines of a SPEF with comments removed, as (line number, words)."""
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("//", 1)[0].strip()
+        if line:
+            yield number, line.split()
+
+
+def read_spef(path, supply=("VGND", "VPWR")):
+    path = Path(path)
+    if not path.is_file():
+        raise IpmorError(f"{path}: no such SPEF")
+    network = Network(name=path.stem, supply=tuple(supply))
+    names = {}
+    units = {}
+    section = None
+    net = None
+    delimiter = ":"
+    divider = "/"
+    couplings = {}
+
+    def resolve(token, where):
+        if token.startswith("*"):
+            key, _, rest = token.partition(delimiter)
+            if key not in names:
+                raise IpmorError(f"{where}: {key} is not in the name map")
+            return names[key] + (delimiter + rest if rest else "")
+        return token
+
+    def net_of(node):
+        return node.split(delimiter, 1)[0]
+
+    def is_supply(node):
+        return net_of(node) in network.supply
+
+    for number, words in _tokens(path):
+        where = f"{path}:{number}"
+        head = words[0]
+        if head in ("*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW",
+                    "*BUS_DELIMITER"):
+            continue
+        if head == "*DIVIDER":
+            divider = words[1]
+            continue
+        if head == "*DELIMITER":
+            delimiter = words[1]
+            continue
+        if head == "*T_UNIT":
+            units["time"] = _unit(TIME_UNITS, words, where)
+            continue
+        if head == "*C_UNIT":
+            units["cap"] = _unit(CAP_UNITS, words, where)
+            continue
+        if head == "*R_UNIT":
+            units["res"] = _unit(RES_UNITS, words, where)
+            continue
+        if head == "*L_UNIT":
+            units["ind"] = _unit(IND_UNITS, words, where)
+            continue
+        if head in ("*NAME_MAP", "*PORTS", "*CONN", "*CAP", "*RES"):
+            if head in ("*CONN", "*CAP", "*RES") and net is None:
+                raise IpmorError(f"{where}: {head} outside a *D_NET")
+            section = head
+            continue
+        if head == "*D_NET":
+            if len(words) != 3:
+                raise IpmorError(f"{where}: *D_NET needs a net and a total capacitance")
+            if "cap" not in units or "res" not in units:
+                raise IpmorError(f"{where}: *D_NET before *C_UNIT and *R_UNIT")
+            net = resolve(words[1], where)
+            if net in network.nets:
+                raise IpmorError(f"{where}: net {net} is listed twice")
+            network.nets[net] = {"ground": 0.0, "ports": []}
+            network.totals[net] = _number(words[2], where) * units["cap"]
+            section = None
+            continue
+        if head == "*END":
+            if net is None:
+                raise IpmorError(f"{where}: *END outside a *D_NET")
+            net = None
+            section = None
+            continue
+
+        if section == "*NAME_MAP" and len(words) == 2 and head.startswith("*"):
+            names[head] = words[1]
+            continue
+        if section == "*PORTS" and len(words) >= 2:
+            continue
+        if section == "*CONN" and head in ("*P", "*I", "*N"):
+            if head == "*N":
+                continue
+            if len(words) < 3 or words[2] not in ("I", "O", "B"):
+                raise IpmorError(f"{where}: connection needs a name and a direction I, O or B")
+            if head == "*I":
+                raise IpmorError(f"{where}: instance pin {resolve(words[1], where)} on a bare net; "
+                                 "ports must be top-level pins")
+            name = resolve(words[1], where)
+            role = {"I": "driver", "O": "receiver"}.get(words[2])
+            if role is None:
+                raise IpmorError(f"{where}: port {name} is bidirectional, which has no role")
+            network.nets[net]["ports"].append(Port(name, net, role))
+            continue
+        if section == "*CAP" and len(words) in (3, 4):
+            first = resolve(words[1], where)
+            if len(words) == 3:
+                value = _number(words[2], where) * units["cap"]
+                if value < 0:
+                    raise IpmorError(f"{where}: negative capacitance {words[2]}")
+                if not is_supply(first):
+                    network.ground_caps.append((first, value))
+                continue
+            second = resolve(words[2], where)
+            value = _number(words[3], where) * units["cap"]
+            if value < 0:
+                raise IpmorError(f"{where}: negative capacitance {words[3]}")
+            if is_supply(first) and is_supply(second):
+                continue
+            if is_supply(first) or is_supply(second):
+                node = second if is_supply(first) else first
+                network.ground_caps.append((node, value))
+                continue
+            # a coupling capacitor may be listed under both of its nets: it is one element
+            pair = tuple(sorted((first, second)))
+            couplings.setdefault(pair, {}).setdefault(net, 0.0)
+            couplings[pair][net] += value
+            continue
+        if section == "*RES" and len(words) == 4:
+            first = resolve(words[1], where)
+            second = resolve(words[2], where)
+            value = _number(words[3], where) * units["res"]
+            if value <= 0:
+                raise IpmorError(f"{where}: resistance {words[3]} is not positive")
+            if is_supply(first) or is_supply(second):
+                continue
+            if net_of(first) != net or net_of(second) != net:
+                if not (first in _port_names(network, net) or second in _port_names(network, net)):
+                    raise IpmorError(f"{where}: resistor {first} {second} leaves net {net}")
+            network.resistors.append((first, second, value))
+            continue
+        raise IpmorError(f"{where}: unparsed line: {' '.join(words)}")
+
+    if net is not None:
+        raise IpmorError(f"{path}: *D_NET {net} has no *END")
+    if not network.nets:
+        raise IpmorError(f"{path}: no *D_NET")
+
+    for pair, listed in couplings.items():
+        values = list(listed.values())
+        if len(values) == 2 and abs(values[0] - values[1]) > 1e-3 * max(values):
+            raise IpmorError(f"{path}: coupling {pair[0]} {pair[1]} is listed with two values "
+                             f"{values[0]:.4g} F and {values[1]:.4g} F")
+        network.coupling_caps.append((pair[0], pair[1], values[0]))
+
+    _assemble(network, path)
+    summed = net_capacitance(network)
+    for net, total in network.totals.items():
+        if net in network.supply:
+            continue
+        if abs(summed[net] - total) > TOTAL_TOLERANCE * max(total, summed[net]):
+            raise IpmorError(f"{path}: net {net} sums to {summed[net] * 1e15:.4f} fF against its *D_NET total "
+                             f"{total * 1e15:.4f} fF")
+    return network
+
+
+def _port_names(network, net):
+    return {port.name for port in network.nets[net]["ports"]}
+
+
+def _assemble(network, path):
+    signal = [net for net in network.nets if net not in network.supply]
+    for net in signal:
+        ports = network.nets[net]["ports"]
+        if not any(port.role == "driver" for port in ports):
+            raise IpmorError(f"{path}: net {net} has no driver port")
+        if not any(port.role == "receiver" for port in ports):
+            raise IpmorError(f"{path}: net {net} has no receiver port")
+        network.ports.extend(ports)
+    network.ports.sort(key=lambda port: port.name)
+
+    for port in network.ports:
+        network.node(port.name)
+    for first, second, _ in network.resistors:
+        network.node(first)
+        network.node(second)
+    for node, _ in network.ground_caps:
+        network.node(node)
+    for first, second, _ in network.coupling_caps:
+        network.node(first)
+        network.node(second)
+
+    touched = {name: False for name in network.nodes}
+    for first, second, _ in network.resistors:
+        touched[first] = touched[second] = True
+    loose = [name for name, seen in touched.items() if not seen]
+    if loose:
+        raise IpmorError(f"{path}: node {loose[0]} has no resistor to the rest of its net")
+
+
+def net_capacitance(network):
+    """Capacitance of each signal net summed from its elements, coupling counted once per net."""
+    totals = {net: 0.0 for net in network.nets}
+
+    def owner(node):
+        for port in network.ports:
+            if port.name == node:
+                return port.net
+        return node.split(":", 1)[0]
+
+    for node, value in network.ground_caps:
+        totals[owner(node)] += value
+    for first, second, value in network.coupling_caps:
+        totals[owner(first)] += value
+        totals[owner(second)] += value
+    return totals

@@ -1,0 +1,277 @@
+import json
+import re
+
+import pytest
+
+from conftest import CASES, FIXTURES, ROOT, need_tool
+from ipmor import IpmorError, extract, layout
+
+PAIR = CASES / "pair.toml"
+SPEF = FIXTURES / "pair.max.spef"
+MAGIC = FIXTURES / "pair.magic.max.spice"
+
+
+@pytest.fixture(scope="module")
+def pair():
+    return layout.load_net("pair", PAIR)
+
+
+def edited(tmp_path, source, old, new, name=None):
+    text = source.read_text()
+    assert old in text
+    path = tmp_path / (name or source.name)
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# comparison limit
+
+@pytest.mark.parametrize(
+    "magic, passes",
+    [(114.99, True), (115.01, False), (85.01, True), (84.99, False)],
+)
+def test_comparison_limit_is_15_percent(magic, passes):
+    result = extract.compare({"a": magic}, {"a": 100.0})
+    assert result["nets"]["a"]["pass"] is passes
+    assert result["misses"] == ([] if passes else ["a"])
+
+
+def test_comparison_failure_names_the_net(tmp_path):
+    result = extract.compare({"a": 100.0, "b": 115.01}, {"a": 100.0, "b": 100.0})
+    with pytest.raises(IpmorError, match=r"capacitance.json: .* more than 15% on b 15.01%"):
+        extract.check_capacitance(result, tmp_path / "capacitance.json")
+    extract.check_capacitance(extract.compare({"a": 114.99}, {"a": 100.0}), tmp_path / "capacitance.json")
+
+
+@pytest.mark.parametrize("values, worst", [((110.0, 120.0), "b"), ((120.0, 110.0), "a")])
+def test_comparison_picks_the_worst_magic_value(values, worst):
+    result = extract.compare(dict(zip("ab", values)), {"a": 100.0, "b": 100.0})
+    assert result["worst"]["net"] == worst
+    assert result["worst"]["diff_pct"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("values, worst", [((100.0, 90.0), "b"), ((90.0, 100.0), "a")])
+def test_comparison_picks_the_worst_openrcx_value(values, worst):
+    result = extract.compare({"a": 105.0, "b": 105.0}, dict(zip("ab", values)))
+    assert result["worst"]["net"] == worst
+    assert result["worst"]["diff_pct"] == pytest.approx(100 * 15 / 90, rel=1e-5)
+
+
+def test_comparison_refuses_a_missing_net_or_empty_total():
+    with pytest.raises(IpmorError, match="net b has no Magic capacitance"):
+        extract.compare({"a": 1.0}, {"a": 1.0, "b": 1.0})
+    with pytest.raises(IpmorError, match="OpenRCX total of 0.0 fF"):
+        extract.compare({"a": 1.0}, {"a": 0.0})
+
+
+def test_comparison_file_holds_every_net_and_the_worst(tmp_path):
+    result = extract.compare({"a": 110.0, "b": 103.0}, {"a": 100.0, "b": 100.0})
+    extract.write_comparison(result, tmp_path / "capacitance.json")
+    written = json.loads((tmp_path / "capacitance.json").read_text())
+    assert written["nets"]["a"] == {"magic_ff": 110.0, "openrcx_ff": 100.0, "diff_pct": 10.0, "pass": True}
+    assert written["worst"] == {"net": "a", "diff_pct": 10.0}
+
+
+# magic netlist
+
+def test_magic_totals_include_coupling(pair):
+    totals = extract.read_magic(MAGIC, pair)
+    assert totals == pytest.approx({"bus0": 14.3772 + 0.10954 + 5.13377, "bus1": 14.3772 + 0.10954 + 5.13377})
+
+
+def test_magic_units_are_scaled(tmp_path, pair):
+    path = edited(tmp_path, MAGIC, "C2 bus1_far bus0_far 14.3772f", "C2 bus1_far bus0_far 0.0143772p")
+    assert extract.read_magic(path, pair)["bus0"] == pytest.approx(19.62051)
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("C2 bus1_far bus0_far 14.3772f", "R2 bus1_far bus0_far 14.3772", "unparsed line 'R2"),
+        ("C3 bus0_far VSUBS 5.13377f", "C3 bus0_far VSUBS 5.1.3377f", "'5.1.3377' is not a number"),
+        ("C3 bus0_far VSUBS 5.13377f", "C3 bus0_far 5.13377f", "unparsed line"),
+    ],
+)
+def test_magic_refuses_garbled_lines(tmp_path, pair, old, new, message):
+    path = edited(tmp_path, MAGIC, old, new)
+    with pytest.raises(IpmorError, match=message) as caught:
+        extract.read_magic(path, pair)
+    assert str(path) in str(caught.value)
+
+
+def test_magic_refuses_missing_file_or_net(tmp_path, pair):
+    with pytest.raises(IpmorError, match="no Magic netlist"):
+        extract.read_magic(tmp_path / "magic.max.spice", pair)
+    text = "\n".join(line for line in MAGIC.read_text().splitlines() if "bus1" not in line)
+    (tmp_path / "magic.max.spice").write_text(text)
+    with pytest.raises(IpmorError, match="no capacitance on net bus1"):
+        extract.read_magic(tmp_path / "magic.max.spice", pair)
+
+
+# SPEF
+
+def test_spef_totals_nodes_and_ports(pair):
+    nets = extract.read_spef(SPEF)
+    assert sorted(nets) == ["bus0", "bus1"]
+    bus0 = nets["bus0"]
+    assert bus0["total_ff"] == pytest.approx(15.4478)
+    assert bus0["total_ff"] == pytest.approx(bus0["ground_ff"] + bus0["coupling_ff"], rel=1e-5)
+    assert sorted(bus0["ports"]) == ["bus0_drv", "bus0_far"]
+    assert bus0["nodes"] == {"bus0_drv", "bus0:4", "bus0_far"}
+    assert bus0["resistors"] == 2
+    extract.check_spef(pair, nets, SPEF)
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("3 *1:4 0.0027314", "3 *1:4 0.00273x", "'0.00273x' is not a number"),
+        ("3 *1:4 0.0027314", "3 *1:4", "unparsed line"),
+        ("*C_UNIT 1 PF", "*C_UNIT 1 PICO", "unknown capacitance unit"),
+        ("*C_UNIT 1 PF\n", "", r"\*D_NET before \*C_UNIT"),
+        ("2 *1:4 bus0_far 83.4671", "2 *1:4 bus0_far -83.4671", "resistance -83.4671 is not positive"),
+        ("2 *2:4 bus1_far 83.4671 \n*END", "2 *2:4 bus1_far 83.4671 ", r"last \*D_NET has no \*END"),
+    ],
+)
+def test_spef_refuses_garbled_lines(tmp_path, old, new, message):
+    path = edited(tmp_path, SPEF, old, new)
+    with pytest.raises(IpmorError, match=message) as caught:
+        extract.read_spef(path)
+    assert str(path) in str(caught.value)
+
+
+def test_spef_refuses_missing_file(tmp_path):
+    with pytest.raises(IpmorError, match="no SPEF"):
+        extract.read_spef(tmp_path / "max.spef")
+
+
+def test_spef_check_refuses_a_missing_port(tmp_path, pair):
+    path = edited(tmp_path, SPEF, "*P bus1_drv I\n", "")
+    with pytest.raises(IpmorError, match="net bus1 has no \\*CONN entry for bus1_drv"):
+        extract.check_spef(pair, extract.read_spef(path), path)
+
+
+def test_spef_check_refuses_a_merged_path_point(tmp_path, pair):
+    text = SPEF.read_text()
+    merged = text.replace("1 bus0_drv *1:4 83.4671 \n2 *1:4 bus0_far 83.4671 ", "1 bus0_drv bus0_far 166.934 ")
+    merged = merged.replace("3 *1:4 0.0027314\n", "")
+    assert merged.count("bus0_drv bus0_far 166.934") == 1
+    path = tmp_path / "max.spef"
+    path.write_text(merged)
+    with pytest.raises(IpmorError, match="net bus0 has 2 nodes, but its DEF path has 3 points"):
+        extract.check_spef(pair, extract.read_spef(path), path)
+
+
+def test_spef_check_refuses_a_missing_net(tmp_path, pair):
+    nets = extract.read_spef(SPEF)
+    del nets["bus1"]
+    with pytest.raises(IpmorError, match=r"no \*D_NET for net bus1"):
+        extract.check_spef(pair, nets, SPEF)
+
+
+# drawn DEF
+
+def test_drawn_def_must_match_the_net(tmp_path, pair):
+    path = layout.write_def(pair, tmp_path / "pair.def")
+    extract.check_drawn(pair, path)
+    path.write_text(path.read_text().replace("( 50000 0 )", "( 60000 0 )"))
+    with pytest.raises(IpmorError, match="does not match"):
+        extract.check_drawn(pair, path)
+    with pytest.raises(IpmorError, match="no DEF"):
+        extract.check_drawn(pair, tmp_path / "other.def")
+
+
+# openroad log
+
+def fake_openroad(tmp_path, monkeypatch, body):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "openroad"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", str(folder))
+
+
+@pytest.mark.parametrize(
+    "body, message",
+    [
+        ('echo "[WARNING RCX-0001] odd wire"; touch "$IPMOR_SPEF"', r"\[WARNING RCX-0001\] odd wire"),
+        ('echo "[ERROR ODB-0002] bad DEF"; touch "$IPMOR_SPEF"', r"\[ERROR ODB-0002\] bad DEF"),
+        ('echo "Error: extract.tcl, 12 wrong"; exit 1', "Error: extract.tcl, 12 wrong"),
+        ("exit 1", "OpenROAD exited with code 1"),
+        ("exit 0", "OpenROAD did not write it"),
+    ],
+)
+def test_openroad_warning_or_error_fails_with_the_log(tmp_path, monkeypatch, pair, body, message):
+    fake_openroad(tmp_path, monkeypatch, body)
+    log = tmp_path / "openrcx.max.log"
+    with pytest.raises(IpmorError, match=message) as caught:
+        extract.openrcx(pair, tmp_path / "pair.def", tmp_path / "max.spef", "max", log)
+    assert str(log) in str(caught.value) and log.is_file()
+
+
+def test_openroad_missing_fails(tmp_path, monkeypatch, pair):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(IpmorError, match="openroad: not found on PATH"):
+        extract.openrcx(pair, tmp_path / "pair.def", tmp_path / "max.spef", "max", tmp_path / "openrcx.max.log")
+
+
+def test_rules_of_an_unknown_rc_corner_are_refused():
+    with pytest.raises(IpmorError, match="no OpenRCX rules for rc nokit"):
+        extract.rules_file("nokit")
+
+
+# magic and openrcx on the pair case
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory, pair):
+    need_tool("magic")
+    need_tool("openroad")
+    folder = tmp_path_factory.mktemp("pair")
+    def_path = layout.write_def(pair, folder / "pair.def")
+    layout.draw(pair, def_path, folder / "pair.mag", folder / "pair.gds", folder)
+    extract.openrcx(pair, def_path, folder / "max.spef", "max", folder / "openrcx.max.log")
+    return folder
+
+
+def test_openrcx_keeps_every_path_point_and_port(extracted, pair):
+    spef = extracted / "max.spef"
+    text = spef.read_text()
+    nets = extract.read_spef(spef)
+    extract.check_spef(pair, nets, spef)
+    for name in ("bus0", "bus1"):
+        assert nets[name]["nodes"] == {f"{name}_drv", f"{name}:4", f"{name}_far"}
+        assert f"*P {name}_drv I" in text and f"*P {name}_far O" in text
+    assert re.search(r"^\*C_UNIT 1 PF$", text, re.M) and re.search(r"^\*R_UNIT 1 OHM$", text, re.M)
+
+    # each 50 um segment carries the met2 resistance of the max rules (1.66468 ohm/um)
+    # over its 50.14 um shape, which includes half a wire width past each point
+    blocks = re.findall(r"^\*RES\n(.*?)^\*END", text, re.S | re.M)
+    resistors = [float(line.split()[3]) for block in blocks for line in block.splitlines()]
+    assert len(resistors) == 4
+    assert resistors == pytest.approx([50.14 * 1.66468] * 4, rel=2e-3)
+
+
+def test_openrcx_lists_coupling_under_both_nets(extracted):
+    text = (extracted / "max.spef").read_text()
+    coupling = []
+    for block in re.findall(r"^\*CAP\n(.*?)^\*RES", text, re.S | re.M):
+        coupling.append({tuple(line.split()[1:]) for line in block.splitlines() if len(line.split()) == 4})
+    assert len(coupling) == 2 and len(coupling[0]) == 3
+    assert coupling[0] == coupling[1]
+
+
+@pytest.mark.xfail(
+    strict=True,
+    reason="Magic ngspice(hrhc) gives 19.62 fF per wire against 15.45 fF from OpenRCX max rules, 27.0% apart",
+)
+def test_magic_and_openrcx_agree_on_the_pair(extracted, pair):
+    nets = extract.read_spef(extracted / "max.spef")
+    magic = extract.read_magic(extracted / "magic.max.spice", pair)
+    result = extract.compare(magic, {name: nets[name]["total_ff"] for name in pair.signal_nets})
+    assert result["misses"] == []
+
+
+def test_extract_script_names_no_machine_path():
+    script = (ROOT / "tcl" / "extract.tcl").read_text()
+    assert "/opt/" not in script and "/work/" not in script and "/home/" not in script

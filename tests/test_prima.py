@@ -1,0 +1,106 @@
+import numpy as np
+import pytest
+import scipy.sparse as sparse
+
+from conftest import CASES
+from ipmor import IpmorError
+from ipmor.network import assemble, moment, terminated
+from ipmor.realise import eigenbasis, subcircuit
+from ipmor.reduce.prima import krylov_basis, prima
+from ipmor.spef import read_spef
+
+
+@pytest.fixture(scope="module")
+def matrices():
+    return assemble(read_spef(CASES / "rc_two.spef", supply=()))
+
+
+def block_moments(G, C, B, count):
+    """Bt (-G^-1 C)^j G^-1 B for j < count, dense."""
+    G = G.toarray() if sparse.issparse(G) else G
+    C = C.toarray() if sparse.issparse(C) else C
+    state = np.linalg.solve(G, B)
+    found = []
+    for _ in range(count):
+        found.append(B.T @ state)
+        state = -np.linalg.solve(G, C @ state)
+    return found
+
+
+def relative(one, other):
+    return abs(one - other).max() / abs(one).max()
+
+
+@pytest.mark.parametrize("moments", [1, 2])
+def test_prima_matches_block_moments(matrices, moments):
+    model = prima(matrices, moments)
+    V = krylov_basis(matrices, moments)
+    G_t = terminated(matrices).toarray()
+    full = block_moments(G_t, matrices.C, matrices.B, 2 * moments + 1)
+    reduced = block_moments(V.T @ G_t @ V, model.blocks[0].C, model.blocks[0].B, 2 * moments + 1)
+    for j in range(moments):
+        assert relative(full[j], reduced[j]) < 1e-9, f"moment {j}"
+    # with V = W and B = L the congruence matches 2m moments
+    for j in range(moments, 2 * moments):
+        assert relative(full[j], reduced[j]) < 1e-6, f"moment {j}"
+    if moments == 1:
+        assert relative(full[2], reduced[2]) > 1e-2
+
+
+def test_basis_is_orthonormal_and_capped(matrices):
+    for moments in (1, 2, 5):
+        V = krylov_basis(matrices, moments)
+        assert np.allclose(V.T @ V, np.eye(V.shape[1]), atol=1e-10)
+        assert V.shape[1] <= matrices.size
+    assert krylov_basis(matrices, 5).shape[1] == matrices.size
+
+
+def test_projection_is_of_the_bare_network(matrices):
+    model = prima(matrices, 2)
+    V = krylov_basis(matrices, 2)
+    block = model.blocks[0]
+    assert np.allclose(block.G, V.T @ matrices.G.toarray() @ V, rtol=1e-12, atol=1e-18)
+    assert not np.allclose(block.G, V.T @ terminated(matrices).toarray() @ V, rtol=1e-6)
+    assert np.allclose(block.C, V.T @ matrices.C.toarray() @ V, rtol=1e-12, atol=1e-30)
+    assert np.allclose(block.B, V.T @ matrices.B)
+
+
+@pytest.mark.parametrize("moments", [1, 2, 3])
+def test_realised_matrices_are_positive_semidefinite(matrices, moments):
+    block = prima(matrices, moments).blocks[0]
+    for matrix in (block.C, block.G):
+        values = np.linalg.eigvalsh(matrix)
+        assert values.min() >= -1e-12 * abs(values).max()
+    values, vectors = eigenbasis(block)
+    assert values.min() >= 0
+    assert np.allclose(vectors.T @ block.C @ vectors, np.eye(len(values)), atol=1e-8)
+    text, counts = subcircuit(prima(matrices, moments), "model")
+    for line in text.splitlines():
+        if line[0] in "RC":
+            assert float(line.split()[3]) > 0, line
+
+
+def test_floating_wires_keep_a_zero_eigenvalue(matrices):
+    # a bus wire has no dc path, so each wire leaves one capacitor-only state
+    values, _ = eigenbasis(prima(matrices, 2).blocks[0])
+    assert (values == 0).sum() == 2
+
+
+def test_negative_reduced_conductance_refused(matrices):
+    block = prima(matrices, 1).blocks[0]
+    block.G = block.G - 2 * abs(block.G).max() * np.eye(block.order)
+    with pytest.raises(IpmorError, match="negative eigenvalue"):
+        eigenbasis(block)
+
+
+def test_singular_termination_refused(matrices):
+    bare = matrices.G
+    with pytest.raises(IpmorError, match="singular"):
+        moment(bare, matrices.C, matrices.B, 0.0)
+
+
+def test_moment_solves_shifted_system(matrices):
+    s = 1e9
+    M = moment(terminated(matrices), matrices.C, matrices.B, s)
+    A = (terminated(matrices) + s * matrices.C).toarray()
+    assert np.allclose(A @ M, matrices.B, atol=1e-9)
