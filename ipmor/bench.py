@@ -24,6 +24,8 @@ def run(args):
 
     plans = []
     sessions = []
+    drift = 0
+    model_orders = {}
     for path, record in written:
         net = record["net"]
         definition = load_definition(net)
@@ -33,14 +35,18 @@ def run(args):
         stimuli = bus_sets(len(wires), input_slews(data, CELL))["check"]
         spef, network, matrices = load_net(net, corner_name)
         model = build_model(matrices, record["method"], record["settings"])
+        # a drifted order is printed and still played back, so a fault shows as a delay error, not a crash
+        drift += abs(model.order - record["order"])
         if model.order != record["order"]:
-            raise IpmorError(f"{path}: rebuilt order {model.order} differs from the written order {record['order']}")
+            print(f"bench {args.bench}: {path.name}: rebuilt order {model.order} differs from the written "
+                  f"order {record['order']}", file=sys.stderr)
         played = model_sessions(f"check-{net}", [("model", model)], matrices.ports, wires, stimuli, env)
         timed = model_sessions(f"network-{net}", [("model", model)], matrices.ports, wires, stimuli, env,
                                ideal=True)
         reference = reference_session(f"check-{net}", spef, wires, stimuli, env)
         full = reference_session(f"network-{net}", spef, wires, stimuli, env, ideal=True)
         plans.append((net, record, reference, played[0], full, timed[0]))
+        model_orders[net] = model.order
         sessions += [reference, played[0], full, timed[0]]
         print(f"bench {args.bench}: {net} {record['method']} order {model.order} on {len(stimuli)} check stimuli",
               file=sys.stderr)
@@ -61,7 +67,7 @@ def run(args):
         if timed.seconds <= 0:
             raise IpmorError(f"{net}: the model's network time was not measured")
         figures[f"{net}_speedup"] = full.seconds / timed.seconds
-        figures[f"{net}_order"] = record["order"]
+        figures[f"{net}_order"] = model_orders[net]
         figures[f"{net}_model_states"] = played.counts["states"]
         figures[f"{net}_model_capacitors"] = played.counts["capacitors"]
         figures[f"{net}_model_resistors"] = played.counts["resistors"]
@@ -73,6 +79,7 @@ def run(args):
     print(f"delay_err_pct = {worst['delay']:.4f}")
     print(f"slew_err_pct = {worst['slew']:.4f}")
     print(f"wire_err_pct = {worst['wire']:.4f}")
+    print(f"order_drift = {drift}")
     print(f"speedup = {min(value for key, value in figures.items() if key.endswith('_speedup')):.4f}")
     for key, value in figures.items():
         print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")

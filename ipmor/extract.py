@@ -265,8 +265,13 @@ def run(args):
 
     check_drawn(net, def_path)
     openrcx(net, def_path, spef, rc, log)
-    nets = read_spef(spef)
-    check_spef(net, nets, spef)
+    # a refused SPEF is removed, so make does not take it as up to date
+    try:
+        nets = read_spef(spef)
+        check_spef(net, nets, spef)
+    except IpmorError:
+        spef.unlink(missing_ok=True)
+        raise
     nodes = ", ".join(f"{name} {len(nets[name]['nodes'])}" for name in net.signal_nets)
     print(f"extract {net.name}: {spef.relative_to(ROOT)} nodes per net: {nodes}", flush=True)
 

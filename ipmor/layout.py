@@ -433,6 +433,10 @@ def draw(net, def_path, mag_path, gds_path, workdir):
         if not path.is_file():
             raise IpmorError(f"{path}: Magic did not write it (log {log})")
 
+    # magic stamps the save time; it is pinned so the committed layout changes only with its geometry
+    text = Path(mag_path).read_text()
+    Path(mag_path).write_text(re.sub(r"^timestamp \d+$", "timestamp 0", text, count=1, flags=re.M))
+
 
 def run(args):
     started = time.monotonic()

@@ -232,9 +232,10 @@ def worker_count(jobs):
 def run_sessions(sessions, jobs, label="play-back"):
     """Run sessions on a pool of workers, each with its own run folder."""
     workers = min(worker_count(jobs), max(1, len(sessions)))
+    # folders carry the process id, so two runs in one build tree never share one
     folders = queue.Queue()
     for k in range(workers):
-        folders.put(BUILD / "runs" / f"worker{k}")
+        folders.put(BUILD / "runs" / f"{os.getpid()}-{k}")
     done = []
     started = clock.monotonic()
 
@@ -250,4 +251,6 @@ def run_sessions(sessions, jobs, label="play-back"):
             done.append(session)
             print(f"{label}: {len(done)}/{len(sessions)} sessions, {session.name} "
                   f"({clock.monotonic() - started:.0f} s)", file=sys.stderr, flush=True)
+    while not folders.empty():
+        shutil.rmtree(folders.get(), ignore_errors=True)
     return done

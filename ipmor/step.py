@@ -16,6 +16,8 @@ def largest_move(coarse, fine):
     """Largest change of any reference delay between two steps, in percent, with its point."""
     worst = (0.0, None)
     for point, values in fine.items():
+        if point not in coarse:
+            raise IpmorError(f"point {point} is missing at the coarser step")
         for figure in ("delay", "wire"):
             one, other = coarse[point][figure], values[figure]
             if one is None or other is None:

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1797717639
+timestamp 0
 << metal1 >>
 rect 112 -150 160 234
 rect 384 -150 432 234

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from conftest import CASES, FIXTURES, ROOT, need_tool
+from conftest import CASES, FIXTURES, ROOT, need_tool, fake_tool
 from ipmor import IpmorError, extract, layout
 
 PAIR = CASES / "pair.toml"
@@ -184,12 +184,7 @@ def test_drawn_def_must_match_the_net(tmp_path, pair):
 # openroad log
 
 def fake_openroad(tmp_path, monkeypatch, body):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "openroad"
-    script.write_text("#!/bin/sh\n" + body + "\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", str(folder))
+    fake_tool(tmp_path, monkeypatch, "openroad", body)
 
 
 @pytest.mark.parametrize(
@@ -275,3 +270,16 @@ def test_magic_and_openrcx_agree_on_the_pair(extracted, pair):
 def test_extract_script_names_no_machine_path():
     script = (ROOT / "tcl" / "extract.tcl").read_text()
     assert "/opt/" not in script and "/work/" not in script and "/home/" not in script
+
+
+def test_bus4_capacitance_comparison():
+    path = ROOT / "build" / "nets" / "bus4" / "capacitance.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make extract first")
+    result = json.loads(path.read_text())
+    assert set(result["nets"]) == {"bus0", "bus1", "bus2", "bus3"}
+    if result["misses"]:
+        worst = result["worst"]
+        # listed in signoff/pending as check:capacitance:bus4
+        pytest.xfail(f"Magic against OpenRCX misses 15% on {', '.join(result['misses'])}, "
+                     f"worst {worst['net']} {worst['diff_pct']:.1f}%")

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from conftest import CASES, ROOT, need_tool
+from conftest import CASES, ROOT, need_tool, fake_tool
 from ipmor import IpmorError, layout
 
 PAIR = CASES / "pair.toml"
@@ -200,12 +200,7 @@ def test_magic_refuses_a_def_it_cannot_read(tmp_path):
 
 
 def fake_magic(tmp_path, monkeypatch, body):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "magic"
-    script.write_text("#!/bin/sh\n" + body + "\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", str(folder))
+    fake_tool(tmp_path, monkeypatch, "magic", body)
 
 
 @pytest.mark.parametrize(

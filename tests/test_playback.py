@@ -1,0 +1,73 @@
+import os
+
+import pytest
+
+from ipmor import IpmorError, measure
+from ipmor.corners import corner_file, spef_path
+from ipmor.liberty import load_corner
+from ipmor.playback import run_sessions
+from ipmor.stimuli import bus_sets
+from ipmor.study import (FIGURES, bus_wires, compare, environment, identity, input_slews, load_definition,
+                         load_net, model_sessions, one_node_per_wire, receiver_of, recorded_step,
+                         reference_session, summary)
+
+NET = "bus4"
+CORNER = "ss_100C_1v40"
+CELL = "sky130_fd_sc_hd__buf_8"
+
+
+@pytest.fixture(scope="module")
+def played():
+    for path in (spef_path(NET, CORNER), corner_file(CORNER)):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; run make corner first")
+    data = load_corner(CORNER)
+    definition = load_definition(NET)
+    wires = bus_wires(definition)
+    env = environment(data, CELL, receiver_of(definition), recorded_step(data))
+    stimuli = bus_sets(len(wires), input_slews(data, CELL))["check"]
+    spef, network, matrices = load_net(NET, CORNER)
+    models = [("identity", identity(matrices)), ("lumped", one_node_per_wire(matrices, network))]
+    sessions = [reference_session("test", spef, wires, stimuli, env)]
+    sessions += model_sessions("test", models, matrices.ports, wires, stimuli, env)
+    done = run_sessions(sessions, os.cpu_count() or 1, label="test play-back")
+    return {session.name: session for session in done}
+
+
+def test_identity_reproduces_the_reference(played):
+    reference = played["test-reference"].results
+    errors, missed = compare(reference, played["test-identity"].results)
+    assert not missed
+    # the identity bound is 0.1% of the delay itself, with no floor
+    for point, values in reference.items():
+        for figure in ("delay", "wire"):
+            model = played["test-identity"].results[point][figure]
+            assert abs(model - values[figure]) <= 1e-3 * abs(values[figure]), (point, figure)
+
+
+def test_one_node_per_wire_fails_the_bus_bound(played):
+    errors, _ = compare(played["test-reference"].results, played["test-lumped"].results)
+    result = summary(errors)
+    assert not result["passes"]
+    assert result["delay"]["worst"] > measure.BOUND
+    assert result["wire"]["worst"] > measure.BOUND
+
+
+def test_every_switching_receiver_is_measured(played):
+    reference = played["test-reference"].results
+    data = load_corner(CORNER)
+    stimuli = bus_sets(4, input_slews(data, CELL))["check"]
+    expected = sum(2 * len(stimulus.switching()) for stimulus in stimuli)
+    assert len(reference) == expected
+    for point, values in reference.items():
+        for figure in FIGURES:
+            assert values[figure] is not None and values[figure] > 0, (point, figure)
+
+
+def test_compare_refuses_a_reference_without_a_crossing():
+    reference = {"p": {"delay": None, "wire": 1e-10, "slew": 1e-10, "window": 8e-9}}
+    model = {"p": {"delay": 1e-10, "wire": 1e-10, "slew": 1e-10, "window": 8e-9}}
+    with pytest.raises(IpmorError):
+        compare(reference, model)
+    with pytest.raises(IpmorError):
+        compare({"q": model["p"]}, model)
