@@ -7,7 +7,7 @@ from ipmor.corners import corner_file, spef_path
 from ipmor.liberty import load_corner
 from ipmor.playback import run_sessions
 from ipmor.stimuli import bus_sets
-from ipmor.study import (FIGURES, bus_wires, compare, environment, identity, input_slews, load_definition,
+from ipmor.study import (FIGURES, build_model, bus_wires, compare, environment, identity, input_slews, load_definition,
                          load_net, model_sessions, one_node_per_wire, receiver_of, recorded_step,
                          reference_session, summary)
 
@@ -71,3 +71,29 @@ def test_compare_refuses_a_reference_without_a_crossing():
         compare(reference, model)
     with pytest.raises(IpmorError):
         compare({"q": model["p"]}, model)
+
+
+def test_quiet_selection_alone_would_write_a_model_that_fails_the_check_set():
+    # second review of the plan, case 4: PRIMA m = 1 passes quiet neighbours but misses
+    # opposite ones, so the selection set carries neighbour patterns too
+    data = load_corner(CORNER)
+    definition = load_definition(NET)
+    wires = bus_wires(definition)
+    env = environment(data, CELL, receiver_of(definition), recorded_step(data))
+    sets = bus_sets(len(wires), input_slews(data, CELL))
+    spef, _, matrices = load_net(NET, CORNER)
+    model = [("m1", build_model(matrices, "prima", {"moments": 1, "termination_s": 1e-3}))]
+    sessions = []
+    for name in ("selection", "check"):
+        sessions.append(reference_session(name, spef, wires, sets[name], env))
+        sessions += model_sessions(name, model, matrices.ports, wires, sets[name], env)
+    done = {session.name: session for session in run_sessions(sessions, os.cpu_count() or 1, label="test case 4")}
+
+    def worst(name, pattern):
+        errors, _ = compare(done[f"{name}-reference"].results, done[f"{name}-m1"].results)
+        return max(max(value for point, value in errors[figure].items() if f"_{pattern}_" in point)
+                   for figure in FIGURES)
+
+    assert worst("selection", "quiet") <= measure.BOUND
+    assert worst("check", "opposite") > measure.BOUND
+    assert worst("selection", "opposite") > measure.BOUND
