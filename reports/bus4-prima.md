@@ -2,7 +2,7 @@
 
 The net bus4 has 204 nodes and 12 ports. PRIMA models of block moments m were played back with the transistor-level driver on the 32 stimuli of the selection set and compared with the full extracted network at every switching receiver. Error is |model - reference| / max(|reference|, 40 ps), and the bound is 5%.
 
-These figures were made by `ipmor study bus4 --corner ss_100C_1v40 --method prima` at commit unknown on 2026-12-19.
+These figures were made by `ipmor study bus4 --corner ss_100C_1v40 --method prima` at commit 2b05e4b on 2026-12-19.
 
 | m | order | delay worst % | delay median % | slew worst % | slew median % | wire worst % | wire median % | C | R | VCCS | network s | speedup | passes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
