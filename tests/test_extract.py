@@ -1,5 +1,7 @@
 import json
+import os
 import re
+from pathlib import Path
 
 import pytest
 
@@ -269,7 +271,7 @@ def test_magic_and_openrcx_agree_on_the_pair(extracted, pair):
 
 def test_extract_script_names_no_machine_path():
     script = (ROOT / "tcl" / "extract.tcl").read_text()
-    assert "/opt/" not in script and "/work/" not in script and "/home/" not in script
+    assert os.environ["PDK_ROOT"] not in script and str(ROOT) not in script and str(Path.home()) not in script
 
 
 def test_bus4_capacitance_comparison():

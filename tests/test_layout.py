@@ -1,4 +1,6 @@
+import os
 import re
+from pathlib import Path
 
 import pytest
 
@@ -229,4 +231,4 @@ def test_magic_missing_fails(tmp_path, monkeypatch):
 
 def test_draw_script_names_no_machine_path():
     script = (ROOT / "tcl" / "draw.tcl").read_text()
-    assert "/opt/" not in script and "/work/" not in script and "/home/" not in script
+    assert os.environ["PDK_ROOT"] not in script and str(ROOT) not in script and str(Path.home()) not in script

@@ -87,6 +87,10 @@ def test_crossing_interpolates():
     assert measure.crossing([0.0, 1.0, 2.0], [0.0, 0.4, 1.2], 0.8, "rise") == pytest.approx(1.5)
     assert measure.crossing([0.0, 1.0], [1.0, 0.0], 0.25, "fall") == pytest.approx(0.75)
     assert measure.crossing([0.0, 1.0], [0.0, 0.5], 0.8, "rise") is None
+    # in the last interval, between unequal steps
+    assert measure.crossing([0.0, 1.0, 3.0], [0.0, 0.2, 1.0], 0.6, "rise") == pytest.approx(2.0)
+    # the last crossing counts, after a glitch through the level
+    assert measure.crossing([0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 0.9, 0.1, 0.5, 1.0], 0.7, "rise") == pytest.approx(3.4)
 
 
 def test_bound_edges():

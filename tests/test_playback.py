@@ -97,3 +97,35 @@ def test_quiet_selection_alone_would_write_a_model_that_fails_the_check_set():
     assert worst("selection", "quiet") <= measure.BOUND
     assert worst("check", "opposite") > measure.BOUND
     assert worst("selection", "opposite") > measure.BOUND
+
+
+def test_network_time_against_process_time(tmp_path, monkeypatch):
+    # a second measurement of the speedup's figure: ngspice's transient time against the
+    # process's own CPU time, on a deck with no models to load
+    import resource
+
+    from conftest import CASES
+    from ipmor import playback
+    from ipmor.playback import Environment, Session, Wire, run_session
+
+    monkeypatch.setattr(playback, "BUILD", tmp_path)
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".param vdd=1.4\n")
+    thresholds = {f"{kind}_{edge}": value for kind, value in
+                  (("input", 0.5), ("output", 0.5), ("slew_lower", 0.2), ("slew_upper", 0.8))
+                  for edge in ("rise", "fall")}
+    thresholds["slew_derate"] = 1.0
+    env = Environment(header=empty, cells=empty, cell="none", vdd=1.4, step=0.1e-12, thresholds=thresholds,
+                      receiver_caps={"rise": 1.5e-15, "fall": 1.5e-15})
+    from ipmor.reference import netlist
+    text, pins = netlist(CASES / "rc_two.spef")
+    wires = [Wire("a", "a_drv", ("a_far",)), Wire("b", "b_drv", ("b_far",))]
+    stimuli = bus_sets(2, [10e-12, 31.6e-12, 100e-12, 316e-12, 1e-9])["selection"][:4]
+    session = Session("timing", text, "reference", pins, wires, stimuli, env, ideal=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run_session(session, tmp_path / "run")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    reported = session.seconds * len(stimuli)
+    assert spent > 0.5
+    assert 0.6 * spent <= reported <= 1.05 * spent, f"reported {reported:.3f} s, spent {spent:.3f} s"

@@ -104,3 +104,39 @@ def test_moment_solves_shifted_system(matrices):
     M = moment(terminated(matrices), matrices.C, matrices.B, s)
     A = (terminated(matrices) + s * matrices.C).toarray()
     assert np.allclose(A @ M, matrices.B, atol=1e-9)
+
+
+def test_deflation_just_past_its_limit():
+    from ipmor.reduce.prima import DEFLATION, orthonormalise
+
+    first = np.zeros(6)
+    first[0] = 1.0
+    for scale, kept in ((2.0, 2), (0.5, 1)):
+        second = first.copy()
+        second[1] = scale * DEFLATION
+        assert len(orthonormalise(np.array([first, second]).T, [])) == kept
+
+
+def test_eigenvalue_just_past_zero():
+    from ipmor.realise import ZERO
+    from ipmor.reduce import Block
+
+    C = np.eye(2)
+    for low, refused in ((-0.5 * ZERO, False), (-2 * ZERO, True)):
+        block = Block(C=C, G=np.diag([low, 1.0]), B=np.eye(2), L=np.eye(2))
+        if refused:
+            with pytest.raises(IpmorError, match="negative eigenvalue"):
+                eigenbasis(block)
+        else:
+            values, _ = eigenbasis(block)
+            assert values[0] == 0.0 and values[1] == pytest.approx(1.0)
+
+
+def test_pivot_just_past_its_limit():
+    from ipmor.network import PIVOT
+
+    C = sparse.csc_matrix(np.eye(2))
+    B = np.eye(2)
+    moment(sparse.csc_matrix(np.diag([1.0, 2 * PIVOT])), C, B, 0.0)
+    with pytest.raises(IpmorError, match="singular"):
+        moment(sparse.csc_matrix(np.diag([1.0, 0.5 * PIVOT])), C, B, 0.0)

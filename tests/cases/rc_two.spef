@@ -2,7 +2,7 @@
 *DESIGN "rc_two"
 *DATE "none"
 *VENDOR "ipmor tests"
-*PROGRAM "hand-written case"
+*PROGRAM "tests/cases/rc_two.py"
 *VERSION "1"
 *DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
 *DIVIDER /
