@@ -28,11 +28,15 @@ def pdk_root():
     return kit
 
 
-def liberty_path(name):
-    path = pdk_root() / "libs.ref/sky130_fd_sc_hd/lib" / f"sky130_fd_sc_hd__{name}.lib"
+def kit_file(relative, what):
+    path = pdk_root() / relative
     if not path.is_file():
-        raise IpmorError(f"{path}: no kit Liberty for corner {name}")
+        raise IpmorError(f"{path}: no {what}")
     return path
+
+
+def liberty_path(name):
+    return kit_file(f"libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{name}.lib", f"kit Liberty for corner {name}")
 
 
 def net_dir(net):

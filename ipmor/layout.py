@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import IpmorError
-from .corners import BUILD, CORNERS, ROOT, net_dir, pdk_root
+from .corners import BUILD, CORNERS, ROOT, kit_file, net_dir, pdk_root
 
 NETS = ROOT / "nets"
 DRAW_TCL = ROOT / "tcl" / "draw.tcl"
@@ -335,10 +335,7 @@ def write_def(net, path):
 # tools
 
 def tech_lef(rc):
-    path = pdk_root() / "libs.ref/sky130_fd_sc_hd/techlef" / f"sky130_fd_sc_hd__{rc}.tlef"
-    if not path.is_file():
-        raise IpmorError(f"{path}: no kit tech LEF for rc {rc}")
-    return path
+    return kit_file(f"libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__{rc}.tlef", f"kit tech LEF for rc {rc}")
 
 
 def tool(name):
