@@ -70,4 +70,14 @@ Input slews are Liberty values (20% to 80% with a derate of 1). Stage delay runs
 
 ## Results
 
-The study and its figures are in `reports/bus4-prima.md`, which names the run that made them. The written model is `models/ss_100C_1v40/bus4.toml`.
+The order sweep is in `reports/bus4-prima.md`, which names the run that made it. The written model is `models/ss_100C_1v40/bus4.toml`. The check-set figures below were printed by the bus bench in `signoff run signoff/ipmor.toml`, run by `.ci/run` on a clean clone at commit 8e09688 on 2026-12-19, on two cores.
+
+| net | method | order | states | VCCS | delay error % | slew error % | wire delay error % | speedup |
+|---|---|---|---|---|---|---|---|---|
+| bus4 | PRIMA, m = 2 | 24 | 24 | 588 | 0.0135 | 0.0219 | 0.1184 | 2.27 |
+
+The full network has 204 nodes, 200 resistors and 501 capacitors. Speedup is the ngspice transient time of the full network over that of the model, both driven by ideal ramps at the driver ports, with the recorded 8 ps maximum step.
+
+## Open items
+
+`signoff/pending` lists every figure not met yet and every part of the design not built yet. Two items are open in this release. No coupling capacitor of bus4 can be flipped with the reference C positive definite and a delay shift past the bound, so the flipped-coupling fault is not caught. Magic's lumped capacitance with its high-capacitance style is about 40% above OpenRCX's total with the kit's max rules, past the 15% bound.
