@@ -67,6 +67,8 @@ class Net:
     wires: tuple
     ports: tuple
     rails: Rails | None
+    kind: str = "bus"
+    receiver: tuple | None = None
 
     @property
     def signal_nets(self):
@@ -211,7 +213,16 @@ def parse_net(data, path):
         if rails.width <= 0 or rails.pitch <= 0 or rails.span[0] >= rails.span[1]:
             refuse("rails need a positive width and pitch and an increasing span")
 
-    return Net(name, path, path_step, tuple(wires), tuple(ports), rails)
+    # receiver cell
+    receiver = None
+    if "receiver" in data:
+        table = data["receiver"]
+        if not isinstance(table, dict):
+            refuse("receiver must be a table")
+        receiver = (text(table, "cell", "receiver"), text(table, "pin", "receiver"))
+
+    kind = text(data, "kind", "the net definition")
+    return Net(name, path, path_step, tuple(wires), tuple(ports), rails, kind, receiver)
 
 
 def on_wire(at, wire):

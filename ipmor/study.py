@@ -8,8 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import IpmorError
-from . import measure
+from . import IpmorError, layout, measure
 from .corners import BUILD, ROOT, corner, corner_file, spef_path
 from .header import cell_netlist, write_header
 from .liberty import load_corner
@@ -30,25 +29,19 @@ MAX_MOMENTS = 6
 
 
 def load_definition(net):
-    path = ROOT / "nets" / f"{net}.toml"
-    if not path.is_file():
-        raise IpmorError(f"{path}: no net definition")
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise IpmorError(f"{path}: {error}") from None
+    return layout.load_net(net)
 
 
 def bus_wires(definition):
     """Wires of a bus in net order, each with its driver port and receiver ports."""
     wires = []
-    for wire in definition["wire"]:
-        ports = [port for port in definition["port"] if port["net"] == wire["net"]]
-        drivers = [port["name"] for port in ports if port["role"] == "driver"]
-        receivers = tuple(sorted(port["name"] for port in ports if port["role"] == "receiver"))
-        if len(drivers) != 1 or not receivers:
-            raise IpmorError(f"net {wire['net']} needs one driver and a receiver, has {drivers} and {receivers}")
-        wires.append(Wire(wire["net"], drivers[0], receivers))
+    for net in definition.signal_nets:
+        ports = [port for port in definition.ports if port.net == net]
+        drivers = [port.name for port in ports if port.role == "driver"]
+        receivers = tuple(sorted(port.name for port in ports if port.role == "receiver"))
+        if len(drivers) != 1:
+            raise IpmorError(f"{definition.source}: net {net} needs one driver, has {', '.join(drivers)}")
+        wires.append(Wire(net, drivers[0], receivers))
     return wires
 
 
@@ -79,10 +72,9 @@ def recorded_step(data):
 
 
 def receiver_of(definition):
-    receiver = definition.get("receiver")
-    if not receiver or "cell" not in receiver or "pin" not in receiver:
-        raise IpmorError(f"net {definition.get('name')} names no receiver cell and pin")
-    return receiver["cell"], receiver["pin"]
+    if definition.receiver is None:
+        raise IpmorError(f"{definition.source}: names no receiver cell and pin")
+    return definition.receiver
 
 
 def thresholds(data):
@@ -226,7 +218,7 @@ def read_models(corner_name, kind="bus"):
                 raise IpmorError(f"{path}: no {key}")
         if data["corner"] != corner_name:
             raise IpmorError(f"{path}: corner {data['corner']} in the folder of {corner_name}")
-        if load_definition(data["net"]).get("kind") == kind:
+        if load_definition(data["net"]).kind == kind:
             models.append((path, data))
     return models
 

@@ -61,7 +61,7 @@ def test_def_path_points_are_at_most_50_um_apart(bus4):
 def test_def_path_has_a_point_at_every_port():
     net = layout.parse_net(
         {
-            "name": "odd", "path_step_um": 50.0,
+            "name": "odd", "kind": "bus", "path_step_um": 50.0,
             "wire": [{"net": "a", "layer": "met2", "width_um": 0.14, "from_um": [0, 0], "to_um": [100, 0]}],
             "port": [
                 {"name": "a_drv", "net": "a", "role": "driver", "at_um": [0, 0]},
@@ -145,6 +145,8 @@ GARBLED = {
     "off grid": ("width_um = 0.14", "width_um = 0.1405", "off the 1 nm grid"),
     "duplicate port": ('name = "bus1_far"', 'name = "bus1_drv"', "port bus1_drv is defined twice"),
     "wrong name": ('name = "case"', 'name = "other"', "does not match the file name"),
+    "missing kind": ('kind = "bus"', "", "has no 'kind'"),
+    "receiver without pin": ('pin = "D"', "", "receiver has no 'pin'"),
 }
 
 

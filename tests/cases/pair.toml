@@ -3,6 +3,10 @@ kind = "bus"
 supply = ["VGND"]
 path_step_um = 50.0
 
+[receiver]
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "D"
+
 # one rail crossing under both wires
 [rails]
 layer = "met1"
