@@ -25,7 +25,6 @@ def run(args):
     plans = []
     sessions = []
     drift = 0
-    model_orders = {}
     for path, record in written:
         net = record["net"]
         definition = load_definition(net)
@@ -45,8 +44,7 @@ def run(args):
                                ideal=True)
         reference = reference_session(f"check-{net}", spef, wires, stimuli, env)
         full = reference_session(f"network-{net}", spef, wires, stimuli, env, ideal=True)
-        plans.append((net, record, reference, played[0], full, timed[0]))
-        model_orders[net] = model.order
+        plans.append((net, model, reference, played[0], full, timed[0]))
         sessions += [reference, played[0], full, timed[0]]
         print(f"bench {args.bench}: {net} {record['method']} order {model.order} on {len(stimuli)} check stimuli",
               file=sys.stderr)
@@ -55,7 +53,7 @@ def run(args):
 
     worst = {figure: 0.0 for figure in FIGURES}
     figures = {}
-    for net, record, reference, played, full, timed in plans:
+    for net, model, reference, played, full, timed in plans:
         errors, missed = compare(reference.results, played.results)
         for point in missed:
             print(f"bench {args.bench}: {net}: failed point {point}", file=sys.stderr)
@@ -67,7 +65,7 @@ def run(args):
         if timed.seconds <= 0:
             raise IpmorError(f"{net}: the model's network time was not measured")
         figures[f"{net}_speedup"] = full.seconds / timed.seconds
-        figures[f"{net}_order"] = model_orders[net]
+        figures[f"{net}_order"] = model.order
         figures[f"{net}_model_states"] = played.counts["states"]
         figures[f"{net}_model_capacitors"] = played.counts["capacitors"]
         figures[f"{net}_model_resistors"] = played.counts["resistors"]

@@ -67,8 +67,8 @@ class Net:
     wires: tuple
     ports: tuple
     rails: Rails | None
-    kind: str = "bus"
-    receiver: tuple | None = None
+    kind: str
+    receiver: tuple | None
 
     @property
     def signal_nets(self):

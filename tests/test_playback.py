@@ -1,11 +1,14 @@
 import os
+import resource
 
 import pytest
 
-from ipmor import IpmorError, measure
+from conftest import CASES
+from ipmor import IpmorError, measure, playback
 from ipmor.corners import corner_file, spef_path
 from ipmor.liberty import load_corner
-from ipmor.playback import run_sessions
+from ipmor.playback import Environment, Session, Wire, run_session, run_sessions
+from ipmor.reference import netlist
 from ipmor.stimuli import bus_sets
 from ipmor.study import (FIGURES, build_model, bus_wires, compare, environment, identity, input_slews, load_definition,
                          load_net, model_sessions, one_node_per_wire, receiver_of, recorded_step,
@@ -16,8 +19,7 @@ CORNER = "ss_100C_1v40"
 CELL = "sky130_fd_sc_hd__buf_8"
 
 
-@pytest.fixture(scope="module")
-def played():
+def bench_setup():
     for path in (spef_path(NET, CORNER), corner_file(CORNER)):
         if not path.is_file():
             pytest.fail(f"{path} is missing; run make corner first")
@@ -25,8 +27,14 @@ def played():
     definition = load_definition(NET)
     wires = bus_wires(definition)
     env = environment(data, CELL, receiver_of(definition), recorded_step(data))
-    stimuli = bus_sets(len(wires), input_slews(data, CELL))["check"]
-    spef, network, matrices = load_net(NET, CORNER)
+    sets = bus_sets(len(wires), input_slews(data, CELL))
+    return wires, env, sets, *load_net(NET, CORNER)
+
+
+@pytest.fixture(scope="module")
+def played():
+    wires, env, sets, spef, network, matrices = bench_setup()
+    stimuli = sets["check"]
     models = [("identity", identity(matrices)), ("lumped", one_node_per_wire(matrices, network))]
     sessions = [reference_session("test", spef, wires, stimuli, env)]
     sessions += model_sessions("test", models, matrices.ports, wires, stimuli, env)
@@ -76,12 +84,7 @@ def test_compare_refuses_a_reference_without_a_crossing():
 def test_quiet_selection_alone_would_write_a_model_that_fails_the_check_set():
     # second review of the plan, case 4: PRIMA m = 1 passes quiet neighbours but misses
     # opposite ones, so the selection set carries neighbour patterns too
-    data = load_corner(CORNER)
-    definition = load_definition(NET)
-    wires = bus_wires(definition)
-    env = environment(data, CELL, receiver_of(definition), recorded_step(data))
-    sets = bus_sets(len(wires), input_slews(data, CELL))
-    spef, _, matrices = load_net(NET, CORNER)
+    wires, env, sets, spef, _, matrices = bench_setup()
     model = [("m1", build_model(matrices, "prima", {"moments": 1, "termination_s": 1e-3}))]
     sessions = []
     for name in ("selection", "check"):
@@ -102,12 +105,6 @@ def test_quiet_selection_alone_would_write_a_model_that_fails_the_check_set():
 def test_network_time_against_process_time(tmp_path, monkeypatch):
     # a second measurement of the speedup's figure: ngspice's transient time against the
     # process's own CPU time, on a deck with no models to load
-    import resource
-
-    from conftest import CASES
-    from ipmor import playback
-    from ipmor.playback import Environment, Session, Wire, run_session
-
     monkeypatch.setattr(playback, "BUILD", tmp_path)
     empty = tmp_path / "empty.spice"
     empty.write_text(".param vdd=1.4\n")
@@ -117,7 +114,6 @@ def test_network_time_against_process_time(tmp_path, monkeypatch):
     thresholds["slew_derate"] = 1.0
     env = Environment(header=empty, cells=empty, cell="none", vdd=1.4, step=0.1e-12, thresholds=thresholds,
                       receiver_caps={"rise": 1.5e-15, "fall": 1.5e-15})
-    from ipmor.reference import netlist
     text, pins = netlist(CASES / "rc_two.spef")
     wires = [Wire("a", "a_drv", ("a_far",)), Wire("b", "b_drv", ("b_far",))]
     stimuli = bus_sets(2, [10e-12, 31.6e-12, 100e-12, 316e-12, 1e-9])["selection"][:4]
