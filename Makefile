@@ -3,10 +3,14 @@ VENV := .venv
 IPMOR := $(VENV)/bin/python -m ipmor
 CORNER ?= ss_100C_1v40
 NET ?= bus4
+NETS := bus4 mesh6
 JOBS ?= $(shell nproc)
 RC := max
 
-.PHONY: setup draw extract corner study test clean
+.PHONY: setup draw extract corner reference study bench test clean
+
+# the DEF and SPEF are read again by later stages, so make keeps them
+.SECONDARY:
 
 setup: $(VENV)/installed
 
@@ -16,23 +20,32 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-build/nets/$(NET).def: nets/$(NET).toml ipmor/layout.py tcl/draw.tcl | setup
-	$(IPMOR) draw $(NET)
+build/nets/%.def: nets/%.toml ipmor/layout.py tcl/draw.tcl | setup
+	$(IPMOR) draw $*
 
-build/nets/$(NET)/$(RC).spef: build/nets/$(NET).def ipmor/extract.py tcl/extract.tcl
-	$(IPMOR) extract $(NET) --corner $(CORNER)
+build/nets/%/$(RC).spef: build/nets/%.def ipmor/extract.py tcl/extract.tcl
+	$(IPMOR) extract $* --corner $(CORNER)
 
-build/corners/$(CORNER).json: build/nets/$(NET)/$(RC).spef ipmor/liberty.py
-	$(IPMOR) corner $(CORNER) --net $(NET) -j $(JOBS)
+build/nets/%/$(RC).spice: build/nets/%/$(RC).spef ipmor/reference.py
+	$(IPMOR) reference $* --corner $(CORNER)
 
-draw: build/nets/$(NET).def
-extract: build/nets/$(NET)/$(RC).spef
+# the time step is chosen on bus4
+build/corners/$(CORNER).json: build/nets/bus4/$(RC).spef ipmor/liberty.py
+	$(IPMOR) corner $(CORNER) --net bus4 -j $(JOBS)
+
+draw: $(NETS:%=build/nets/%.def)
+extract: $(NETS:%=build/nets/%/$(RC).spef)
+reference: $(NETS:%=build/nets/%/$(RC).spice)
 corner: build/corners/$(CORNER).json
 
-study: corner
+study: corner extract
 	$(IPMOR) study $(NET) --corner $(CORNER) --method prima -j $(JOBS)
 
-test: corner
+bench: corner extract
+	$(IPMOR) bench bus --corner $(CORNER) -j $(JOBS)
+	$(IPMOR) bench mesh --corner $(CORNER) -j $(JOBS)
+
+test: corner extract
 	$(VENV)/bin/python -m pytest -q
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/ipmor.toml
 

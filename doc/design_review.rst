@@ -1,7 +1,7 @@
 Second review of the plan
 =========================
 
-The cases below were raised by reading the plan. Each entry says whether the case held for the plan, the shortest run that showed it, and where the project now handles it.
+The cases below were raised by reading the plan or found while building it. Each entry says whether the case held for the plan, the shortest run that showed it, and where the project now handles it.
 
 Coupling capacitors counted twice
 ---------------------------------
@@ -16,7 +16,17 @@ Held by reasoning, not simulated, because DeMOR is not built yet. A floating wir
 Mesh rows that pass with an ideal supply
 ----------------------------------------
 
-Held by the plan's own figures, not simulated, because mesh6 is not built yet. A buf_8 draws too little current through 20 Ohm of mesh to move its delay past the bound, so an ideal supply would pass the mesh rows. Mesh resistance and tap loads are to be chosen so that an ideal-supply model fails, with a test that shows it, and peak tap droop is to get a bounded row. Both stand in ``signoff/pending`` (``unbuilt:case:mesh_ideal_supply`` and ``unbuilt:row:mesh_droop``).
+Held for the plan's figures, which were not simulated: a buf_8 draws too little current through 20 Ohm of mesh to move its delay past the bound. mesh6 was laid out so that all sixteen taps switching together droop its worst tap by 107.1 mV (7.65% of VDD) at ss_100C_1v40, and a model that ties every tap to VDD misses the mesh delay row on the check set by 10.3% and the slew row by 14.3%. ``tests/test_mesh.py::test_ideal_supply_model_misses_the_mesh_delay_row`` plays this case back, and ``test_mesh6_reference_droops_at_every_tap_within_the_budget`` holds the droop between 5% and 10% of VDD. The mesh_droop row gates the droop of every written mesh model.
+
+The mesh read as all reference
+------------------------------
+
+Held. Both readers tied every node of a supply net to the reference, so mesh6 as the VPWR net would have had no free node and no droop. The net definition now names the supply nets, the studied net may not stand on that list, and only the pads of a mesh are tied to the reference. mesh6 keeps 478 free nodes (``tests/test_mesh.py::test_mesh6_keeps_its_loops_and_free_nodes``), and every tap droops on the all-taps stimulus (``test_mesh6_reference_droops_at_every_tap_within_the_budget``).
+
+OpenRCX cuts the loops of a mesh
+--------------------------------
+
+Found while drawing mesh6. OpenRCX orders the wires of one net into a tree and drops every segment that closes a loop, with no warning: mesh6 written as one net gave 507 segments on 508 nodes. The mesh is written as one loop-free net per rail and per strap, and both readers join the two pins of each crossing into one node. The joined mesh has 504 resistors on 478 free nodes (``tests/test_mesh.py::test_mesh6_keeps_its_loops_and_free_nodes`` requires at least 25 more than a tree).
 
 Selection with quiet neighbours, gate with switching ones
 ---------------------------------------------------------

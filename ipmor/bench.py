@@ -1,16 +1,25 @@
 import os
 import sys
+from dataclasses import dataclass
 
 from . import IpmorError
 from .corners import corner
 from .liberty import load_corner
-from .playback import run_sessions
-from .stimuli import bus_sets
-from .study import (FIGURES, build_model, bus_wires, compare, environment, input_slews, load_definition,
-                    load_net, model_sessions, read_models, receiver_of, recorded_step,
-                    reference_session, summary)
+from .playback import Session, run_sessions
+from .study import (build_model, compare, figures_of, load_definition, load_net, model_sessions, net_environment,
+                    ports_of, read_models, recorded_step, reference_session, stimulus_sets, summary)
 
 CELL = "sky130_fd_sc_hd__buf_8"
+
+
+@dataclass
+class Plan:
+    net: str
+    model: object
+    reference: Session
+    played: Session
+    full: Session
+    timed: Session
 
 
 def run(args):
@@ -21,6 +30,7 @@ def run(args):
     written = read_models(corner_name, kind=args.bench)
     if not written:
         raise IpmorError(f"no written {args.bench} model at {corner_name}")
+    figures = figures_of(args.bench)
 
     plans = []
     sessions = []
@@ -28,10 +38,10 @@ def run(args):
     for path, record in written:
         net = record["net"]
         definition = load_definition(net)
-        wires = bus_wires(definition)
-        env = environment(data, CELL, receiver_of(definition), recorded_step(data),
-                          os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
-        stimuli = bus_sets(len(wires), input_slews(data, CELL))["check"]
+        wires = ports_of(definition)
+        env = net_environment(data, CELL, definition, recorded_step(data),
+                              os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
+        stimuli = stimulus_sets(definition, data, CELL)["check"]
         spef, network, matrices = load_net(net, corner_name)
         model = build_model(matrices, record["method"], record["settings"])
         # a drifted order is printed and still played back, so a fault shows as a delay error, not a crash
@@ -39,46 +49,50 @@ def run(args):
         if model.order != record["order"]:
             print(f"bench {args.bench}: {path.name}: rebuilt order {model.order} differs from the written "
                   f"order {record['order']}", file=sys.stderr)
-        played = model_sessions(f"check-{net}", [("model", model)], matrices.ports, wires, stimuli, env)
+        kind = definition.kind
+        played = model_sessions(f"check-{net}", [("model", model)], matrices.ports, wires, stimuli, env, kind=kind)
         timed = model_sessions(f"network-{net}", [("model", model)], matrices.ports, wires, stimuli, env,
-                               ideal=True)
-        reference = reference_session(f"check-{net}", spef, wires, stimuli, env)
-        full = reference_session(f"network-{net}", spef, wires, stimuli, env, ideal=True)
-        plans.append((net, model, reference, played[0], full, timed[0]))
+                               ideal=True, kind=kind)
+        reference = reference_session(f"check-{net}", definition, spef, wires, stimuli, env)
+        full = reference_session(f"network-{net}", definition, spef, wires, stimuli, env, ideal=True)
+        plans.append(Plan(net, model, reference, played[0], full, timed[0]))
         sessions += [reference, played[0], full, timed[0]]
         print(f"bench {args.bench}: {net} {record['method']} order {model.order} on {len(stimuli)} check stimuli",
               file=sys.stderr)
 
     run_sessions(sessions, jobs, label=f"bench {args.bench}")
 
-    worst = {figure: 0.0 for figure in FIGURES}
-    figures = {}
-    for net, model, reference, played, full, timed in plans:
-        errors, missed = compare(reference.results, played.results)
+    worst = {figure: 0.0 for figure in figures}
+    values = {}
+    for plan in plans:
+        errors, missed = compare(plan.reference.results, plan.played.results, plan.reference.environment.vdd)
         for point in missed:
-            print(f"bench {args.bench}: {net}: failed point {point}", file=sys.stderr)
+            print(f"bench {args.bench}: {plan.net}: failed point {point}", file=sys.stderr)
         result = summary(errors)
-        for figure in FIGURES:
+        for figure in figures:
             worst[figure] = max(worst[figure], result[figure]["worst"])
-            print(f"bench {args.bench}: {net} {figure} worst {result[figure]['worst']:.3f}% at "
+            values[f"{plan.net}_{figure}_err_pct"] = result[figure]["worst"]
+            print(f"bench {args.bench}: {plan.net} {figure} worst {result[figure]['worst']:.3f}% at "
                   f"{result[figure]['point']}", file=sys.stderr)
-        if timed.seconds <= 0:
-            raise IpmorError(f"{net}: the model's network time was not measured")
-        figures[f"{net}_speedup"] = full.seconds / timed.seconds
-        figures[f"{net}_order"] = model.order
-        figures[f"{net}_model_states"] = played.counts["states"]
-        figures[f"{net}_model_capacitors"] = played.counts["capacitors"]
-        figures[f"{net}_model_resistors"] = played.counts["resistors"]
-        figures[f"{net}_model_vccs"] = played.counts["vccs"]
-        figures[f"{net}_reference_resistors"] = reference.counts["resistors"]
-        figures[f"{net}_reference_capacitors"] = reference.counts["capacitors"]
-        figures[f"{net}_points"] = len(reference.results)
+        if plan.timed.seconds <= 0:
+            raise IpmorError(f"{plan.net}: the model's network time was not measured")
+        values[f"{plan.net}_speedup"] = plan.full.seconds / plan.timed.seconds
+        values[f"{plan.net}_order"] = plan.model.order
+        values[f"{plan.net}_model_states"] = plan.played.counts["states"]
+        values[f"{plan.net}_model_capacitors"] = plan.played.counts["capacitors"]
+        values[f"{plan.net}_model_resistors"] = plan.played.counts["resistors"]
+        values[f"{plan.net}_model_vccs"] = plan.played.counts["vccs"]
+        values[f"{plan.net}_reference_resistors"] = plan.reference.counts["resistors"]
+        values[f"{plan.net}_reference_capacitors"] = plan.reference.counts["capacitors"]
+        values[f"{plan.net}_points"] = len(plan.reference.results)
+        if args.bench == "mesh":
+            droops = [point["droop"] for point in plan.reference.results.values()]
+            values[f"{plan.net}_reference_droop_mv"] = 1e3 * max(droops)
 
-    print(f"delay_err_pct = {worst['delay']:.4f}")
-    print(f"slew_err_pct = {worst['slew']:.4f}")
-    print(f"wire_err_pct = {worst['wire']:.4f}")
+    for figure in figures:
+        print(f"{figure}_err_pct = {worst[figure]:.4f}")
     print(f"order_drift = {drift}")
-    print(f"speedup = {min(value for key, value in figures.items() if key.endswith('_speedup')):.4f}")
-    for key, value in figures.items():
+    print(f"speedup = {min(value for key, value in values.items() if key.endswith('_speedup')):.4f}")
+    for key, value in values.items():
         print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
     return 0

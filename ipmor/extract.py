@@ -121,6 +121,7 @@ def read_spef(path):
                 "ports": [],
                 "nodes": set(),
                 "resistors": 0,
+                "couplings": [],
             }
             section = None
 
@@ -136,6 +137,7 @@ def read_spef(path):
             current["nodes"].add(resolve(fields[1]))
         elif section == "*CAP" and len(fields) == 4:
             current["coupling_ff"] += number(fields[3]) * scale
+            current["couplings"].append((resolve(fields[1]), resolve(fields[2]), number(fields[3]) * scale))
         elif section == "*RES" and len(fields) == 4:
             if number(fields[3]) <= 0:
                 refuse(f"resistance {fields[3]} is not positive")
@@ -158,20 +160,48 @@ def read_spef(path):
 
 
 def check_spef(net, nets, path):
-    """Every signal net is present with all of its ports and one node per path point."""
-    for name in net.signal_nets:
-        if name not in nets:
-            raise IpmorError(f"{path}: no *D_NET for net {name}")
-        found = nets[name]
-        ports = {port.name for port in net.ports if port.net == name}
-        missing = sorted(ports - set(found["ports"]))
+    """Every DEF net is present with all of its pins and a node at every path point.
+
+    A piece that carries via stacks has a few more nodes, at most one per layer of each stack.
+    """
+    pins = net.pins()
+    points_at = [point for point, _ in net.crossings()]
+    for piece in net.pieces():
+        if piece.name not in nets:
+            raise IpmorError(f"{path}: no *D_NET for net {piece.name}")
+        found = nets[piece.name]
+        expected = {pin.name for pin in pins if pin.piece == piece.name}
+        missing = sorted(expected - set(found["ports"]))
         if missing:
-            raise IpmorError(f"{path}: net {name} has no *CONN entry for {', '.join(missing)}")
-        points = sum(len(path_points(wire, net.ports, net.path_step)) for wire in net.wires if wire.net == name)
-        if len(found["nodes"]) != points:
-            raise IpmorError(
-                f"{path}: net {name} has {len(found['nodes'])} nodes, but its DEF path has {points} points"
-            )
+            raise IpmorError(f"{path}: net {piece.name} has no *CONN entry for {', '.join(missing)}")
+        points = sum(len(path_points(wire, net.ports, net.path_step, points_at)) for wire in piece.wires)
+        extra = sum(len(stack.layers) - 1 for _, stack in piece.stacks)
+        if not points <= len(found["nodes"]) <= points + extra:
+            given = f"DEF path has {points} points" if not extra else \
+                f"DEF path and via stacks give {points} to {points + extra} nodes"
+            raise IpmorError(f"{path}: net {piece.name} has {len(found['nodes'])} nodes, but its {given}")
+
+
+def net_totals(net, nets):
+    """Total capacitance of each signal net in fF over its pieces, without coupling between its own pieces."""
+    owner = {}
+    for piece in net.pieces():
+        owner[piece.name] = piece.wires[0].net
+    for pin in net.pins():
+        owner[pin.name] = owner[pin.piece]
+
+    def net_of(node):
+        head = node.split(":", 1)[0]
+        return owner.get(head, head)
+
+    totals = {}
+    for piece in net.pieces():
+        found = nets[piece.name]
+        name = owner[piece.name]
+        inner = sum(value for first, second, value in found["couplings"]
+                    if net_of(first) == name and net_of(second) == name)
+        totals[name] = totals.get(name, 0.0) + found["total_ff"] - inner
+    return totals
 
 
 # magic lumped capacitance
@@ -184,8 +214,8 @@ def read_magic(path, net):
     owner = {}
     for name in net.signal_nets:
         owner[name] = name
-    for port in net.ports:
-        owner[port.name] = port.net
+    for pin in net.pins():
+        owner[pin.name] = next(piece.wires[0].net for piece in net.pieces() if piece.name == pin.piece)
     totals = {}
     pattern = re.compile(r"C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([afpnu]?)F?", re.IGNORECASE)
     for line_number, raw in enumerate(path.read_text().splitlines(), 1):
@@ -272,12 +302,12 @@ def run(args):
     except IpmorError:
         spef.unlink(missing_ok=True)
         raise
-    nodes = ", ".join(f"{name} {len(nets[name]['nodes'])}" for name in net.signal_nets)
+    nodes = ", ".join(f"{piece.name} {len(nets[piece.name]['nodes'])}" for piece in net.pieces())
     print(f"extract {net.name}: {spef.relative_to(ROOT)} nodes per net: {nodes}", flush=True)
 
     # magic against openrcx
     magic = read_magic(magic_spice_path(workdir, rc), net)
-    openrcx_totals = {name: nets[name]["total_ff"] for name in net.signal_nets}
+    openrcx_totals = net_totals(net, nets)
     result = compare(magic, openrcx_totals)
     result.update(net=net.name, corner=args.corner, rc=rc)
     target = workdir / "capacitance.json"

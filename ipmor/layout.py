@@ -16,8 +16,24 @@ DRAW_TCL = ROOT / "tcl" / "draw.tcl"
 
 DBU = 1000
 LAYERS = ("li1", "met1", "met2", "met3", "met4", "met5")
-ROLES = ("driver", "receiver")
-PIN_DIRECTIONS = {"driver": "INPUT", "receiver": "OUTPUT"}
+KINDS = {"bus": ("driver", "receiver"), "mesh": ("tap", "pad")}
+ROLES = ("driver", "receiver", "tap", "pad")
+PIN_DIRECTIONS = {"driver": "INPUT", "receiver": "OUTPUT", "pad": "INPUT", "tap": "OUTPUT", "join": "INOUT"}
+LINE_POINTS = 8
+JOIN_PIN = 300
+
+# tech LEF via of each pair of adjacent routing layers
+VIAS = {
+    ("li1", "met1"): "L1M1_PR",
+    ("met1", "met2"): "M1M2_PR",
+    ("met2", "met3"): "M2M3_PR",
+    ("met3", "met4"): "M3M4_PR",
+    ("met4", "met5"): "M4M5_PR",
+}
+
+# a lone via pad on met3 is below the met3 minimum area (0.24 um2), so each
+# landing inside a stack gets a short patch of minimum width along x
+PATCH_HALF_UM = {"met2": 0.0, "met3": 0.3}
 DIE_MARGIN_UM = 5.0
 GENERATOR = "ipmor draw"
 
@@ -45,6 +61,7 @@ class Port:
     net: str
     role: str
     at: tuple
+    layer: str = ""
 
 
 @dataclass(frozen=True)
@@ -60,6 +77,35 @@ class Rails:
 
 
 @dataclass(frozen=True)
+class Stack:
+    net: str
+    bottom: str
+    top: str
+
+    @property
+    def layers(self):
+        return LAYERS[LAYERS.index(self.bottom):LAYERS.index(self.top) + 1]
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    piece: str
+    role: str
+    layer: str
+    at: tuple
+    width: int
+    node: str
+
+
+@dataclass(frozen=True)
+class Piece:
+    name: str
+    wires: tuple
+    stacks: tuple
+
+
+@dataclass(frozen=True)
 class Net:
     name: str
     source: Path
@@ -69,10 +115,77 @@ class Net:
     rails: Rails | None
     kind: str
     receiver: tuple | None
+    supply: tuple = ()
+    stacks: tuple = ()
+    tap_load: float | None = None
 
     @property
     def signal_nets(self):
         return sorted({wire.net for wire in self.wires})
+
+    def roles(self):
+        return {port.name: port.role for port in self.ports}
+
+    def pieces(self):
+        """DEF nets: one per signal net, or one per wire of a net with via stacks.
+
+        OpenRCX orders each net's wires into a tree and drops every segment that closes
+        a loop, so a mesh is written as loop-free pieces that the readers join again at
+        their junction pins.
+        """
+        if not self.stacks:
+            return [Piece(name, tuple(wire for wire in self.wires if wire.net == name), ())
+                    for name in self.signal_nets]
+        carried = {}
+        for point, stack in self.crossings():
+            carried.setdefault((stack.net, stack.bottom, point), []).append(stack)
+        pieces = []
+        for index, wire in enumerate(self.wires):
+            stacks = tuple((point, stack) for (net, bottom, point), found in carried.items()
+                           for stack in found if net == wire.net and bottom == wire.layer
+                           and on_wire(point, wire))
+            pieces.append(Piece(f"{wire.net}_{wire.layer}_{index}", (wire,), stacks))
+        return pieces
+
+    def pins(self):
+        """Every DEF pin with its piece, role and network node: ports, and the junctions of a mesh."""
+        pieces = self.pieces()
+        owner = {}
+        for piece in pieces:
+            for wire in piece.wires:
+                owner[id(wire)] = piece.name
+        found = []
+        for port in self.ports:
+            wire = next(wire for wire in self.wires
+                        if wire.net == port.net and wire.layer == port.layer and on_wire(port.at, wire))
+            found.append(Pin(port.name, owner[id(wire)], port.role, port.layer, port.at, wire.width, port.name))
+        if self.stacks:
+            for number, (point, stack) in enumerate(self.crossings()):
+                node = f"{stack.net}_junction{number}"
+                bottom = next(piece for piece in pieces if (point, stack) in piece.stacks)
+                top = next(piece for piece in pieces if piece.wires[0].net == stack.net
+                           and piece.wires[0].layer == stack.top and on_wire(point, piece.wires[0]))
+                for piece in (bottom, top):
+                    found.append(Pin(f"{piece.name}_junction{number}", piece.name, "join", stack.top, point,
+                                     JOIN_PIN, node))
+        return found
+
+    def spef_pins(self):
+        """Role and network node of every pin, as the SPEF readers take them."""
+        return {pin.name: (pin.role, pin.node) for pin in self.pins()}
+
+    def crossings(self):
+        """Via stacks as (x, y, stack): every crossing of a bottom and a top wire of a stack's net."""
+        found = []
+        for stack in self.stacks:
+            bottoms = [wire for wire in self.wires if wire.net == stack.net and wire.layer == stack.bottom]
+            tops = [wire for wire in self.wires if wire.net == stack.net and wire.layer == stack.top]
+            for low in bottoms:
+                for high in tops:
+                    point = crossing(low, high)
+                    if point is not None:
+                        found.append((point, stack))
+        return found
 
 
 # loading
@@ -155,6 +268,11 @@ def parse_net(data, path):
     if not wires:
         refuse("no wires")
 
+    kind = text(data, "kind", "the net definition")
+    if kind not in KINDS:
+        refuse(f"kind {kind!r} is unknown (known: {', '.join(KINDS)})")
+    roles = KINDS[kind]
+
     # ports
     ports = []
     for index, table in enumerate(tables(need(data, "port", "the net definition"), "port"), 1):
@@ -167,21 +285,63 @@ def parse_net(data, path):
         )
         if any(port.name == other.name for other in ports):
             refuse(f"port {port.name} is defined twice")
-        if port.role not in ROLES:
-            refuse(f"port {port.name} has unknown role {port.role!r} (known: {', '.join(ROLES)})")
+        if port.role not in roles:
+            refuse(f"port {port.name} has role {port.role!r}, which a {kind} net does not take "
+                   f"(known: {', '.join(roles)})")
         own = [wire for wire in wires if wire.net == port.net]
         if not own:
-            refuse(f"port {port.name} is on net {port.net}, which has no wire")
-        if not any(on_wire(port.at, wire) for wire in own):
-            x, y = (value / DBU for value in port.at)
-            refuse(f"port {port.name} at ({x:g}, {y:g}) um is off every wire of net {port.net}")
-        ports.append(port)
+            refuse(f"{port.role} {port.name} is on net {port.net}, which has no wire")
+        x, y = (value / DBU for value in port.at)
+        under = sorted({wire.layer for wire in own if on_wire(port.at, wire)})
+        if not under:
+            refuse(f"{port.role} {port.name} at ({x:g}, {y:g}) um is off every wire of net {port.net}")
+        chosen = layer(table["layer"], where) if "layer" in table else ""
+        if chosen and chosen not in under:
+            refuse(f"{port.role} {port.name} at ({x:g}, {y:g}) um has no {chosen} wire of net {port.net}")
+        if not chosen and len(under) > 1:
+            refuse(f"{port.role} {port.name} at ({x:g}, {y:g}) um is on {' and '.join(under)}; name its layer")
+        ports.append(Port(port.name, port.net, port.role, port.at, chosen or under[0]))
 
-    for net in sorted({wire.net for wire in wires}):
-        roles = {port.role for port in ports if port.net == net}
-        for role in ROLES:
-            if role not in roles:
+    nets = sorted({wire.net for wire in wires})
+    if kind == "mesh" and len(nets) != 1:
+        refuse(f"a mesh is one net, but the wires are on {', '.join(nets)}")
+    for net in nets:
+        present = {port.role for port in ports if port.net == net}
+        for role in roles:
+            if role not in present:
                 refuse(f"net {net} has no {role}")
+
+    # supply nets, tied to the reference
+    supply = need(data, "supply", "the net definition")
+    if not isinstance(supply, list):
+        refuse("supply must be a list of net names")
+    supply = tuple(text({"supply": item}, "supply", "the net definition") for item in supply)
+    studied = set(supply) & set(nets)
+    if studied:
+        refuse(f"net {', '.join(sorted(studied))} is studied and can't be on the supply list")
+
+    # via stacks at wire crossings
+    stacks = []
+    for index, table in enumerate(tables(data.get("stack", []), "stack"), 1):
+        where = f"stack {index}"
+        stack = Stack(text(table, "net", where), layer(need(table, "bottom", where), where),
+                      layer(need(table, "top", where), where))
+        if LAYERS.index(stack.bottom) >= LAYERS.index(stack.top):
+            refuse(f"{where} must go from a lower to a higher layer, not {stack.bottom} to {stack.top}")
+        if stack.net not in nets:
+            refuse(f"{where} is on net {stack.net}, which has no wire")
+        stacks.append(stack)
+
+    # tap load
+    tap_load = None
+    if kind == "mesh":
+        table = need(data, "tap", "a mesh definition")
+        if not isinstance(table, dict):
+            refuse("tap must be a table")
+        value = need(table, "load_ff", "tap")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 1e6:
+            refuse(f"tap load_ff must be a positive number of femtofarads, not {value!r}")
+        tap_load = value * 1e-15
 
     # supply rails
     rails = None
@@ -206,6 +366,8 @@ def parse_net(data, path):
             refuse(f"rails direction must be horizontal or vertical, not {rails.direction!r}")
         if set(rails.nets) & {wire.net for wire in wires}:
             refuse("a supply net of the rails is also a signal net")
+        if set(rails.nets) - set(supply):
+            refuse(f"rails net {', '.join(sorted(set(rails.nets) - set(supply)))} is not on the supply list")
         if rails.layer in {wire.layer for wire in wires}:
             refuse(f"rails on {rails.layer} would short the {rails.layer} wires")
         if isinstance(rails.count, bool) or not isinstance(rails.count, int) or rails.count < 1:
@@ -221,8 +383,28 @@ def parse_net(data, path):
             refuse("receiver must be a table")
         receiver = (text(table, "cell", "receiver"), text(table, "pin", "receiver"))
 
-    kind = text(data, "kind", "the net definition")
-    return Net(name, path, path_step, tuple(wires), tuple(ports), rails, kind, receiver)
+    net = Net(name, path, path_step, tuple(wires), tuple(ports), rails, kind, receiver, supply, tuple(stacks),
+              tap_load)
+    if stacks and not net.crossings():
+        refuse("no wires cross where the stacks are to be placed")
+    stacked = {point for point, _ in net.crossings()}
+    for port in ports:
+        if port.at in stacked:
+            x, y = (value / DBU for value in port.at)
+            refuse(f"{port.role} {port.name} at ({x:g}, {y:g}) um sits on a via stack; move it along its wire")
+    return net
+
+
+def crossing(low, high):
+    """The point where two wires cross, or None."""
+    horizontal = low.start[1] == low.end[1]
+    if horizontal == (high.start[1] == high.end[1]):
+        return None
+    flat, upright = (low, high) if horizontal else (high, low)
+    point = (upright.start[0], flat.start[1])
+    if on_wire(point, flat) and on_wire(point, upright):
+        return point
+    return None
 
 
 def on_wire(at, wire):
@@ -234,11 +416,12 @@ def on_wire(at, wire):
 
 # geometry
 
-def path_points(wire, ports, step):
-    """Points along a wire no more than step apart, with every port on the wire as a point."""
+def path_points(wire, ports, step, extra=()):
+    """Points along a wire no more than step apart, with every port and extra point on the wire as a point."""
     axis = 0 if wire.start[1] == wire.end[1] else 1
     low, high = sorted((wire.start[axis], wire.end[axis]))
-    fixed = sorted({low, high} | {port.at[axis] for port in ports if on_wire(port.at, wire)})
+    marks = [port.at for port in ports] + list(extra)
+    fixed = sorted({low, high} | {at[axis] for at in marks if on_wire(at, wire)})
     stops = [fixed[0]]
     for begin, finish in zip(fixed, fixed[1:]):
         count = math.ceil((finish - begin) / step)
@@ -291,15 +474,15 @@ def def_text(net):
         "",
     ]
 
-    # pins, each a square of the wire width centred on its port
-    lines.append(f"PINS {len(net.ports)} ;")
-    for port in net.ports:
-        wire = next(wire for wire in net.wires if wire.net == port.net and on_wire(port.at, wire))
-        half = wire.width // 2
+    # pins, each a square of the wire width centred on its point
+    pins = net.pins()
+    lines.append(f"PINS {len(pins)} ;")
+    for pin in pins:
+        half = pin.width // 2
         lines += [
-            f"- {port.name} + NET {port.net} + DIRECTION {PIN_DIRECTIONS[port.role]} + USE SIGNAL",
-            f"  + PORT + LAYER {wire.layer} ( {-half} {-half} ) ( {half} {half} )",
-            f"  + PLACED ( {port.at[0]} {port.at[1]} ) N ;",
+            f"- {pin.name} + NET {pin.piece} + DIRECTION {PIN_DIRECTIONS[pin.role]} + USE SIGNAL",
+            f"  + PORT + LAYER {pin.layer} ( {-half} {-half} ) ( {half} {half} )",
+            f"  + PLACED ( {pin.at[0]} {pin.at[1]} ) N ;",
         ]
     lines += ["END PINS", ""]
 
@@ -320,20 +503,34 @@ def def_text(net):
             lines.append(f"  + USE {use} ;")
         lines += ["END SPECIALNETS", ""]
 
-    # signal nets
-    lines.append(f"NETS {len(net.signal_nets)} ;")
-    for name in net.signal_nets:
-        pins = " ".join(f"( PIN {port.name} )" for port in net.ports if port.net == name)
-        lines.append(f"- {name} {pins} + USE SIGNAL")
+    # signal nets; a mesh as regular nets, because OpenRCX extracts no special net
+    points_at = [point for point, _ in net.crossings()]
+    pieces = net.pieces()
+    lines.append(f"NETS {len(pieces)} ;")
+    for piece in pieces:
+        listed = " ".join(f"( PIN {pin.name} )" for pin in pins if pin.piece == piece.name)
+        lines.append(f"- {piece.name} {listed} + USE SIGNAL")
         keyword = "+ ROUTED"
-        for wire in net.wires:
-            if wire.net == name:
-                points = path_points(wire, net.ports, net.path_step)
-                lines.append(f"  {keyword} {wire.layer} " + " ".join(f"( {x} {y} )" for x, y in points))
-                keyword = "NEW"
+        for wire in piece.wires:
+            points = path_points(wire, net.ports, net.path_step, points_at)
+            lines += route_lines(f"{keyword} {wire.layer}", points)
+            keyword = "NEW"
+        for (x, y), stack in piece.stacks:
+            for lower, upper in zip(stack.layers, stack.layers[1:]):
+                half = round(PATCH_HALF_UM.get(lower, 0.0) * DBU)
+                if half and lower != stack.bottom:
+                    lines.append(f"  NEW {lower} ( {x - half} {y} ) ( {x + half} {y} )")
+                lines.append(f"  NEW {lower} ( {x} {y} ) {VIAS[(lower, upper)]}")
         lines.append("  ;")
     lines += ["END NETS", "", "END DESIGN", ""]
     return "\n".join(lines)
+
+
+def route_lines(head, points):
+    """One routed path, broken over lines, because Magic refuses a route on one very long line."""
+    words = [f"( {x} {y} )" for x, y in points]
+    rows = [" ".join(words[k:k + LINE_POINTS]) for k in range(0, len(words), LINE_POINTS)]
+    return [f"  {head} {rows[0]}"] + [f"    {row}" for row in rows[1:]]
 
 
 def write_def(net, path):
@@ -459,7 +656,7 @@ def run(args):
     rails = net.rails.count if net.rails else 0
     print(
         f"draw {net.name}: wrote {def_path.relative_to(ROOT)} "
-        f"({len(net.signal_nets)} nets, {len(net.ports)} pins, {rails} rails)",
+        f"({len(net.pieces())} nets, {len(net.pins())} pins, {len(net.crossings())} via stacks, {rails} rails)",
         flush=True,
     )
 

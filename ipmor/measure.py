@@ -5,6 +5,7 @@ import numpy as np
 from . import IpmorError
 
 FLOOR = 40e-12
+DROOP_FLOOR = 0.02
 BOUND = 5.0
 
 
@@ -75,6 +76,37 @@ def measure_edge(time, source, driver, receiver, thresholds, vdd, edge):
         result["delay"] = arrival - start
     if pin is not None and arrival is not None:
         result["wire"] = arrival - pin
+    if first is not None and last is not None:
+        result["slew"] = (last - first) / thresholds["slew_derate"]
+    return result
+
+
+def droop(wave, vdd):
+    """Peak supply droop of a tap: vdd less the lowest voltage of the wave, never below zero."""
+    wave = np.asarray(wave, dtype=float)
+    if wave.size == 0 or not np.all(np.isfinite(wave)):
+        raise IpmorError("a tap wave needs finite samples")
+    return max(vdd - float(wave.min()), 0.0)
+
+
+def droop_error_pct(model, reference, vdd):
+    """|model - reference| over max(reference, 2% of vdd), in percent."""
+    if model is None or reference is None:
+        raise IpmorError("a droop needs a value in the model and the reference")
+    return 100.0 * abs(model - reference) / max(reference, DROOP_FLOOR * vdd)
+
+
+def measure_stage(time, source, output, thresholds, vdd, edge, output_edge):
+    """Stage delay from the driver input to its output pin and the output slew; None where never crossed."""
+    start = crossing(time, source, thresholds[f"input_{edge}"] * vdd, edge)
+    level = levels(thresholds, vdd, output_edge)
+    pin = crossing(time, output, level["output"], output_edge)
+    low, high = (level["lower"], level["upper"]) if output_edge == "rise" else (level["upper"], level["lower"])
+    first = crossing(time, output, low, output_edge)
+    last = crossing(time, output, high, output_edge)
+    result = {"delay": None, "slew": None}
+    if start is not None and pin is not None:
+        result["delay"] = pin - start
     if first is not None and last is not None:
         result["slew"] = (last - first) / thresholds["slew_derate"]
     return result

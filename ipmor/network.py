@@ -40,6 +40,11 @@ def assemble(network):
     g_entries = ([], [], [])
     for first, second, ohms in network.resistors:
         stamp(g_entries, first, second, 1.0 / ohms)
+    for node, ohms in network.grounded_resistors:
+        i = index[node]
+        g_entries[0].append(i)
+        g_entries[1].append(i)
+        g_entries[2].append(1.0 / ohms)
 
     c_entries = ([], [], [])
     for node, farads in network.ground_caps:

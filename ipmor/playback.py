@@ -18,7 +18,14 @@ from .corners import BUILD, ROOT
 DECKS = ROOT / "decks"
 START = 100e-12
 SETTLE = 8e-9
+MESH_SETTLE = 4e-9
 MEMORY_PER_WORKER = 2 * 1024 ** 3
+
+# current that every switching tap draws in the network-time sessions of a mesh, about
+# the peak VPWR current of sky130_fd_sc_hd__buf_8 at ss_100C_1v40
+TAP_CURRENT = 0.4e-3
+
+OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 
 @dataclass(frozen=True)
@@ -26,6 +33,11 @@ class Wire:
     net: str
     driver: str
     receivers: tuple
+
+
+@dataclass(frozen=True)
+class Tap:
+    name: str
 
 
 @dataclass
@@ -37,6 +49,7 @@ class Environment:
     step: float
     thresholds: dict
     receiver_caps: dict
+    sense: str = "positive_unate"
 
 
 @dataclass
@@ -49,6 +62,7 @@ class Session:
     stimuli: list
     environment: Environment
     ideal: bool = False
+    kind: str = "bus"
     results: dict = field(default_factory=dict)
     seconds: float = 0.0
     counts: dict = field(default_factory=dict)
@@ -60,9 +74,14 @@ def ramp(slew, thresholds, edge):
     return slew * thresholds["slew_derate"] / span
 
 
-def stop_time(stimulus, thresholds):
+def stop_time(stimulus, thresholds, settle=SETTLE):
     edge = next((stimulus.edges[i] for i in stimulus.switching()), "rise")
-    return START + ramp(stimulus.slew, thresholds, edge) + SETTLE
+    return START + ramp(stimulus.slew, thresholds, edge) + settle
+
+
+def session_stop(session, stimulus):
+    settle = MESH_SETTLE if session.kind == "mesh" else SETTLE
+    return stop_time(stimulus, session.environment.thresholds, settle)
 
 
 def _number(value):
@@ -83,8 +102,26 @@ def stimulus_parameters(stimulus, wires, environment):
     return values
 
 
+def control_runs(session, parameters, saved, write):
+    """The .control lines of a session: one transient and raw file per stimulus."""
+    step = _number(session.environment.step)
+    runs = []
+    for stimulus in session.stimuli:
+        for key, value in parameters(stimulus).items():
+            runs.append(f"alterparam {key}={_number(value)}")
+        runs.append("reset")
+        runs.append(f"tran {step} {_number(session_stop(session, stimulus))} 0 {step}")
+        if write:
+            runs.append(f"write {stimulus.name}.raw {saved}")
+        runs.append("rusage trantime")
+        runs.append("destroy all")
+    return runs
+
+
 def deck(session):
     """Deck text of a session; it names its includes relatively, so the text is the same in every folder."""
+    if session.kind == "mesh":
+        return mesh_deck(session)
     environment = session.environment
     wires = session.wires
     if len(session.stimuli) == 0:
@@ -109,18 +146,9 @@ def deck(session):
             receivers.append(f"Cload_{receiver} {receiver} 0 {{c{k}}}")
             vectors.append(receiver)
 
-    runs = []
     saved = " ".join(f"v({vector})" for vector in vectors)
-    for stimulus in session.stimuli:
-        for key, value in stimulus_parameters(stimulus, wires, environment).items():
-            runs.append(f"alterparam {key}={_number(value)}")
-        runs.append("reset")
-        runs.append(f"tran {_number(environment.step)} {_number(stop_time(stimulus, environment.thresholds))} "
-                    f"0 {_number(environment.step)}")
-        if not session.ideal:
-            runs.append(f"write {stimulus.name}.raw {saved}")
-        runs.append("rusage trantime")
-        runs.append("destroy all")
+    runs = control_runs(session, lambda stimulus: stimulus_parameters(stimulus, wires, environment), saved,
+                        write=not session.ideal)
 
     template = Template((DECKS / "bus.sp").read_text())
     return template.substitute(
@@ -133,6 +161,79 @@ def deck(session):
         vectors=saved,
         runs="\n".join(runs),
     )
+
+
+def mesh_parameters(stimulus, environment):
+    values = {}
+    for k, edge in enumerate(stimulus.edges):
+        vdd = environment.vdd
+        start, end = {"rise": (0.0, vdd), "fall": (vdd, 0.0), "quiet": (0.0, 0.0)}[edge]
+        values[f"a{k}"] = start
+        values[f"b{k}"] = end
+        values[f"r{k}"] = ramp(stimulus.slew, environment.thresholds, "rise" if edge == "quiet" else edge)
+        values[f"i{k}"] = 0.0 if edge == "quiet" else TAP_CURRENT
+    return values
+
+
+def mesh_deck(session):
+    """A mesh deck: every tap is the VPWR and VPB pin of a driver into a lumped load, or an ideal current."""
+    environment = session.environment
+    taps = session.wires
+    if len(session.stimuli) == 0:
+        raise IpmorError(f"session {session.name} has no stimulus")
+    for stimulus in session.stimuli:
+        if len(stimulus.edges) != len(taps):
+            raise IpmorError(f"stimulus {stimulus.name} has {len(stimulus.edges)} taps, the mesh {len(taps)}")
+
+    first = mesh_parameters(session.stimuli[0], environment)
+    parameters = " ".join(f"{key}={_number(value)}" for key, value in first.items())
+    drivers, loads, vectors = [], [], []
+    load = environment.receiver_caps["rise"]
+    for k, tap in enumerate(taps):
+        if session.ideal:
+            drivers.append(f"Itap{k} {tap.name} 0 PWL(0 0 {_number(START)} 0 {{{_number(START)}+r{k}}} {{i{k}}})")
+            vectors.append(tap.name)
+            continue
+        drivers.append(f"Vin{k} in{k} 0 PWL(0 {{a{k}}} {_number(START)} {{a{k}}} {{{_number(START)}+r{k}}} {{b{k}}})")
+        drivers.append(f"Xdriver{k} in{k} 0 0 {tap.name} {tap.name} out{k} {environment.cell}")
+        loads.append(f"Cload{k} out{k} 0 {_number(load)}")
+        vectors += [f"in{k}", f"out{k}", tap.name]
+
+    saved = " ".join(f"v({vector})" for vector in vectors)
+    runs = control_runs(session, lambda stimulus: mesh_parameters(stimulus, environment), saved, write=True)
+
+    template = Template((DECKS / "mesh.sp").read_text())
+    return template.substitute(
+        title=session.subcircuit,
+        parameters=f".param {parameters}",
+        drivers="\n".join(drivers),
+        loads="\n".join(loads),
+        ports=" ".join(session.ports),
+        subcircuit=session.subcircuit,
+        vectors=saved,
+        runs="\n".join(runs),
+    )
+
+
+def measure_mesh(path, stimulus, taps, environment, stop, ideal=False):
+    """Stage delay and output slew of every switching tap driver, and the peak droop at every tap."""
+    names = [tap.name for tap in taps]
+    if not ideal:
+        names += [f"in{k}" for k in range(len(taps))] + [f"out{k}" for k in range(len(taps))]
+    time, waves = measure.read_raw(path, names)
+    vdd = environment.vdd
+    points = {}
+    for k, tap in enumerate(taps):
+        point = {"droop": measure.droop(waves[tap.name], vdd)}
+        edge = stimulus.edges[k]
+        if edge != "quiet" and not ideal:
+            output_edge = edge if environment.sense == "positive_unate" else OPPOSITE[edge]
+            point.update(measure.measure_stage(time, waves[f"in{k}"], waves[f"out{k}"], environment.thresholds,
+                                               vdd, edge, output_edge))
+            start = measure.crossing(time, waves[f"in{k}"], environment.thresholds[f"input_{edge}"] * vdd, edge)
+            point["window"] = None if start is None else stop - start
+        points[f"{stimulus.name}/{tap.name}"] = point
+    return points
 
 
 def cache_key(text, includes, thresholds):
@@ -207,9 +308,15 @@ def run_session(session, folder):
                          f"{len(session.stimuli)} stimuli; log {log}")
     points = {}
     for stimulus in session.stimuli:
+        raw = folder / f"{stimulus.name}.raw"
+        if session.kind == "mesh":
+            found = measure_mesh(raw, stimulus, session.wires, environment, session_stop(session, stimulus),
+                                 session.ideal)
+            points.update(found)
+            raw.unlink()
+            continue
         if session.ideal:
             continue
-        raw = folder / f"{stimulus.name}.raw"
         points.update(_measure_stimulus(raw, stimulus, session.wires, environment,
                                         stop_time(stimulus, environment.thresholds)))
         raw.unlink()

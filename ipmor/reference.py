@@ -1,9 +1,11 @@
+import math
 import re
 import sys
 from pathlib import Path
 
 from . import IpmorError
 from .corners import corner, spef_path
+from .layout import load_net
 
 SUFFIX = {
     "C": {"F": "", "MF": "m", "UF": "u", "NF": "n", "PF": "p", "FF": "f"},
@@ -17,11 +19,20 @@ def spice_name(node):
     return re.sub(r"[^A-Za-z0-9_]", "_", node)
 
 
-def netlist(spef, subcircuit="reference", supply=SUPPLY):
-    """SPICE subcircuit text of a SPEF, one element per *RES or *CAP line."""
+def netlist(spef, subcircuit="reference", supply=SUPPLY, pins=None):
+    """SPICE subcircuit text of a SPEF, one element per *RES or *CAP line.
+
+    pins maps every *CONN pin to its role and node as the net definition gives them: pads
+    are written as the reference terminal and the pins of a mesh junction as one node.
+    Without pins, I is a driver and O a receiver.
+    """
     spef = Path(spef)
     if not spef.is_file():
         raise IpmorError(f"{spef}: no such SPEF")
+    tied = {name for name, (role, _) in (pins or {}).items() if role == "pad"}
+    joined = {name: node for name, (role, node) in (pins or {}).items() if role == "join"}
+    listed = set()
+    touched = set()
     mapped = {}
     scale = {}
     delimiter = ":"
@@ -41,8 +52,9 @@ def netlist(spef, subcircuit="reference", supply=SUPPLY):
         return head + mark + tail
 
     def node(text, where):
-        if text.partition(delimiter)[0] in supply:
+        if text.partition(delimiter)[0] in supply or text in tied:
             return "ref"
+        text = joined.get(text, text)
         spice = spice_name(text)
         if names.setdefault(spice, text) != text:
             raise IpmorError(f"{where}: nodes {names[spice]} and {text} share the SPICE name {spice}")
@@ -51,9 +63,14 @@ def netlist(spef, subcircuit="reference", supply=SUPPLY):
     def number(text, where):
         if not VALUE.match(text):
             raise IpmorError(f"{where}: {text!r} is not a number")
+        if not math.isfinite(float(text)):
+            raise IpmorError(f"{where}: {text!r} is not finite")
         return text
 
-    lines = spef.read_text().splitlines()
+    try:
+        lines = spef.read_text().splitlines()
+    except UnicodeDecodeError as error:
+        raise IpmorError(f"{spef}: not a text SPEF ({error.reason} at byte {error.start})") from None
     for count, raw in enumerate(lines, 1):
         where = f"{spef}:{count}"
         text = raw.split("//", 1)[0].strip()
@@ -114,10 +131,19 @@ def netlist(spef, subcircuit="reference", supply=SUPPLY):
         if state == "*CONN" and key in ("*P", "*I") and len(words) >= 3:
             if key == "*I":
                 raise IpmorError(f"{where}: instance pin on a bare net")
+            pin = name(words[1], where)
+            if pin in listed:
+                raise IpmorError(f"{where}: pin {pin} is listed twice")
+            listed.add(pin)
+            if pins is not None:
+                if pin not in pins:
+                    raise IpmorError(f"{where}: pin {pin} is not in the net definition")
+                ports[net].append((pin, pins[pin][0]))
+                continue
             direction = words[2]
             if direction not in ("I", "O"):
                 raise IpmorError(f"{where}: port direction {direction!r} has no role")
-            ports[net].append((name(words[1], where), "driver" if direction == "I" else "receiver"))
+            ports[net].append((pin, "driver" if direction == "I" else "receiver"))
             continue
         if state == "*CAP" and len(words) == 3:
             value = number(words[2], where)
@@ -133,7 +159,7 @@ def netlist(spef, subcircuit="reference", supply=SUPPLY):
                 raise IpmorError(f"{where}: negative capacitance {value}")
             first = node(name(words[1], where), where)
             second = node(name(words[2], where), where)
-            if first == second == "ref":
+            if first == second:
                 continue
             # a coupling capacitor listed under both nets is written once
             pair = frozenset((first, second))
@@ -147,8 +173,11 @@ def netlist(spef, subcircuit="reference", supply=SUPPLY):
             value = number(words[3], where)
             if float(value) <= 0:
                 raise IpmorError(f"{where}: resistance {value} is not positive")
+            touched.update((name(words[1], where), name(words[2], where)))
             first = node(name(words[1], where), where)
             second = node(name(words[2], where), where)
+            if first == second:
+                continue
             elements.append(f"R{len(elements)} {first} {second} {value}{scale['R']}")
             continue
         raise IpmorError(f"{where}: unparsed line: {text}")
@@ -158,14 +187,27 @@ def netlist(spef, subcircuit="reference", supply=SUPPLY):
     signal = {key: value for key, value in ports.items() if key not in supply}
     if not signal:
         raise IpmorError(f"{spef}: no signal *D_NET")
-    for key, listed in signal.items():
-        roles = {role for _, role in listed}
-        if "driver" not in roles:
-            raise IpmorError(f"{spef}: net {key} has no driver port")
-        if "receiver" not in roles:
-            raise IpmorError(f"{spef}: net {key} has no receiver port")
+    if pins is not None and set(pins) - listed:
+        raise IpmorError(f"{spef}: pin {', '.join(sorted(set(pins) - listed))} of the net definition is in no *CONN")
+    bare = sorted(tied - touched)
+    if bare:
+        raise IpmorError(f"{spef}: pad {bare[0]} has no resistor into its net")
+    roles = {role for entries in signal.values() for _, role in entries}
+    if roles & {"tap", "pad"}:
+        if "tap" not in roles:
+            raise IpmorError(f"{spef}: the mesh has no tap")
+        if "pad" not in roles:
+            raise IpmorError(f"{spef}: the mesh has no pad")
+    else:
+        for key, entries in signal.items():
+            found = {role for _, role in entries}
+            if "driver" not in found:
+                raise IpmorError(f"{spef}: net {key} has no driver port")
+            if "receiver" not in found:
+                raise IpmorError(f"{spef}: net {key} has no receiver port")
 
-    pins = sorted(spice_name(pin) for listed in signal.values() for pin, _ in listed)
+    outer = ("driver", "receiver", "tap")
+    pins = sorted(spice_name(pin) for entries in signal.values() for pin, role in entries if role in outer)
     text = [f"* reference netlist of {spef.name}, written by ipmor reference",
             f".subckt {subcircuit} {' '.join(pins)} ref"]
     text += elements
@@ -179,8 +221,9 @@ def reference_path(net, corner_name):
 
 def run(args):
     corner(args.corner)
+    definition = load_net(args.net)
     source = spef_path(args.net, args.corner)
     target = reference_path(args.net, args.corner)
-    text, pins = netlist(source)
+    text, pins = netlist(source, supply=definition.supply, pins=definition.spef_pins())
     target.write_text(text)
     print(f"reference {args.net} {args.corner}: {target} ({len(pins)} ports)", file=sys.stderr)

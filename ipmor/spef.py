@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -34,6 +35,8 @@ class Network:
     nets: dict = field(default_factory=dict)
     totals: dict = field(default_factory=dict)
     supply: tuple = ()
+    grounded_resistors: list = field(default_factory=list)
+    summed: dict = field(default_factory=dict)
 
     def node(self, name):
         if name not in self.index:
@@ -78,7 +81,14 @@ def _tokens(path):
             yield number, line.split()
 
 
-def read_spef(path, supply=("VGND", "VPWR")):
+def read_spef(path, supply=("VGND", "VPWR"), pins=None):
+    """A Network from a SPEF.
+
+    Nodes of supply nets are the reference. pins maps every *CONN pin to its role and
+    network node, as the net definition gives them: a pad is tied to the reference, and
+    the two pins of a mesh junction become one node. Without pins, I is a driver and O
+    a receiver.
+    """
     path = Path(path)
     if not path.is_file():
         raise IpmorError(f"{path}: no such SPEF")
@@ -88,8 +98,12 @@ def read_spef(path, supply=("VGND", "VPWR")):
     section = None
     net = None
     delimiter = ":"
-    divider = "/"
+    grounds = []
+    resistors = []
     couplings = {}
+    owner = {}
+    pads = set()
+    joins = {}
 
     def resolve(token, where):
         if token.startswith("*"):
@@ -100,19 +114,18 @@ def read_spef(path, supply=("VGND", "VPWR")):
         return token
 
     def net_of(node):
-        return node.split(delimiter, 1)[0]
+        return owner.get(node, node.split(delimiter, 1)[0])
 
-    def is_supply(node):
-        return net_of(node) in network.supply
+    try:
+        lines = list(_tokens(path))
+    except UnicodeDecodeError as error:
+        raise IpmorError(f"{path}: not a text SPEF ({error.reason} at byte {error.start})") from None
 
-    for number, words in _tokens(path):
+    for number, words in lines:
         where = f"{path}:{number}"
         head = words[0]
         if head in ("*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW",
-                    "*BUS_DELIMITER"):
-            continue
-        if head == "*DIVIDER":
-            divider = words[1]
+                    "*BUS_DELIMITER", "*DIVIDER"):
             continue
         if head == "*DELIMITER":
             delimiter = words[1]
@@ -142,7 +155,7 @@ def read_spef(path, supply=("VGND", "VPWR")):
             net = resolve(words[1], where)
             if net in network.nets:
                 raise IpmorError(f"{where}: net {net} is listed twice")
-            network.nets[net] = {"ground": 0.0, "ports": []}
+            network.nets[net] = {"ground": 0.0, "ports": [], "pins": set()}
             network.totals[net] = _number(words[2], where) * units["cap"]
             section = None
             continue
@@ -167,30 +180,37 @@ def read_spef(path, supply=("VGND", "VPWR")):
                 raise IpmorError(f"{where}: instance pin {resolve(words[1], where)} on a bare net; "
                                  "ports must be top-level pins")
             name = resolve(words[1], where)
-            role = {"I": "driver", "O": "receiver"}.get(words[2])
-            if role is None:
-                raise IpmorError(f"{where}: port {name} is bidirectional, which has no role")
+            if name in owner:
+                raise IpmorError(f"{where}: pin {name} is listed twice")
+            owner[name] = net
+            network.nets[net]["pins"].add(name)
+            if pins is None:
+                role = {"I": "driver", "O": "receiver"}.get(words[2])
+                if role is None:
+                    raise IpmorError(f"{where}: port {name} is bidirectional, which has no role")
+            elif name not in pins:
+                raise IpmorError(f"{where}: pin {name} is not in the net definition")
+            else:
+                role, node = pins[name]
+                if role == "pad":
+                    pads.add(name)
+                    continue
+                if role == "join":
+                    joins[name] = node
+                    continue
             network.nets[net]["ports"].append(Port(name, net, role))
             continue
         if section == "*CAP" and len(words) in (3, 4):
             first = resolve(words[1], where)
+            value = _number(words[-1], where) * units["cap"]
+            if not math.isfinite(value):
+                raise IpmorError(f"{where}: capacitance {words[-1]} is not finite")
+            if value < 0:
+                raise IpmorError(f"{where}: negative capacitance {words[-1]}")
             if len(words) == 3:
-                value = _number(words[2], where) * units["cap"]
-                if value < 0:
-                    raise IpmorError(f"{where}: negative capacitance {words[2]}")
-                if not is_supply(first):
-                    network.ground_caps.append((first, value))
+                grounds.append((first, value, net))
                 continue
             second = resolve(words[2], where)
-            value = _number(words[3], where) * units["cap"]
-            if value < 0:
-                raise IpmorError(f"{where}: negative capacitance {words[3]}")
-            if is_supply(first) and is_supply(second):
-                continue
-            if is_supply(first) or is_supply(second):
-                node = second if is_supply(first) else first
-                network.ground_caps.append((node, value))
-                continue
             # a coupling capacitor may be listed under both of its nets: it is one element
             pair = tuple(sorted((first, second)))
             couplings.setdefault(pair, {}).setdefault(net, 0.0)
@@ -200,14 +220,14 @@ def read_spef(path, supply=("VGND", "VPWR")):
             first = resolve(words[1], where)
             second = resolve(words[2], where)
             value = _number(words[3], where) * units["res"]
+            if not math.isfinite(value):
+                raise IpmorError(f"{where}: resistance {words[3]} is not finite")
             if value <= 0:
                 raise IpmorError(f"{where}: resistance {words[3]} is not positive")
-            if is_supply(first) or is_supply(second):
-                continue
-            if net_of(first) != net or net_of(second) != net:
-                if not (first in _port_names(network, net) or second in _port_names(network, net)):
+            for node in (first, second):
+                if net_of(node) != net and node not in network.nets[net]["pins"]:
                     raise IpmorError(f"{where}: resistor {first} {second} leaves net {net}")
-            network.resistors.append((first, second, value))
+            resistors.append((first, second, value))
             continue
         raise IpmorError(f"{where}: unparsed line: {' '.join(words)}")
 
@@ -215,38 +235,81 @@ def read_spef(path, supply=("VGND", "VPWR")):
         raise IpmorError(f"{path}: *D_NET {net} has no *END")
     if not network.nets:
         raise IpmorError(f"{path}: no *D_NET")
+    if pins is not None:
+        missing = sorted(set(pins) - set(owner))
+        if missing:
+            raise IpmorError(f"{path}: pin {', '.join(missing)} of the net definition is not in any *CONN")
 
+    # nodes as the network holds them: supply and pads are the reference, junction pins one node
+    def node_of(name):
+        if net_of(name) in network.supply or name in pads:
+            return None
+        return joins.get(name, name)
+
+    summed = {name: 0.0 for name in network.nets}
+    for node, value, listed in grounds:
+        summed[listed] += value
+        if node_of(node) is not None:
+            network.ground_caps.append((node_of(node), value))
     for pair, listed in couplings.items():
         values = list(listed.values())
         if len(values) == 2 and abs(values[0] - values[1]) > 1e-3 * max(values):
             raise IpmorError(f"{path}: coupling {pair[0]} {pair[1]} is listed with two values "
                              f"{values[0]:.4g} F and {values[1]:.4g} F")
-        network.coupling_caps.append((pair[0], pair[1], values[0]))
-
-    _assemble(network, path)
-    summed = net_capacitance(network)
-    for net, total in network.totals.items():
-        if net in network.supply:
+        value = values[0]
+        for end in pair:
+            if net_of(end) in summed:
+                summed[net_of(end)] += value
+        first, second = (node_of(end) for end in pair)
+        if first is None and second is None:
             continue
-        if abs(summed[net] - total) > TOTAL_TOLERANCE * max(total, summed[net]):
-            raise IpmorError(f"{path}: net {net} sums to {summed[net] * 1e15:.4f} fF against its *D_NET total "
+        if first is None or second is None:
+            network.ground_caps.append((first or second, value))
+        elif first != second:
+            network.coupling_caps.append((first, second, value))
+    bare = sorted(pads - {end for first, second, _ in resistors for end in (first, second)})
+    if bare:
+        raise IpmorError(f"{path}: pad {bare[0]} has no resistor into its net")
+    for first, second, value in resistors:
+        ends = [node_of(first), node_of(second)]
+        if ends[0] is None and ends[1] is None:
+            continue
+        if ends[0] is None or ends[1] is None:
+            network.grounded_resistors.append((ends[0] or ends[1], value))
+        elif ends[0] != ends[1]:
+            network.resistors.append((ends[0], ends[1], value))
+    network.summed = summed
+
+    _assemble(network, path, kind="bus" if pins is None else _kind(pins))
+    for name, total in network.totals.items():
+        if name in network.supply:
+            continue
+        if abs(summed[name] - total) > TOTAL_TOLERANCE * max(total, summed[name]):
+            raise IpmorError(f"{path}: net {name} sums to {summed[name] * 1e15:.4f} fF against its *D_NET total "
                              f"{total * 1e15:.4f} fF")
     return network
 
 
-def _port_names(network, net):
-    return {port.name for port in network.nets[net]["ports"]}
+def _kind(pins):
+    roles = {role for role, _ in pins.values()}
+    return "mesh" if roles & {"tap", "pad"} else "bus"
 
 
-def _assemble(network, path):
+def _assemble(network, path, kind="bus"):
     signal = [net for net in network.nets if net not in network.supply]
     for net in signal:
         ports = network.nets[net]["ports"]
-        if not any(port.role == "driver" for port in ports):
-            raise IpmorError(f"{path}: net {net} has no driver port")
-        if not any(port.role == "receiver" for port in ports):
-            raise IpmorError(f"{path}: net {net} has no receiver port")
+        if kind == "bus":
+            if not any(port.role == "driver" for port in ports):
+                raise IpmorError(f"{path}: net {net} has no driver port")
+            if not any(port.role == "receiver" for port in ports):
+                raise IpmorError(f"{path}: net {net} has no receiver port")
         network.ports.extend(ports)
+    if kind == "mesh":
+        if not network.ports:
+            raise IpmorError(f"{path}: the mesh has no tap")
+        if not network.grounded_resistors:
+            raise IpmorError(f"{path}: the mesh has no pad tied to the reference")
     network.ports.sort(key=lambda port: port.name)
 
     for port in network.ports:
@@ -254,6 +317,8 @@ def _assemble(network, path):
     for first, second, _ in network.resistors:
         network.node(first)
         network.node(second)
+    for node, _ in network.grounded_resistors:
+        network.node(node)
     for node, _ in network.ground_caps:
         network.node(node)
     for first, second, _ in network.coupling_caps:
@@ -263,24 +328,33 @@ def _assemble(network, path):
     touched = {name: False for name in network.nodes}
     for first, second, _ in network.resistors:
         touched[first] = touched[second] = True
+    for node, _ in network.grounded_resistors:
+        touched[node] = True
     loose = [name for name, seen in touched.items() if not seen]
     if loose:
         raise IpmorError(f"{path}: node {loose[0]} has no resistor to the rest of its net")
+    if kind == "mesh":
+        _reach_reference(network, path)
+
+
+def _reach_reference(network, path):
+    """Every node of a mesh reaches a pad through resistors, or G is singular."""
+    links = {name: [] for name in network.nodes}
+    for first, second, _ in network.resistors:
+        links[first].append(second)
+        links[second].append(first)
+    reached = {node for node, _ in network.grounded_resistors}
+    stack = list(reached)
+    while stack:
+        for other in links[stack.pop()]:
+            if other not in reached:
+                reached.add(other)
+                stack.append(other)
+    cut = [name for name in network.nodes if name not in reached]
+    if cut:
+        raise IpmorError(f"{path}: node {cut[0]} and {len(cut) - 1} more have no resistive path to a pad")
 
 
 def net_capacitance(network):
-    """Capacitance of each signal net summed from its elements, coupling counted once per net."""
-    totals = {net: 0.0 for net in network.nets}
-
-    def owner(node):
-        for port in network.ports:
-            if port.name == node:
-                return port.net
-        return node.split(":", 1)[0]
-
-    for node, value in network.ground_caps:
-        totals[owner(node)] += value
-    for first, second, value in network.coupling_caps:
-        totals[owner(first)] += value
-        totals[owner(second)] += value
-    return totals
+    """Capacitance of each net summed from its *CAP lines, a coupling listed under two nets counted once per net."""
+    return dict(network.summed)

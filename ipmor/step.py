@@ -40,7 +40,7 @@ def choose_step(data, net, jobs):
         sessions = []
         for step in steps:
             env = environment(data, CELL, receiver_of(definition), step)
-            sessions.append(reference_session(f"step-{step * 1e12:g}ps", spef, wires, stimuli, env))
+            sessions.append(reference_session(f"step-{step * 1e12:g}ps", definition, spef, wires, stimuli, env))
         for step, session in zip(steps, run_sessions(sessions, jobs, label="corner step")):
             results[step] = session.results
         for coarse, fine in zip(LADDER[start:start + 2], LADDER[start + 1:start + 3]):

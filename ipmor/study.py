@@ -13,16 +13,22 @@ from .corners import BUILD, ROOT, corner, corner_file, spef_path
 from .header import cell_netlist, write_header
 from .liberty import load_corner
 from .network import assemble
-from .playback import Environment, Session, Wire, run_sessions
+from .playback import Environment, Session, Tap, Wire, run_sessions
 from .realise import subcircuit
 from .reduce import ReducedModel
 from .reduce.prima import prima
 from .reduce.project import project
 from .reference import netlist
 from .spef import read_spef
-from .stimuli import bus_sets
+from .stimuli import bus_sets, mesh_sets
 
 FIGURES = ("delay", "slew", "wire")
+MESH_FIGURES = ("delay", "slew", "droop")
+TERMINATION_S = 1e-3
+
+
+def figures_of(kind):
+    return MESH_FIGURES if kind == "mesh" else FIGURES
 MODELS = ROOT / "models"
 REPORTS = ROOT / "reports"
 MAX_MOMENTS = 6
@@ -45,7 +51,37 @@ def bus_wires(definition):
     return wires
 
 
-def environment(data, cell, receiver, step, header=None, cells=None):
+def mesh_taps(definition):
+    """Taps of a mesh in the order of its net definition."""
+    taps = [Tap(port.name) for port in definition.ports if port.role == "tap"]
+    if not taps:
+        raise IpmorError(f"{definition.source}: the mesh has no tap")
+    return taps
+
+
+def ports_of(definition):
+    """Driven ports of a net: bus wires or mesh taps."""
+    return mesh_taps(definition) if definition.kind == "mesh" else bus_wires(definition)
+
+
+def stimulus_sets(definition, data, cell):
+    slews = input_slews(data, cell)
+    if definition.kind == "mesh":
+        return mesh_sets(len(mesh_taps(definition)), slews)
+    return bus_sets(len(bus_wires(definition)), slews)
+
+
+def net_environment(data, cell, definition, step, header=None, cells=None):
+    """The environment of a net: receiver pins on a bus, the tap load on a mesh."""
+    if definition.kind == "mesh":
+        load = definition.tap_load
+        env = environment(data, cell, None, step, header, cells, {"rise": load, "fall": load})
+    else:
+        env = environment(data, cell, receiver_of(definition), step, header, cells)
+    return env
+
+
+def environment(data, cell, receiver, step, header=None, cells=None, loads=None):
     """Models, cells, thresholds and step of a corner; signoff's header and cells where it gives them."""
     folder = BUILD / "decks" / data["corner"]
     folder.mkdir(parents=True, exist_ok=True)
@@ -55,14 +91,20 @@ def environment(data, cell, receiver, step, header=None, cells=None):
     if cells is None:
         cells = folder / "cells.spice"
         cell_netlist([cell], cells)
-    receiver_cell, receiver_pin = receiver
-    try:
-        pin = data["receivers"][receiver_cell][receiver_pin]
-    except KeyError:
-        raise IpmorError(f"corner {data['corner']} has no capacitance of {receiver_cell} pin {receiver_pin}") from None
+    if loads is None:
+        receiver_cell, receiver_pin = receiver
+        try:
+            pin = data["receivers"][receiver_cell][receiver_pin]
+        except KeyError:
+            raise IpmorError(f"corner {data['corner']} has no capacitance of {receiver_cell} pin {receiver_pin}") from None
+        loads = {"rise": pin["rise_capacitance"], "fall": pin["fall_capacitance"]}
+    if cell not in data["arcs"]:
+        raise IpmorError(f"corner {data['corner']} has no arcs of {cell}")
+    senses = {arc["timing_sense"] for arc in data["arcs"][cell]}
+    if len(senses) != 1 or not senses <= {"positive_unate", "negative_unate"}:
+        raise IpmorError(f"{cell}: timing sense {', '.join(sorted(senses))} is not one unate sense")
     return Environment(header=Path(header), cells=Path(cells), cell=cell, vdd=data["vdd"], step=step,
-                       thresholds=thresholds(data),
-                       receiver_caps={"rise": pin["rise_capacitance"], "fall": pin["fall_capacitance"]})
+                       thresholds=thresholds(data), receiver_caps=loads, sense=senses.pop())
 
 
 def recorded_step(data):
@@ -88,19 +130,31 @@ def input_slews(data, cell):
     return arcs[0]["cell_rise"]["index_1"]
 
 
-def compare(reference, model):
-    """Errors of every point and figure of a model against the reference."""
-    errors = {figure: {} for figure in FIGURES}
+def compare(reference, model, vdd=None):
+    """Errors of every point and figure of a model against the reference; both hold exactly the same points."""
+    extra = sorted(set(model) - set(reference))
+    if extra:
+        raise IpmorError(f"point {extra[0]} is in the model's results but not in the reference's")
+    errors = {}
     missed = []
     for point, values in reference.items():
         if point not in model:
             raise IpmorError(f"point {point} is missing from the model's results")
-        for figure in FIGURES:
-            if values[figure] is None:
+        for figure, value in values.items():
+            if figure == "window":
+                continue
+            if figure not in model[point]:
+                raise IpmorError(f"the model has no {figure} at {point}")
+            if value is None:
                 raise IpmorError(f"the reference never crosses a threshold at {point} ({figure})")
+            if figure == "droop":
+                if vdd is None:
+                    raise IpmorError("a droop error needs the supply voltage")
+                errors.setdefault(figure, {})[point] = measure.droop_error_pct(model[point][figure], value, vdd)
+                continue
             if model[point][figure] is None:
                 missed.append(f"{point} ({figure})")
-            errors[figure][point] = measure.error_pct(model[point][figure], values[figure], values["window"])
+            errors.setdefault(figure, {})[point] = measure.error_pct(model[point][figure], value, values["window"])
     return errors, missed
 
 
@@ -109,7 +163,7 @@ def summary(errors):
     for figure, values in errors.items():
         point, worst = measure.worst(values)
         result[figure] = {"worst": worst, "median": statistics.median(values.values()), "point": point}
-    result["passes"] = all(measure.passes(result[figure]["worst"]) for figure in FIGURES)
+    result["passes"] = all(measure.passes(result[figure]["worst"]) for figure in errors)
     return result
 
 
@@ -142,9 +196,15 @@ def build_model(matrices, method, settings):
 
 
 def load_net(net, corner_name):
+    definition = load_definition(net)
     spef = spef_path(net, corner_name)
-    network = read_spef(spef)
+    network = read_spef(spef, supply=definition.supply, pins=definition.spef_pins())
     return spef, network, assemble(network)
+
+
+def termination_of(matrices):
+    """Driver ports of a floating bus are terminated for the Krylov space; a mesh has a DC path already."""
+    return TERMINATION_S if matrices.driver_columns() else 0.0
 
 
 def git_revision():
@@ -158,32 +218,33 @@ def git_revision():
     return commit + ("+changes" if dirty else "")
 
 
-def model_sessions(name, models, ports, wires, stimuli, env, ideal=False):
+def model_sessions(name, models, ports, wires, stimuli, env, ideal=False, kind="bus"):
     sessions = []
     for label, model in models:
         text, counts = subcircuit(model, "model")
-        session = Session(f"{name}-{label}", text, "model", list(ports), wires, stimuli, env, ideal=ideal)
+        session = Session(f"{name}-{label}", text, "model", list(ports), wires, stimuli, env, ideal=ideal, kind=kind)
         session.counts = counts
         sessions.append(session)
     return sessions
 
 
-def reference_session(name, spef, wires, stimuli, env, ideal=False):
-    text, pins = netlist(spef)
-    session = Session(f"{name}-reference", text, "reference", pins, wires, stimuli, env, ideal=ideal)
+def reference_session(name, definition, spef, wires, stimuli, env, ideal=False):
+    text, pins = netlist(spef, supply=definition.supply, pins=definition.spef_pins())
+    session = Session(f"{name}-reference", text, "reference", pins, wires, stimuli, env, ideal=ideal,
+                      kind=definition.kind)
     session.counts = {"resistors": sum(line.startswith("R") for line in text.splitlines()),
                       "capacitors": sum(line.startswith("C") for line in text.splitlines())}
     return session
 
 
-def study_row(model, reference, played, timed, timing):
-    result = summary(compare(reference.results, played.results)[0])
+def study_row(model, reference, played, timed, timing, figures, vdd):
+    result = summary(compare(reference.results, played.results, vdd)[0])
     row = {"moments": model.settings["moments"], "order": model.order, "states": model.states,
            "capacitors": played.counts["capacitors"], "resistors": played.counts["resistors"],
            "vccs": played.counts["vccs"], "network_s": timed.seconds,
            "speedup": timing.seconds / timed.seconds if timed.seconds > 0 else float("inf"),
            "passes": result["passes"], "points": len(reference.results)}
-    for figure in FIGURES:
+    for figure in figures:
         row[f"{figure}_worst"] = result[figure]["worst"]
         row[f"{figure}_median"] = result[figure]["median"]
         row[f"{figure}_point"] = result[figure]["point"]
@@ -197,8 +258,8 @@ def write_model(path, net, corner_name, model, selection, run):
     for key, value in model.settings.items():
         lines.append(f"{key} = {value!r}")
     lines += ["", "[selection]", f"points = {selection['points']}"]
-    for figure in FIGURES:
-        lines.append(f"{figure}_err_pct = {selection[figure]['worst']:.4f}")
+    for figure, value in selection["worst"].items():
+        lines.append(f"{figure}_err_pct = {value:.4f}")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
@@ -227,32 +288,36 @@ def run(args):
     corner(args.corner)
     started = datetime.datetime.now(datetime.timezone.utc)
     definition = load_definition(args.net)
-    wires = bus_wires(definition)
+    wires = ports_of(definition)
+    figures = figures_of(definition.kind)
     data = load_corner(args.corner)
-    env = environment(data, args.cell, receiver_of(definition), recorded_step(data))
-    stimuli = bus_sets(len(wires), input_slews(data, args.cell))["selection"]
+    env = net_environment(data, args.cell, definition, recorded_step(data))
+    stimuli = stimulus_sets(definition, data, args.cell)["selection"]
     spef, network, matrices = load_net(args.net, args.corner)
+    termination = termination_of(matrices)
     print(f"study {args.net} {args.corner} {args.method}: {matrices.size} nodes, {len(matrices.ports)} ports, "
           f"{len(stimuli)} selection stimuli", file=sys.stderr)
 
-    reference = reference_session("selection", spef, wires, stimuli, env)
-    timing = reference_session("network", spef, wires, stimuli, env, ideal=True)
+    kind = definition.kind
+    reference = reference_session("selection", definition, spef, wires, stimuli, env)
+    timing = reference_session("network", definition, spef, wires, stimuli, env, ideal=True)
     run_sessions([reference, timing], args.jobs, label="study reference")
 
     rows = []
     best = None
     batch = list(range(1, MAX_MOMENTS + 1))
     while best is None:
-        models = [(f"m{m}", build_model(matrices, args.method, {"moments": m, "termination_s": 1e-3}))
+        models = [(f"m{m}", build_model(matrices, args.method, {"moments": m, "termination_s": termination}))
                   for m in batch]
-        sessions = model_sessions("selection", models, matrices.ports, wires, stimuli, env)
-        sessions += model_sessions("network", models, matrices.ports, wires, stimuli, env, ideal=True)
+        sessions = model_sessions("selection", models, matrices.ports, wires, stimuli, env, kind=kind)
+        sessions += model_sessions("network", models, matrices.ports, wires, stimuli, env, ideal=True, kind=kind)
         done = {session.name: session for session in run_sessions(sessions, args.jobs, label="study")}
         for label, model in models:
-            row = study_row(model, reference, done[f"selection-{label}"], done[f"network-{label}"], timing)
+            row = study_row(model, reference, done[f"selection-{label}"], done[f"network-{label}"], timing,
+                            figures, env.vdd)
             rows.append(row)
-            print(f"study: m = {row['moments']}, order {row['order']}: delay {row['delay_worst']:.2f}%, "
-                  f"slew {row['slew_worst']:.2f}%, wire {row['wire_worst']:.2f}%"
+            shown = ", ".join(f"{figure} {row[f'{figure}_worst']:.2f}%" for figure in figures)
+            print(f"study: m = {row['moments']}, order {row['order']}: {shown}"
                   f"{', passes' if row['passes'] else ''}", file=sys.stderr)
             if row["passes"] and best is None:
                 best = (model, row)
@@ -264,19 +329,19 @@ def run(args):
     model, row = best
     run_facts = {"command": f"ipmor study {args.net} --corner {args.corner} --method {args.method}",
                  "commit": git_revision(), "date": started.strftime("%Y-%m-%d")}
-    selection = {figure: {"worst": row[f"{figure}_worst"]} for figure in FIGURES}
-    selection["points"] = row["points"]
-    write_model(MODELS / args.corner / f"{args.net}.toml", args.net, args.corner, model, selection, run_facts)
+    selection = {"worst": {figure: row[f"{figure}_worst"] for figure in figures}, "points": row["points"]}
+    target = MODELS / args.corner / f"{args.net}.toml"
+    write_model(target, args.net, args.corner, model, selection, run_facts)
 
     folder = BUILD / "study" / args.corner
     folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / "results.csv", "w", newline="") as handle:
+    with open(folder / f"{args.net}-{args.method}.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
     from .report import study_report
     study_report(REPORTS / f"{args.net}-{args.method}.md", args.net, args.corner, args.method, rows,
-                 model, timing.seconds, matrices, run_facts, len(stimuli))
-    print(f"study {args.net}: wrote order {model.order} (m = {model.settings['moments']}) to "
-          f"{MODELS / args.corner / (args.net + '.toml')}", file=sys.stderr)
+                 model, timing.seconds, matrices, run_facts, len(stimuli), definition, reference)
+    print(f"study {args.net}: wrote order {model.order} (m = {model.settings['moments']}) to {target}",
+          file=sys.stderr)
     return 0

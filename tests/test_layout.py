@@ -61,7 +61,7 @@ def test_def_path_points_are_at_most_50_um_apart(bus4):
 def test_def_path_has_a_point_at_every_port():
     net = layout.parse_net(
         {
-            "name": "odd", "kind": "bus", "path_step_um": 50.0,
+            "name": "odd", "kind": "bus", "supply": [], "path_step_um": 50.0,
             "wire": [{"net": "a", "layer": "met2", "width_um": 0.14, "from_um": [0, 0], "to_um": [100, 0]}],
             "port": [
                 {"name": "a_drv", "net": "a", "role": "driver", "at_um": [0, 0]},
@@ -129,9 +129,9 @@ GARBLED = {
                     "wire 1 has no 'layer'"),
     "missing step": ("path_step_um = 50.0", "", "has no 'path_step_um'"),
     "port on a net without wire": ('net = "bus1"\nrole = "driver"', 'net = "bus7"\nrole = "driver"',
-                                   "port bus1_drv is on net bus7, which has no wire"),
+                                   "driver bus1_drv is on net bus7, which has no wire"),
     "port off its wire": ("at_um = [100.0, 0.0]", "at_um = [100.0, 0.14]",
-                          r"port bus0_far at \(100, 0.14\) um is off every wire of net bus0"),
+                          r"receiver bus0_far at \(100, 0.14\) um is off every wire of net bus0"),
     "port past the wire end": ("at_um = [100.0, 0.0]", "at_um = [100.001, 0.0]", "off every wire of net bus0"),
     "net without driver": ('name = "bus1_drv"\nnet = "bus1"\nrole = "driver"',
                            'name = "bus1_drv"\nnet = "bus1"\nrole = "receiver"', "net bus1 has no driver"),
@@ -140,7 +140,12 @@ GARBLED = {
     "unknown wire layer": ('layer = "met2"', 'layer = "met7"', "wire 1 has unknown layer 'met7'"),
     "unknown rail layer": ('layer = "met1"', 'layer = "metal1"', "rails has unknown layer 'metal1'"),
     "rails on the wire layer": ('layer = "met1"', 'layer = "met2"', "rails on met2 would short"),
-    "unknown role": ('role = "receiver"', 'role = "load"', "unknown role 'load'"),
+    "unknown role": ('role = "receiver"', 'role = "load"', "role 'load', which a bus net does not take"),
+    "mesh role on a bus": ('role = "receiver"', 'role = "tap"', "role 'tap', which a bus net does not take"),
+    "missing supply": ('supply = ["VGND"]', "", "has no 'supply'"),
+    "rail net off the supply": ('supply = ["VGND"]', "supply = []", "rails net VGND is not on the supply list"),
+    "studied net on the supply": ('supply = ["VGND"]', 'supply = ["VGND", "bus0"]',
+                                  "net bus0 is studied and can't be on the supply list"),
     "diagonal wire": ("to_um = [100.0, 0.28]", "to_um = [100.0, 0.56]", "neither horizontal nor vertical"),
     "off grid": ("width_um = 0.14", "width_um = 0.1405", "off the 1 nm grid"),
     "duplicate port": ('name = "bus1_far"', 'name = "bus1_drv"', "port bus1_drv is defined twice"),

@@ -1,18 +1,45 @@
 import pytest
 
+from conftest import ROOT
 from ipmor import measure
 from ipmor.corners import spef_path
-from ipmor.study import FIGURES, build_model, load_net, read_models
+from ipmor.study import build_model, figures_of, load_definition, load_net, read_models
 
 CORNER = "ss_100C_1v40"
+NETS = sorted(path.stem for path in (ROOT / "nets").glob("*.toml"))
 
 
 def written():
-    return read_models(CORNER, kind="bus")
+    return [(path, record) for kind in ("bus", "mesh") for path, record in read_models(CORNER, kind=kind)]
 
 
-def test_a_bus_model_is_written():
-    assert [record["net"] for _, record in written()] == ["bus4"]
+def pending_keys():
+    return [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()]
+
+
+def test_every_written_model_is_of_a_defined_net():
+    nets = [record["net"] for _, record in written()]
+    assert nets, "no written model"
+    assert set(nets) <= set(NETS)
+
+
+@pytest.mark.parametrize("net", NETS)
+def test_every_net_has_a_written_model_or_a_pending_row(net):
+    keys = pending_keys()
+    modelled = {record["net"] for _, record in written()}
+    assert net in modelled or any(key.endswith(f":{net}") or f":{net}:" in key for key in keys)
+
+
+def test_unbuilt_rows_leave_with_their_parts():
+    keys = pending_keys()
+    for net in NETS:
+        assert f"unbuilt:net:{net}" not in keys
+    if "mesh6" in NETS:
+        for row in ("mesh_delay", "mesh_slew", "mesh_droop"):
+            assert f"unbuilt:row:{row}" not in keys
+        assert "unbuilt:case:mesh_ideal_supply" not in keys
+    if "mesh_large" not in NETS:
+        assert "unbuilt:net:mesh_large" in keys
 
 
 @pytest.mark.parametrize("path, record", written(), ids=lambda value: getattr(value, "name", ""))
@@ -28,6 +55,6 @@ def test_written_model_rebuilds_to_its_order(path, record):
 
 @pytest.mark.parametrize("path, record", written(), ids=lambda value: getattr(value, "name", ""))
 def test_written_model_met_the_bound_on_the_selection_set(path, record):
-    for figure in FIGURES:
+    for figure in figures_of(load_definition(record["net"]).kind):
         assert measure.passes(record["selection"][f"{figure}_err_pct"])
     assert record["selection"]["points"] > 0

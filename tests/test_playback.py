@@ -36,7 +36,7 @@ def played():
     wires, env, sets, spef, network, matrices = bench_setup()
     stimuli = sets["check"]
     models = [("identity", identity(matrices)), ("lumped", one_node_per_wire(matrices, network))]
-    sessions = [reference_session("test", spef, wires, stimuli, env)]
+    sessions = [reference_session("test", load_definition(NET), spef, wires, stimuli, env)]
     sessions += model_sessions("test", models, matrices.ports, wires, stimuli, env)
     done = run_sessions(sessions, os.cpu_count() or 1, label="test play-back")
     return {session.name: session for session in done}
@@ -88,7 +88,7 @@ def test_quiet_selection_alone_would_write_a_model_that_fails_the_check_set():
     model = [("m1", build_model(matrices, "prima", {"moments": 1, "termination_s": 1e-3}))]
     sessions = []
     for name in ("selection", "check"):
-        sessions.append(reference_session(name, spef, wires, sets[name], env))
+        sessions.append(reference_session(name, load_definition(NET), spef, wires, sets[name], env))
         sessions += model_sessions(name, model, matrices.ports, wires, sets[name], env)
     done = {session.name: session for session in run_sessions(sessions, os.cpu_count() or 1, label="test case 4")}
 

@@ -2,18 +2,20 @@
 
 Ipmor is a study of interconnect model order reduction for a sky130_fd_sc_hd design at a reduced supply (ss_100C_1v40). Small multi-port RC networks are drawn from a net definition, extracted with OpenRCX, reduced, realised as SPICE subcircuits of capacitors and VCCS elements, and played back in ngspice with transistor-level drivers. Each reduced model is judged against the full extracted network driven by the same transistor cells, and the study reports the lowest order at which stage delay, wire delay and slew stay within 5% or 2 ps.
 
-This release builds the method end to end on its first net and first cell: the readout bus bus4, reduced by PRIMA, driven by sky130_fd_sc_hd__buf_8. The other nets, methods and cells of the design stand in `signoff/pending` under `unbuilt:` keys.
+This release builds the method end to end on two nets and one cell: the readout bus bus4 and the local supply mesh mesh6, each reduced by PRIMA and played back with sky130_fd_sc_hd__buf_8. The other nets, methods and cells of the design stand in `signoff/pending` under `unbuilt:` keys.
 
 ## Commands
 
 On a fresh machine with the tools below on PATH and the sky130A PDK in `$PDK_ROOT`:
 
 ```
-make study    # set up, then the bus4 study at ss_100C_1v40 with PRIMA and buf_8
-make test     # set up, then pytest and signoff run signoff/ipmor.toml
+make study              # set up, then the bus4 study at ss_100C_1v40 with PRIMA and buf_8
+make study NET=mesh6     # the same for the supply mesh
+make bench               # the bus and mesh benches on the check set
+make test                # set up, then pytest and signoff run signoff/ipmor.toml
 ```
 
-Both set up a virtual environment in `.venv` and build what they need under `build/`. `JOBS=N` sets the number of ngspice workers (default: the core count), which is capped at one worker for each 2 GB of memory.
+Each sets up a virtual environment in `.venv` and build what they need under `build/`. `JOBS=N` sets the number of ngspice workers (default: the core count), which is capped at one worker for each 2 GB of memory.
 
 ## Tools
 
@@ -32,12 +34,12 @@ Every stage reads files written by the stage before it, so each can be rerun alo
 
 | stage | command | writes |
 |---|---|---|
-| draw | `ipmor draw bus4` | `build/nets/bus4.def`, `nets/bus4.mag`, `build/nets/bus4.gds`, Magic's lumped netlist |
-| extract | `ipmor extract bus4` | `build/nets/bus4/max.spef`, `build/nets/bus4/capacitance.json` |
+| draw | `ipmor draw NET` | `build/nets/NET.def`, `nets/NET.mag`, `build/nets/NET.gds`, Magic's lumped netlist |
+| extract | `ipmor extract NET` | `build/nets/NET/max.spef`, `build/nets/NET/capacitance.json` |
 | corner | `ipmor corner ss_100C_1v40` | `build/corners/ss_100C_1v40.json`: thresholds, slew derate, receiver capacitances, driver tables, maximum time step |
-| reference | `ipmor reference bus4` | `build/nets/bus4/max.spice` |
-| study | `ipmor study bus4 --method prima` | `models/ss_100C_1v40/bus4.toml`, `reports/bus4-prima.md`, `build/study/ss_100C_1v40/results.csv` |
-| bench | `ipmor bench bus` | `name = value` lines for signoff |
+| reference | `ipmor reference NET` | `build/nets/NET/max.spice`, a viewing aid: the study and the benches write the same netlist into each run folder |
+| study | `ipmor study NET --method prima` | `models/ss_100C_1v40/NET.toml`, `reports/NET-prima.md`, `build/study/ss_100C_1v40/NET-prima.csv` |
+| bench | `ipmor bench bus`, `ipmor bench mesh` | `name = value` lines for signoff |
 
 The corner stage reads the kit Liberty once. Its time step is the largest of 16, 8, 4, 2, 1, 0.5 and 0.25 ps at which halving the step moves no reference delay of bus4 on the selection set by more than 0.05% (with the 40 ps floor of the error measure).
 
@@ -53,31 +55,51 @@ Four met2 wires of 2.5 mm, 0.14 um wide at a 0.28 um pitch, run west to east ove
 
 Receivers are capacitors of the kit Liberty's rise or fall capacitance of sky130_fd_sc_hd__dfxtp_1 pin D, taken by the edge of their wire.
 
+## The net mesh6
+
+mesh6 is the VPWR net of a small block, 500 um by 109 um. Six met1 rails, 0.48 um wide and 21.76 um (eight cell rows) apart, run west to east under six met4 straps, 1.6 um wide and 100 um apart, which reach 5 um past the outer rails. Every one of the 36 crossings carries a via stack of the kit's tech LEF vias M1M2_PR, M2M3_PR and M3M4_PR, with a short met3 patch because a lone via landing is below the met3 minimum area. Two pads on met4, at diagonal strap ends, are tied to the ideal supply. Sixteen taps sit on the four inner rails midway between straps. Every tap is the VPWR and VPB pin of a sky130_fd_sc_hd__buf_8 whose output drives 100 fF and whose VGND is the ideal ground. The DEF path points are at most 10 um apart.
+
+| port | role | position (um) |
+|---|---|---|
+| pad0 | pad, met4, tied to VDD | (0, 113.8) |
+| pad1 | pad, met4, tied to VDD | (500, -5) |
+| tap0 to tap3 | tap, met1 | x = 50, 150, 350, 450 at y = 21.76 |
+| tap4 to tap7 | tap, met1 | the same x at y = 43.52 |
+| tap8 to tap11 | tap, met1 | the same x at y = 65.28 |
+| tap12 to tap15 | tap, met1 | the same x at y = 87.04 |
+
+OpenRCX orders the wires of a net into a tree and drops every segment that closes a loop, without a warning. Written as one net, the same geometry came out as a spanning tree (507 segments on 508 nodes), and in a one-off ngspice run that is not part of the project its worst tap drooped 567 mV (40% of VDD) instead of 107 mV. The DEF therefore holds the mesh as twelve loop-free regular nets, one per rail with its via stacks and one per strap, and each crossing carries one pin on each of its two nets. Both readers join those two pins into one node, tie the pads to the reference terminal, and keep the taps as ports. The joined net has 478 free nodes and 504 resistors, 26 more than a tree. Magic sees one net, whose lumped capacitance (382.9 fF) is 1.5% above OpenRCX's total over the twelve nets (377.2 fF).
+
+The max rules give every met1 segment the resistance of a minimum-width wire (16.9 Ohm per 10 um at 0.48 um and at 1.0 um alike), and each via stack 31.2 Ohm. The strap pitch and the pad positions were therefore chosen, at fixed widths, for the droop. With all sixteen taps switching on a rising input of 100 ps, the reference's peak droop is 107.1 mV (7.65% of VDD) at tap14, within the 5% to 10% budget. A model with an ideal supply misses the delay row on the check set by 10.3% (tests/test_mesh.py).
+
 ## Model path
 
-The SPEF is read into a network (`ipmor/spef.py`), whose MNA matrices (`ipmor/network.py`) have every port in impedance form. A coupling capacitor that OpenRCX lists under both of its nets is one element, and each net's summed capacitance must equal its `*D_NET` total. PRIMA (`ipmor/reduce/prima.py`) builds a block Krylov space at s0 = 0 on the network terminated by 1 kOhm at each driver port, and projects the bare network onto it. Every solve of (G + sC)M = B goes through `moment` in `ipmor/network.py`. The model is realised in the eigenbasis of its reduced pencil with one capacitor and one conductance per state (`ipmor/realise.py`).
+The SPEF is read into a network (`ipmor/spef.py`), whose MNA matrices (`ipmor/network.py`) have every port in impedance form. Supply nets of the net definition and the pads of a mesh are the reference. A coupling capacitor that OpenRCX lists under both of its nets is one element, and each net's summed capacitance must equal its `*D_NET` total. PRIMA (`ipmor/reduce/prima.py`) builds a block Krylov space at s0 = 0 and projects the bare network onto it. A bus is terminated by 1 kOhm at each driver port for the Krylov space only, because its wires float. The mesh has a DC path through its pads, so its space starts at G⁻¹B with no termination. Every solve of (G + sC)M = B goes through `moment` in `ipmor/network.py`. The model is realised in the eigenbasis of its reduced pencil with one capacitor and one conductance per state (`ipmor/realise.py`).
 
 The reference netlist (`ipmor/reference.py`) turns the SPEF into SPICE line by line and shares no code with the model path.
 
 ## Stimuli and error
 
-| set | use | bus stimuli |
-|---|---|---|
-| selection | chooses the lowest passing order | every wire as victim on both edges at input slews of 100 ps and 316 ps with quiet neighbours, with opposite neighbours at 31.6 ps and with same-direction neighbours at 1 ns |
-| check | gates the written model in signoff | every wire as victim on both edges at 56 ps and 178 ps with quiet neighbours, and with opposite neighbours at 562 ps |
+| set | use | bus stimuli | mesh stimuli |
+|---|---|---|---|
+| selection | chooses the lowest passing order | every wire as victim on both edges at input slews of 100 ps and 316 ps with quiet neighbours, with opposite neighbours at 31.6 ps and with same-direction neighbours at 1 ns | all taps, the quadrant of tap0, alternate taps and the single tap9, on both edges at 100 ps and 316 ps |
+| check | gates the written model in signoff | every wire as victim on both edges at 56 ps and 178 ps with quiet neighbours, and with opposite neighbours at 562 ps | the quadrant of tap15, the diagonal, every third tap and the single corner tap3, on both edges at 56 ps and 178 ps |
 
-Input slews are Liberty values (20% to 80% with a derate of 1). Stage delay runs from the driver input to a receiver, and wire delay from the driver output to a receiver. Error at one point is |model − reference| / max(|reference|, 40 ps).
+Input slews are Liberty values (20% to 80% with a derate of 1). On the bus, stage delay runs from the driver input to a receiver, and wire delay from the driver output to a receiver. On the mesh, stage delay and slew are taken at the output of every switching tap driver, and the peak droop (VDD less the lowest tap voltage in the window) at every tap. Quiet tap drivers hold their input low. Error at one point is |model − reference| / max(|reference|, 40 ps), and droop error is |model − reference| / max(reference droop, 2% of VDD).
 
 ## Results
 
-The order sweep is in `reports/bus4-prima.md`, which names the run that made it. The written model is `models/ss_100C_1v40/bus4.toml`. The check-set figures below were printed by the bus bench in `signoff run signoff/ipmor.toml`, run by `.ci/run` on a clean clone at commit 8e09688 on 2026-12-19, on two cores.
+The order sweeps are in `reports/bus4-prima.md` and `reports/mesh6-prima.md`, each naming the run that made it. The written models are `models/ss_100C_1v40/bus4.toml` and `models/ss_100C_1v40/mesh6.toml`. The check-set figures below were printed by the bus and mesh benches in `signoff run signoff/ipmor.toml`, run by `.ci/run` on a clean clone at commit RUNCOMMIT on RUNDATE, on two cores.
 
-| net | method | order | states | VCCS | delay error % | slew error % | wire delay error % | speedup |
-|---|---|---|---|---|---|---|---|---|
-| bus4 | PRIMA, m = 2 | 24 | 24 | 588 | 0.0135 | 0.0219 | 0.1184 | 2.27 |
+| net | method | order | states | VCCS | delay error % | slew error % | wire delay error % | droop error % | speedup |
+|---|---|---|---|---|---|---|---|---|---|
+| bus4 | PRIMA, m = 2 | 24 | 24 | 588 | BUSDELAY | BUSSLEW | BUSWIRE | | BUSSPEED |
+| mesh6 | PRIMA, m = 1 | 16 | 16 | 528 | MESHDELAY | MESHSLEW | | MESHDROOP | MESHSPEED |
 
-The full network has 204 nodes, 200 resistors and 501 capacitors. Speedup is the ngspice transient time of the full network over that of the model, both driven by ideal ramps at the driver ports, with the recorded 8 ps maximum step.
+The full bus has 204 nodes, 200 resistors and 501 capacitors, and the full mesh 478 nodes, 504 resistors and 514 capacitors. Speedup is the ngspice transient time of the full network over that of the model, both driven at their ports by ideal sources (ramps at the bus drivers, current steps of 0.4 mA at the switching taps), with the recorded 8 ps maximum step. On the mesh, halving that step to 4 ps moved no reference delay of the selection set by more than 0.02%, a slew by 0.12% and a droop by 0.15% of the droop measure, in a one-off run.
+
+The mesh is nearly quasi-static at these edges: the lowest order, one block moment, already meets every mesh row, and higher orders only slow the network down (`reports/mesh6-prima.md`).
 
 ## Open items
 
-`signoff/pending` lists every figure not met yet and every part of the design not built yet. Two items are open in this release. No coupling capacitor of bus4 can be flipped with the reference C positive definite and a delay shift past the bound, so the flipped-coupling fault is not caught. Magic's lumped capacitance with its high-capacitance style is about 40% above OpenRCX's total with the kit's max rules, past the 15% bound.
+`signoff/pending` lists every figure not met yet and every part of the design not built yet. Two items are open beside the unbuilt parts. No coupling capacitor of bus4 can be flipped with the reference C positive definite and a delay shift past the bound, so the flipped-coupling fault is not caught. Magic's lumped capacitance with its high-capacitance style is about 40% above OpenRCX's total with the kit's max rules on bus4, past the 15% bound. On mesh6 the two agree within 1.5%.
