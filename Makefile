@@ -29,9 +29,9 @@ build/nets/%/$(RC).spef: build/nets/%.def ipmor/extract.py tcl/extract.tcl
 build/nets/%/$(RC).spice: build/nets/%/$(RC).spef ipmor/reference.py
 	$(IPMOR) reference $* --corner $(CORNER)
 
-# the time step is chosen on bus4
-build/corners/$(CORNER).json: build/nets/bus4/$(RC).spef ipmor/liberty.py
-	$(IPMOR) corner $(CORNER) --net bus4 -j $(JOBS)
+# the time step is chosen on every net of the study
+build/corners/$(CORNER).json: $(NETS:%=build/nets/%/$(RC).spef) ipmor/liberty.py ipmor/step.py
+	$(IPMOR) corner $(CORNER) $(NETS:%=--net %) -j $(JOBS)
 
 draw: $(NETS:%=build/nets/%.def)
 extract: $(NETS:%=build/nets/%/$(RC).spef)

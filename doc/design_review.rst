@@ -1,34 +1,149 @@
-Second review of the plan
-=========================
+Design review cases
+===================
 
-The cases below were raised by reading the plan or found while building it. Each entry says whether the case held for the plan, the shortest run that showed it, and where the project now handles it.
+Every failing case raised by the reviews of the design is listed once below, under the key that the review gave it: R for the first review of the architecture, S for the second review, T for the review of the changed architecture, and B for a case found while building. Severity is high where a gate could pass a wrong model or fail a right one, medium where a stage would crash, report a wrong figure outside a gate or break a budget, and low where only cost or clarity suffers. A case whose part is not built yet names the pending row that holds it.
 
-Coupling capacitors counted twice
----------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
 
-Held. OpenRCX lists every bus-to-bus coupling capacitor under both of its nets (594 coupling lines for 297 capacitors in ``build/nets/bus4/max.spef``), so a line-by-line reading would double the coupling in the reference and the model alike, and the bus rows would not see it. Each ``*D_NET`` total equals its own ground capacitance plus each coupling counted once. Both readers now write a capacitor listed under two nets once, and the model-path loader refuses a SPEF in which a net's summed capacitance differs from its ``*D_NET`` total (``tests/test_loaders.py``, which also sums the reference netlist).
-
-A DeMOR bus model cannot start high
------------------------------------
-
-Held by reasoning, not simulated, because DeMOR is not built yet. A floating wire's constant mode lies in the null space of G. A submodel that lacks it cannot hold a settled high level, and one that has it repeats the DC equation of the driver's submodel. When DeMOR and SVDMOR are built, each wire's constant mode is to be kept in one block shared by all outputs with its full port map, and only the C-orthogonal remainder reduced. The case stands in ``signoff/pending`` as ``unbuilt:case:demor_constant_mode``.
-
-Mesh rows that pass with an ideal supply
-----------------------------------------
-
-Held for the plan's figures, which were not simulated: a buf_8 draws too little current through 20 Ohm of mesh to move its delay past the bound. mesh6 was laid out so that all sixteen taps switching together droop its worst tap by 107.1 mV (7.65% of VDD) at ss_100C_1v40, and a model that ties every tap to VDD misses the mesh delay row on the check set by 10.3% and the slew row by 14.3%. ``tests/test_mesh.py::test_ideal_supply_model_misses_the_mesh_delay_row`` plays this case back, and ``test_mesh6_reference_droops_at_every_tap_within_the_budget`` holds the droop between 5% and 10% of VDD. The mesh_droop row gates the droop of every written mesh model.
-
-The mesh read as all reference
-------------------------------
-
-Held. Both readers tied every node of a supply net to the reference, so mesh6 as the VPWR net would have had no free node and no droop. The net definition now names the supply nets, the studied net may not stand on that list, and only the pads of a mesh are tied to the reference. mesh6 keeps 478 free nodes (``tests/test_mesh.py::test_mesh6_keeps_its_loops_and_free_nodes``), and every tap droops on the all-taps stimulus (``test_mesh6_reference_droops_at_every_tap_within_the_budget``).
-
-OpenRCX cuts the loops of a mesh
---------------------------------
-
-Found while drawing mesh6. OpenRCX orders the wires of one net into a tree and drops every segment that closes a loop, with no warning: mesh6 written as one net gave 507 segments on 508 nodes. The mesh is written as one loop-free net per rail and per strap, and both readers join the two pins of each crossing into one node. The joined mesh has 504 resistors on 478 free nodes (``tests/test_mesh.py::test_mesh6_keeps_its_loops_and_free_nodes`` requires at least 25 more than a tree).
-
-Selection with quiet neighbours, gate with switching ones
----------------------------------------------------------
-
-Held. On bus4 at ss_100C_1v40 with buf_8, PRIMA with one block moment (order 12) stays within the bound on the quiet-neighbour selection stimuli but misses it on the check set's opposite-neighbour stimuli, so the plan's selection set would have written a model that fails bus_delay and bus_wire. The selection set now also switches both neighbours opposite (at 31.6 ps) and in the same direction (at 1 ns), and selects on wire delay as well as stage delay and slew. The order-12 model then misses the selection set and order 24 is written. ``tests/test_playback.py::test_quiet_selection_alone_would_write_a_model_that_fails_the_check_set`` plays this case back in every CI run.
+   * - key
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R1
+     - A bus of 300 um cannot judge a model: the wire adds about 9 ps to a 300 ps stage, so a model with one node per wire passes the 5% bound.
+     - high
+     - The bus wires are 2.5 mm, so wire and driver resistance are of one size, and wire delay is gated too.
+     - ``tests/test_playback.py::test_one_node_per_wire_fails_the_bus_bound``
+   * - R2
+     - The termination resistance decided the RGA and the SVD, and removing it with a negative VCCS left a realised G with a negative eigenvalue.
+     - high
+     - The termination shapes Krylov spaces only, and every model projects the bare network. The RGA and SVD points are not built yet.
+     - ``tests/test_prima.py::test_projection_is_of_the_bare_network`` and ``test_realised_matrices_are_positive_semidefinite``; ``unbuilt:method:svdmor``, ``unbuilt:method:demor``
+   * - R3
+     - DeMOR's order, counted as its total states, could never be the lowest.
+     - medium
+     - The order of a DeMOR model is its shared block plus its largest submodel, with total states, VCCS count and network time beside it. DeMOR is not built yet.
+     - ``unbuilt:method:demor``; the reports already give states, VCCS and network time
+   * - R4
+     - The planted fault "B in place of V'B" crashed on a shape mismatch, which is no catch.
+     - medium
+     - The patch keeps the shape by taking the first r rows of B.
+     - ``tests/faults/projection_uses_b.patch``, caught by bus_delay in ``signoff run``
+   * - R5
+     - The planted fault "C in place of G" leaves PRIMA at m = 2 nearly unchanged, and a bench that chose the order again would pass.
+     - high
+     - The benches rebuild exactly the written models and print how far each order moved; the bus_order and mesh_order rows gate it. Every Krylov block of PRIMA solves through ``moment``, so PRIMA alone catches the fault.
+     - ``tests/test_refusals.py::test_a_drifted_order_is_counted_and_printed``; ``tests/faults/dc_moment_uses_c.patch``, caught by bus_delay and mesh_delay
+   * - R6
+     - Magic's own DEF merges path points into one segment and turns a second port into an unwired net, so OpenRCX cannot read it.
+     - high
+     - The DEF is written from the net file with every port a pin of its net; Magic reads that DEF.
+     - ``tests/test_layout.py``; ``tests/test_extract.py::test_openrcx_keeps_every_path_point_and_port``
+   * - R7
+     - A flipped coupling capacitor makes the reference C indefinite, and ngspice stops or diverges.
+     - medium
+     - The fault's build step asserts that C stays positive definite. No coupling of bus4 qualifies with a shift past the bound, so the fault stays open.
+     - ``tests/faults/reference_positive.py``; ``ipmor:faults:flipped_coupling``
+   * - R8
+     - A Cholesky realisation makes G dense and plays back slower than the full network.
+     - medium
+     - Each block is realised in the eigenbasis of its pencil, every deck sets ``.options klu``, and speedup is timed on the networks alone.
+     - ``ipmor/realise.py``; ``speedup`` of both benches
+   * - R9
+     - The kit Liberty has no timing ``when`` for the multi-input drivers, so their side inputs are undefined.
+     - medium
+     - Side inputs come from the cell's function and are held in one map; driver instances follow the cell's ``.subckt`` pin list. Only buf_8 is played back yet.
+     - ``ipmor/sessions.py`` (``SIDE_INPUTS``); the ``unbuilt:cell:`` rows
+   * - R10
+     - SVDMOR's singular vectors within a group of equal values depend on rounding.
+     - high
+     - k is to be raised to the end of its group. SVDMOR is not built yet.
+     - ``unbuilt:method:svdmor``
+   * - R11
+     - mesh_large with a transistor cell at every tap breaks the study budget.
+     - medium
+     - mesh_large is to be played back with ideal pulsed currents; decks save only port vectors and delete raw files once measured, and workers are capped by memory.
+     - ``unbuilt:net:mesh_large``; ``tests/test_stimuli_cache.py::test_worker_count_is_capped_by_memory``
+   * - R12
+     - A mesh_large bench breaks the CI budget.
+     - medium
+     - mesh_large never has a bench.
+     - ``signoff/ipmor.toml`` holds the bus and mesh benches only
+   * - R13
+     - Reading the kit Liberty in every session costs most of the study.
+     - low
+     - ``ipmor corner`` reads it once into the corner file.
+     - ``tests/test_liberty.py``
+   * - R14
+     - A missed ramp fit would drop a cell from the bus and mesh gates.
+     - medium
+     - The gates play back transistor cells only. The fits are not built yet.
+     - ``unbuilt:drivers:ramp_resistance``
+   * - R15
+     - Receivers on quiet wires never cross and would count as failed points.
+     - high
+     - Receivers are measured on switching wires, and quiet mesh taps give a droop alone.
+     - ``tests/test_playback.py::test_every_switching_receiver_is_measured``; ``ipmor/playback.py`` (``expected_points``)
+   * - R16
+     - The cache could return figures of older thresholds or measurement code.
+     - high
+     - The key holds the deck, its includes, the thresholds and the source of ``measure.py``. An entry that is cut short or lacks a point is named and run again.
+     - ``tests/test_stimuli_cache.py``; ``tests/test_refusals.py::test_an_unreadable_cache_entry_is_named_and_not_used``
+   * - R17
+     - A coarse time step moves delays by more than the identity test's bound.
+     - high
+     - Reference and model use one step, chosen by halving on every net of the study and recorded with those nets.
+     - ``tests/test_step.py``; ``tests/test_playback.py::test_identity_reproduces_the_reference``
+   * - S1
+     - OpenRCX lists each coupling under both nets, so a line-by-line reading doubles it in reference and model alike.
+     - high
+     - A capacitor listed under two nets is one element, and each net must sum to its ``*D_NET`` total in both readers.
+     - ``tests/test_loaders.py``
+   * - S2
+     - A DeMOR bus model cannot start high: a far receiver's submodel has no constant mode of its wire, or repeats the driver's DC equation.
+     - high
+     - The constant modes are to form one shared block under every method. SVDMOR and DeMOR are not built yet.
+     - ``unbuilt:case:demor_constant_mode``
+   * - S3
+     - Mesh rows pass with an ideal supply, because a buf_8 through 20 Ohm of mesh moves its delay by 1% to 2%.
+     - high
+     - mesh6 is laid out for a peak droop of 7.65% of VDD with all taps switching, and the mesh_droop row gates droop. An ideal-supply model misses the delay row by 10.3%.
+     - ``tests/test_mesh.py::test_ideal_supply_model_misses_the_mesh_delay_row`` and ``test_mesh6_reference_droops_at_every_tap_within_the_budget``
+   * - S4
+     - A selection set with quiet neighbours writes PRIMA m = 1 on bus4, which misses the check set's opposite neighbours.
+     - high
+     - The selection set carries opposite and same-direction neighbours, and the study plays its chosen model once on the check set and writes nothing when it misses.
+     - ``tests/test_playback.py::test_check_set_rule_on_a_quiet_only_selection``
+   * - T1
+     - The readers tie every node of a supply net to the reference, so the mesh has no free node and no droop.
+     - high
+     - The net file names the supply nets, the studied net may not stand among them, and only the pads of a mesh are tied to the reference.
+     - ``tests/test_mesh.py::test_mesh6_keeps_its_loops_and_free_nodes`` and the mesh loader refusals
+   * - T2
+     - Projecting against the constant modes inside the Arnoldi loop deflates a driver's first vector and ends its chain.
+     - high
+     - Blocks are to be built on the unprojected net and projected when finished. The shared block is not built yet.
+     - ``unbuilt:method:svdmor``
+   * - T3
+     - With one driver grounded, the other wires float, so the Elmore delay behind the second RGA point does not exist.
+     - medium
+     - tau is to be the largest Elmore delay with every driver port grounded. Not built yet.
+     - ``unbuilt:method:demor``
+   * - T4
+     - On bus4 at DC the scaled RGA is nearly block-diagonal per wire, so three thresholds build one model.
+     - low
+     - Thresholds that select the same inputs are to share one model. Not built yet.
+     - ``unbuilt:sweep:demor_threshold``
+   * - T5
+     - The session budget of 10 s for 12 stimuli was too tight at about 1.8 s of CPU per stimulus.
+     - low
+     - The budget row was restated from the measured figure in the architecture. This project has not timed such a session on its own.
+     - none
+   * - B1
+     - OpenRCX orders a net's wires into a tree and drops every segment that closes a loop, so mesh6 written as one net came out as a spanning tree of 507 segments on 508 nodes.
+     - high
+     - The mesh is written as one loop-free net per rail and per strap, and both readers join the two pins of each crossing into one node.
+     - ``tests/test_mesh.py::test_mesh6_keeps_its_loops_and_free_nodes``

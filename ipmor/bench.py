@@ -6,8 +6,11 @@ from . import IpmorError
 from .corners import corner
 from .liberty import load_corner
 from .playback import Session, run_sessions
-from .study import (build_model, compare, figures_of, load_definition, load_net, model_sessions, net_environment,
-                    ports_of, read_models, recorded_step, reference_session, stimulus_sets, summary)
+from .measure import FIGURES, compare, summary
+from .models import read_models
+from .reduce.methods import build_model
+from .sessions import (load_definition, load_net, model_sessions, net_environment, ports_of, recorded_step,
+                       reference_session, stimulus_sets)
 
 CELL = "sky130_fd_sc_hd__buf_8"
 
@@ -22,6 +25,19 @@ class Plan:
     timed: Session
 
 
+def rebuild(path, record, matrices):
+    """The written model rebuilt from its net and settings, and how far its order moved from the written one.
+
+    A moved order is printed and the model still played back, so a fault shows as a figure, not a crash.
+    """
+    model = build_model(matrices, record["method"], record["settings"], path)
+    moved = abs(model.order - record["order"])
+    if moved:
+        print(f"bench: {path}: rebuilt order {model.order} differs from the written order {record['order']}",
+              file=sys.stderr)
+    return model, moved
+
+
 def run(args):
     corner_name = args.corner or os.environ.get("SIGNOFF_CORNER") or "ss_100C_1v40"
     corner(corner_name)
@@ -30,7 +46,7 @@ def run(args):
     written = read_models(corner_name, kind=args.bench)
     if not written:
         raise IpmorError(f"no written {args.bench} model at {corner_name}")
-    figures = figures_of(args.bench)
+    figures = FIGURES[args.bench]
 
     plans = []
     sessions = []
@@ -39,16 +55,12 @@ def run(args):
         net = record["net"]
         definition = load_definition(net)
         wires = ports_of(definition)
-        env = net_environment(data, CELL, definition, recorded_step(data),
+        env = net_environment(data, CELL, definition, recorded_step(data, net),
                               os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
         stimuli = stimulus_sets(definition, data, CELL)["check"]
         spef, network, matrices = load_net(net, corner_name)
-        model = build_model(matrices, record["method"], record["settings"])
-        # a drifted order is printed and still played back, so a fault shows as a delay error, not a crash
-        drift += abs(model.order - record["order"])
-        if model.order != record["order"]:
-            print(f"bench {args.bench}: {path.name}: rebuilt order {model.order} differs from the written "
-                  f"order {record['order']}", file=sys.stderr)
+        model, moved = rebuild(path, record, matrices)
+        drift += moved
         kind = definition.kind
         played = model_sessions(f"check-{net}", [("model", model)], matrices.ports, wires, stimuli, env, kind=kind)
         timed = model_sessions(f"network-{net}", [("model", model)], matrices.ports, wires, stimuli, env,

@@ -4,6 +4,7 @@ import os
 import sys
 
 from . import IpmorError
+from .reduce.methods import METHODS
 
 
 def default_jobs():
@@ -16,9 +17,10 @@ def parser():
 
     verb = verbs.add_parser("corner", help="read the kit Liberty of a corner and choose the time step")
     verb.add_argument("corner")
-    verb.add_argument("--net", default="bus4", help="net whose reference delays set the time step")
+    verb.add_argument("--net", action="append", required=True,
+                      help="a net whose reference delays set the time step; give each net of the study")
     verb.add_argument("-j", "--jobs", type=int, default=default_jobs())
-    verb.set_defaults(module="liberty")
+    verb.set_defaults(module="step")
 
     verb = verbs.add_parser("draw", help="write the DEF of a net and draw it in Magic")
     verb.add_argument("net")
@@ -37,7 +39,7 @@ def parser():
     verb = verbs.add_parser("study", help="sweep the order of a method and write the lowest passing model")
     verb.add_argument("net")
     verb.add_argument("--corner", default="ss_100C_1v40")
-    verb.add_argument("--method", default="prima", choices=["prima"])
+    verb.add_argument("--method", default="prima", choices=sorted(METHODS))
     verb.add_argument("--cell", default="sky130_fd_sc_hd__buf_8")
     verb.add_argument("-j", "--jobs", type=int, default=default_jobs())
     verb.set_defaults(module="study")
@@ -58,6 +60,10 @@ def main(argv=None):
     except IpmorError as error:
         print(f"ipmor {args.verb}: error: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        print(f"ipmor {args.verb}: interrupted; its ngspice runs were ended and its run folders removed",
+              file=sys.stderr)
+        return 130
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ from pathlib import Path
 from . import IpmorError
 from .corners import BUILD, ROOT, corner, net_dir, pdk_root, spef_path
 from .layout import def_text, load_net, magic_spice_path, path_points, run_logged, tech_lef, tool
+from .spef import read_spef
 
 EXTRACT_TCL = ROOT / "tcl" / "extract.tcl"
 
@@ -18,7 +19,6 @@ COUPLING_THRESHOLD_FF = 0.0
 
 CAPACITANCE_LIMIT = 0.15
 SPICE_SCALE = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "": 1e15}
-SPEF_C_UNITS = {"FF": 1.0, "PF": 1e3, "NF": 1e6}
 
 
 def rules_file(rc):
@@ -38,9 +38,10 @@ def check_drawn(net, def_path):
         raise IpmorError(f"{def_path}: does not match {net.source} (run ipmor draw {net.name})")
 
 
-def openrcx(net, def_path, spef, rc, log):
+def openrcx(net, def_path, spef, rc, log, openroad=None):
     if not EXTRACT_TCL.is_file():
         raise IpmorError(f"{EXTRACT_TCL}: OpenROAD script is missing")
+    openroad = openroad or tool("openroad")
     env = dict(
         os.environ,
         IPMOR_LEF=str(tech_lef(rc)),
@@ -51,7 +52,7 @@ def openrcx(net, def_path, spef, rc, log):
         IPMOR_COUPLING_THRESHOLD=f"{COUPLING_THRESHOLD_FF:g}",
     )
     Path(spef).unlink(missing_ok=True)
-    command = [tool("openroad"), "-exit", "-no_init", "-no_splash", str(EXTRACT_TCL)]
+    command = [openroad, "-exit", "-no_init", "-no_splash", str(EXTRACT_TCL)]
     code, lines = run_logged(command, Path(log), env, f"extract {net.name}")
 
     trouble = [line for line in lines if re.match(r"\s*(\[(WARNING|ERROR|CRITICAL)|Error|ipmor-error)", line)]
@@ -62,104 +63,7 @@ def openrcx(net, def_path, spef, rc, log):
         raise IpmorError(f"{spef}: OpenROAD did not write it (log {log})")
 
 
-# SPEF reading
-
-HEADER = {
-    "*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW", "*DIVIDER",
-    "*DELIMITER", "*BUS_DELIMITER", "*T_UNIT", "*C_UNIT", "*R_UNIT", "*L_UNIT",
-}
-
-
-def read_spef(path):
-    """Per net: the *D_NET total, ground and coupling sums in fF, ports, nodes and resistor count."""
-    path = Path(path)
-    if not path.is_file():
-        raise IpmorError(f"{path}: no SPEF")
-    names, nets = {}, {}
-    scale = None
-    section = None
-    current = None
-
-    def refuse(reason):
-        raise IpmorError(f"{path}:{line_number}: {reason}")
-
-    def number(text):
-        try:
-            return float(text)
-        except ValueError:
-            refuse(f"{text!r} is not a number")
-
-    def resolve(node):
-        head, colon, tail = node.partition(":")
-        return names.get(head, head) + colon + tail
-
-    for line_number, raw in enumerate(path.read_text().splitlines(), 1):
-        fields = raw.split()
-        if not fields or fields[0].startswith("//"):
-            continue
-        keyword = fields[0]
-
-        # header and top-level sections
-        if keyword in HEADER and current is None:
-            if keyword == "*C_UNIT":
-                if len(fields) != 3 or fields[2].upper() not in SPEF_C_UNITS:
-                    refuse(f"unknown capacitance unit {raw.strip()!r}")
-                scale = number(fields[1]) * SPEF_C_UNITS[fields[2].upper()]
-        elif keyword in ("*NAME_MAP", "*PORTS") and current is None:
-            section = keyword
-        elif keyword == "*D_NET":
-            if current is not None:
-                refuse("*D_NET inside another *D_NET")
-            if len(fields) != 3:
-                refuse("garbled *D_NET line")
-            if scale is None:
-                refuse("*D_NET before *C_UNIT")
-            current = nets[names.get(fields[1], fields[1])] = {
-                "total_ff": number(fields[2]) * scale,
-                "ground_ff": 0.0,
-                "coupling_ff": 0.0,
-                "ports": [],
-                "nodes": set(),
-                "resistors": 0,
-                "couplings": [],
-            }
-            section = None
-
-        # sections of one net
-        elif keyword in ("*CONN", "*CAP", "*RES") and current is not None:
-            section = keyword
-        elif keyword == "*END" and current is not None:
-            current, section = None, None
-        elif section == "*CONN" and keyword in ("*P", "*I") and len(fields) >= 3:
-            current["ports"].append(resolve(fields[1]))
-        elif section == "*CAP" and len(fields) == 3:
-            current["ground_ff"] += number(fields[2]) * scale
-            current["nodes"].add(resolve(fields[1]))
-        elif section == "*CAP" and len(fields) == 4:
-            current["coupling_ff"] += number(fields[3]) * scale
-            current["couplings"].append((resolve(fields[1]), resolve(fields[2]), number(fields[3]) * scale))
-        elif section == "*RES" and len(fields) == 4:
-            if number(fields[3]) <= 0:
-                refuse(f"resistance {fields[3]} is not positive")
-            current["resistors"] += 1
-            current["nodes"].update(resolve(node) for node in fields[1:3])
-
-        # name map and ports
-        elif section == "*NAME_MAP" and current is None and len(fields) == 2 and keyword.startswith("*"):
-            names[keyword] = fields[1]
-        elif section == "*PORTS" and current is None and len(fields) >= 2:
-            continue
-        else:
-            refuse(f"unparsed line {raw.strip()!r}")
-
-    if current is not None:
-        raise IpmorError(f"{path}: the last *D_NET has no *END")
-    if not nets:
-        raise IpmorError(f"{path}: no *D_NET section")
-    return nets
-
-
-def check_spef(net, nets, path):
+def check_spef(net, network, path):
     """Every DEF net is present with all of its pins and a node at every path point.
 
     A piece that carries via stacks has a few more nodes, at most one per layer of each stack.
@@ -167,11 +71,11 @@ def check_spef(net, nets, path):
     pins = net.pins()
     points_at = [point for point, _ in net.crossings()]
     for piece in net.pieces():
-        if piece.name not in nets:
+        if piece.name not in network.nets:
             raise IpmorError(f"{path}: no *D_NET for net {piece.name}")
-        found = nets[piece.name]
+        found = network.nets[piece.name]
         expected = {pin.name for pin in pins if pin.piece == piece.name}
-        missing = sorted(expected - set(found["ports"]))
+        missing = sorted(expected - found["pins"])
         if missing:
             raise IpmorError(f"{path}: net {piece.name} has no *CONN entry for {', '.join(missing)}")
         points = sum(len(path_points(wire, net.ports, net.path_step, points_at)) for wire in piece.wires)
@@ -182,25 +86,16 @@ def check_spef(net, nets, path):
             raise IpmorError(f"{path}: net {piece.name} has {len(found['nodes'])} nodes, but its {given}")
 
 
-def net_totals(net, nets):
+def net_totals(net, network):
     """Total capacitance of each signal net in fF over its pieces, without coupling between its own pieces."""
-    owner = {}
-    for piece in net.pieces():
-        owner[piece.name] = piece.wires[0].net
-    for pin in net.pins():
-        owner[pin.name] = owner[pin.piece]
-
-    def net_of(node):
-        head = node.split(":", 1)[0]
-        return owner.get(head, head)
-
+    owner = {piece.name: piece.wires[0].net for piece in net.pieces()}
     totals = {}
     for piece in net.pieces():
-        found = nets[piece.name]
         name = owner[piece.name]
-        inner = sum(value for first, second, value in found["couplings"]
-                    if net_of(first) == name and net_of(second) == name)
-        totals[name] = totals.get(name, 0.0) + found["total_ff"] - inner
+        totals[name] = totals.get(name, 0.0) + network.totals[piece.name] * 1e15
+    for _, _, first, second, value in network.couplings:
+        if first in owner and second in owner and owner[first] == owner[second]:
+            totals[owner[first]] -= 2 * value * 1e15
     return totals
 
 
@@ -271,8 +166,11 @@ def compare(magic, openrcx, limit=CAPACITANCE_LIMIT):
 
 
 def write_comparison(result, path):
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(json.dumps(result, indent=2) + "\n")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(json.dumps(result, indent=2) + "\n")
+    partial.replace(path)
 
 
 def check_capacitance(result, path):
@@ -288,27 +186,31 @@ def run(args):
     conditions = corner(args.corner)
     rc = conditions["rc"]
     net = load_net(args.net)
+    openroad = tool("openroad")
     workdir = net_dir(net.name)
     def_path = BUILD / "nets" / f"{net.name}.def"
     spef = spef_path(net.name, args.corner)
+    partial = spef.with_name(spef.name + ".partial")
     log = workdir / f"openrcx.{rc}.log"
 
+    # the SPEF is written beside the old one and moved into place once it is read and checked
     check_drawn(net, def_path)
-    openrcx(net, def_path, spef, rc, log)
-    # a refused SPEF is removed, so make does not take it as up to date
     try:
-        nets = read_spef(spef)
-        check_spef(net, nets, spef)
+        openrcx(net, def_path, partial, rc, log, openroad)
+        network = read_spef(partial, supply=net.supply, pins=net.spef_pins())
+        check_spef(net, network, spef)
     except IpmorError:
-        spef.unlink(missing_ok=True)
+        partial.unlink(missing_ok=True)
         raise
-    nodes = ", ".join(f"{piece.name} {len(nets[piece.name]['nodes'])}" for piece in net.pieces())
+    partial.replace(spef)
+    nodes = ", ".join(f"{piece.name} {len(network.nets[piece.name]['nodes'])}" for piece in net.pieces())
     print(f"extract {net.name}: {spef.relative_to(ROOT)} nodes per net: {nodes}", flush=True)
+    print(f"extract {net.name}: {network.size} free nodes and {len(network.ports)} ports as the model reads them",
+          flush=True)
 
     # magic against openrcx
     magic = read_magic(magic_spice_path(workdir, rc), net)
-    openrcx_totals = net_totals(net, nets)
-    result = compare(magic, openrcx_totals)
+    result = compare(magic, net_totals(net, network))
     result.update(net=net.name, corner=args.corner, rc=rc)
     target = workdir / "capacitance.json"
     write_comparison(result, target)
@@ -318,7 +220,7 @@ def run(args):
         f"{worst['diff_pct']:.1f}% (limit {result['limit_pct']:g}%), {target.relative_to(ROOT)}",
         flush=True,
     )
-    # a miss is listed in signoff/pending and judged by the tests, so the flow goes on to the study
+    # a miss is listed in signoff/pending by net and judged by the tests, so the flow goes on to the study
     for name in result["misses"]:
         print(f"extract {net.name}: MISS {name} Magic {result['nets'][name]['magic_ff']:.1f} fF against OpenRCX "
               f"{result['nets'][name]['openrcx_ff']:.1f} fF ({result['nets'][name]['diff_pct']:.1f}%)", flush=True)

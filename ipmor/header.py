@@ -212,3 +212,23 @@ def cell_netlist(cells, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def subckt_pins(path, cell):
+    """Pin names of a .subckt in a netlist file, in order, with its continuation lines."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise IpmorError(f"{path}: cannot read the cell netlist ({error.strerror})") from None
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            pins = words[2:]
+            for later in lines[number + 1:]:
+                if not later.startswith("+"):
+                    break
+                pins += later[1:].split()
+            return [pin for pin in pins if "=" not in pin]
+    raise IpmorError(f"{path}: no .subckt {cell}")

@@ -588,8 +588,11 @@ def magic_spice_path(workdir, rc):
     return Path(workdir) / f"magic.{rc}.spice"
 
 
-def draw(net, def_path, mag_path, gds_path, workdir):
-    """Magic reads the DEF, checks DRC, extracts lumped capacitance per rc corner and saves the layout."""
+def draw(net, def_path, workdir, magic):
+    """Magic reads the DEF, checks DRC, extracts lumped capacitance per rc corner and saves the layout.
+
+    Every output goes into workdir, which the caller moves into place once the stage has passed.
+    """
     kit = pdk_root()
     rcfile = kit / "libs.tech/magic/sky130A.magicrc"
     if not rcfile.is_file():
@@ -597,9 +600,9 @@ def draw(net, def_path, mag_path, gds_path, workdir):
     if not DRAW_TCL.is_file():
         raise IpmorError(f"{DRAW_TCL}: Magic script is missing")
     styles = magic_styles()
-    outputs = [Path(gds_path)] + [magic_spice_path(workdir, rc) for rc in styles]
-    for path in [Path(mag_path)] + outputs:
-        path.unlink(missing_ok=True)
+    workdir = Path(workdir)
+    mag_path, gds_path = workdir / f"{net.name}.mag", workdir / f"{net.name}.gds"
+    outputs = [gds_path] + [magic_spice_path(workdir, rc) for rc in styles]
 
     # magic takes only layer and via shapes from the tech LEF, and these are
     # the same in the three kit LEFs, so the nominal one serves every corner
@@ -608,58 +611,117 @@ def draw(net, def_path, mag_path, gds_path, workdir):
         IPMOR_LEF=str(tech_lef("nom")),
         IPMOR_DEF=str(Path(def_path).resolve()),
         IPMOR_CELL=net.name,
-        IPMOR_MAG=str(Path(mag_path).resolve()),
-        IPMOR_GDS=str(Path(gds_path).resolve()),
+        IPMOR_MAG=str(mag_path.resolve()),
+        IPMOR_GDS=str(gds_path.resolve()),
         IPMOR_GENERATOR=GENERATOR,
-        IPMOR_WORKDIR=str(Path(workdir).resolve()),
+        IPMOR_WORKDIR=str(workdir.resolve()),
         IPMOR_STYLES=" ".join(f"{rc} {{{style}}}" for rc, style in styles.items()),
     )
-    log = Path(workdir) / "draw.log"
-    command = [tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rcfile), str(DRAW_TCL)]
+    log = workdir / "draw.log"
+    command = [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(DRAW_TCL)]
     code, lines = run_logged(command, log, env, f"draw {net.name}")
 
     # fail on a DEF or LEF read error, because magic reads past it and would
     # then hold other geometry than OpenROAD
     troubles = [line.strip() for line in lines if re.match(r"(DEF|LEF) read.*\((Error|Warning)\)", line)]
     if troubles:
-        raise IpmorError(f"{def_path}: {troubles[0]} (log {log})")
+        raise IpmorError(f"{net.source}: {troubles[0]} (log {log})")
     rules = [line.split(" ", 1)[1] for line in lines if line.startswith("ipmor-drc: ")]
     if rules:
-        raise IpmorError(f"{def_path}: DRC errors (count and rule): {'; '.join(rules)} (log {log})")
+        raise IpmorError(f"{net.source}: DRC errors (count and rule): {'; '.join(rules)} (log {log})")
     errors = [line.split(" ", 1)[1] for line in lines if line.startswith("ipmor-error: ")]
     if code != 0 or errors:
         reason = errors[-1] if errors else f"Magic exited with code {code}"
         raise IpmorError(f"{log}: {reason}")
 
     # outputs
-    if not Path(mag_path).is_file() or f"string generator {GENERATOR}" not in Path(mag_path).read_text():
+    if not mag_path.is_file() or f"string generator {GENERATOR}" not in mag_path.read_text():
         raise IpmorError(f"{mag_path}: Magic did not save it with its generator property (log {log})")
     for path in outputs:
         if not path.is_file():
             raise IpmorError(f"{path}: Magic did not write it (log {log})")
+    for rc in styles:
+        check_connectivity(net, workdir / f"magic_{rc}" / f"{net.name}.ext")
 
     # magic stamps the save time; it is pinned so the committed layout changes only with its geometry
-    text = Path(mag_path).read_text()
-    Path(mag_path).write_text(re.sub(r"^timestamp \d+$", "timestamp 0", text, count=1, flags=re.M))
+    text = mag_path.read_text()
+    mag_path.write_text(re.sub(r"^timestamp \d+$", "timestamp 0", text, count=1, flags=re.M))
+
+
+def check_connectivity(net, path):
+    """Magic's extracted nodes against the net definition: one node per net, and no two nets on one node."""
+    if not path.is_file():
+        raise IpmorError(f"{path}: Magic wrote no extraction")
+    parent = {}
+
+    def find(name):
+        parent.setdefault(name, name)
+        while parent[name] != name:
+            parent[name] = parent[parent[name]]
+            name = parent[name]
+        return name
+
+    for line in path.read_text(errors="replace").splitlines():
+        words = re.findall(r'"([^"]*)"', line)
+        if line.startswith("node ") and words:
+            find(words[0])
+        elif line.startswith("equiv ") and len(words) == 2:
+            parent[find(words[0])] = find(words[1])
+
+    owner = {piece.name: piece.wires[0].net for piece in net.pieces()}
+    nodes = {}
+    for pin in net.pins():
+        if pin.name not in parent:
+            raise IpmorError(f"{net.source}: pin {pin.name} has no label in Magic's extraction {path}")
+        nodes.setdefault(owner[pin.piece], {}).setdefault(find(pin.name), []).append(pin.name)
+    for name, found in nodes.items():
+        if len(found) > 1:
+            parts = [pins[0] for pins in found.values()]
+            raise IpmorError(f"{net.source}: net {name} falls apart in the layout ({' and '.join(parts[:2])} "
+                             f"are on different nodes)")
+    seen = {}
+    for name, found in nodes.items():
+        node = next(iter(found))
+        if node in seen:
+            raise IpmorError(f"{net.source}: nets {seen[node]} and {name} are shorted in the layout")
+        seen[node] = name
 
 
 def run(args):
     started = time.monotonic()
     net = load_net(args.net)
+    magic = tool("magic")
     workdir = net_dir(net.name)
-    workdir.mkdir(parents=True, exist_ok=True)
+    staging = workdir / "staging"
+    shutil.rmtree(staging, ignore_errors=True)
+    staging.mkdir(parents=True)
     def_path = BUILD / "nets" / f"{net.name}.def"
     mag_path = NETS / f"{net.name}.mag"
     gds_path = BUILD / "nets" / f"{net.name}.gds"
 
-    write_def(net, def_path)
+    staged = write_def(net, staging / f"{net.name}.def")
     rails = net.rails.count if net.rails else 0
     print(
-        f"draw {net.name}: wrote {def_path.relative_to(ROOT)} "
-        f"({len(net.pieces())} nets, {len(net.pins())} pins, {len(net.crossings())} via stacks, {rails} rails)",
+        f"draw {net.name}: wrote the DEF ({len(net.pieces())} nets, {len(net.pins())} pins, "
+        f"{len(net.crossings())} via stacks, {rails} rails)",
         flush=True,
     )
+    try:
+        draw(net, staged, staging, magic)
+    except IpmorError:
+        shutil.rmtree(staging, ignore_errors=True)
+        raise
 
-    draw(net, def_path, mag_path, gds_path, workdir)
-    print(f"draw {net.name}: done in {time.monotonic() - started:.1f} s", flush=True)
+    # every output moves into place only after the whole stage has passed
+    for rc in magic_styles():
+        shutil.rmtree(workdir / f"magic_{rc}", ignore_errors=True)
+        (staging / f"magic_{rc}").replace(workdir / f"magic_{rc}")
+        magic_spice_path(staging, rc).replace(magic_spice_path(workdir, rc))
+    (staging / "draw.log").replace(workdir / "draw.log")
+    (staging / f"{net.name}.gds").replace(gds_path)
+    (staging / f"{net.name}.mag").replace(mag_path)
+    staged.replace(def_path)
+    shutil.rmtree(staging, ignore_errors=True)
+    print(f"draw {net.name}: wrote {def_path.relative_to(ROOT)}, {mag_path.relative_to(ROOT)} and "
+          f"{gds_path.relative_to(ROOT)} in {time.monotonic() - started:.1f} s", flush=True)
     return 0

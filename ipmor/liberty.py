@@ -2,8 +2,6 @@ import json
 import math
 import os
 import re
-import resource
-import time
 from decimal import Decimal
 from pathlib import Path
 
@@ -310,23 +308,3 @@ def load_corner(name):
     if data["corner"] != name:
         raise IpmorError(f"{path}: the corner file is for {data['corner']}, not {name}")
     return data
-
-
-def run(args):
-    name = args.corner
-    corner(name)
-    source = liberty_path(name)
-    print(f"corner {name}: reading {kit_text(source)}", flush=True)
-    start = time.perf_counter()
-    data = read_corner(name, DRIVERS, RECEIVERS)
-    peak = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024
-    print(f"corner {name}: read {len(DRIVERS)} driver cells and {len(RECEIVERS)} receiver pins "
-          f"in {time.perf_counter() - start:.1f} s, peak memory {peak:.0f} MB", flush=True)
-
-    from .step import choose_step
-    data["max_step_s"] = choose_step(data, args.net, args.jobs)
-    print(f"corner {name}: maximum time step {data['max_step_s'] * 1e12:g} ps", flush=True)
-
-    target = corner_file(name)
-    write_corner(data, target)
-    print(f"corner {name}: wrote {target}", flush=True)

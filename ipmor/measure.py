@@ -1,9 +1,11 @@
+import statistics
 from pathlib import Path
 
 import numpy as np
 
 from . import IpmorError
 
+FIGURES = {"bus": ("delay", "slew", "wire"), "mesh": ("delay", "slew", "droop")}
 FLOOR = 40e-12
 DROOP_FLOOR = 0.02
 BOUND = 5.0
@@ -140,3 +142,40 @@ def worst(errors):
 
 def passes(error, bound=BOUND):
     return error <= bound
+
+
+def compare(reference, model, vdd=None):
+    """Errors of every point and figure of a model against the reference; both hold exactly the same points."""
+    extra = sorted(set(model) - set(reference))
+    if extra:
+        raise IpmorError(f"point {extra[0]} is in the model's results but not in the reference's")
+    errors = {}
+    missed = []
+    for point, values in reference.items():
+        if point not in model:
+            raise IpmorError(f"point {point} is missing from the model's results")
+        for figure, value in values.items():
+            if figure == "window":
+                continue
+            if figure not in model[point]:
+                raise IpmorError(f"the model has no {figure} at {point}")
+            if value is None:
+                raise IpmorError(f"the reference never crosses a threshold at {point} ({figure})")
+            if figure == "droop":
+                if vdd is None:
+                    raise IpmorError("a droop error needs the supply voltage")
+                errors.setdefault(figure, {})[point] = droop_error_pct(model[point][figure], value, vdd)
+                continue
+            if model[point][figure] is None:
+                missed.append(f"{point} ({figure})")
+            errors.setdefault(figure, {})[point] = error_pct(model[point][figure], value, values["window"])
+    return errors, missed
+
+
+def summary(errors):
+    result = {}
+    for figure, values in errors.items():
+        point, largest = worst(values)
+        result[figure] = {"worst": largest, "median": statistics.median(values.values()), "point": point}
+    result["passes"] = all(passes(result[figure]["worst"]) for figure in errors)
+    return result

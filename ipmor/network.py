@@ -8,6 +8,9 @@ from . import IpmorError
 
 PIVOT = 1e-12
 
+# driver ports of a floating bus are tied to the reference by 1 kOhm while a Krylov space is built
+TERMINATION_SIEMENS = 1e-3
+
 
 @dataclass
 class Matrices:
@@ -64,7 +67,7 @@ def assemble(network):
                     roles=[port.role for port in network.ports], nodes=list(network.nodes))
 
 
-def terminated(matrices, conductance=1e-3):
+def terminated(matrices, conductance=TERMINATION_SIEMENS):
     """G with a conductance to the reference at every driver port (Krylov spaces only)."""
     drivers = matrices.B[:, matrices.driver_columns()]
     return matrices.G + sparse.csc_matrix(conductance * drivers @ drivers.T)

@@ -5,6 +5,7 @@ import queue
 import shutil
 import subprocess
 import sys
+import threading
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -26,6 +27,10 @@ MEMORY_PER_WORKER = 2 * 1024 ** 3
 TAP_CURRENT = 0.4e-3
 
 OPPOSITE = {"rise": "fall", "fall": "rise"}
+
+RUNNING = set()
+RUNNING_LOCK = threading.Lock()
+STOPPING = threading.Event()
 
 
 @dataclass(frozen=True)
@@ -50,6 +55,7 @@ class Environment:
     thresholds: dict
     receiver_caps: dict
     sense: str = "positive_unate"
+    driver_pins: tuple = ()
 
 
 @dataclass
@@ -102,6 +108,14 @@ def stimulus_parameters(stimulus, wires, environment):
     return values
 
 
+def driver_line(name, environment, input_node, output_node, supply_node):
+    """An instance of the driver cell, its pins in the order of the cell's .subckt."""
+    if not environment.driver_pins:
+        raise IpmorError(f"no pin order of cell {environment.cell}")
+    nodes = {"input": input_node, "output": output_node, "ground": "0", "supply": supply_node}
+    return f"X{name} {' '.join(nodes[pin] for pin in environment.driver_pins)} {environment.cell}"
+
+
 def control_runs(session, parameters, saved, write):
     """The .control lines of a session: one transient and raw file per stimulus."""
     step = _number(session.environment.step)
@@ -140,7 +154,7 @@ def deck(session):
         if session.ideal:
             vectors.append(wire.driver)
         else:
-            drivers.append(f"Xdriver{k} in{k} 0 0 vpwr vpwr {wire.driver} {environment.cell}")
+            drivers.append(driver_line(f"driver{k}", environment, f"in{k}", wire.driver, "vpwr"))
             vectors += [f"in{k}", wire.driver]
         for receiver in wire.receivers:
             receivers.append(f"Cload_{receiver} {receiver} 0 {{c{k}}}")
@@ -195,7 +209,7 @@ def mesh_deck(session):
             vectors.append(tap.name)
             continue
         drivers.append(f"Vin{k} in{k} 0 PWL(0 {{a{k}}} {_number(START)} {{a{k}}} {{{_number(START)}+r{k}}} {{b{k}}})")
-        drivers.append(f"Xdriver{k} in{k} 0 0 {tap.name} {tap.name} out{k} {environment.cell}")
+        drivers.append(driver_line(f"driver{k}", environment, f"in{k}", f"out{k}", tap.name))
         loads.append(f"Cload{k} out{k} 0 {_number(load)}")
         vectors += [f"in{k}", f"out{k}", tap.name]
 
@@ -268,16 +282,78 @@ def _measure_stimulus(path, stimulus, wires, environment, stop):
     return points
 
 
+def expected_points(session):
+    """Names of the points that a session must measure: every switching receiver, or every tap."""
+    names = set()
+    for stimulus in session.stimuli:
+        if session.kind == "mesh":
+            names |= {f"{stimulus.name}/{tap.name}" for tap in session.wires}
+        elif not session.ideal:
+            for k in stimulus.switching():
+                names |= {f"{stimulus.name}/{receiver}" for receiver in session.wires[k].receivers}
+    return names
+
+
+def cached(path, session):
+    """Points and seconds of a cache entry, or None with a line naming an entry that can't be used."""
+    if not path.is_file():
+        return None
+    try:
+        stored = json.loads(path.read_text())
+        points, seconds = stored["points"], float(stored["seconds"])
+        if not isinstance(points, dict) or set(points) != expected_points(session):
+            raise ValueError("its points are not those of the session")
+    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError) as error:
+        print(f"play-back: cache entry {path} of {session.name} is unreadable ({error}); running again",
+              file=sys.stderr, flush=True)
+        return None
+    return points, seconds
+
+
+def write_cache(path, session):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}.partial")
+    partial.write_text(json.dumps({"deck": session.name, "points": session.results, "seconds": session.seconds},
+                                  indent=1, sort_keys=True))
+    partial.replace(path)
+
+
+def run_ngspice(folder, log):
+    """ngspice in batch mode in a run folder, ended at once when the run is interrupted."""
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as handle:
+        if STOPPING.is_set():
+            raise IpmorError(f"{folder}: not started, the run is being stopped")
+        process = subprocess.Popen([tool("ngspice"), "-b", "deck.sp"], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
+        with RUNNING_LOCK:
+            RUNNING.add(process)
+        try:
+            return process.wait()
+        finally:
+            with RUNNING_LOCK:
+                RUNNING.discard(process)
+
+
+def tool(name):
+    found = shutil.which(name)
+    if not found:
+        raise IpmorError(f"{name}: not found on PATH")
+    return found
+
+
 def run_session(session, folder):
     """Run one session in a worker's folder; results per point, from the cache where it holds them."""
     environment = session.environment
+    for path, what in ((environment.header, "corner header"), (environment.cells, "cell netlist")):
+        if not Path(path).is_file():
+            raise IpmorError(f"{path}: no {what} for session {session.name}")
     text = deck(session)
     key = cache_key(text, [environment.header, environment.cells, session.network], environment.thresholds)
     cache = BUILD / "cache" / f"{key}.json"
-    if cache.is_file():
-        stored = json.loads(cache.read_text())
-        session.results = stored["points"]
-        session.seconds = stored["seconds"]
+    found = cached(cache, session)
+    if found is not None:
+        session.results, session.seconds = found
         return session
 
     folder = Path(folder)
@@ -290,10 +366,7 @@ def run_session(session, folder):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "deck.sp").write_text(text)
     log = folder / "deck.log"
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=env).returncode
+    status = run_ngspice(folder, log)
     output = log.read_text(errors="replace")
     failed = [line for line in output.splitlines() if line.lower().startswith("error")
               or "simulation(s) aborted" in line.lower() or "timestep too small" in line.lower()]
@@ -310,39 +383,52 @@ def run_session(session, folder):
     for stimulus in session.stimuli:
         raw = folder / f"{stimulus.name}.raw"
         if session.kind == "mesh":
-            found = measure_mesh(raw, stimulus, session.wires, environment, session_stop(session, stimulus),
-                                 session.ideal)
-            points.update(found)
-            raw.unlink()
-            continue
-        if session.ideal:
-            continue
-        points.update(_measure_stimulus(raw, stimulus, session.wires, environment,
-                                        stop_time(stimulus, environment.thresholds)))
-        raw.unlink()
+            points.update(measure_mesh(raw, stimulus, session.wires, environment, session_stop(session, stimulus),
+                                       session.ideal))
+        elif not session.ideal:
+            points.update(_measure_stimulus(raw, stimulus, session.wires, environment,
+                                            stop_time(stimulus, environment.thresholds)))
+        raw.unlink(missing_ok=True)
+    if set(points) != expected_points(session):
+        raise IpmorError(f"session {session.name}: measured {len(points)} points, not the "
+                         f"{len(expected_points(session))} of its stimuli; log {log}")
     session.results = points
     session.seconds = sum(seconds) / len(seconds)
-    cache.parent.mkdir(parents=True, exist_ok=True)
-    cache.write_text(json.dumps({"deck": session.name, "points": points, "seconds": session.seconds},
-                                indent=1, sort_keys=True))
+    write_cache(cache, session)
     return session
 
 
-def worker_count(jobs):
-    if jobs is None or jobs < 1:
+def memory_bytes(path="/proc/meminfo"):
+    try:
+        with open(path) as handle:
+            return next(int(line.split()[1]) * 1024 for line in handle if line.startswith("MemTotal"))
+    except (OSError, StopIteration, ValueError, IndexError):
+        raise IpmorError(f"{path}: no MemTotal to cap the worker count by") from None
+
+
+def worker_count(jobs, total=None):
+    """Workers by count, one for each 2 GB of memory at the most."""
+    if jobs is None or isinstance(jobs, bool) or jobs < 1:
         raise IpmorError(f"worker count must be at least 1, got {jobs}")
-    with open("/proc/meminfo") as handle:
-        total = next(int(line.split()[1]) * 1024 for line in handle if line.startswith("MemTotal"))
+    total = memory_bytes() if total is None else total
     return max(1, min(jobs, total // MEMORY_PER_WORKER))
 
 
+def stop_running():
+    STOPPING.set()
+    with RUNNING_LOCK:
+        for process in RUNNING:
+            process.kill()
+
+
 def run_sessions(sessions, jobs, label="play-back"):
-    """Run sessions on a pool of workers, each with its own run folder."""
+    """Run sessions on a pool of workers, each with its own run folder, removed when the pool ends."""
     workers = min(worker_count(jobs), max(1, len(sessions)))
     # folders carry the process id, so two runs in one build tree never share one
     folders = queue.Queue()
-    for k in range(workers):
-        folders.put(BUILD / "runs" / f"{os.getpid()}-{k}")
+    made = [BUILD / "runs" / f"{os.getpid()}-{k}" for k in range(workers)]
+    for folder in made:
+        folders.put(folder)
     done = []
     started = clock.monotonic()
 
@@ -353,11 +439,21 @@ def run_sessions(sessions, jobs, label="play-back"):
         finally:
             folders.put(folder)
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    STOPPING.clear()
+    pool = ThreadPoolExecutor(max_workers=workers)
+    try:
         for session in pool.map(work, sessions):
             done.append(session)
             print(f"{label}: {len(done)}/{len(sessions)} sessions, {session.name} "
                   f"({clock.monotonic() - started:.0f} s)", file=sys.stderr, flush=True)
-    while not folders.empty():
-        shutil.rmtree(folders.get(), ignore_errors=True)
+    except BaseException:
+        # an interrupt or a failed session ends every ngspice run of the pool before its folders go
+        pool.shutdown(wait=False, cancel_futures=True)
+        stop_running()
+        pool.shutdown(wait=True)
+        raise
+    finally:
+        pool.shutdown(wait=True)
+        for folder in made:
+            shutil.rmtree(folder, ignore_errors=True)
     return done

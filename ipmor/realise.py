@@ -26,13 +26,29 @@ def _value(number):
 
 
 def subcircuit(model, name, reference="ref"):
-    """SPICE subcircuit of a ReducedModel in the eigenbasis: one node per state."""
-    if len(model.blocks) != 1:
-        raise IpmorError(f"{model.method} model has {len(model.blocks)} blocks; the writer takes one")
+    """SPICE subcircuit of a ReducedModel in the eigenbasis of each block: one node per state.
+
+    Every port has one sense node. Each block injects the sensed current of its input ports
+    into its states and adds its output voltages into the sense nodes of its output ports.
+    """
     ports = list(model.ports)
+    if not model.blocks:
+        raise IpmorError(f"{model.method} model has no block")
+    for number, block in enumerate(model.blocks):
+        unknown = [port for port in (*block.inputs, *block.outputs) if port not in ports]
+        if unknown:
+            raise IpmorError(f"{model.method} model: block {number} names port {unknown[0]}, which the model has not")
+        if block.B.shape != (block.order, len(block.inputs)) or block.L.shape != (block.order, len(block.outputs)):
+            raise IpmorError(f"{model.method} model: block {number} has a port map of the wrong shape")
+    driven = {port for block in model.blocks for port in block.outputs}
+    missing = [port for port in ports if port not in driven]
+    if missing:
+        raise IpmorError(f"{model.method} model: no block adds to the voltage of port {missing[0]}")
+
     lines = [f".subckt {name} {' '.join(ports)} {reference}"]
     root = np.sqrt(STATE_CAP)
     counts = {"capacitors": 0, "resistors": 0, "vccs": 0, "states": 0}
+    sense = {port: f"x{k}" for k, port in enumerate(ports)}
 
     for number, block in enumerate(model.blocks):
         values, vectors = eigenbasis(block)
@@ -50,28 +66,28 @@ def subcircuit(model, name, reference="ref"):
         counts["states"] += len(states)
 
         # port currents into the states
-        for k, port in enumerate(ports):
-            sense = f"x{number}_{k}"
+        for k, port in enumerate(block.inputs):
             for j, state in enumerate(states):
                 gain = inject[j, k] * SENSE
                 if gain != 0.0:
-                    lines.append(f"G{state}_{k} {reference} {state} {port} {sense} {_value(gain)}")
+                    lines.append(f"G{state}_i{ports.index(port)} {reference} {state} {port} {sense[port]} "
+                                 f"{_value(gain)}")
                     counts["vccs"] += 1
 
-        # outputs on helper nodes
-        for k in range(len(ports)):
-            sense = f"x{number}_{k}"
-            lines.append(f"R{sense} {sense} {reference} 1")
-            counts["resistors"] += 1
+        # outputs into the sense nodes
+        for k, port in enumerate(block.outputs):
             for j, state in enumerate(states):
                 gain = output[k, j]
                 if gain != 0.0:
-                    lines.append(f"G{sense}_{j} {reference} {sense} {state} {reference} {_value(gain)}")
+                    lines.append(f"G{state}_o{ports.index(port)} {reference} {sense[port]} {state} {reference} "
+                                 f"{_value(gain)}")
                     counts["vccs"] += 1
 
-    # port sense, 1 mohm in series with the model's port voltage
+    # sense nodes, and 1 mohm in series with the model's port voltage
     for k, port in enumerate(ports):
-        lines.append(f"Gsense{k} {port} {reference} {port} x0_{k} {_value(SENSE)}")
+        lines.append(f"R{sense[port]} {sense[port]} {reference} 1")
+        counts["resistors"] += 1
+        lines.append(f"Gsense{k} {port} {reference} {port} {sense[port]} {_value(SENSE)}")
         counts["vccs"] += 1
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n", counts

@@ -19,6 +19,8 @@ def spice_name(node):
     return re.sub(r"[^A-Za-z0-9_]", "_", node)
 
 
+# the reference shares no code with the model path (spef.py, network.py), so that a fault in
+# either one shows as a disagreement between the reference and the model
 def netlist(spef, subcircuit="reference", supply=SUPPLY, pins=None):
     """SPICE subcircuit text of a SPEF, one element per *RES or *CAP line.
 

@@ -1,3 +1,6 @@
+from .measure import FIGURES
+
+
 def worst_droop(results, pattern=""):
     """The largest peak droop of any tap among the points whose name holds pattern, with its point."""
     found = {point: values["droop"] for point, values in results.items()
@@ -8,12 +11,16 @@ def worst_droop(results, pattern=""):
     return point, found[point]
 
 
-def study_report(path, net, corner, method, rows, model, full_seconds, matrices, run, stimuli, definition,
-                 reference):
+def settings_text(row, names):
+    return ", ".join(f"{name} = {row[name]}" for name in names)
+
+
+def study_report(path, args, outcome, full_seconds, matrices, run, definition, reference, target):
     """Short markdown report of one order sweep."""
+    method = args.method
     name = method.upper() if method == "prima" else method
     mesh = definition.kind == "mesh"
-    figures = ("delay", "slew", "droop") if mesh else ("delay", "slew", "wire")
+    figures = FIGURES[definition.kind]
     if mesh:
         where = ("compared with the full extracted mesh at the output of every switching tap driver and at "
                  "every tap. Delay and slew error is |model - reference| / max(|reference|, 40 ps), droop "
@@ -21,12 +28,13 @@ def study_report(path, net, corner, method, rows, model, full_seconds, matrices,
     else:
         where = ("compared with the full extracted network at every switching receiver. Error is "
                  "|model - reference| / max(|reference|, 40 ps), and the bound is 5%.")
+    names = [key for key in outcome.rows[0] if key not in ("termination_siemens", "order")][:1]
     lines = [
-        f"# {net}: {name} at {corner}",
+        f"# {args.net}: {name} at {args.corner}",
         "",
-        f"The net {net} has {matrices.size} nodes and {len(matrices.ports)} ports. "
-        f"{name} models of block moments m were played back with the transistor-level driver on the "
-        f"{stimuli} stimuli of the selection set and {where}",
+        f"The net {args.net} has {matrices.size} nodes and {len(matrices.ports)} ports. "
+        f"{name} models were played back with {args.cell} on the {len(reference.stimuli)} stimuli of the "
+        f"selection set and {where}",
         "",
         f"These figures were made by `{run['command']}` at commit {run['commit']} on {run['date']}.",
         "",
@@ -43,22 +51,32 @@ def study_report(path, net, corner, method, rows, model, full_seconds, matrices,
         ]
     header = " | ".join(f"{figure} worst % | {figure} median %" for figure in figures)
     lines += [
-        f"| m | order | {header} | C | R | VCCS | network s | speedup | passes |",
-        "|" + "---|" * (2 + 2 * len(figures) + 6),
+        f"| {' | '.join(names)} | order | {header} | C | R | VCCS | network s | speedup | passes |",
+        "|" + "---|" * (len(names) + 1 + 2 * len(figures) + 6),
     ]
-    for row in rows:
+    for row in outcome.rows:
         cells = " | ".join(f"{row[f'{figure}_worst']:.2f} | {row[f'{figure}_median']:.2f}" for figure in figures)
         lines.append(
-            f"| {row['moments']} | {row['order']} | {cells} | {row['capacitors']} | {row['resistors']} "
-            f"| {row['vccs']} | {row['network_s']:.4f} | {row['speedup']:.2f} | {'yes' if row['passes'] else 'no'} |")
-    chosen = next(row for row in rows if row["passes"])
-    worst = ", ".join(f"{chosen[f'{figure}_worst']:.2f}% ({figure})" for figure in figures)
+            f"| {' | '.join(str(row[key]) for key in names)} | {row['order']} | {cells} | {row['capacitors']} "
+            f"| {row['resistors']} | {row['vccs']} | {row['network_s']:.4f} | {row['speedup']:.2f} "
+            f"| {'yes' if row['passes'] else 'no'} |")
+    lines.append("")
+    if outcome.model is None:
+        lines.append(f"No {name} model meets the bound on the selection set, so none is written.")
+    else:
+        chosen = outcome.row
+        worst = ", ".join(f"{chosen[f'{figure}_worst']:.2f}% ({figure})" for figure in figures)
+        check = ", ".join(f"{outcome.check[figure]:.2f}% ({figure})" for figure in figures)
+        lines.append(f"The lowest passing order is {chosen['order']} ({settings_text(chosen, names)}). Its worst "
+                     f"selection-set errors are {worst}. Played once on the {outcome.check_points} points of the "
+                     f"check set, its worst errors are {check}.")
+        if outcome.written:
+            lines.append(f"It is written to `{target.relative_to(target.parents[3])}`.")
+        else:
+            lines.append("It misses the check set, so it is not written and stands on the pending list.")
     driven = ("ideal current steps of 0.4 mA at the switching taps" if mesh
               else "ideal ramps at the driver ports")
     lines += [
-        "",
-        f"The lowest passing order is {chosen['order']} (m = {chosen['moments']}), which is written to "
-        f"`models/{corner}/{net}.toml`. Its worst selection-set errors are {worst}.",
         "",
         f"Network time is the ngspice transient time per stimulus with {driven} and no transistor cells. "
         f"The full network took {full_seconds:.4f} s per stimulus, and speedup is that time over the "

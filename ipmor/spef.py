@@ -37,6 +37,7 @@ class Network:
     supply: tuple = ()
     grounded_resistors: list = field(default_factory=list)
     summed: dict = field(default_factory=dict)
+    couplings: list = field(default_factory=list)
 
     def node(self, name):
         if name not in self.index:
@@ -155,7 +156,7 @@ def read_spef(path, supply=("VGND", "VPWR"), pins=None):
             net = resolve(words[1], where)
             if net in network.nets:
                 raise IpmorError(f"{where}: net {net} is listed twice")
-            network.nets[net] = {"ground": 0.0, "ports": [], "pins": set()}
+            network.nets[net] = {"ground": 0.0, "ports": [], "pins": set(), "nodes": set()}
             network.totals[net] = _number(words[2], where) * units["cap"]
             section = None
             continue
@@ -208,9 +209,12 @@ def read_spef(path, supply=("VGND", "VPWR"), pins=None):
             if value < 0:
                 raise IpmorError(f"{where}: negative capacitance {words[-1]}")
             if len(words) == 3:
+                network.nets[net]["nodes"].add(first)
                 grounds.append((first, value, net))
                 continue
             second = resolve(words[2], where)
+            network.nets[net]["nodes"].update(node for node in (first, second)
+                                              if net_of(node) == net or node in network.nets[net]["pins"])
             # a coupling capacitor may be listed under both of its nets: it is one element
             pair = tuple(sorted((first, second)))
             couplings.setdefault(pair, {}).setdefault(net, 0.0)
@@ -227,6 +231,7 @@ def read_spef(path, supply=("VGND", "VPWR"), pins=None):
             for node in (first, second):
                 if net_of(node) != net and node not in network.nets[net]["pins"]:
                     raise IpmorError(f"{where}: resistor {first} {second} leaves net {net}")
+            network.nets[net]["nodes"].update((first, second))
             resistors.append((first, second, value))
             continue
         raise IpmorError(f"{where}: unparsed line: {' '.join(words)}")
@@ -260,6 +265,7 @@ def read_spef(path, supply=("VGND", "VPWR"), pins=None):
         for end in pair:
             if net_of(end) in summed:
                 summed[net_of(end)] += value
+        network.couplings.append((pair[0], pair[1], net_of(pair[0]), net_of(pair[1]), value))
         first, second = (node_of(end) for end in pair)
         if first is None and second is None:
             continue
@@ -335,6 +341,32 @@ def _assemble(network, path, kind="bus"):
         raise IpmorError(f"{path}: node {loose[0]} has no resistor to the rest of its net")
     if kind == "mesh":
         _reach_reference(network, path)
+    else:
+        _connected(network, path)
+
+
+def _connected(network, path):
+    """Every net of a bus is one piece of resistors, so that no wire floats in parts."""
+    parent = {name: name for name in network.nodes}
+
+    def find(name):
+        while parent[name] != name:
+            parent[name] = parent[parent[name]]
+            name = parent[name]
+        return name
+
+    for first, second, _ in network.resistors:
+        parent[find(first)] = find(second)
+    for net, facts in network.nets.items():
+        if net in network.supply:
+            continue
+        parts = {}
+        for node in sorted(facts["nodes"]):
+            if node in parent:
+                parts.setdefault(find(node), node)
+        if len(parts) > 1:
+            named = sorted(parts.values())
+            raise IpmorError(f"{path}: net {net} is not connected: {named[0]} and {named[1]} are in different parts")
 
 
 def _reach_reference(network, path):

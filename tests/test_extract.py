@@ -1,12 +1,14 @@
 import json
 import os
 import re
+import shutil
 from pathlib import Path
 
 import pytest
 
 from conftest import CASES, FIXTURES, ROOT, need_tool, fake_tool
 from ipmor import IpmorError, extract, layout
+from ipmor.spef import read_spef
 
 PAIR = CASES / "pair.toml"
 SPEF = FIXTURES / "pair.max.spef"
@@ -28,6 +30,7 @@ def edited(tmp_path, source, old, new, name=None):
 
 # comparison limit
 
+@pytest.mark.flow
 @pytest.mark.parametrize(
     "magic, passes",
     [(114.99, True), (115.01, False), (85.01, True), (84.99, False)],
@@ -112,16 +115,19 @@ def test_magic_refuses_missing_file_or_net(tmp_path, pair):
 
 # SPEF
 
+def load(path, pair):
+    return read_spef(path, supply=pair.supply, pins=pair.spef_pins())
+
+
 def test_spef_totals_nodes_and_ports(pair):
-    nets = extract.read_spef(SPEF)
-    assert sorted(nets) == ["bus0", "bus1"]
-    bus0 = nets["bus0"]
-    assert bus0["total_ff"] == pytest.approx(15.4478)
-    assert bus0["total_ff"] == pytest.approx(bus0["ground_ff"] + bus0["coupling_ff"], rel=1e-5)
-    assert sorted(bus0["ports"]) == ["bus0_drv", "bus0_far"]
+    network = load(SPEF, pair)
+    assert sorted(network.nets) == ["bus0", "bus1"]
+    bus0 = network.nets["bus0"]
+    assert network.totals["bus0"] == pytest.approx(15.4478e-15)
+    assert network.summed["bus0"] == pytest.approx(network.totals["bus0"], rel=1e-5)
+    assert bus0["pins"] == {"bus0_drv", "bus0_far"}
     assert bus0["nodes"] == {"bus0_drv", "bus0:4", "bus0_far"}
-    assert bus0["resistors"] == 2
-    extract.check_spef(pair, nets, SPEF)
+    extract.check_spef(pair, network, SPEF)
 
 
 @pytest.mark.parametrize(
@@ -129,46 +135,58 @@ def test_spef_totals_nodes_and_ports(pair):
     [
         ("3 *1:4 0.0027314", "3 *1:4 0.00273x", "'0.00273x' is not a number"),
         ("3 *1:4 0.0027314", "3 *1:4", "unparsed line"),
-        ("*C_UNIT 1 PF", "*C_UNIT 1 PICO", "unknown capacitance unit"),
+        ("*C_UNIT 1 PF", "*C_UNIT 1 PICO", "unknown unit 'PICO'"),
         ("*C_UNIT 1 PF\n", "", r"\*D_NET before \*C_UNIT"),
         ("2 *1:4 bus0_far 83.4671", "2 *1:4 bus0_far -83.4671", "resistance -83.4671 is not positive"),
-        ("2 *2:4 bus1_far 83.4671 \n*END", "2 *2:4 bus1_far 83.4671 ", r"last \*D_NET has no \*END"),
+        ("2 *2:4 bus1_far 83.4671 \n*END", "2 *2:4 bus1_far 83.4671 ", r"bus1 has no \*END"),
+        ("3 *1:4 0.0027314", "3 *1:4 1e999", "not finite"),
+        ("*P bus0_far O", "*P bus0_far O\n*P bus0_far O", "pin bus0_far is listed twice"),
+        ("*P bus0_far O", "*P bus0_far O\n*P bus0_tap O", "pin bus0_tap is not in the net definition"),
+        ("2 *1:4 bus0_far 83.4671", "2 *1:4 bus0_side 83.4671", "resistor \\*1:4 bus0_side leaves net bus0|"
+                                                               "bus0_side leaves net bus0"),
+        ("2 *1:4 bus0_far 83.4671", "2 *1:5 bus0_far 83.4671", "net bus0 is not connected: \\*?bus0"),
     ],
 )
-def test_spef_refuses_garbled_lines(tmp_path, old, new, message):
+def test_spef_refuses_garbled_lines(tmp_path, pair, old, new, message):
     path = edited(tmp_path, SPEF, old, new)
     with pytest.raises(IpmorError, match=message) as caught:
-        extract.read_spef(path)
+        load(path, pair)
     assert str(path) in str(caught.value)
 
 
-def test_spef_refuses_missing_file(tmp_path):
-    with pytest.raises(IpmorError, match="no SPEF"):
-        extract.read_spef(tmp_path / "max.spef")
+def test_spef_refuses_missing_file_and_a_byte_past_utf8(tmp_path, pair):
+    with pytest.raises(IpmorError, match="no such SPEF"):
+        load(tmp_path / "max.spef", pair)
+    path = tmp_path / "max.spef"
+    path.write_bytes(SPEF.read_bytes().replace(b"OpenROAD", b"Open\xffROAD"))
+    with pytest.raises(IpmorError, match="not a text SPEF") as caught:
+        load(path, pair)
+    assert str(path) in str(caught.value)
 
 
 def test_spef_check_refuses_a_missing_port(tmp_path, pair):
     path = edited(tmp_path, SPEF, "*P bus1_drv I\n", "")
-    with pytest.raises(IpmorError, match="net bus1 has no \\*CONN entry for bus1_drv"):
-        extract.check_spef(pair, extract.read_spef(path), path)
+    with pytest.raises(IpmorError, match="resistor bus1_drv bus1:4 leaves net bus1"):
+        load(path, pair)
 
 
 def test_spef_check_refuses_a_merged_path_point(tmp_path, pair):
+    # the middle point of bus0 is merged into its far end, capacitors and all
     text = SPEF.read_text()
     merged = text.replace("1 bus0_drv *1:4 83.4671 \n2 *1:4 bus0_far 83.4671 ", "1 bus0_drv bus0_far 166.934 ")
-    merged = merged.replace("3 *1:4 0.0027314\n", "")
+    merged = merged.replace("*1:4", "bus0_far")
     assert merged.count("bus0_drv bus0_far 166.934") == 1
     path = tmp_path / "max.spef"
     path.write_text(merged)
     with pytest.raises(IpmorError, match="net bus0 has 2 nodes, but its DEF path has 3 points"):
-        extract.check_spef(pair, extract.read_spef(path), path)
+        extract.check_spef(pair, load(path, pair), path)
 
 
 def test_spef_check_refuses_a_missing_net(tmp_path, pair):
-    nets = extract.read_spef(SPEF)
-    del nets["bus1"]
+    network = load(SPEF, pair)
+    del network.nets["bus1"]
     with pytest.raises(IpmorError, match=r"no \*D_NET for net bus1"):
-        extract.check_spef(pair, nets, SPEF)
+        extract.check_spef(pair, network, SPEF)
 
 
 # drawn DEF
@@ -189,6 +207,7 @@ def fake_openroad(tmp_path, monkeypatch, body):
     fake_tool(tmp_path, monkeypatch, "openroad", body)
 
 
+@pytest.mark.flow
 @pytest.mark.parametrize(
     "body, message",
     [
@@ -213,6 +232,7 @@ def test_openroad_missing_fails(tmp_path, monkeypatch, pair):
         extract.openrcx(pair, tmp_path / "pair.def", tmp_path / "max.spef", "max", tmp_path / "openrcx.max.log")
 
 
+@pytest.mark.flow
 def test_rules_of_an_unknown_rc_corner_are_refused():
     with pytest.raises(IpmorError, match="no OpenRCX rules for rc nokit"):
         extract.rules_file("nokit")
@@ -226,18 +246,19 @@ def extracted(tmp_path_factory, pair):
     need_tool("openroad")
     folder = tmp_path_factory.mktemp("pair")
     def_path = layout.write_def(pair, folder / "pair.def")
-    layout.draw(pair, def_path, folder / "pair.mag", folder / "pair.gds", folder)
+    layout.draw(pair, def_path, folder, shutil.which("magic"))
     extract.openrcx(pair, def_path, folder / "max.spef", "max", folder / "openrcx.max.log")
     return folder
 
 
+@pytest.mark.flow
 def test_openrcx_keeps_every_path_point_and_port(extracted, pair):
     spef = extracted / "max.spef"
     text = spef.read_text()
-    nets = extract.read_spef(spef)
-    extract.check_spef(pair, nets, spef)
+    network = load(spef, pair)
+    extract.check_spef(pair, network, spef)
     for name in ("bus0", "bus1"):
-        assert nets[name]["nodes"] == {f"{name}_drv", f"{name}:4", f"{name}_far"}
+        assert network.nets[name]["nodes"] == {f"{name}_drv", f"{name}:4", f"{name}_far"}
         assert f"*P {name}_drv I" in text and f"*P {name}_far O" in text
     assert re.search(r"^\*C_UNIT 1 PF$", text, re.M) and re.search(r"^\*R_UNIT 1 OHM$", text, re.M)
 
@@ -249,6 +270,7 @@ def test_openrcx_keeps_every_path_point_and_port(extracted, pair):
     assert resistors == pytest.approx([50.14 * 1.66468] * 4, rel=2e-3)
 
 
+@pytest.mark.flow
 def test_openrcx_lists_coupling_under_both_nets(extracted):
     text = (extracted / "max.spef").read_text()
     coupling = []
@@ -263,25 +285,56 @@ def test_openrcx_lists_coupling_under_both_nets(extracted):
     reason="Magic ngspice(hrhc) gives 19.62 fF per wire against 15.45 fF from OpenRCX max rules, 27.0% apart",
 )
 def test_magic_and_openrcx_agree_on_the_pair(extracted, pair):
-    nets = extract.read_spef(extracted / "max.spef")
     magic = extract.read_magic(extracted / "magic.max.spice", pair)
-    result = extract.compare(magic, {name: nets[name]["total_ff"] for name in pair.signal_nets})
+    result = extract.compare(magic, extract.net_totals(pair, load(extracted / "max.spef", pair)))
     assert result["misses"] == []
 
 
+@pytest.mark.flow
 def test_extract_script_names_no_machine_path():
     script = (ROOT / "tcl" / "extract.tcl").read_text()
     assert os.environ["PDK_ROOT"] not in script and str(ROOT) not in script and str(Path.home()) not in script
 
 
-def test_bus4_capacitance_comparison():
-    path = ROOT / "build" / "nets" / "bus4" / "capacitance.json"
+NETS = sorted(path.stem for path in (ROOT / "nets").glob("*.toml"))
+
+
+@pytest.mark.flow
+@pytest.mark.parametrize("net", NETS)
+def test_capacitance_comparison_of_every_net_matches_its_pending_row(net):
+    # a net that misses the bound is a listed miss: its pending row quotes the measured difference
+    # of each net that misses, and that figure is asserted here so that a change shows
+    path = ROOT / "build" / "nets" / net / "capacitance.json"
     if not path.is_file():
         pytest.fail(f"{path} is missing; run make extract first")
     result = json.loads(path.read_text())
-    assert set(result["nets"]) == {"bus0", "bus1", "bus2", "bus3"}
-    if result["misses"]:
-        worst = result["worst"]
-        # listed in signoff/pending as check:capacitance:bus4
-        pytest.xfail(f"Magic against OpenRCX misses 15% on {', '.join(result['misses'])}, "
-                     f"worst {worst['net']} {worst['diff_pct']:.1f}%")
+    rows = {line.split(maxsplit=1)[0]: line for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.strip()}
+    key = f"check:capacitance:{net}"
+    if not result["misses"]:
+        assert key not in rows
+        return
+    assert key in rows, f"{net} misses on {', '.join(result['misses'])} and has no pending row"
+    for name in result["misses"]:
+        figure = f"{result['nets'][name]['diff_pct']:.1f}%"
+        assert f"{name} {figure}" in rows[key], f"{key} does not quote {name} at {figure}"
+
+
+def test_openroad_missing_fails_before_the_old_spef_goes(tmp_path, monkeypatch):
+    import argparse
+
+    from ipmor import corners
+
+    nets, build = tmp_path / "nets", tmp_path / "build"
+    nets.mkdir()
+    (nets / "pair.toml").write_text((CASES / "pair.toml").read_text())
+    monkeypatch.setattr(layout, "NETS", nets)
+    monkeypatch.setattr(corners, "BUILD", build)
+    monkeypatch.setattr(extract, "BUILD", build)
+    old = build / "nets" / "pair" / "max.spef"
+    old.parent.mkdir(parents=True)
+    old.write_text("old SPEF\n")
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(IpmorError, match="openroad: not found on PATH"):
+        extract.run(argparse.Namespace(net="pair", corner="ss_100C_1v40"))
+    assert old.read_text() == "old SPEF\n"

@@ -12,6 +12,8 @@ from ipmor.header import CELL_NETLIST, MODEL_LIBRARY, cell_netlist, header_facts
 CORNER = "ss_100C_1v40"
 SIGNOFF = Path(__file__).parent / "fixtures" / f"signoff_header_{CORNER}.spice"
 
+pytestmark = pytest.mark.flow
+
 
 def signoff_header(tmp_path, *edits):
     text = SIGNOFF.read_text()

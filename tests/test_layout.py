@@ -1,11 +1,13 @@
+import argparse
 import os
 import re
+import shutil
 from pathlib import Path
 
 import pytest
 
 from conftest import CASES, ROOT, need_tool, fake_tool
-from ipmor import IpmorError, layout
+from ipmor import IpmorError, corners, layout
 
 PAIR = CASES / "pair.toml"
 
@@ -155,6 +157,7 @@ GARBLED = {
 }
 
 
+@pytest.mark.flow
 @pytest.mark.parametrize("case", sorted(GARBLED))
 def test_loader_refuses_garbled_definition(tmp_path, case):
     old, new, message = GARBLED[case]
@@ -175,11 +178,12 @@ def test_loader_refuses_missing_file_and_bad_toml(tmp_path):
 
 # magic
 
+@pytest.mark.flow
 def test_magic_draws_the_pair_case(tmp_path):
     need_tool("magic")
     net = layout.load_net("pair", PAIR)
     def_path = layout.write_def(net, tmp_path / "pair.def")
-    layout.draw(net, def_path, tmp_path / "pair.mag", tmp_path / "pair.gds", tmp_path)
+    layout.draw(net, def_path, tmp_path, shutil.which("magic") or "magic")
     mag = (tmp_path / "pair.mag").read_text()
     assert "string generator ipmor draw" in mag
     assert (tmp_path / "pair.gds").stat().st_size > 0
@@ -187,6 +191,7 @@ def test_magic_draws_the_pair_case(tmp_path):
     assert re.search(r"^C\d+ (bus1_far bus0_far|bus0_far bus1_far) \S+f$", spice, re.M)
 
 
+@pytest.mark.flow
 def test_magic_refuses_spacing_just_under_the_rule(tmp_path):
     need_tool("magic")
     # 0.27 um pitch leaves 0.13 um between the wires, one step under met2.2
@@ -194,10 +199,11 @@ def test_magic_refuses_spacing_just_under_the_rule(tmp_path):
     net = layout.load_net("case", write_case(tmp_path, text))
     def_path = layout.write_def(net, tmp_path / "case.def")
     with pytest.raises(IpmorError, match=r"DRC errors \(count and rule\): \d+ Metal2 spacing < 0.14um \(met2.2\)"):
-        layout.draw(net, def_path, tmp_path / "case.mag", tmp_path / "case.gds", tmp_path)
+        layout.draw(net, def_path, tmp_path, shutil.which("magic") or "magic")
     assert not (tmp_path / "case.mag").exists()
 
 
+@pytest.mark.flow
 def test_magic_refuses_a_def_it_cannot_read(tmp_path):
     need_tool("magic")
     net = layout.load_net("pair", PAIR)
@@ -205,13 +211,14 @@ def test_magic_refuses_a_def_it_cannot_read(tmp_path):
     def_path = tmp_path / "pair.def"
     def_path.write_text(text)
     with pytest.raises(IpmorError, match=r'DEF read, Line \d+ \(Error\): Unknown layer type "met9"'):
-        layout.draw(net, def_path, tmp_path / "pair.mag", tmp_path / "pair.gds", tmp_path)
+        layout.draw(net, def_path, tmp_path, shutil.which("magic") or "magic")
 
 
 def fake_magic(tmp_path, monkeypatch, body):
     fake_tool(tmp_path, monkeypatch, "magic", body)
 
 
+@pytest.mark.flow
 @pytest.mark.parametrize(
     "body, message",
     [
@@ -226,16 +233,59 @@ def test_magic_failure_fails_the_draw(tmp_path, monkeypatch, body, message):
     def_path = layout.write_def(net, tmp_path / "pair.def")
     fake_magic(tmp_path, monkeypatch, body)
     with pytest.raises(IpmorError, match=message):
-        layout.draw(net, def_path, tmp_path / "pair.mag", tmp_path / "pair.gds", tmp_path)
+        layout.draw(net, def_path, tmp_path, shutil.which("magic") or "magic")
 
 
-def test_magic_missing_fails(tmp_path, monkeypatch):
-    net = layout.load_net("pair", PAIR)
-    monkeypatch.setenv("PATH", str(tmp_path))
+def draw_folders(tmp_path, monkeypatch, text):
+    nets, build = tmp_path / "nets", tmp_path / "build"
+    nets.mkdir()
+    (nets / "pair.toml").write_text(text)
+    monkeypatch.setattr(layout, "NETS", nets)
+    monkeypatch.setattr(layout, "BUILD", build)
+    monkeypatch.setattr(corners, "BUILD", build)
+    return nets, build
+
+
+def test_magic_missing_fails_before_any_output_moves(tmp_path, monkeypatch):
+    nets, build = draw_folders(tmp_path, monkeypatch, PAIR.read_text())
+    old = {nets / "pair.mag": "old layout\n", build / "nets" / "pair.def": "old def\n"}
+    for path, text in old.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(IpmorError, match="magic: not found on PATH"):
-        layout.draw(net, tmp_path / "pair.def", tmp_path / "pair.mag", tmp_path / "pair.gds", tmp_path)
+        layout.run(argparse.Namespace(net="pair"))
+    assert all(path.read_text() == text for path, text in old.items())
 
 
+@pytest.mark.flow
+def test_a_short_between_two_nets_is_refused_and_leaves_no_output(tmp_path, monkeypatch):
+    need_tool("magic")
+    text = PAIR.read_text().replace("0.28]", "0.0]")
+    nets, build = draw_folders(tmp_path, monkeypatch, text)
+    with pytest.raises(IpmorError, match="nets bus0 and bus1 are shorted in the layout"):
+        layout.run(argparse.Namespace(net="pair"))
+    assert not (nets / "pair.mag").exists()
+    assert not (build / "nets" / "pair.def").exists()
+    assert not (build / "nets" / "pair" / "magic.max.spice").exists()
+
+
+def test_a_net_in_two_parts_is_refused(tmp_path):
+    net = layout.load_net("pair", PAIR)
+    ext = tmp_path / "pair.ext"
+    ext.write_text('node "bus0_far" 1 2 0 0 m2\nequiv "bus0_far" "bus0"\nnode "bus0_drv" 1 2 0 0 m2\n'
+                   'node "bus1_far" 1 2 0 0 m2\nequiv "bus1_far" "bus1_drv"\n')
+    with pytest.raises(IpmorError, match="net bus0 falls apart in the layout"):
+        layout.check_connectivity(net, ext)
+    ext.write_text('node "bus0_far" 1 2 0 0 m2\nequiv "bus0_far" "bus0_drv"\n')
+    with pytest.raises(IpmorError, match="pin bus1_drv has no label"):
+        layout.check_connectivity(net, ext)
+    ext.write_text('node "bus0_far" 1 2 0 0 m2\nequiv "bus0_far" "bus0_drv"\n'
+                   'node "bus1_far" 1 2 0 0 m2\nequiv "bus1_far" "bus1_drv"\n')
+    layout.check_connectivity(net, ext)
+
+
+@pytest.mark.flow
 def test_draw_script_names_no_machine_path():
     script = (ROOT / "tcl" / "draw.tcl").read_text()
     assert os.environ["PDK_ROOT"] not in script and str(ROOT) not in script and str(Path.home()) not in script

@@ -48,6 +48,7 @@ def quoted(text, key):
 
 # kit file against a second, plain reading of its text
 
+@pytest.mark.flow
 def test_kit_thresholds_and_derate_match_text(kit, kit_text):
     header = kit_text[:kit_text.index("cell (")]
     for name, key in liberty.THRESHOLDS.items():
@@ -55,6 +56,7 @@ def test_kit_thresholds_and_derate_match_text(kit, kit_text):
     assert kit["slew_derate"] == pytest.approx(simple(header, "slew_derate_from_library"), rel=1e-12)
 
 
+@pytest.mark.flow
 def test_kit_receiver_capacitance_matches_text(kit, kit_text):
     cell = block(kit_text, 'cell ("sky130_fd_sc_hd__dfxtp_1")')
     pin = block(cell, 'pin ("D")')
@@ -64,6 +66,7 @@ def test_kit_receiver_capacitance_matches_text(kit, kit_text):
     assert read["rise_capacitance"] != read["fall_capacitance"]
 
 
+@pytest.mark.flow
 def test_kit_table_point_matches_text(kit, kit_text):
     cell = block(kit_text, 'cell ("sky130_fd_sc_hd__buf_8")')
     pin = block(cell, 'pin ("X")')
@@ -77,6 +80,7 @@ def test_kit_table_point_matches_text(kit, kit_text):
     assert read["values"][3][4] != read["values"][4][3]
 
 
+@pytest.mark.flow
 def test_kit_corner_facts(kit):
     assert kit["corner"] == CORNER
     assert kit["vdd"] == pytest.approx(1.4)
@@ -86,6 +90,7 @@ def test_kit_corner_facts(kit):
     assert kit["liberty"] == f"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{CORNER}.lib"
 
 
+@pytest.mark.flow
 def test_kit_driver_arcs(kit):
     assert sorted(kit["arcs"]) == sorted(liberty.DRIVERS)
     for cell, arcs in kit["arcs"].items():
@@ -246,20 +251,23 @@ def test_corner_file_refusals(build):
 
 
 def test_corner_verb(build, monkeypatch, capsys):
+    monkeypatch.setattr(step, "liberty_path", lambda name: CASE)
     monkeypatch.setattr(liberty, "liberty_path", lambda name: CASE)
-    monkeypatch.setattr(liberty, "DRIVERS", ("sky130_fd_sc_hd__buf_8",))
+    monkeypatch.setattr(step, "corner_file", liberty.corner_file)
+    monkeypatch.setattr(step, "DRIVERS", ("sky130_fd_sc_hd__buf_8",))
     # the step ladder plays back the bus; its own tests are in test_step.py
-    monkeypatch.setattr(step, "choose_step", lambda data, net, jobs: 8e-12)
-    assert cli.main(["corner", CORNER]) == 0
+    monkeypatch.setattr(step, "choose_step", lambda data, nets, jobs: 8e-12)
+    assert cli.main(["corner", CORNER, "--net", "bus4", "--net", "mesh6"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == f"corner {CORNER}: reading {CASE}"
     assert re.fullmatch(rf"corner {CORNER}: read 1 driver cells and 1 receiver pins in [0-9.]+ s, "
                         r"peak memory [0-9]+ MB", lines[1])
     data = liberty.load_corner(CORNER)
     assert data["max_step_s"] == 8e-12
+    assert data["step_nets"] == ["bus4", "mesh6"]
     assert data["liberty"] == str(CASE)
 
 
 def test_corner_verb_refuses_unknown_corner(capsys):
-    assert cli.main(["corner", "nokit"]) == 2
+    assert cli.main(["corner", "nokit", "--net", "bus4"]) == 2
     assert "nokit" in capsys.readouterr().err

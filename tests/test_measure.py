@@ -54,6 +54,7 @@ write rc.raw v(in) v(out) v(inb) v(outb)
     return folder / "rc.raw"
 
 
+@pytest.mark.flow
 def test_rc_ramp_against_closed_form(rc_raw):
     time, waves = measure.read_raw(rc_raw, ["in", "out", "inb", "outb"])
     delay = when(0.5) - (START + RAMP / 2)
@@ -67,6 +68,7 @@ def test_rc_ramp_against_closed_form(rc_raw):
         assert result["slew"] == pytest.approx(slew, rel=2e-3)
 
 
+@pytest.mark.flow
 def test_swapped_edge_finds_nothing(rc_raw):
     time, waves = measure.read_raw(rc_raw, ["in", "out"])
     result = measure.measure_edge(time, waves["in"], waves["in"], waves["out"], THRESHOLDS, VDD, "fall")
@@ -126,6 +128,7 @@ def test_missing_raw_fails(tmp_path):
         measure.read_raw(tmp_path / "absent.raw", ["out"])
 
 
+@pytest.mark.flow
 def test_garbled_raw_fails(tmp_path, rc_raw):
     garbled = tmp_path / "garbled.raw"
     garbled.write_bytes(b"Title: nothing\nNo. Variables: x\n" + bytes(range(200)))
@@ -137,6 +140,16 @@ def test_garbled_raw_fails(tmp_path, rc_raw):
         measure.read_raw(cut, ["out"])
 
 
+@pytest.mark.flow
 def test_missing_vector_fails(rc_raw):
     with pytest.raises(IpmorError, match="no vector"):
         measure.read_raw(rc_raw, ["nowhere"])
+
+
+def test_compare_refuses_a_reference_without_a_crossing():
+    reference = {"p": {"delay": None, "wire": 1e-10, "slew": 1e-10, "window": 8e-9}}
+    model = {"p": {"delay": 1e-10, "wire": 1e-10, "slew": 1e-10, "window": 8e-9}}
+    with pytest.raises(IpmorError):
+        measure.compare(reference, model)
+    with pytest.raises(IpmorError):
+        measure.compare({"q": model["p"]}, model)

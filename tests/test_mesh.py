@@ -13,7 +13,8 @@ from ipmor.reference import netlist
 from ipmor.report import worst_droop
 from ipmor.spef import read_spef
 from ipmor.stimuli import Stimulus, mesh_sets
-from ipmor.study import compare, summary, termination_of
+from ipmor.measure import compare, summary
+from ipmor.sessions import termination_of
 
 GRID = CASES / "grid.toml"
 TWO = CASES / "mesh_two.spef"
@@ -216,6 +217,7 @@ def hand_environment(tmp_path):
                        receiver_caps={"rise": 1e-15, "fall": 1e-15})
 
 
+@pytest.mark.flow
 def test_droop_of_the_reference_against_a_hand_calculation(tmp_path, monkeypatch):
     need_tool("ngspice")
     monkeypatch.setattr(playback, "BUILD", tmp_path)
@@ -266,6 +268,7 @@ def test_worst_droop_is_picked_in_both_orders():
     assert summary(errors)["droop"]["point"] == "s/tap0"
 
 
+@pytest.mark.flow
 def test_a_raw_file_without_a_tap_vector_is_refused(tmp_path):
     need_tool("ngspice")
     deck = tmp_path / "deck.sp"
@@ -307,18 +310,19 @@ CELL = "sky130_fd_sc_hd__buf_8"
 def mesh_setup():
     from ipmor.corners import corner_file, spef_path
     from ipmor.liberty import load_corner
-    from ipmor.study import (load_definition, load_net, net_environment, ports_of, recorded_step,
-                             stimulus_sets)
+    from ipmor.sessions import (load_definition, load_net, net_environment, ports_of, recorded_step,
+                                stimulus_sets)
 
     for path in (spef_path(MESH, CORNER), corner_file(CORNER)):
         if not path.is_file():
             pytest.fail(f"{path} is missing; run make extract corner first")
     data = load_corner(CORNER)
     definition = load_definition(MESH)
-    env = net_environment(data, CELL, definition, recorded_step(data))
+    env = net_environment(data, CELL, definition, recorded_step(data, MESH))
     return definition, env, stimulus_sets(definition, data, CELL), *load_net(MESH, CORNER)
 
 
+@pytest.mark.flow
 def test_mesh6_keeps_its_loops_and_free_nodes():
     definition, _, _, _, network, matrices = mesh_setup()
     assert matrices.size >= 300
@@ -329,6 +333,7 @@ def test_mesh6_keeps_its_loops_and_free_nodes():
     assert sorted(matrices.ports) == sorted(port.name for port in definition.ports if port.role == "tap")
 
 
+@pytest.mark.flow
 def test_mesh6_magic_and_openrcx_capacitance_agree():
     import json
     from ipmor.corners import net_dir
@@ -342,7 +347,7 @@ def test_mesh6_magic_and_openrcx_capacitance_agree():
 def mesh_played():
     import os
     from ipmor.playback import run_sessions
-    from ipmor.study import ports_of, reference_session
+    from ipmor.sessions import ports_of, reference_session
 
     definition, env, sets, spef, _, _ = mesh_setup()
     taps = ports_of(definition)
@@ -359,6 +364,7 @@ def mesh_played():
     return env, {session.name: session for session in done}
 
 
+@pytest.mark.flow
 def test_mesh6_reference_droops_at_every_tap_within_the_budget(mesh_played):
     env, done = mesh_played
     droops = {point: values["droop"] for point, values in done["all-reference"].results.items()}
@@ -368,6 +374,7 @@ def test_mesh6_reference_droops_at_every_tap_within_the_budget(mesh_played):
     assert 0.05 * env.vdd <= worst <= 0.10 * env.vdd, f"worst droop {worst * 1e3:.1f} mV"
 
 
+@pytest.mark.flow
 def test_ideal_supply_model_misses_the_mesh_delay_row(mesh_played):
     env, done = mesh_played
     errors, missed = compare(done["check-reference"].results, done["check-ideal"].results, env.vdd)

@@ -3,7 +3,10 @@ import pytest
 from conftest import ROOT
 from ipmor import measure
 from ipmor.corners import spef_path
-from ipmor.study import build_model, figures_of, load_definition, load_net, read_models
+from ipmor.measure import FIGURES
+from ipmor.models import read_models
+from ipmor.reduce.methods import build_model
+from ipmor.sessions import load_definition, load_net
 
 CORNER = "ss_100C_1v40"
 NETS = sorted(path.stem for path in (ROOT / "nets").glob("*.toml"))
@@ -42,12 +45,13 @@ def test_unbuilt_rows_leave_with_their_parts():
         assert "unbuilt:net:mesh_large" in keys
 
 
+@pytest.mark.flow
 @pytest.mark.parametrize("path, record", written(), ids=lambda value: getattr(value, "name", ""))
 def test_written_model_rebuilds_to_its_order(path, record):
     if not spef_path(record["net"], CORNER).is_file():
         pytest.fail(f"{spef_path(record['net'], CORNER)} is missing; run make extract first")
     _, _, matrices = load_net(record["net"], CORNER)
-    model = build_model(matrices, record["method"], record["settings"])
+    model = build_model(matrices, record["method"], record["settings"], path)
     assert model.order == record["order"]
     assert model.states == record["states"]
     assert model.order < matrices.size
@@ -55,6 +59,6 @@ def test_written_model_rebuilds_to_its_order(path, record):
 
 @pytest.mark.parametrize("path, record", written(), ids=lambda value: getattr(value, "name", ""))
 def test_written_model_met_the_bound_on_the_selection_set(path, record):
-    for figure in figures_of(load_definition(record["net"]).kind):
+    for figure in FIGURES[load_definition(record["net"]).kind]:
         assert measure.passes(record["selection"][f"{figure}_err_pct"])
     assert record["selection"]["points"] > 0

@@ -10,9 +10,15 @@ from ipmor.liberty import load_corner
 from ipmor.playback import Environment, Session, Wire, run_session, run_sessions
 from ipmor.reference import netlist
 from ipmor.stimuli import bus_sets
-from ipmor.study import (FIGURES, build_model, bus_wires, compare, environment, identity, input_slews, load_definition,
-                         load_net, model_sessions, one_node_per_wire, receiver_of, recorded_step,
-                         reference_session, summary)
+from ipmor.measure import FIGURES as KINDS, compare, summary
+from ipmor.reduce.baselines import identity, one_node_per_wire
+from ipmor.reduce.methods import build_model
+from ipmor.sessions import (bus_wires, environment, input_slews, load_definition, load_net, model_sessions,
+                            receiver_of, recorded_step, reference_session)
+
+FIGURES = KINDS["bus"]
+
+pytestmark = pytest.mark.flow
 
 NET = "bus4"
 CORNER = "ss_100C_1v40"
@@ -26,7 +32,7 @@ def bench_setup():
     data = load_corner(CORNER)
     definition = load_definition(NET)
     wires = bus_wires(definition)
-    env = environment(data, CELL, receiver_of(definition), recorded_step(data))
+    env = environment(data, CELL, receiver_of(definition), recorded_step(data, NET))
     sets = bus_sets(len(wires), input_slews(data, CELL))
     return wires, env, sets, *load_net(NET, CORNER)
 
@@ -72,34 +78,64 @@ def test_every_switching_receiver_is_measured(played):
             assert values[figure] is not None and values[figure] > 0, (point, figure)
 
 
-def test_compare_refuses_a_reference_without_a_crossing():
-    reference = {"p": {"delay": None, "wire": 1e-10, "slew": 1e-10, "window": 8e-9}}
-    model = {"p": {"delay": 1e-10, "wire": 1e-10, "slew": 1e-10, "window": 8e-9}}
-    with pytest.raises(IpmorError):
-        compare(reference, model)
-    with pytest.raises(IpmorError):
-        compare({"q": model["p"]}, model)
+def test_check_set_rule_on_a_quiet_only_selection(tmp_path, monkeypatch):
+    # second review, case 4: with quiet neighbours alone, PRIMA m = 1 passes the selection set and misses
+    # the check set's opposite neighbours; the study then writes nothing and lists the net and method
+    from ipmor import models, study
+
+    data = load_corner(CORNER)
+    quiet = [stimulus for stimulus in bus_sets(4, input_slews(data, CELL))["selection"] if "_quiet_" in stimulus.name]
+    outcome, _, _, _ = study.sweep(NET, CORNER, "prima", CELL, os.cpu_count() or 1, selection=quiet, batch=1)
+    assert outcome.model is not None and outcome.model.order == 12
+    assert outcome.row["passes"]
+    assert outcome.reasons and any("_opposite_" in reason for reason in outcome.reasons)
+
+    monkeypatch.setattr(models, "MODELS", tmp_path / "models")
+    pending = tmp_path / "pending"
+    pending.write_text("unbuilt:net:other  kept as it is\n")
+    facts = {"command": "test", "commit": "none", "date": "none"}
+    target = study.settle(outcome, NET, CORNER, "prima", CELL, "bus", facts, pending)
+    assert not target.exists()
+    rows = pending.read_text().splitlines()
+    assert rows[0] == "unbuilt:net:other  kept as it is"
+    assert rows[1].startswith("study:bus4:prima  prima order 12 (moments = 1) passes the selection set and misses")
+    assert "_opposite_" in rows[1]
+
+    outcome.reasons = []
+    target = study.settle(outcome, NET, CORNER, "prima", CELL, "bus", facts, pending)
+    assert target.is_file() and pending.read_text().splitlines() == ["unbuilt:net:other  kept as it is"]
+    record = models.read_model(target, CORNER)
+    assert record["cell"] == CELL and record["order"] == 12 and record["settings"]["moments"] == 1
 
 
-def test_quiet_selection_alone_would_write_a_model_that_fails_the_check_set():
-    # second review of the plan, case 4: PRIMA m = 1 passes quiet neighbours but misses
-    # opposite ones, so the selection set carries neighbour patterns too
+def test_two_blocks_play_back_as_one(monkeypatch):
+    # the bus4 PRIMA basis split into two blocks that are C- and G-orthogonal, realised in one subcircuit
+    import numpy as np
+    import scipy.linalg
+
+    from ipmor.reduce import ReducedModel
+    from ipmor.reduce.project import project
+    from ipmor.reduce.prima import krylov_basis
+
     wires, env, sets, spef, _, matrices = bench_setup()
-    model = [("m1", build_model(matrices, "prima", {"moments": 1, "termination_s": 1e-3}))]
-    sessions = []
-    for name in ("selection", "check"):
-        sessions.append(reference_session(name, load_definition(NET), spef, wires, sets[name], env))
-        sessions += model_sessions(name, model, matrices.ports, wires, sets[name], env)
-    done = {session.name: session for session in run_sessions(sessions, os.cpu_count() or 1, label="test case 4")}
-
-    def worst(name, pattern):
-        errors, _ = compare(done[f"{name}-reference"].results, done[f"{name}-m1"].results)
-        return max(max(value for point, value in errors[figure].items() if f"_{pattern}_" in point)
-                   for figure in FIGURES)
-
-    assert worst("selection", "quiet") <= measure.BOUND
-    assert worst("check", "opposite") > measure.BOUND
-    assert worst("selection", "opposite") > measure.BOUND
+    one = build_model(matrices, "prima", {"moments": 2, "termination_siemens": 1e-3})
+    V = krylov_basis(matrices, 2, 1e-3)
+    _, vectors = scipy.linalg.eigh(one.blocks[0].G, one.blocks[0].C)
+    split = V @ vectors
+    half = split.shape[1] // 2
+    two = ReducedModel(method="split", settings={}, ports=list(matrices.ports), order=one.order)
+    two.blocks = [project(matrices, split[:, :half]), project(matrices, split[:, half:])]
+    # the eigenvectors are C-normalised, so the whole C of the split basis is the identity
+    whole = split.T @ (matrices.C @ split)
+    assert abs(whole - np.eye(split.shape[1])).max() < 1e-8
+    assert abs(whole[:half, half:]).max() < 1e-8
+    stimuli = [stimulus for stimulus in sets["check"] if "_quiet_" in stimulus.name][:8]
+    played = model_sessions("split", [("one", one), ("two", two)], matrices.ports, wires, stimuli, env)
+    done = {session.name: session for session in run_sessions(played, os.cpu_count() or 1, label="test blocks")}
+    for point, values in done["split-one"].results.items():
+        for figure in ("delay", "wire", "slew"):
+            other = done["split-two"].results[point][figure]
+            assert abs(other - values[figure]) <= 1e-3 * abs(values[figure]), (point, figure)
 
 
 def test_network_time_against_process_time(tmp_path, monkeypatch):

@@ -33,8 +33,8 @@ def relative(one, other):
 
 @pytest.mark.parametrize("moments", [1, 2])
 def test_prima_matches_block_moments(matrices, moments):
-    model = prima(matrices, moments)
-    V = krylov_basis(matrices, moments)
+    model = prima(matrices, moments, 1e-3)
+    V = krylov_basis(matrices, moments, 1e-3)
     G_t = terminated(matrices).toarray()
     full = block_moments(G_t, matrices.C, matrices.B, 2 * moments + 1)
     reduced = block_moments(V.T @ G_t @ V, model.blocks[0].C, model.blocks[0].B, 2 * moments + 1)
@@ -49,15 +49,15 @@ def test_prima_matches_block_moments(matrices, moments):
 
 def test_basis_is_orthonormal_and_capped(matrices):
     for moments in (1, 2, 5):
-        V = krylov_basis(matrices, moments)
+        V = krylov_basis(matrices, moments, 1e-3)
         assert np.allclose(V.T @ V, np.eye(V.shape[1]), atol=1e-10)
         assert V.shape[1] <= matrices.size
-    assert krylov_basis(matrices, 5).shape[1] == matrices.size
+    assert krylov_basis(matrices, 5, 1e-3).shape[1] == matrices.size
 
 
 def test_projection_is_of_the_bare_network(matrices):
-    model = prima(matrices, 2)
-    V = krylov_basis(matrices, 2)
+    model = prima(matrices, 2, 1e-3)
+    V = krylov_basis(matrices, 2, 1e-3)
     block = model.blocks[0]
     assert np.allclose(block.G, V.T @ matrices.G.toarray() @ V, rtol=1e-12, atol=1e-18)
     assert not np.allclose(block.G, V.T @ terminated(matrices).toarray() @ V, rtol=1e-6)
@@ -67,14 +67,14 @@ def test_projection_is_of_the_bare_network(matrices):
 
 @pytest.mark.parametrize("moments", [1, 2, 3])
 def test_realised_matrices_are_positive_semidefinite(matrices, moments):
-    block = prima(matrices, moments).blocks[0]
+    block = prima(matrices, moments, 1e-3).blocks[0]
     for matrix in (block.C, block.G):
         values = np.linalg.eigvalsh(matrix)
         assert values.min() >= -1e-12 * abs(values).max()
     values, vectors = eigenbasis(block)
     assert values.min() >= 0
     assert np.allclose(vectors.T @ block.C @ vectors, np.eye(len(values)), atol=1e-8)
-    text, counts = subcircuit(prima(matrices, moments), "model")
+    text, counts = subcircuit(prima(matrices, moments, 1e-3), "model")
     for line in text.splitlines():
         if line[0] in "RC":
             assert float(line.split()[3]) > 0, line
@@ -82,12 +82,12 @@ def test_realised_matrices_are_positive_semidefinite(matrices, moments):
 
 def test_floating_wires_keep_a_zero_eigenvalue(matrices):
     # a bus wire has no dc path, so each wire leaves one capacitor-only state
-    values, _ = eigenbasis(prima(matrices, 2).blocks[0])
+    values, _ = eigenbasis(prima(matrices, 2, 1e-3).blocks[0])
     assert (values == 0).sum() == 2
 
 
 def test_negative_reduced_conductance_refused(matrices):
-    block = prima(matrices, 1).blocks[0]
+    block = prima(matrices, 1, 1e-3).blocks[0]
     block.G = block.G - 2 * abs(block.G).max() * np.eye(block.order)
     with pytest.raises(IpmorError, match="negative eigenvalue"):
         eigenbasis(block)
@@ -123,7 +123,7 @@ def test_eigenvalue_just_past_zero():
 
     C = np.eye(2)
     for low, refused in ((-0.5 * ZERO, False), (-2 * ZERO, True)):
-        block = Block(C=C, G=np.diag([low, 1.0]), B=np.eye(2), L=np.eye(2))
+        block = Block(C=C, G=np.diag([low, 1.0]), B=np.eye(2), L=np.eye(2), inputs=("a", "b"), outputs=("a", "b"))
         if refused:
             with pytest.raises(IpmorError, match="negative eigenvalue"):
                 eigenbasis(block)

@@ -81,8 +81,16 @@ def test_ramp_from_liberty_slew():
     assert playback.ramp(0.6e-9, dict(thresholds, slew_derate=0.5), "rise") == pytest.approx(0.5e-9)
 
 
-def test_worker_count_is_capped_by_memory():
+def test_worker_count_is_capped_by_memory(tmp_path):
+    gib = 1024 ** 3
+    assert playback.worker_count(8, total=24 * gib) == 8
+    assert playback.worker_count(16, total=24 * gib) == 12
+    assert playback.worker_count(16, total=24 * gib - 1) == 11
+    assert playback.worker_count(3, total=1 * gib) == 1
     assert playback.worker_count(1) == 1
-    assert playback.worker_count(10_000) < 10_000
     with pytest.raises(IpmorError):
         playback.worker_count(0)
+    garbled = tmp_path / "meminfo"
+    garbled.write_text("MemFree: 10 kB\n")
+    with pytest.raises(IpmorError, match="no MemTotal"):
+        playback.memory_bytes(garbled)

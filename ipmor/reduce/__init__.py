@@ -5,10 +5,13 @@ import numpy as np
 
 @dataclass
 class Block:
+    """Reduced pencil of one block: C x' + G x = B i(inputs), v(outputs) += L' x."""
     C: np.ndarray
     G: np.ndarray
     B: np.ndarray
     L: np.ndarray
+    inputs: tuple
+    outputs: tuple
 
     @property
     def order(self):
@@ -21,10 +24,7 @@ class ReducedModel:
     settings: dict
     ports: list
     blocks: list = field(default_factory=list)
-
-    @property
-    def order(self):
-        return max(block.order for block in self.blocks)
+    order: int = 0
 
     @property
     def states(self):

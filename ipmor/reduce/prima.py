@@ -25,7 +25,7 @@ def orthonormalise(block, basis):
     return kept
 
 
-def krylov_basis(matrices, moments, termination=1e-3):
+def krylov_basis(matrices, moments, termination):
     if moments < 1:
         raise IpmorError(f"PRIMA needs at least one block moment, got {moments}")
     G = terminated(matrices, termination)
@@ -42,9 +42,9 @@ def krylov_basis(matrices, moments, termination=1e-3):
     return np.array(basis).T
 
 
-def prima(matrices, moments, termination=1e-3):
+def prima(matrices, moments, termination):
     V = krylov_basis(matrices, moments, termination)
-    model = ReducedModel(method="prima", settings={"moments": moments, "termination_s": termination},
-                         ports=list(matrices.ports))
+    model = ReducedModel(method="prima", settings={"moments": moments, "termination_siemens": termination},
+                         ports=list(matrices.ports), order=V.shape[1])
     model.blocks.append(project(matrices, V))
     return model

@@ -1,0 +1,67 @@
+import tomllib
+
+from . import IpmorError, layout
+from .corners import ROOT
+from .reduce.methods import check_settings
+
+MODELS = ROOT / "models"
+KEYS = ("net", "corner", "method", "cell", "order", "states", "settings", "selection")
+
+
+def model_path(corner_name, net, method):
+    return MODELS / corner_name / net / f"{method}.toml"
+
+
+def write_model(path, net, corner_name, model, cell, selection, run):
+    lines = [f"# written by {run['command']} at commit {run['commit']} on {run['date']}",
+             f'net = "{net}"', f'corner = "{corner_name}"', f'method = "{model.method}"', f'cell = "{cell}"',
+             f"order = {model.order}", f"states = {model.states}", "", "[settings]"]
+    for key, value in model.settings.items():
+        lines.append(f"{key} = {value!r}")
+    lines += ["", "[selection]", f"points = {selection['points']}"]
+    for figure, value in selection["worst"].items():
+        lines.append(f"{figure}_err_pct = {value:.4f}")
+    if "check" in selection:
+        lines += ["", "[check]", f"points = {selection['check_points']}"]
+        for figure, value in selection["check"].items():
+            lines.append(f"{figure}_err_pct = {value:.4f}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text("\n".join(lines) + "\n")
+    partial.replace(path)
+
+
+def read_model(path, corner_name):
+    try:
+        data = tomllib.loads(path.read_text())
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise IpmorError(f"{path}: not a readable model file ({error})") from None
+    for key in KEYS:
+        if key not in data:
+            raise IpmorError(f"{path}: no {key}")
+    if data["corner"] != corner_name:
+        raise IpmorError(f"{path}: corner {data['corner']} in the folder of {corner_name}")
+    if path.parent.name != data["net"] or path.stem != data["method"]:
+        raise IpmorError(f"{path}: holds net {data['net']} and method {data['method']}, "
+                         f"not those of its path")
+    for key in ("order", "states"):
+        if isinstance(data[key], bool) or not isinstance(data[key], int) or data[key] < 1:
+            raise IpmorError(f"{path}: {key} must be a positive whole number, not {data[key]!r}")
+    check_settings(data["method"], data["settings"], path)
+    return data
+
+
+def read_models(corner_name, kind="bus"):
+    """Written models of the nets of one kind at a corner, as (path, record)."""
+    folder = MODELS / corner_name
+    if not folder.is_dir():
+        raise IpmorError(f"{folder}: no written models")
+    stray = sorted(path for path in folder.glob("*.toml"))
+    if stray:
+        raise IpmorError(f"{stray[0]}: a model file belongs in {folder}/NET/METHOD.toml")
+    models = []
+    for path in sorted(folder.glob("*/*.toml")):
+        data = read_model(path, corner_name)
+        if layout.load_net(data["net"]).kind == kind:
+            models.append((path, data))
+    return models

@@ -1,0 +1,54 @@
+from dataclasses import dataclass
+
+from .. import IpmorError
+from .prima import prima
+
+
+@dataclass(frozen=True)
+class Method:
+    name: str
+    build: object
+    settings: dict
+    sweep: object
+
+
+def prima_sweep(matrices, termination):
+    """Block moments from 1 upward; the study stops at the first passing model or at order n."""
+    for moments in range(1, matrices.size + 1):
+        yield {"moments": moments, "termination_siemens": termination}
+
+
+METHODS = {
+    "prima": Method(
+        name="prima",
+        build=lambda matrices, settings: prima(matrices, settings["moments"], settings["termination_siemens"]),
+        settings={"moments": int, "termination_siemens": float},
+        sweep=prima_sweep,
+    ),
+}
+
+
+def check_settings(method, settings, where):
+    """Settings of a method, each present once with its own type; where names the file that holds them."""
+    if method not in METHODS:
+        raise IpmorError(f"{where}: method {method!r} is not built (known: {', '.join(METHODS)})")
+    wanted = METHODS[method].settings
+    if not isinstance(settings, dict):
+        raise IpmorError(f"{where}: settings must be a table")
+    extra = sorted(set(settings) - set(wanted))
+    if extra:
+        raise IpmorError(f"{where}: settings has unknown key {extra[0]!r} for {method}")
+    for key, kind in wanted.items():
+        if key not in settings:
+            raise IpmorError(f"{where}: settings has no {key!r}")
+        value = settings[key]
+        if kind is int and (isinstance(value, bool) or not isinstance(value, int)):
+            raise IpmorError(f"{where}: settings {key} must be a whole number, not {value!r}")
+        if kind is float and (isinstance(value, bool) or not isinstance(value, (int, float))):
+            raise IpmorError(f"{where}: settings {key} must be a number, not {value!r}")
+    return settings
+
+
+def build_model(matrices, method, settings, where="settings"):
+    check_settings(method, settings, where)
+    return METHODS[method].build(matrices, settings)

@@ -1,0 +1,191 @@
+from pathlib import Path
+
+from . import IpmorError, layout
+from .corners import BUILD, corner_file, spef_path
+from .header import cell_netlist, subckt_pins, write_header
+from .network import TERMINATION_SIEMENS, assemble
+from .playback import Environment, Session, Tap, Wire
+from .realise import subcircuit
+from .reference import netlist
+from .spef import read_spef
+from .stimuli import bus_sets, mesh_sets
+
+# side inputs that make the output of each driver cell follow its first input (Boolean difference of
+# its Liberty function); mux2i_1 is played with A1 at both levels and the slower kept
+SIDE_INPUTS = {
+    "sky130_fd_sc_hd__buf_8": {},
+    "sky130_fd_sc_hd__clkinv_4": {},
+    "sky130_fd_sc_hd__nand3_1": {"B": 1, "C": 1},
+    "sky130_fd_sc_hd__a21oi_2": {"A2": 1, "B1": 0},
+    "sky130_fd_sc_hd__o21ai_4": {"A2": 0, "B1": 1},
+}
+GROUND_PINS = ("VGND", "VNB")
+SUPPLY_PINS = ("VPWR", "VPB")
+
+
+def load_definition(net):
+    return layout.load_net(net)
+
+
+def bus_wires(definition):
+    """Wires of a bus in net order, each with its driver port and receiver ports."""
+    wires = []
+    for net in definition.signal_nets:
+        ports = [port for port in definition.ports if port.net == net]
+        drivers = [port.name for port in ports if port.role == "driver"]
+        receivers = tuple(sorted(port.name for port in ports if port.role == "receiver"))
+        if len(drivers) != 1:
+            raise IpmorError(f"{definition.source}: net {net} needs one driver, has {', '.join(drivers)}")
+        wires.append(Wire(net, drivers[0], receivers))
+    return wires
+
+
+def mesh_taps(definition):
+    """Taps of a mesh in the order of its net definition."""
+    taps = [Tap(port.name) for port in definition.ports if port.role == "tap"]
+    if not taps:
+        raise IpmorError(f"{definition.source}: the mesh has no tap")
+    return taps
+
+
+def ports_of(definition):
+    """Driven ports of a net: bus wires or mesh taps."""
+    return mesh_taps(definition) if definition.kind == "mesh" else bus_wires(definition)
+
+
+def stimulus_sets(definition, data, cell):
+    slews = input_slews(data, cell)
+    if definition.kind == "mesh":
+        return mesh_sets(len(mesh_taps(definition)), slews)
+    return bus_sets(len(bus_wires(definition)), slews)
+
+
+def net_environment(data, cell, definition, step, header=None, cells=None):
+    """The environment of a net: receiver pins on a bus, the tap load on a mesh."""
+    if definition.kind == "mesh":
+        load = definition.tap_load
+        env = environment(data, cell, None, step, header, cells, {"rise": load, "fall": load})
+    else:
+        env = environment(data, cell, receiver_of(definition), step, header, cells)
+    return env
+
+
+def environment(data, cell, receiver, step, header=None, cells=None, loads=None):
+    """Models, cells, thresholds and step of a corner; signoff's header and cells where it gives them."""
+    if cell not in data["arcs"]:
+        raise IpmorError(f"{corner_file(data['corner'])}: no arcs of cell {cell} (drivers: {', '.join(data['arcs'])})")
+    folder = BUILD / "decks" / data["corner"]
+    folder.mkdir(parents=True, exist_ok=True)
+    for given, what in ((header, "corner header (SIGNOFF_HEADER)"), (cells, "cell netlist (SIGNOFF_NETLIST)")):
+        if given is not None and not Path(given).is_file():
+            raise IpmorError(f"{given}: no {what}")
+    if header is None:
+        header = folder / "header.spice"
+        write_header(data["corner"], header)
+    if cells is None:
+        cells = folder / "cells.spice"
+        cell_netlist([cell], cells)
+    if loads is None:
+        receiver_cell, receiver_pin = receiver
+        try:
+            pin = data["receivers"][receiver_cell][receiver_pin]
+        except KeyError:
+            raise IpmorError(f"corner {data['corner']} has no capacitance of {receiver_cell} pin {receiver_pin}") from None
+        loads = {"rise": pin["rise_capacitance"], "fall": pin["fall_capacitance"]}
+    senses = {arc["timing_sense"] for arc in data["arcs"][cell]}
+    if len(senses) != 1 or not senses <= {"positive_unate", "negative_unate"}:
+        raise IpmorError(f"{cell}: timing sense {', '.join(sorted(senses))} is not one unate sense")
+    return Environment(header=Path(header), cells=Path(cells), cell=cell, vdd=data["vdd"], step=step,
+                       thresholds=thresholds(data), receiver_caps=loads, sense=senses.pop(),
+                       driver_pins=driver_pins(data, cell, Path(cells)))
+
+
+def driver_pins(data, cell, cells):
+    """What each pin of the cell's .subckt connects to: input, output, ground or supply."""
+    facts = data["cells"].get(cell)
+    if facts is None:
+        raise IpmorError(f"{corner_file(data['corner'])}: no function of cell {cell}")
+    if cell not in SIDE_INPUTS:
+        raise IpmorError(f"cell {cell} has no side-input levels (known: {', '.join(SIDE_INPUTS)})")
+    side = SIDE_INPUTS[cell]
+    switching, others = facts["inputs"][0], facts["inputs"][1:]
+    if set(side) != set(others):
+        raise IpmorError(f"cell {cell}: side inputs {', '.join(sorted(side))} are not its inputs "
+                         f"{', '.join(others) or 'beside ' + switching}")
+    connections = []
+    for pin in subckt_pins(cells, cell):
+        if pin == switching:
+            connections.append("input")
+        elif pin == facts["output"]:
+            connections.append("output")
+        elif pin in GROUND_PINS:
+            connections.append("ground")
+        elif pin in SUPPLY_PINS:
+            connections.append("supply")
+        elif pin in side:
+            connections.append("supply" if side[pin] else "ground")
+        else:
+            raise IpmorError(f"{cells}: pin {pin} of {cell} is neither a Liberty pin nor a supply pin")
+    for wanted in ("input", "output", "ground", "supply"):
+        if wanted not in connections:
+            raise IpmorError(f"{cells}: the .subckt of {cell} has no {wanted} pin")
+    return tuple(connections)
+
+
+def recorded_step(data, net):
+    """The corner's maximum time step, which must have been chosen with this net among its nets."""
+    path = corner_file(data["corner"])
+    if "max_step_s" not in data or "step_nets" not in data:
+        raise IpmorError(f"{path}: no max_step_s and step_nets; run ipmor corner {data['corner']}")
+    if net not in data["step_nets"]:
+        raise IpmorError(f"{path}: the time step was chosen on {', '.join(data['step_nets'])}, not on {net}; "
+                         f"run ipmor corner {data['corner']} with --net {net} beside them")
+    return data["max_step_s"]
+
+
+def receiver_of(definition):
+    if definition.receiver is None:
+        raise IpmorError(f"{definition.source}: names no receiver cell and pin")
+    return definition.receiver
+
+
+def thresholds(data):
+    found = dict(data["thresholds"])
+    found["slew_derate"] = data["slew_derate"]
+    return found
+
+
+def input_slews(data, cell):
+    arcs = data["arcs"][cell]
+    return arcs[0]["cell_rise"]["index_1"]
+
+
+def load_net(net, corner_name):
+    definition = load_definition(net)
+    spef = spef_path(net, corner_name)
+    network = read_spef(spef, supply=definition.supply, pins=definition.spef_pins())
+    return spef, network, assemble(network)
+
+
+def termination_of(matrices):
+    """Driver ports of a floating bus are terminated for the Krylov space; a mesh has a DC path already."""
+    return TERMINATION_SIEMENS if matrices.driver_columns() else 0.0
+
+
+def model_sessions(name, models, ports, wires, stimuli, env, ideal=False, kind="bus"):
+    sessions = []
+    for label, model in models:
+        text, counts = subcircuit(model, "model")
+        session = Session(f"{name}-{label}", text, "model", list(ports), wires, stimuli, env, ideal=ideal, kind=kind)
+        session.counts = counts
+        sessions.append(session)
+    return sessions
+
+
+def reference_session(name, definition, spef, wires, stimuli, env, ideal=False):
+    text, pins = netlist(spef, supply=definition.supply, pins=definition.spef_pins())
+    session = Session(f"{name}-reference", text, "reference", pins, wires, stimuli, env, ideal=ideal,
+                      kind=definition.kind)
+    session.counts = {"resistors": sum(line.startswith("R") for line in text.splitlines()),
+                      "capacitors": sum(line.startswith("C") for line in text.splitlines())}
+    return session

@@ -15,6 +15,8 @@ make bench               # the bus and mesh benches on the check set
 make test                # set up, then pytest and signoff run signoff/ipmor.toml
 ```
 
+The tests that need the kit, a tool or the built nets carry the marker `flow`, so `.venv/bin/python -m pytest -m "not flow"` runs the unit layer alone in a few seconds.
+
 Each sets up a virtual environment in `.venv` and build what they need under `build/`. `JOBS=N` sets the number of ngspice workers (default: the core count), which is capped at one worker for each 2 GB of memory.
 
 ## Tools
@@ -36,12 +38,14 @@ Every stage reads files written by the stage before it, so each can be rerun alo
 |---|---|---|
 | draw | `ipmor draw NET` | `build/nets/NET.def`, `nets/NET.mag`, `build/nets/NET.gds`, Magic's lumped netlist |
 | extract | `ipmor extract NET` | `build/nets/NET/max.spef`, `build/nets/NET/capacitance.json` |
-| corner | `ipmor corner ss_100C_1v40` | `build/corners/ss_100C_1v40.json`: thresholds, slew derate, receiver capacitances, driver tables, maximum time step |
+| corner | `ipmor corner ss_100C_1v40 --net bus4 --net mesh6` | `build/corners/ss_100C_1v40.json`: thresholds, slew derate, receiver capacitances, driver tables, maximum time step and the nets it was chosen on |
 | reference | `ipmor reference NET` | `build/nets/NET/max.spice`, a viewing aid: the study and the benches write the same netlist into each run folder |
-| study | `ipmor study NET --method prima` | `models/ss_100C_1v40/NET.toml`, `reports/NET-prima.md`, `build/study/ss_100C_1v40/NET-prima.csv` |
+| study | `ipmor study NET --method prima` | `models/ss_100C_1v40/NET/prima.toml`, `reports/NET-prima.md`, `build/study/ss_100C_1v40/NET-prima.csv` |
 | bench | `ipmor bench bus`, `ipmor bench mesh` | `name = value` lines for signoff |
 
-The corner stage reads the kit Liberty once. Its time step is the largest of 16, 8, 4, 2, 1, 0.5 and 0.25 ps at which halving the step moves no reference delay of bus4 on the selection set by more than 0.05% (with the 40 ps floor of the error measure).
+The corner stage reads the kit Liberty once. Its time step is the largest of 16, 8, 4, 2, 1, 0.5 and 0.25 ps at which halving the step moves no reference delay of any net it is given on the selection set by more than 0.05% (with the 40 ps floor of the error measure). The corner file names those nets, and a stage refuses a net that is not among them.
+
+The study plays the models of a method on the selection set in order of increasing order until one meets the bound on every figure, and plays that model once on the check set. A model that also meets the check set is written to `models/CORNER/NET/METHOD.toml` with its settings, its order, the driver cell that chose it and both sets' errors. A model that misses the check set is not written, and the net and method stand on `signoff/pending` under `study:NET:METHOD` with the measured error, because choosing another order on the check set would end its use as unseen data. The benches rebuild exactly the written models and gate each on the check set.
 
 ## The net bus4
 
@@ -74,7 +78,7 @@ The max rules give every met1 segment the resistance of a minimum-width wire (16
 
 ## Model path
 
-The SPEF is read into a network (`ipmor/spef.py`), whose MNA matrices (`ipmor/network.py`) have every port in impedance form. Supply nets of the net definition and the pads of a mesh are the reference. A coupling capacitor that OpenRCX lists under both of its nets is one element, and each net's summed capacitance must equal its `*D_NET` total. PRIMA (`ipmor/reduce/prima.py`) builds a block Krylov space at s0 = 0 and projects the bare network onto it. A bus is terminated by 1 kOhm at each driver port for the Krylov space only, because its wires float. The mesh has a DC path through its pads, so its space starts at G⁻¹B with no termination. Every solve of (G + sC)M = B goes through `moment` in `ipmor/network.py`. The model is realised in the eigenbasis of its reduced pencil with one capacitor and one conductance per state (`ipmor/realise.py`).
+The SPEF is read into a network (`ipmor/spef.py`), whose MNA matrices (`ipmor/network.py`) have every port in impedance form. Supply nets of the net definition and the pads of a mesh are the reference. A coupling capacitor that OpenRCX lists under both of its nets is one element, and each net's summed capacitance must equal its `*D_NET` total. The methods are registered in `ipmor/reduce/methods.py`, each with its build function, its settings and the order in which the study sweeps them. PRIMA (`ipmor/reduce/prima.py`) builds a block Krylov space at s0 = 0 and projects the bare network onto it. A bus is terminated by 1 kOhm at each driver port for the Krylov space only, because its wires float. The mesh has a DC path through its pads, so its space starts at G⁻¹B with no termination. Every solve of (G + sC)M = B goes through `moment` in `ipmor/network.py`. A model is one or more blocks, each naming the ports that it takes current from and the ports whose voltage it adds to. Each block is realised in the eigenbasis of its pencil with one capacitor and one conductance per state, and every port has one sense node into which each block that drives it adds its output (`ipmor/realise.py`).
 
 The reference netlist (`ipmor/reference.py`) turns the SPEF into SPICE line by line and shares no code with the model path.
 
@@ -89,12 +93,12 @@ Input slews are Liberty values (20% to 80% with a derate of 1). On the bus, stag
 
 ## Results
 
-The order sweeps are in `reports/bus4-prima.md` and `reports/mesh6-prima.md`, each naming the run that made it. The written models are `models/ss_100C_1v40/bus4.toml` and `models/ss_100C_1v40/mesh6.toml`. The check-set figures below were printed by the bus and mesh benches in `signoff run signoff/ipmor.toml`, run by `.ci/run` on a clean clone at commit RUNCOMMIT on RUNDATE, on two cores.
+The order sweeps are in `reports/bus4-prima.md` and `reports/mesh6-prima.md`, each naming the run that made it. The written models are `models/ss_100C_1v40/bus4/prima.toml` and `models/ss_100C_1v40/mesh6/prima.toml`. The check-set figures below were printed by the bus and mesh benches in `signoff run signoff/ipmor.toml`, run by `.ci/run` on a clean clone at commit 7632ebe on 2026-12-20, on two cores.
 
 | net | method | order | states | VCCS | delay error % | slew error % | wire delay error % | droop error % | speedup |
 |---|---|---|---|---|---|---|---|---|---|
-| bus4 | PRIMA, m = 2 | 24 | 24 | 588 | BUSDELAY | BUSSLEW | BUSWIRE | | BUSSPEED |
-| mesh6 | PRIMA, m = 1 | 16 | 16 | 528 | MESHDELAY | MESHSLEW | | MESHDROOP | MESHSPEED |
+| bus4 | PRIMA, m = 2 | 24 | 24 | 588 | 0.0135 | 0.0219 | 0.1184 | | 1.67 |
+| mesh6 | PRIMA, m = 1 | 16 | 16 | 528 | 0.0022 | 0.0008 | | 0.9810 | 3.79 |
 
 The full bus has 204 nodes, 200 resistors and 501 capacitors, and the full mesh 478 nodes, 504 resistors and 514 capacitors. Speedup is the ngspice transient time of the full network over that of the model, both driven at their ports by ideal sources (ramps at the bus drivers, current steps of 0.4 mA at the switching taps), with the recorded 8 ps maximum step. On the mesh, halving that step to 4 ps moved no reference delay of the selection set by more than 0.02%, a slew by 0.12% and a droop by 0.15% of the droop measure, in a one-off run.
 
