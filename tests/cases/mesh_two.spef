@@ -2,7 +2,7 @@
 *DESIGN "mesh_two"
 *DATE "none"
 *VENDOR "ipmor tests"
-*PROGRAM "by hand"
+*PROGRAM "ipmor tests"
 *VERSION "1"
 *DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
 *DIVIDER /
