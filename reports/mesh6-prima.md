@@ -2,7 +2,7 @@
 
 The net mesh6 has 478 nodes and 16 ports. PRIMA models were played back with sky130_fd_sc_hd__buf_8 on the 16 stimuli of the selection set and compared with the full extracted mesh at the output of every switching tap driver and at every tap. Delay and slew error is |model - reference| / max(|reference|, 40 ps), droop error is |model - reference| / max(reference droop, 2% of VDD), and the bound is 5%.
 
-These figures were made by `ipmor study mesh6 --corner ss_100C_1v40 --method prima --cell sky130_fd_sc_hd__buf_8` at commit f379200+changes on 2026-12-20.
+These figures were made by `ipmor study mesh6 --corner ss_100C_1v40 --method prima --cell sky130_fd_sc_hd__buf_8` at commit 8518d4e on 2026-12-20.
 
 The reference's peak droop with all taps switching is 107.1 mV (7.65% of VDD) at sel_all_rise_100ps/tap14. The largest droop of the selection set is 107.1 mV at sel_all_rise_100ps/tap14.
 
