@@ -3,11 +3,13 @@ VENV := .venv
 IPMOR := $(VENV)/bin/python -m ipmor
 CORNER ?= ss_100C_1v40
 NET ?= bus4
+METHOD ?= prima
 NETS := bus4 mesh6
+LARGE := mesh_large
 JOBS ?= $(shell nproc)
 RC := max
 
-.PHONY: setup draw extract corner reference study bench test clean
+.PHONY: setup draw extract corner reference study compare bench test clean
 
 # the DEF and SPEF are read again by later stages, so make keeps them
 .SECONDARY:
@@ -33,13 +35,19 @@ build/nets/%/$(RC).spice: build/nets/%/$(RC).spef ipmor/reference.py
 build/corners/$(CORNER).json: $(NETS:%=build/nets/%/$(RC).spef) ipmor/liberty.py ipmor/step.py
 	$(IPMOR) corner $(CORNER) $(NETS:%=--net %) -j $(JOBS)
 
-draw: $(NETS:%=build/nets/%.def)
-extract: $(NETS:%=build/nets/%/$(RC).spef)
+draw: $(NETS:%=build/nets/%.def) $(LARGE:%=build/nets/%.def)
+extract: $(NETS:%=build/nets/%/$(RC).spef) $(LARGE:%=build/nets/%/$(RC).spef)
 reference: $(NETS:%=build/nets/%/$(RC).spice)
 corner: build/corners/$(CORNER).json
 
 study: corner extract
-	$(IPMOR) study $(NET) --corner $(CORNER) --method prima -j $(JOBS)
+	$(IPMOR) study $(NET) --corner $(CORNER) --method $(METHOD) -j $(JOBS)
+
+nets/$(LARGE).toml: nets/$(LARGE).py
+	$(PYTHON) $<
+
+compare: corner extract
+	$(IPMOR) compare $(LARGE) --corner $(CORNER) -j $(JOBS)
 
 bench: corner extract
 	$(IPMOR) bench bus --corner $(CORNER) -j $(JOBS)

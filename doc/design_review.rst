@@ -20,13 +20,13 @@ Every failing case raised by the reviews of the design is listed once below, und
    * - R2
      - The termination resistance decided the RGA and the SVD, and removing it with a negative VCCS left a realised G with a negative eigenvalue.
      - high
-     - The termination shapes Krylov spaces only, and every model projects the bare network. The RGA and SVD points are not built yet.
-     - ``tests/test_prima.py::test_projection_is_of_the_bare_network`` and ``test_realised_matrices_are_positive_semidefinite``; ``unbuilt:method:svdmor``, ``unbuilt:method:demor``
+     - The termination shapes Krylov spaces only, and every model projects the bare network. SVDMOR and DeMOR take apart the DC moment of the remainder or the bare net at s_r, never a terminated one. DeMOR's passivity is swept and reported, and a model that is not passive is never written.
+     - ``tests/test_prima.py::test_projection_is_of_the_bare_network`` and ``test_realised_matrices_are_positive_semidefinite``; ``tests/test_svdmor.py``; ``tests/test_demor.py``
    * - R3
      - DeMOR's order, counted as its total states, could never be the lowest.
      - medium
-     - The order of a DeMOR model is its shared block plus its largest submodel, with total states, VCCS count and network time beside it. DeMOR is not built yet.
-     - ``unbuilt:method:demor``; the reports already give states, VCCS and network time
+     - The order of a DeMOR model is its shared block plus its largest submodel, with total states, VCCS count and network time beside it.
+     - ``reports/bus4-demor.md``, ``reports/mesh6-demor.md``
    * - R4
      - The planted fault "B in place of V'B" crashed on a shape mismatch, which is no catch.
      - medium
@@ -60,18 +60,18 @@ Every failing case raised by the reviews of the design is listed once below, und
    * - R10
      - SVDMOR's singular vectors within a group of equal values depend on rounding.
      - high
-     - k is to be raised to the end of its group. SVDMOR is not built yet.
-     - ``unbuilt:method:svdmor``
+     - k is raised to the end of its group of singular values within a part in a million, and the rounded k is recorded. On the bus4 extraction the four largest values differ by up to 6e-4, so no two ranks fall in one group there.
+     - ``tests/test_svdmor.py::test_rank_is_raised_to_the_end_of_its_group``
    * - R11
      - mesh_large with a transistor cell at every tap breaks the study budget.
      - medium
-     - mesh_large is to be played back with ideal pulsed currents; decks save only port vectors and delete raw files once measured, and workers are capped by memory.
-     - ``unbuilt:net:mesh_large``; ``tests/test_stimuli_cache.py::test_worker_count_is_capped_by_memory``
+     - mesh_large is played back with ideal current pulses and no transistor cell; decks save only port vectors and delete raw files once measured, and workers are capped by memory.
+     - ``ipmor compare mesh_large``, ``reports/mesh_large.md``; ``tests/test_stimuli_cache.py::test_worker_count_is_capped_by_memory``
    * - R12
      - A mesh_large bench breaks the CI budget.
      - medium
-     - mesh_large never has a bench.
-     - ``signoff/ipmor.toml`` holds the bus and mesh benches only
+     - mesh_large never has a bench, and its net file says ``gated = false``, so no model of it is ever written.
+     - ``signoff/ipmor.toml`` holds the bus and mesh benches only; ``tests/test_models.py``
    * - R13
      - Reading the kit Liberty in every session costs most of the study.
      - low
@@ -105,8 +105,8 @@ Every failing case raised by the reviews of the design is listed once below, und
    * - S2
      - A DeMOR bus model cannot start high: a far receiver's submodel has no constant mode of its wire, or repeats the driver's DC equation.
      - high
-     - The constant modes are to form one shared block under every method. SVDMOR and DeMOR are not built yet.
-     - ``unbuilt:case:demor_constant_mode``
+     - The constant modes form one shared block under PRIMA, SVDMOR and DeMOR, which reduce only the C-orthogonal remainder. Without it, an SVDMOR model of rank 4 at m = 2 held its receivers between -0.41 V and 0 V with the drivers high and drew 1.55 mA from the supply.
+     - ``tests/test_svdmor.py::test_svdmor_below_the_port_count_starts_high_with_its_shared_block``; ``tests/test_demor.py::test_demor_bus_model_starts_high_at_the_far_receivers``
    * - S3
      - Mesh rows pass with an ideal supply, because a buf_8 through 20 Ohm of mesh moves its delay by 1% to 2%.
      - high
@@ -125,18 +125,18 @@ Every failing case raised by the reviews of the design is listed once below, und
    * - T2
      - Projecting against the constant modes inside the Arnoldi loop deflates a driver's first vector and ends its chain.
      - high
-     - Blocks are to be built on the unprojected net and projected when finished. The shared block is not built yet.
-     - ``unbuilt:method:svdmor``
+     - Blocks are built on the unprojected terminated net, and each finished column is projected against N and dropped only when its C-orthogonal part is below 1e-10 of its own norm. PRIMA at m = 2 on bus4 keeps 4 + 20 states.
+     - ``tests/test_svdmor.py::test_bus4_shared_block_and_remainder_span_plain_prima``
    * - T3
      - With one driver grounded, the other wires float, so the Elmore delay behind the second RGA point does not exist.
      - medium
-     - tau is to be the largest Elmore delay with every driver port grounded. Not built yet.
-     - ``unbuilt:method:demor``
+     - tau is the largest Elmore delay to any port with every driver port grounded, and SVDMOR takes s_r = 1/tau on the bus.
+     - ``tests/test_svdmor.py::test_elmore_time_grounds_every_driver``
    * - T4
      - On bus4 at DC the scaled RGA is nearly block-diagonal per wire, so three thresholds build one model.
      - low
-     - Thresholds that select the same inputs are to share one model. Not built yet.
-     - ``unbuilt:sweep:demor_threshold``
+     - Thresholds that select the same dominant inputs share one model, played back once and reported for each. At DC on bus4, 0.01, 0.03 and 0.1 select the same inputs.
+     - ``reports/bus4-demor.md``; ``tests/test_demor.py::test_scaling_and_the_threshold``
    * - T5
      - The session budget of 10 s for 12 stimuli was too tight at about 1.8 s of CPU per stimulus.
      - low

@@ -18,6 +18,7 @@ CELL = "sky130_fd_sc_hd__buf_8"
 @dataclass
 class Plan:
     net: str
+    label: str
     model: object
     reference: Session
     played: Session
@@ -50,6 +51,7 @@ def run(args):
 
     plans = []
     sessions = []
+    references = {}
     drift = 0
     for path, record in written:
         net = record["net"]
@@ -62,13 +64,17 @@ def run(args):
         model, moved = rebuild(path, record, matrices)
         drift += moved
         kind = definition.kind
-        played = model_sessions(f"check-{net}", [("model", model)], matrices.ports, wires, stimuli, env, kind=kind)
-        timed = model_sessions(f"network-{net}", [("model", model)], matrices.ports, wires, stimuli, env,
+        label = record["method"]
+        played = model_sessions(f"check-{net}", [(label, model)], matrices.ports, wires, stimuli, env, kind=kind)
+        timed = model_sessions(f"network-{net}", [(label, model)], matrices.ports, wires, stimuli, env,
                                ideal=True, kind=kind)
-        reference = reference_session(f"check-{net}", definition, spef, wires, stimuli, env)
-        full = reference_session(f"network-{net}", definition, spef, wires, stimuli, env, ideal=True)
-        plans.append(Plan(net, model, reference, played[0], full, timed[0]))
-        sessions += [reference, played[0], full, timed[0]]
+        if net not in references:
+            references[net] = (reference_session(f"check-{net}", definition, spef, wires, stimuli, env),
+                               reference_session(f"network-{net}", definition, spef, wires, stimuli, env, ideal=True))
+            sessions += list(references[net])
+        reference, full = references[net]
+        plans.append(Plan(net, f"{net}_{record['method']}", model, reference, played[0], full, timed[0]))
+        sessions += [played[0], timed[0]]
         print(f"bench {args.bench}: {net} {record['method']} order {model.order} on {len(stimuli)} check stimuli",
               file=sys.stderr)
 
@@ -76,24 +82,28 @@ def run(args):
 
     worst = {figure: 0.0 for figure in figures}
     values = {}
+    measured = set()
     for plan in plans:
         errors, missed = compare(plan.reference.results, plan.played.results, plan.reference.environment.vdd)
         for point in missed:
-            print(f"bench {args.bench}: {plan.net}: failed point {point}", file=sys.stderr)
+            print(f"bench {args.bench}: {plan.label}: failed point {point}", file=sys.stderr)
         result = summary(errors)
         for figure in figures:
             worst[figure] = max(worst[figure], result[figure]["worst"])
-            values[f"{plan.net}_{figure}_err_pct"] = result[figure]["worst"]
-            print(f"bench {args.bench}: {plan.net} {figure} worst {result[figure]['worst']:.3f}% at "
+            values[f"{plan.label}_{figure}_err_pct"] = result[figure]["worst"]
+            print(f"bench {args.bench}: {plan.label} {figure} worst {result[figure]['worst']:.3f}% at "
                   f"{result[figure]['point']}", file=sys.stderr)
         if plan.timed.seconds <= 0:
-            raise IpmorError(f"{plan.net}: the model's network time was not measured")
-        values[f"{plan.net}_speedup"] = plan.full.seconds / plan.timed.seconds
-        values[f"{plan.net}_order"] = plan.model.order
-        values[f"{plan.net}_model_states"] = plan.played.counts["states"]
-        values[f"{plan.net}_model_capacitors"] = plan.played.counts["capacitors"]
-        values[f"{plan.net}_model_resistors"] = plan.played.counts["resistors"]
-        values[f"{plan.net}_model_vccs"] = plan.played.counts["vccs"]
+            raise IpmorError(f"{plan.label}: the model's network time was not measured")
+        values[f"{plan.label}_speedup"] = plan.full.seconds / plan.timed.seconds
+        values[f"{plan.label}_order"] = plan.model.order
+        values[f"{plan.label}_model_states"] = plan.played.counts["states"]
+        values[f"{plan.label}_model_capacitors"] = plan.played.counts["capacitors"]
+        values[f"{plan.label}_model_resistors"] = plan.played.counts["resistors"]
+        values[f"{plan.label}_model_vccs"] = plan.played.counts["vccs"]
+        if plan.net in measured:
+            continue
+        measured.add(plan.net)
         values[f"{plan.net}_reference_resistors"] = plan.reference.counts["resistors"]
         values[f"{plan.net}_reference_capacitors"] = plan.reference.counts["capacitors"]
         values[f"{plan.net}_points"] = len(plan.reference.results)

@@ -39,10 +39,17 @@ def parser():
     verb = verbs.add_parser("study", help="sweep the order of a method and write the lowest passing model")
     verb.add_argument("net")
     verb.add_argument("--corner", default="ss_100C_1v40")
-    verb.add_argument("--method", default="prima", choices=sorted(METHODS))
+    verb.add_argument("--method", default="prima", choices=sorted(METHODS) + ["elmore"],
+                      help="a reduction method, or the Elmore baseline, which writes no model")
     verb.add_argument("--cell", default="sky130_fd_sc_hd__buf_8")
     verb.add_argument("-j", "--jobs", type=int, default=default_jobs())
     verb.set_defaults(module="study")
+
+    verb = verbs.add_parser("compare", help="PRIMA and DeMOR on a large mesh with ideal current pulses (no gate)")
+    verb.add_argument("net")
+    verb.add_argument("--corner", default="ss_100C_1v40")
+    verb.add_argument("-j", "--jobs", type=int, default=default_jobs())
+    verb.set_defaults(module="comparison")
 
     verb = verbs.add_parser("bench", help="gate the written models on the check set (signoff bench)")
     verb.add_argument("bench", choices=["bus", "mesh"])

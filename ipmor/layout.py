@@ -118,6 +118,7 @@ class Net:
     supply: tuple = ()
     stacks: tuple = ()
     tap_load: float | None = None
+    gated: bool = True
 
     @property
     def signal_nets(self):
@@ -383,8 +384,11 @@ def parse_net(data, path):
             refuse("receiver must be a table")
         receiver = (text(table, "cell", "receiver"), text(table, "pin", "receiver"))
 
+    gated = data.get("gated", True)
+    if not isinstance(gated, bool):
+        refuse(f"gated must be true or false, not {gated!r}")
     net = Net(name, path, path_step, tuple(wires), tuple(ports), rails, kind, receiver, supply, tuple(stacks),
-              tap_load)
+              tap_load, gated)
     if stacks and not net.crossings():
         refuse("no wires cross where the stacks are to be placed")
     stacked = {point for point, _ in net.crossings()}

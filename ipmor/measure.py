@@ -6,6 +6,7 @@ import numpy as np
 from . import IpmorError
 
 FIGURES = {"bus": ("delay", "slew", "wire"), "mesh": ("delay", "slew", "droop")}
+JUDGED = {"delay", "slew", "wire", "droop"}
 FLOOR = 40e-12
 DROOP_FLOOR = 0.02
 BOUND = 5.0
@@ -73,13 +74,17 @@ def measure_edge(time, source, driver, receiver, thresholds, vdd, edge):
     arrival = crossing(time, receiver, level["input"], edge)
     first = crossing(time, receiver, level["lower"] if edge == "rise" else level["upper"], edge)
     last = crossing(time, receiver, level["upper"] if edge == "rise" else level["lower"], edge)
-    result = {"delay": None, "wire": None, "slew": None}
+    pin_first = crossing(time, driver, level["lower"] if edge == "rise" else level["upper"], edge)
+    pin_last = crossing(time, driver, level["upper"] if edge == "rise" else level["lower"], edge)
+    result = {"delay": None, "wire": None, "slew": None, "pin_slew": None}
     if start is not None and arrival is not None:
         result["delay"] = arrival - start
     if pin is not None and arrival is not None:
         result["wire"] = arrival - pin
     if first is not None and last is not None:
         result["slew"] = (last - first) / thresholds["slew_derate"]
+    if pin_first is not None and pin_last is not None:
+        result["pin_slew"] = (pin_last - pin_first) / thresholds["slew_derate"]
     return result
 
 
@@ -155,7 +160,7 @@ def compare(reference, model, vdd=None):
         if point not in model:
             raise IpmorError(f"point {point} is missing from the model's results")
         for figure, value in values.items():
-            if figure == "window":
+            if figure not in JUDGED:
                 continue
             if figure not in model[point]:
                 raise IpmorError(f"the model has no {figure} at {point}")

@@ -62,6 +62,9 @@ def read_models(corner_name, kind="bus"):
     models = []
     for path in sorted(folder.glob("*/*.toml")):
         data = read_model(path, corner_name)
-        if layout.load_net(data["net"]).kind == kind:
+        definition = layout.load_net(data["net"])
+        if not definition.gated:
+            raise IpmorError(f"{path}: net {data['net']} is not gated, so no model of it is written")
+        if definition.kind == kind:
             models.append((path, data))
     return models

@@ -69,6 +69,7 @@ class Session:
     environment: Environment
     ideal: bool = False
     kind: str = "bus"
+    pulse: float = 0.0
     results: dict = field(default_factory=dict)
     seconds: float = 0.0
     counts: dict = field(default_factory=dict)
@@ -204,6 +205,14 @@ def mesh_deck(session):
     drivers, loads, vectors = [], [], []
     load = environment.receiver_caps["rise"]
     for k, tap in enumerate(taps):
+        if session.ideal and session.pulse > 0:
+            # a current pulse of the ramp time up and down with the pulse's width between
+            top, end = f"{{{_number(START)}+r{k}+{_number(session.pulse)}}}", \
+                f"{{{_number(START)}+2*r{k}+{_number(session.pulse)}}}"
+            drivers.append(f"Itap{k} {tap.name} 0 PWL(0 0 {_number(START)} 0 {{{_number(START)}+r{k}}} {{i{k}}} "
+                           f"{top} {{i{k}}} {end} 0)")
+            vectors.append(tap.name)
+            continue
         if session.ideal:
             drivers.append(f"Itap{k} {tap.name} 0 PWL(0 0 {_number(START)} 0 {{{_number(START)}+r{k}}} {{i{k}}})")
             vectors.append(tap.name)

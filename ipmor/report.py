@@ -1,4 +1,5 @@
 from .measure import FIGURES
+from .reduce.methods import METHODS
 
 
 def worst_droop(results, pattern=""):
@@ -15,10 +16,45 @@ def settings_text(row, names):
     return ", ".join(f"{name} = {row[name]}" for name in names)
 
 
+def threshold_groups(matrices):
+    """For each point and threshold, the thresholds that select the same dominant inputs."""
+    from .reduce.demor import THRESHOLDS, dominant_inputs, rga_weights
+    from .reduce.svdmor import points_of
+
+    groups = {}
+    for point in points_of(matrices):
+        weights = rga_weights(matrices, point)
+        chosen = {threshold: tuple(dominant_inputs(weights, threshold)) for threshold in THRESHOLDS}
+        for threshold in THRESHOLDS:
+            groups[(point, threshold)] = [other for other in THRESHOLDS if chosen[other] == chosen[threshold]]
+    return groups
+
+
+def demor_tables(matrices, groups):
+    from .reduce.demor import THRESHOLDS, dominant_inputs, rga_weights, sparsity
+    from .reduce.svdmor import points_of
+
+    lines = ["The scaled RGA at each point, with the share of its entries at or above each threshold and the "
+             "largest number of dominant inputs of any output:", "",
+             "| point | threshold | RGA sparsity | largest input set | thresholds with the same inputs |",
+             "|---|---|---|---|---|"]
+    for point in points_of(matrices):
+        weights = rga_weights(matrices, point)
+        for threshold in THRESHOLDS:
+            largest = max(len(inputs) for inputs in dominant_inputs(weights, threshold))
+            shared = ", ".join(f"{value:g}" for value in groups[(point, threshold)])
+            lines.append(f"| {point} | {threshold:g} | {sparsity(weights, threshold):.3f} | {largest} | {shared} |")
+    lines += ["", "The order of a DeMOR model is its shared block plus its largest submodel, as the paper counts it; "
+              "states count every block. A model whose Hermitian part of Z(j omega) has a negative eigenvalue "
+              "between 1 MHz and 100 GHz (40 points a decade) is not passive, is flagged below and is never "
+              "written.", ""]
+    return lines
+
+
 def study_report(path, args, outcome, full_seconds, matrices, run, definition, reference, target):
     """Short markdown report of one order sweep."""
     method = args.method
-    name = method.upper() if method == "prima" else method
+    name = method.upper()
     mesh = definition.kind == "mesh"
     figures = FIGURES[definition.kind]
     if mesh:
@@ -28,7 +64,7 @@ def study_report(path, args, outcome, full_seconds, matrices, run, definition, r
     else:
         where = ("compared with the full extracted network at every switching receiver. Error is "
                  "|model - reference| / max(|reference|, 40 ps), and the bound is 5%.")
-    names = [key for key in outcome.rows[0] if key not in ("termination_siemens", "order")][:1]
+    names = [key for key in METHODS[method].settings if key != "termination_siemens"]
     lines = [
         f"# {args.net}: {name} at {args.corner}",
         "",
@@ -49,17 +85,26 @@ def study_report(path, args, outcome, full_seconds, matrices, run, definition, r
             f"{largest * 1e3:.1f} mV at {overall}.",
             "",
         ]
+    swept = method == "demor"
+    if swept:
+        groups = threshold_groups(matrices)
+        lines += demor_tables(matrices, groups)
     header = " | ".join(f"{figure} worst % | {figure} median %" for figure in figures)
+    extra = " | thresholds | smallest eigenvalue of Re Z (Ohm) | passive" if swept else ""
     lines += [
-        f"| {' | '.join(names)} | order | {header} | C | R | VCCS | network s | speedup | passes |",
-        "|" + "---|" * (len(names) + 1 + 2 * len(figures) + 6),
+        f"| {' | '.join(names)} | order | states | {header} | C | R | VCCS | network s | speedup{extra} | passes |",
+        "|" + "---|" * (len(names) + 2 + 2 * len(figures) + 6 + (3 if swept else 0)),
     ]
     for row in outcome.rows:
         cells = " | ".join(f"{row[f'{figure}_worst']:.2f} | {row[f'{figure}_median']:.2f}" for figure in figures)
+        more = ""
+        if swept:
+            shared = ", ".join(f"{value:g}" for value in groups[(row["point"], row["threshold"])])
+            more = f" | {shared} | {row['passivity_min']:.4g} | {'yes' if row['passive'] else 'no'}"
         lines.append(
-            f"| {' | '.join(str(row[key]) for key in names)} | {row['order']} | {cells} | {row['capacitors']} "
-            f"| {row['resistors']} | {row['vccs']} | {row['network_s']:.4f} | {row['speedup']:.2f} "
-            f"| {'yes' if row['passes'] else 'no'} |")
+            f"| {' | '.join(str(row[key]) for key in names)} | {row['order']} | {row['states']} | {cells} "
+            f"| {row['capacitors']} | {row['resistors']} | {row['vccs']} | {row['network_s']:.4f} "
+            f"| {row['speedup']:.2f}{more} | {'yes' if row['passes'] else 'no'} |")
     lines.append("")
     if outcome.model is None:
         lines.append(f"No {name} model meets the bound on the selection set, so none is written.")
@@ -81,6 +126,38 @@ def study_report(path, args, outcome, full_seconds, matrices, run, definition, r
         f"Network time is the ngspice transient time per stimulus with {driven} and no transistor cells. "
         f"The full network took {full_seconds:.4f} s per stimulus, and speedup is that time over the "
         "model's. A speedup below 1 is reported as measured.",
+        "",
+    ]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+
+
+def elmore_report(path, args, run, result, groups, points, full_seconds):
+    """Worst and median errors of the Elmore baseline on the check set, overall and by neighbour pattern."""
+    lines = [
+        f"# {args.net}: Elmore baseline at {args.corner}",
+        "",
+        "The Elmore baseline takes the wire delay at each receiver from the first moment of the transfer from its "
+        "driver port, with that port forced and every other driver port grounded, and the receiver slew from the "
+        "slew at the driver pin and the root of the second central moment, added in quadrature. It has no order "
+        f"and writes no model. Both figures are compared with the full extracted network driven by {args.cell} on "
+        f"the {points} switching receivers of the check set. Error is |estimate - reference| / max(|reference|, "
+        "40 ps), and the bound is 5%.",
+        "",
+        f"These figures were made by `{run['command']}` at commit {run['commit']} on {run['date']}.",
+        "",
+        "| stimuli | wire delay worst % | wire delay median % | slew worst % | slew median % |",
+        "|---|---|---|---|---|",
+    ]
+    for label, found in [("all", result)] + [(f"{pattern} neighbours", found) for pattern, found in groups.items()]:
+        lines.append(f"| {label} | {found['wire']['worst']:.2f} | {found['wire']['median']:.2f} "
+                     f"| {found['slew']['worst']:.2f} | {found['slew']['median']:.2f} |")
+    verdict = "meets" if result["passes"] else "misses"
+    lines += [
+        "",
+        f"The baseline {verdict} the bound. Its worst wire delay error is at {result['wire']['point']} and its worst "
+        f"slew error at {result['slew']['point']}. The reference took {full_seconds:.2f} s of transient time per "
+        "stimulus with the transistor drivers.",
         "",
     ]
     path.parent.mkdir(parents=True, exist_ok=True)

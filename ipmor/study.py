@@ -9,11 +9,12 @@ from pathlib import Path
 from . import IpmorError
 from .corners import BUILD, ROOT, corner
 from .liberty import load_corner
-from .measure import FIGURES, compare, summary
+from .measure import FIGURES, compare, error_pct, summary
 from .models import model_path, write_model
 from .playback import run_sessions
+from .reduce import elmore
 from .reduce.methods import METHODS, build_model
-from .report import study_report
+from .report import elmore_report, study_report
 from .sessions import (load_definition, load_net, model_sessions, net_environment, ports_of, recorded_step,
                        reference_session, stimulus_sets, termination_of)
 
@@ -68,7 +69,7 @@ def set_pending(key, reason, path=PENDING):
     partial.replace(path)
 
 
-def sweep(net, corner_name, method, cell, jobs, selection=None, batch=BATCH):
+def sweep(net, corner_name, method, cell, jobs, selection=None, batch=None):
     """Play the method's models on the selection set in order until one passes, then that one on the check set."""
     definition = load_definition(net)
     wires = ports_of(definition)
@@ -87,27 +88,32 @@ def sweep(net, corner_name, method, cell, jobs, selection=None, batch=BATCH):
     run_sessions([reference, timing], jobs, label="study reference")
 
     outcome = Outcome(rows=[])
-    settings = METHODS[method].sweep(matrices, termination_of(matrices))
+    settings = iter(METHODS[method].sweep(matrices, termination_of(matrices)))
+    batch = batch or max(BATCH, jobs)
     chunk = list(islice(settings, batch))
     while chunk and outcome.model is None:
         first = len(outcome.rows)
-        models = [(f"o{first + k}", build_model(matrices, method, choice)) for k, choice in enumerate(chunk)]
+        models = [(f"o{first + k}", build_model(matrices, method, choice, jobs=jobs)) for k, choice in enumerate(chunk)]
         sessions = model_sessions("selection", models, matrices.ports, wires, stimuli, env, kind=kind)
         sessions += model_sessions("network", models, matrices.ports, wires, stimuli, env, ideal=True, kind=kind)
         done = {session.name: session for session in run_sessions(sessions, jobs, label="study")}
         for label, model in models:
             row = study_row(model, reference, done[f"selection-{label}"], done[f"network-{label}"], timing,
                             figures, env.vdd)
+            if METHODS[method].passivity is not None:
+                row["passivity_min"], row["passivity_hz"], row["passive"] = METHODS[method].passivity(model)
+                row["passes"] = row["passes"] and row["passive"]
             outcome.rows.append(row)
             shown = ", ".join(f"{figure} {row[f'{figure}_worst']:.2f}%" for figure in figures)
-            print(f"study: {describe(model)}, order {row['order']}: {shown}{', passes' if row['passes'] else ''}",
-                  file=sys.stderr)
+            flagged = "" if row.get("passive", True) else ", not passive"
+            print(f"study: {describe(model)}, order {row['order']}: {shown}{flagged}"
+                  f"{', passes' if row['passes'] else ''}", file=sys.stderr)
             if row["passes"] and outcome.model is None:
                 outcome.model, outcome.row = model, row
         if outcome.model is None and outcome.rows[-1]["order"] >= matrices.size:
             raise IpmorError(f"no {method} model of {net} passes up to order n = {matrices.size}: "
                              "a model of order n that misses is a fault of the pipe")
-        chunk = list(islice(settings, 1))
+        chunk = list(islice(settings, batch))
     if outcome.model is None:
         return outcome, matrices, reference, timing
 
@@ -159,6 +165,8 @@ def settle(outcome, net, corner_name, method, cell, kind, run_facts, pending=PEN
 
 
 def run(args):
+    if args.method == "elmore":
+        return run_elmore(args)
     corner(args.corner)
     started = datetime.datetime.now(datetime.timezone.utc)
     definition = load_definition(args.net)
@@ -175,4 +183,53 @@ def run(args):
         writer.writerows(outcome.rows)
     study_report(REPORTS / f"{args.net}-{args.method}.md", args, outcome, timing.seconds, matrices, run_facts,
                  definition, reference, target)
+    return 0
+
+
+def run_elmore(args):
+    """The Elmore baseline against the reference on the check set: wire delay and receiver slew."""
+    corner(args.corner)
+    started = datetime.datetime.now(datetime.timezone.utc)
+    definition = load_definition(args.net)
+    if definition.kind != "bus":
+        raise IpmorError(f"{definition.source}: the Elmore baseline takes a bus, not a {definition.kind}")
+    wires = ports_of(definition)
+    data = load_corner(args.corner)
+    env = net_environment(data, args.cell, definition, recorded_step(data, args.net))
+    stimuli = stimulus_sets(definition, data, args.cell)["check"]
+    spef, _, matrices = load_net(args.net, args.corner)
+    reference = reference_session("check", definition, spef, wires, stimuli, env)
+    run_sessions([reference], args.jobs, label="elmore reference")
+
+    errors = {"wire": {}, "slew": {}}
+    for stimulus in stimuli:
+        for k in stimulus.switching():
+            edge = stimulus.edges[k]
+            found = elmore.estimates(matrices, wires[k].driver, wires[k].receivers, env.thresholds, edge)
+            for receiver, estimate in found.items():
+                point = f"{stimulus.name}/{receiver}"
+                measured = reference.results[point]
+                if measured["pin_slew"] is None:
+                    raise IpmorError(f"the reference's driver pin never crosses its slew thresholds at {point}")
+                slew = elmore.receiver_slew(measured["pin_slew"], estimate["spread"])
+                errors["wire"][point] = error_pct(estimate["wire"], measured["wire"], measured["window"])
+                errors["slew"][point] = error_pct(slew, measured["slew"], measured["window"])
+
+    run_facts = {"command": f"ipmor study {args.net} --corner {args.corner} --method elmore --cell {args.cell}",
+                 "commit": git_revision(), "date": started.strftime("%Y-%m-%d")}
+    groups = {}
+    for pattern in ("quiet", "opposite"):
+        chosen = {figure: {point: value for point, value in values.items() if f"_{pattern}_" in point}
+                  for figure, values in errors.items()}
+        if all(chosen.values()):
+            groups[pattern] = summary(chosen)
+    result = summary(errors)
+    misses = [f"{figure} {result[figure]['worst']:.2f}% at {result[figure]['point']}"
+              for figure in errors if result[figure]["worst"] > 5.0]
+    set_pending(f"study:{args.net}:elmore", f"the Elmore baseline misses the bound on the check set: "
+                                            f"{'; '.join(misses)}" if misses else None)
+    elmore_report(REPORTS / f"{args.net}-elmore.md", args, run_facts, result, groups, len(errors["wire"]),
+                  reference.seconds)
+    shown = ", ".join(f"{figure} {result[figure]['worst']:.2f}%" for figure in errors)
+    print(f"study {args.net} elmore: worst {shown}{'' if misses else ', passes'}", file=sys.stderr)
     return 0

@@ -27,9 +27,12 @@ def test_every_written_model_is_of_a_defined_net():
 
 
 @pytest.mark.parametrize("net", NETS)
-def test_every_net_has_a_written_model_or_a_pending_row(net):
+def test_every_gated_net_has_a_written_model_or_a_pending_row(net):
     keys = pending_keys()
     modelled = {record["net"] for _, record in written()}
+    if not load_definition(net).gated:
+        assert net not in modelled
+        return
     assert net in modelled or any(key.endswith(f":{net}") or f":{net}:" in key for key in keys)
 
 

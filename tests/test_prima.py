@@ -7,6 +7,8 @@ from ipmor import IpmorError
 from ipmor.network import assemble, moment, terminated
 from ipmor.realise import eigenbasis, subcircuit
 from ipmor.reduce.prima import krylov_basis, prima
+from ipmor.reduce.project import project
+from ipmor.reduce.shared import constant_modes, remainder_basis
 from ipmor.spef import read_spef
 
 
@@ -33,11 +35,12 @@ def relative(one, other):
 
 @pytest.mark.parametrize("moments", [1, 2])
 def test_prima_matches_block_moments(matrices, moments):
-    model = prima(matrices, moments, 1e-3)
+    # the Krylov space itself; its split into a shared block and a remainder is tested in test_svdmor.py
     V = krylov_basis(matrices, moments, 1e-3)
+    block = project(matrices, V)
     G_t = terminated(matrices).toarray()
     full = block_moments(G_t, matrices.C, matrices.B, 2 * moments + 1)
-    reduced = block_moments(V.T @ G_t @ V, model.blocks[0].C, model.blocks[0].B, 2 * moments + 1)
+    reduced = block_moments(V.T @ G_t @ V, block.C, block.B, 2 * moments + 1)
     for j in range(moments):
         assert relative(full[j], reduced[j]) < 1e-9, f"moment {j}"
     # with V = W and B = L the congruence matches 2m moments
@@ -57,23 +60,25 @@ def test_basis_is_orthonormal_and_capped(matrices):
 
 def test_projection_is_of_the_bare_network(matrices):
     model = prima(matrices, 2, 1e-3)
-    V = krylov_basis(matrices, 2, 1e-3)
-    block = model.blocks[0]
-    assert np.allclose(block.G, V.T @ matrices.G.toarray() @ V, rtol=1e-12, atol=1e-18)
-    assert not np.allclose(block.G, V.T @ terminated(matrices).toarray() @ V, rtol=1e-6)
-    assert np.allclose(block.C, V.T @ matrices.C.toarray() @ V, rtol=1e-12, atol=1e-30)
-    assert np.allclose(block.B, V.T @ matrices.B)
+    N = constant_modes(matrices)
+    rest = remainder_basis(matrices, N, krylov_basis(matrices, 2, 1e-3))
+    shared, block = model.blocks
+    assert np.allclose(shared.C, N.T @ matrices.C.toarray() @ N, rtol=1e-12, atol=1e-30) and not shared.G.any()
+    assert np.allclose(block.G, rest.T @ matrices.G.toarray() @ rest, rtol=1e-12, atol=1e-18)
+    assert not np.allclose(block.G, rest.T @ terminated(matrices).toarray() @ rest, rtol=1e-6)
+    assert np.allclose(block.C, rest.T @ matrices.C.toarray() @ rest, rtol=1e-12, atol=1e-30)
+    assert np.allclose(block.B, rest.T @ matrices.B)
 
 
 @pytest.mark.parametrize("moments", [1, 2, 3])
 def test_realised_matrices_are_positive_semidefinite(matrices, moments):
-    block = prima(matrices, moments, 1e-3).blocks[0]
-    for matrix in (block.C, block.G):
-        values = np.linalg.eigvalsh(matrix)
-        assert values.min() >= -1e-12 * abs(values).max()
-    values, vectors = eigenbasis(block)
-    assert values.min() >= 0
-    assert np.allclose(vectors.T @ block.C @ vectors, np.eye(len(values)), atol=1e-8)
+    for block in prima(matrices, moments, 1e-3).blocks:
+        for matrix in (block.C, block.G):
+            values = np.linalg.eigvalsh(matrix)
+            assert values.min() >= -1e-12 * max(abs(values).max(), 1e-300)
+        values, vectors = eigenbasis(block)
+        assert values.min() >= 0
+        assert np.allclose(vectors.T @ block.C @ vectors, np.eye(len(values)), atol=1e-8)
     text, counts = subcircuit(prima(matrices, moments, 1e-3), "model")
     for line in text.splitlines():
         if line[0] in "RC":
@@ -82,12 +87,13 @@ def test_realised_matrices_are_positive_semidefinite(matrices, moments):
 
 def test_floating_wires_keep_a_zero_eigenvalue(matrices):
     # a bus wire has no dc path, so each wire leaves one capacitor-only state
-    values, _ = eigenbasis(prima(matrices, 2, 1e-3).blocks[0])
-    assert (values == 0).sum() == 2
+    found = [eigenbasis(block)[0] for block in prima(matrices, 2, 1e-3).blocks]
+    assert (found[0] == 0).all() and len(found[0]) == 2
+    assert (found[1] == 0).sum() == 0
 
 
 def test_negative_reduced_conductance_refused(matrices):
-    block = prima(matrices, 1, 1e-3).blocks[0]
+    block = prima(matrices, 1, 1e-3).blocks[-1]
     block.G = block.G - 2 * abs(block.G).max() * np.eye(block.order)
     with pytest.raises(IpmorError, match="negative eigenvalue"):
         eigenbasis(block)

@@ -2,6 +2,8 @@ from dataclasses import dataclass
 
 from .. import IpmorError
 from .prima import prima
+from .demor import demor, demor_sweep, passivity
+from .svdmor import svdmor, svdmor_sweep
 
 
 @dataclass(frozen=True)
@@ -10,6 +12,7 @@ class Method:
     build: object
     settings: dict
     sweep: object
+    passivity: object = None
 
 
 def prima_sweep(matrices, termination):
@@ -21,9 +24,25 @@ def prima_sweep(matrices, termination):
 METHODS = {
     "prima": Method(
         name="prima",
-        build=lambda matrices, settings: prima(matrices, settings["moments"], settings["termination_siemens"]),
+        build=lambda matrices, settings, jobs: prima(matrices, settings["moments"], settings["termination_siemens"]),
         settings={"moments": int, "termination_siemens": float},
         sweep=prima_sweep,
+    ),
+    "svdmor": Method(
+        name="svdmor",
+        build=lambda matrices, settings, jobs: svdmor(matrices, settings["rank"], settings["moments"],
+                                                      settings["point"], settings["termination_siemens"]),
+        settings={"rank": int, "moments": int, "point": str, "termination_siemens": float},
+        sweep=svdmor_sweep,
+    ),
+    # the combined DeMOR model has L != B, so its passivity is not structural and is swept
+    "demor": Method(
+        name="demor",
+        build=lambda matrices, settings, jobs: demor(matrices, settings["threshold"], settings["moments"],
+                                                     settings["point"], settings["termination_siemens"], jobs),
+        settings={"threshold": float, "moments": int, "point": str, "termination_siemens": float},
+        sweep=demor_sweep,
+        passivity=passivity,
     ),
 }
 
@@ -46,9 +65,13 @@ def check_settings(method, settings, where):
             raise IpmorError(f"{where}: settings {key} must be a whole number, not {value!r}")
         if kind is float and (isinstance(value, bool) or not isinstance(value, (int, float))):
             raise IpmorError(f"{where}: settings {key} must be a number, not {value!r}")
+        if kind is str and not isinstance(value, str):
+            raise IpmorError(f"{where}: settings {key} must be a name, not {value!r}")
     return settings
 
 
-def build_model(matrices, method, settings, where="settings"):
+def build_model(matrices, method, settings, where="settings", jobs=1):
     check_settings(method, settings, where)
-    return METHODS[method].build(matrices, settings)
+    if settings.get("point", "dc") not in ("dc", "sr"):
+        raise IpmorError(f"{where}: settings point must be dc or sr, not {settings['point']!r}")
+    return METHODS[method].build(matrices, settings, jobs)

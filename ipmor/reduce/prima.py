@@ -4,6 +4,7 @@ from .. import IpmorError
 from ..network import moment, terminated
 from . import ReducedModel
 from .project import project
+from .shared import constant_modes, remainder_basis, shared_block
 
 DEFLATION = 1e-10
 
@@ -25,12 +26,14 @@ def orthonormalise(block, basis):
     return kept
 
 
-def krylov_basis(matrices, moments, termination):
+def krylov_basis(matrices, moments, termination, start=None):
+    """Block Krylov space of G_t^-1 C from G_t^-1 start (the ports' B unless given), on the unprojected net."""
     if moments < 1:
         raise IpmorError(f"PRIMA needs at least one block moment, got {moments}")
     G = terminated(matrices, termination)
     C = matrices.C
-    basis = orthonormalise(moment(G, C, matrices.B, 0.0), [])
+    start = matrices.B if start is None else start
+    basis = orthonormalise(moment(G, C, start, 0.0), [])
     block = np.array(basis).T
     for _ in range(moments - 1):
         if len(basis) >= matrices.size or block.size == 0:
@@ -42,9 +45,26 @@ def krylov_basis(matrices, moments, termination):
     return np.array(basis).T
 
 
+def with_shared_block(method, settings, matrices, V, port_map=None):
+    """A model of the constant modes as one shared block and the C-orthogonal rest of V as another.
+
+    A net without floating wires has no shared block, and V is its one block. port_map, where
+    given, maps the rest's port voltages and currents (SVDMOR's V_k V_k').
+    """
+    N = constant_modes(matrices)
+    model = ReducedModel(method=method, settings=dict(settings), ports=list(matrices.ports))
+    rest = V if N.shape[1] == 0 else remainder_basis(matrices, N, V)
+    if N.shape[1]:
+        model.blocks.append(shared_block(matrices, N))
+    block = project(matrices, rest)
+    if port_map is not None:
+        block.B = block.B @ port_map
+        block.L = block.L @ port_map
+    model.blocks.append(block)
+    model.order = sum(block.order for block in model.blocks)
+    return model
+
+
 def prima(matrices, moments, termination):
     V = krylov_basis(matrices, moments, termination)
-    model = ReducedModel(method="prima", settings={"moments": moments, "termination_siemens": termination},
-                         ports=list(matrices.ports), order=V.shape[1])
-    model.blocks.append(project(matrices, V))
-    return model
+    return with_shared_block("prima", {"moments": moments, "termination_siemens": termination}, matrices, V)

@@ -2,7 +2,7 @@
 
 Ipmor is a study of interconnect model order reduction for a sky130_fd_sc_hd design at a reduced supply (ss_100C_1v40). Small multi-port RC networks are drawn from a net definition, extracted with OpenRCX, reduced, realised as SPICE subcircuits of capacitors and VCCS elements, and played back in ngspice with transistor-level drivers. Each reduced model is judged against the full extracted network driven by the same transistor cells, and the study reports the lowest order at which stage delay, wire delay and slew stay within 5% or 2 ps.
 
-This release builds the method end to end on two nets and one cell: the readout bus bus4 and the local supply mesh mesh6, each reduced by PRIMA and played back with sky130_fd_sc_hd__buf_8. The other nets, methods and cells of the design stand in `signoff/pending` under `unbuilt:` keys.
+This release builds the method end to end on two nets and one cell: the readout bus bus4 and the local supply mesh mesh6, each reduced by PRIMA, SVDMOR and DeMOR beside the Elmore baseline and played back with sky130_fd_sc_hd__buf_8. A third net, mesh_large, compares PRIMA and DeMOR with the paper's power-grid result and gates nothing. The other cells, corners and parts of the design stand in `signoff/pending` under `unbuilt:` keys.
 
 ## Commands
 
@@ -11,6 +11,8 @@ On a fresh machine with the tools below on PATH and the sky130A PDK in `$PDK_ROO
 ```
 make study              # set up, then the bus4 study at ss_100C_1v40 with PRIMA and buf_8
 make study NET=mesh6     # the same for the supply mesh
+make study NET=bus4 METHOD=svdmor   # svdmor, demor or elmore in place of prima
+make compare             # PRIMA and DeMOR on mesh_large with ideal current pulses
 make bench               # the bus and mesh benches on the check set
 make test                # set up, then pytest and signoff run signoff/ipmor.toml
 ```
@@ -41,6 +43,7 @@ Every stage reads files written by the stage before it, so each can be rerun alo
 | corner | `ipmor corner ss_100C_1v40 --net bus4 --net mesh6` | `build/corners/ss_100C_1v40.json`: thresholds, slew derate, receiver capacitances, driver tables, maximum time step and the nets it was chosen on |
 | reference | `ipmor reference NET` | `build/nets/NET/max.spice`, a viewing aid: the study and the benches write the same netlist into each run folder |
 | study | `ipmor study NET --method prima` | `models/ss_100C_1v40/NET/prima.toml`, `reports/NET-prima.md`, `build/study/ss_100C_1v40/NET-prima.csv` |
+| compare | `ipmor compare mesh_large` | `reports/mesh_large.md` |
 | bench | `ipmor bench bus`, `ipmor bench mesh` | `name = value` lines for signoff |
 
 The corner stage reads the kit Liberty once. Its time step is the largest of 16, 8, 4, 2, 1, 0.5 and 0.25 ps at which halving the step moves no reference delay of any net it is given on the selection set by more than 0.05% (with the 40 ps floor of the error measure). The corner file names those nets, and a stage refuses a net that is not among them.
@@ -76,11 +79,29 @@ OpenRCX orders the wires of a net into a tree and drops every segment that close
 
 The max rules give every met1 segment the resistance of a minimum-width wire (16.9 Ohm per 10 um at 0.48 um and at 1.0 um alike), and each via stack 31.2 Ohm. The strap pitch and the pad positions were therefore chosen, at fixed widths, for the droop. With all sixteen taps switching on a rising input of 100 ps, the reference's peak droop is 107.1 mV (7.65% of VDD) at tap14, within the 5% to 10% budget. A model with an ideal supply misses the delay row on the check set by 10.3% (tests/test_mesh.py).
 
+## The net mesh_large
+
+mesh_large is written by `nets/mesh_large.py` in the style of mesh6: 30 met1 rails 10.88 um apart under 30 met4 straps 20 um apart, a via stack at each of the 900 crossings, four pads at the corner strap ends, and 48 taps between straps on eight rails. It extracts to 5366 free nodes, and Magic's lumped capacitance lies 4.5% above OpenRCX's total. Its net file says `gated = false`: it is played back with ideal current pulses at the taps, as in the paper, never with transistor cells and never in a bench, and no model of it is written.
+
 ## Model path
 
 The SPEF is read into a network (`ipmor/spef.py`), whose MNA matrices (`ipmor/network.py`) have every port in impedance form. Supply nets of the net definition and the pads of a mesh are the reference. A coupling capacitor that OpenRCX lists under both of its nets is one element, and each net's summed capacitance must equal its `*D_NET` total. The methods are registered in `ipmor/reduce/methods.py`, each with its build function, its settings and the order in which the study sweeps them. PRIMA (`ipmor/reduce/prima.py`) builds a block Krylov space at s0 = 0 and projects the bare network onto it. A bus is terminated by 1 kOhm at each driver port for the Krylov space only, because its wires float. The mesh has a DC path through its pads, so its space starts at G⁻¹B with no termination. Every solve of (G + sC)M = B goes through `moment` in `ipmor/network.py`. A model is one or more blocks, each naming the ports that it takes current from and the ports whose voltage it adds to. Each block is realised in the eigenbasis of its pencil with one capacitor and one conductance per state, and every port has one sense node into which each block that drives it adds its output (`ipmor/realise.py`).
 
 The reference netlist (`ipmor/reference.py`) turns the SPEF into SPICE line by line and shares no code with the model path.
+
+## Methods
+
+| method | module | settings | order |
+|---|---|---|---|
+| Elmore | `ipmor/reduce/elmore.py` | none | no model |
+| PRIMA | `ipmor/reduce/prima.py` | block moments m | shared states plus the remainder's |
+| SVDMOR | `ipmor/reduce/svdmor.py` | rank k, block moments m, point (dc or sr) | shared states plus the remainder's |
+
+A bus wire has no DC path to the reference, so G of bus4 has one constant mode per wire. These modes form one shared block with C = N'CN, G = 0 and the full port map, and each method reduces only the part of its Krylov space that is C-orthogonal to them (`ipmor/reduce/shared.py`). The Krylov blocks are built on the unprojected terminated net, and each finished column is projected and dropped only when less than 1e-10 of its own norm is left. PRIMA at m = 2 on bus4 so keeps 4 + 20 states, the span of plain PRIMA. The mesh has no constant mode and no shared block.
+
+SVDMOR takes apart the transfer matrix at one point: the DC moment B'G⁻¹B of the part of the net that is C-orthogonal to its constant modes (`dc`), or, on a bus, the bare net at s_r = 1/tau (`sr`), where tau is the largest Elmore delay to any port with every driver port grounded (`ipmor/reduce/transfer.py`). It keeps the k largest singular values, with k raised to the end of a group of values within a part in a million, runs PRIMA on the input B V_k, and maps the ports of the reduced block by V_k V_k', so the model is a congruence and passive. The study sweeps every rank group with m = 1 to 4, at both points on bus4 and at DC on mesh6, in order of increasing model order.
+
+The Elmore baseline takes the wire delay at each receiver from the first moment of the transfer from its driver port, with that port forced and the other driver ports grounded, and the receiver slew from the driver pin's slew and the root of the second central moment times ln 4, added in quadrature. It is compared with the reference on the check set (`ipmor study bus4 --method elmore`, `reports/bus4-elmore.md`).
 
 ## Stimuli and error
 
