@@ -38,8 +38,10 @@ def git_revision():
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
+        # only the inputs of a run count; the models and reports that runs write do not
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "ipmor", "decks",
+                                "nets", "tcl", "signoff/ipmor.toml"], cwd=ROOT, capture_output=True, text=True,
+                               check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
     return commit + ("+changes" if dirty else "")
