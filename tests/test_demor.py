@@ -116,32 +116,17 @@ def test_a_one_state_model_with_a_negative_real_part_is_flagged():
 @pytest.mark.flow
 def test_demor_bus_model_starts_high_at_the_far_receivers(tmp_path):
     # review S2: with the shared block every receiver starts at VDD under a falling edge
-    from conftest import need_tool
-    from test_svdmor import held_high
+    from test_svdmor import bus4_held_high, held_high
 
-    from ipmor.corners import corner_file, spef_path
-    from ipmor.liberty import load_corner
     from ipmor.models import read_models
     from ipmor.realise import subcircuit
     from ipmor.reduce.methods import build_model
-    from ipmor.reference import netlist
-    from ipmor.sessions import load_definition, load_net, net_environment, ports_of, recorded_step
 
-    need_tool("ngspice")
-    for path in (spef_path("bus4", "ss_100C_1v40"), corner_file("ss_100C_1v40")):
-        if not path.is_file():
-            pytest.fail(f"{path} is missing; run make extract corner first")
-    data = load_corner("ss_100C_1v40")
-    definition = load_definition("bus4")
-    env = net_environment(data, "sky130_fd_sc_hd__buf_8", definition, recorded_step(data, "bus4"))
-    spef, _, matrices = load_net("bus4", "ss_100C_1v40")
-    wires = ports_of(definition)
+    env, matrices, wires, current = bus4_held_high(tmp_path)
     written = [record for _, record in read_models("ss_100C_1v40", kind="bus") if record["method"] == "demor"]
     settings = written[0]["settings"] if written else {"threshold": 0.1, "moments": 2, "point": "dc",
                                                        "termination_siemens": 1e-3}
     model = build_model(matrices, "demor", settings)
-    text, pins = netlist(spef, supply=definition.supply, pins=definition.spef_pins())
-    _, current = held_high(tmp_path, "reference", text, "reference", pins, wires, env)
     network, _ = subcircuit(model, "model")
     levels, drawn = held_high(tmp_path, "demor", network, "model", matrices.ports, wires, env)
     far = [receiver for wire in wires for receiver in wire.receivers if receiver.endswith("_far")]

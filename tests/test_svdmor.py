@@ -240,14 +240,11 @@ def held_high(tmp_path, name, network, subcircuit, ports, wires, env):
     return levels, float(found["i(vpwr)"])
 
 
-@pytest.mark.flow
-def test_svdmor_below_the_port_count_starts_high_with_its_shared_block(tmp_path):
-    # review S2: a falling edge starts from VDD at every receiver and the drivers draw no static current
+def bus4_held_high(tmp_path):
+    """bus4, its environment and wires, and the reference's receiver levels and supply current with drivers high."""
     need_tool("ngspice")
     from ipmor.corners import corner_file, spef_path
     from ipmor.liberty import load_corner
-    from ipmor.reduce.project import project
-    from ipmor.reduce.svdmor import terminal_basis
     from ipmor.reference import netlist
     from ipmor.sessions import load_definition, load_net, net_environment, ports_of, recorded_step
 
@@ -259,11 +256,19 @@ def test_svdmor_below_the_port_count_starts_high_with_its_shared_block(tmp_path)
     env = net_environment(data, "sky130_fd_sc_hd__buf_8", definition, recorded_step(data, "bus4"))
     spef, _, matrices = load_net("bus4", "ss_100C_1v40")
     wires = ports_of(definition)
-
     text, pins = netlist(spef, supply=definition.supply, pins=definition.spef_pins())
     levels, current = held_high(tmp_path, "reference", text, "reference", pins, wires, env)
     assert all(abs(level - env.vdd) < 1e-3 for level in levels.values())
+    return env, matrices, wires, current
 
+
+@pytest.mark.flow
+def test_svdmor_below_the_port_count_starts_high_with_its_shared_block(tmp_path):
+    # review S2: a falling edge starts from VDD at every receiver and the drivers draw no static current
+    from ipmor.reduce.project import project
+    from ipmor.reduce.svdmor import terminal_basis
+
+    env, matrices, wires, current = bus4_held_high(tmp_path)
     model = svdmor(matrices, 4, 2, "dc", 1e-3)
     assert model.settings["rank"] < len(matrices.ports) and len(model.blocks) == 2
     network, _ = subcircuit(model, "model")
