@@ -54,7 +54,7 @@ def demor_tables(matrices, groups):
 def study_report(path, args, outcome, full_seconds, matrices, run, definition, reference, target):
     """Short markdown report of one order sweep."""
     method = args.method
-    name = method.upper()
+    name = {"prima": "PRIMA", "svdmor": "SVDMOR", "demor": "DeMOR"}.get(method, method)
     mesh = definition.kind == "mesh"
     figures = FIGURES[definition.kind]
     if mesh:

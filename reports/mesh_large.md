@@ -2,12 +2,12 @@
 
 mesh_large is drawn and extracted as mesh6 is, with 5366 free nodes and 48 taps. As in the paper, every tap is an ideal current source: each pattern pulses its taps with 0.4 mA for 50 ps between ramps of 20 ps. A model meets the bound when the peak droop of every tap lies within 5% of the largest peak droop of the reference, on every pattern. This comparison gates nothing.
 
-These figures were made by `ipmor compare mesh_large --corner ss_100C_1v40` at commit 91fd51d+changes on 2026-12-20. The reference took 8.35 s of transient time per pattern.
+These figures were made by `ipmor compare mesh_large --corner ss_100C_1v40` at commit d6d7741 on 2026-12-20. The reference took 8.35 s of transient time per pattern.
 
-| method | settings | order | states | VCCS | worst droop error % | network s | meets |
-|---|---|---|---|---|---|---|---|
-| prima | moments = 1 | 48 | 48 | 4656 | 0.69 | 1.4304 | yes |
-| demor | threshold = 0.1, moments = 1, point = dc | 2 | 52 | 2596 | 2.48 | 0.3376 | yes |
+| method | settings | order | states | VCCS | worst droop error % | network s | smallest eigenvalue of Re Z (Ohm) | meets |
+|---|---|---|---|---|---|---|---|---|
+| prima | moments = 1 | 48 | 48 | 4656 | 0.69 | 1.4304 | 2.642 | yes |
+| demor | threshold = 0.1, moments = 1, point = dc | 2 | 52 | 2596 | 2.48 | 0.3376 | -0.3097 | yes |
 
 | method | order that meets the bound here | order in the paper |
 |---|---|---|
