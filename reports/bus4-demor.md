@@ -1,8 +1,8 @@
-# bus4: DEMOR at ss_100C_1v40
+# bus4: DeMOR at ss_100C_1v40
 
-The net bus4 has 204 nodes and 12 ports. DEMOR models were played back with sky130_fd_sc_hd__buf_8 on the 32 stimuli of the selection set and compared with the full extracted network at every switching receiver. Error is |model - reference| / max(|reference|, 40 ps), and the bound is 5%.
+The net bus4 has 204 nodes and 12 ports. DeMOR models were played back with sky130_fd_sc_hd__buf_8 on the 32 stimuli of the selection set and compared with the full extracted network at every switching receiver. Error is |model - reference| / max(|reference|, 40 ps), and the bound is 5%.
 
-These figures were made by `ipmor study bus4 --corner ss_100C_1v40 --method demor --cell sky130_fd_sc_hd__buf_8` at commit c25fdfd on 2026-12-20.
+These figures were made by `ipmor study bus4 --corner ss_100C_1v40 --method demor --cell sky130_fd_sc_hd__buf_8` at commit f9b4779 on 2026-12-20.
 
 The scaled RGA at each point, with the share of its entries at or above each threshold and the largest number of dominant inputs of any output:
 

@@ -2,7 +2,7 @@
 
 The Elmore baseline takes the wire delay at each receiver from the first moment of the transfer from its driver port, with that port forced and every other driver port grounded, and the receiver slew from the slew at the driver pin and the root of the second central moment, added in quadrature. It has no order and writes no model. Both figures are compared with the full extracted network driven by sky130_fd_sc_hd__buf_8 on the 72 switching receivers of the check set. Error is |estimate - reference| / max(|reference|, 40 ps), and the bound is 5%.
 
-These figures were made by `ipmor study bus4 --corner ss_100C_1v40 --method elmore --cell sky130_fd_sc_hd__buf_8` at commit d6d7741 on 2026-12-20.
+These figures were made by `ipmor study bus4 --corner ss_100C_1v40 --method elmore --cell sky130_fd_sc_hd__buf_8` at commit f9b4779 on 2026-12-20.
 
 | stimuli | wire delay worst % | wire delay median % | slew worst % | slew median % |
 |---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 The net bus4 has 204 nodes and 12 ports. PRIMA models were played back with sky130_fd_sc_hd__buf_8 on the 32 stimuli of the selection set and compared with the full extracted network at every switching receiver. Error is |model - reference| / max(|reference|, 40 ps), and the bound is 5%.
 
-These figures were made by `ipmor study bus4 --corner ss_100C_1v40 --method prima --cell sky130_fd_sc_hd__buf_8` at commit c25fdfd on 2026-12-20.
+These figures were made by `ipmor study bus4 --corner ss_100C_1v40 --method prima --cell sky130_fd_sc_hd__buf_8` at commit f9b4779 on 2026-12-20.
 
 | moments | order | states | delay worst % | delay median % | slew worst % | slew median % | wire worst % | wire median % | C | R | VCCS | network s | speedup | passes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -12,8 +12,6 @@ These figures were made by `ipmor study bus4 --corner ss_100C_1v40 --method prim
 | 4 | 48 | 48 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 48 | 56 | 1128 | 0.3336 | 0.69 | yes |
 | 5 | 60 | 60 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 60 | 68 | 1416 | 0.3249 | 0.71 | yes |
 | 6 | 72 | 72 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 72 | 80 | 1704 | 0.4758 | 0.49 | yes |
-| 7 | 84 | 84 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 84 | 92 | 1992 | 0.5265 | 0.44 | yes |
-| 8 | 96 | 96 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 96 | 104 | 2280 | 0.5832 | 0.40 | yes |
 
 The lowest passing order is 24 (moments = 2). Its worst selection-set errors are 0.02% (delay), 0.06% (slew), 0.12% (wire). Played once on the 72 points of the check set, its worst errors are 0.01% (delay), 0.02% (slew), 0.12% (wire).
 It is written to `models/ss_100C_1v40/bus4/prima.toml`.

@@ -2,7 +2,7 @@
 
 The net bus4 has 204 nodes and 12 ports. SVDMOR models were played back with sky130_fd_sc_hd__buf_8 on the 32 stimuli of the selection set and compared with the full extracted network at every switching receiver. Error is |model - reference| / max(|reference|, 40 ps), and the bound is 5%.
 
-These figures were made by `ipmor study bus4 --corner ss_100C_1v40 --method svdmor --cell sky130_fd_sc_hd__buf_8` at commit c25fdfd on 2026-12-20.
+These figures were made by `ipmor study bus4 --corner ss_100C_1v40 --method svdmor --cell sky130_fd_sc_hd__buf_8` at commit f9b4779 on 2026-12-20.
 
 | rank | moments | point | order | states | delay worst % | delay median % | slew worst % | slew median % | wire worst % | wire median % | C | R | VCCS | network s | speedup | passes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -62,6 +62,10 @@ These figures were made by `ipmor study bus4 --corner ss_100C_1v40 --method svdm
 | 5 | 3 | sr | 19 | 19 | 69.02 | 9.68 | 86.62 | 41.69 | 96.79 | 70.69 | 19 | 27 | 432 | 0.0873 | 2.65 | no |
 | 4 | 4 | dc | 20 | 20 | 34.36 | 6.78 | 44.04 | 12.73 | 49.92 | 20.70 | 20 | 28 | 456 | 0.0940 | 2.46 | no |
 | 8 | 2 | dc | 20 | 20 | 3.65 | 0.69 | 2.39 | 0.63 | 4.53 | 1.11 | 20 | 28 | 456 | 0.1238 | 1.87 | yes |
+| 4 | 4 | sr | 20 | 20 | 69.90 | 14.71 | 85.92 | 44.45 | 97.19 | 90.43 | 20 | 28 | 456 | 0.1092 | 2.12 | no |
+| 8 | 2 | sr | 20 | 20 | 32.41 | 5.68 | 34.62 | 6.65 | 47.17 | 15.93 | 20 | 28 | 456 | 0.1119 | 2.07 | no |
+| 9 | 2 | dc | 21 | 21 | 4.07 | 0.55 | 2.24 | 0.48 | 4.87 | 1.00 | 21 | 29 | 480 | 0.1365 | 1.69 | yes |
+| 9 | 2 | sr | 21 | 21 | 32.84 | 3.68 | 38.01 | 5.87 | 43.31 | 7.65 | 21 | 29 | 480 | 0.0922 | 2.51 | no |
 
 The lowest passing order is 20 (rank = 8, moments = 2, point = dc). Its worst selection-set errors are 3.65% (delay), 2.39% (slew), 4.53% (wire). Played once on the 72 points of the check set, its worst errors are 2.84% (delay), 2.35% (slew), 4.34% (wire).
 It is written to `models/ss_100C_1v40/bus4/svdmor.toml`.

@@ -1,8 +1,8 @@
-# mesh6: DEMOR at ss_100C_1v40
+# mesh6: DeMOR at ss_100C_1v40
 
-The net mesh6 has 478 nodes and 16 ports. DEMOR models were played back with sky130_fd_sc_hd__buf_8 on the 16 stimuli of the selection set and compared with the full extracted mesh at the output of every switching tap driver and at every tap. Delay and slew error is |model - reference| / max(|reference|, 40 ps), droop error is |model - reference| / max(reference droop, 2% of VDD), and the bound is 5%.
+The net mesh6 has 478 nodes and 16 ports. DeMOR models were played back with sky130_fd_sc_hd__buf_8 on the 16 stimuli of the selection set and compared with the full extracted mesh at the output of every switching tap driver and at every tap. Delay and slew error is |model - reference| / max(|reference|, 40 ps), droop error is |model - reference| / max(reference droop, 2% of VDD), and the bound is 5%.
 
-These figures were made by `ipmor study mesh6 --corner ss_100C_1v40 --method demor --cell sky130_fd_sc_hd__buf_8` at commit d6d7741 on 2026-12-20.
+These figures were made by `ipmor study mesh6 --corner ss_100C_1v40 --method demor --cell sky130_fd_sc_hd__buf_8` at commit f9b4779 on 2026-12-20.
 
 The reference's peak droop with all taps switching is 107.1 mV (7.65% of VDD) at sel_all_rise_100ps/tap14. The largest droop of the selection set is 107.1 mV at sel_all_rise_100ps/tap14.
 
@@ -25,8 +25,6 @@ The order of a DeMOR model is its shared block plus its largest submodel, as the
 | 0.3 | 4 | dc | 4 | 64 | 0.00 | 0.00 | 0.00 | 0.00 | 0.03 | 0.00 | 64 | 80 | 1104 | 0.1399 | 1.01 | 0.1, 0.3 | 47.16 | yes | yes |
 | 0.03 | 1 | dc | 5 | 56 | 0.07 | 0.01 | 0.07 | 0.04 | 3.35 | 0.17 | 56 | 72 | 968 | 0.1608 | 0.88 | 0.03 | 10.17 | yes | yes |
 | 0.03 | 2 | dc | 10 | 112 | 0.00 | 0.00 | 0.00 | 0.00 | 0.17 | 0.00 | 112 | 128 | 1920 | 0.2868 | 0.49 | 0.03 | 45.32 | yes | yes |
-| 0.01 | 1 | dc | 12 | 160 | 0.03 | 0.00 | 0.03 | 0.00 | 1.23 | 0.07 | 160 | 176 | 2736 | 0.2735 | 0.51 | 0.01 | 17.3 | yes | yes |
-| 0.03 | 3 | dc | 15 | 168 | 0.00 | 0.00 | 0.00 | 0.00 | 0.03 | 0.00 | 168 | 184 | 2872 | 0.2611 | 0.54 | 0.03 | 47.31 | yes | yes |
 
 The lowest passing order is 2 (threshold = 0.3, moments = 2, point = dc). Its worst selection-set errors are 0.00% (delay), 0.00% (slew), 0.35% (droop). Played once on the 256 points of the check set, its worst errors are 0.01% (delay), 0.00% (slew), 0.66% (droop).
 It is written to `models/ss_100C_1v40/mesh6/demor.toml`.

@@ -2,7 +2,7 @@
 
 The net mesh6 has 478 nodes and 16 ports. PRIMA models were played back with sky130_fd_sc_hd__buf_8 on the 16 stimuli of the selection set and compared with the full extracted mesh at the output of every switching tap driver and at every tap. Delay and slew error is |model - reference| / max(|reference|, 40 ps), droop error is |model - reference| / max(reference droop, 2% of VDD), and the bound is 5%.
 
-These figures were made by `ipmor study mesh6 --corner ss_100C_1v40 --method prima --cell sky130_fd_sc_hd__buf_8` at commit d6d7741 on 2026-12-20.
+These figures were made by `ipmor study mesh6 --corner ss_100C_1v40 --method prima --cell sky130_fd_sc_hd__buf_8` at commit f9b4779 on 2026-12-20.
 
 The reference's peak droop with all taps switching is 107.1 mV (7.65% of VDD) at sel_all_rise_100ps/tap14. The largest droop of the selection set is 107.1 mV at sel_all_rise_100ps/tap14.
 
@@ -14,8 +14,6 @@ The reference's peak droop with all taps switching is 107.1 mV (7.65% of VDD) at
 | 4 | 64 | 64 | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | 0.00 | 64 | 80 | 2064 | 0.1700 | 0.83 | yes |
 | 5 | 80 | 80 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 80 | 96 | 2576 | 0.3299 | 0.43 | yes |
 | 6 | 96 | 96 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 96 | 112 | 3088 | 0.5104 | 0.28 | yes |
-| 7 | 112 | 112 | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | 0.00 | 112 | 128 | 3600 | 0.3640 | 0.39 | yes |
-| 8 | 128 | 128 | 0.00 | 0.00 | 0.00 | 0.00 | 0.01 | 0.00 | 128 | 144 | 4112 | 0.3604 | 0.39 | yes |
 
 The lowest passing order is 16 (moments = 1). Its worst selection-set errors are 0.01% (delay), 0.00% (slew), 0.75% (droop). Played once on the 256 points of the check set, its worst errors are 0.00% (delay), 0.00% (slew), 0.98% (droop).
 It is written to `models/ss_100C_1v40/mesh6/prima.toml`.

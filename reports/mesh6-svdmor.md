@@ -2,7 +2,7 @@
 
 The net mesh6 has 478 nodes and 16 ports. SVDMOR models were played back with sky130_fd_sc_hd__buf_8 on the 16 stimuli of the selection set and compared with the full extracted mesh at the output of every switching tap driver and at every tap. Delay and slew error is |model - reference| / max(|reference|, 40 ps), droop error is |model - reference| / max(reference droop, 2% of VDD), and the bound is 5%.
 
-These figures were made by `ipmor study mesh6 --corner ss_100C_1v40 --method svdmor --cell sky130_fd_sc_hd__buf_8` at commit d6d7741 on 2026-12-20.
+These figures were made by `ipmor study mesh6 --corner ss_100C_1v40 --method svdmor --cell sky130_fd_sc_hd__buf_8` at commit f9b4779 on 2026-12-20.
 
 The reference's peak droop with all taps switching is 107.1 mV (7.65% of VDD) at sel_all_rise_100ps/tap14. The largest droop of the selection set is 107.1 mV at sel_all_rise_100ps/tap14.
 
@@ -44,10 +44,6 @@ The reference's peak droop with all taps switching is 107.1 mV (7.65% of VDD) at
 | 6 | 3 | dc | 18 | 18 | 2.15 | 0.35 | 3.16 | 0.27 | 38.11 | 4.86 | 18 | 34 | 592 | 0.0956 | 1.47 | no |
 | 9 | 2 | dc | 18 | 18 | 1.58 | 0.09 | 2.18 | 0.12 | 29.19 | 1.13 | 18 | 34 | 592 | 0.0573 | 2.45 | no |
 | 5 | 4 | dc | 20 | 20 | 2.58 | 0.40 | 3.82 | 0.38 | 46.12 | 5.04 | 20 | 36 | 656 | 0.0696 | 2.02 | no |
-| 10 | 2 | dc | 20 | 20 | 1.58 | 0.07 | 2.18 | 0.09 | 26.82 | 0.99 | 20 | 36 | 656 | 0.0774 | 1.82 | no |
-| 7 | 3 | dc | 21 | 21 | 2.13 | 0.35 | 2.98 | 0.27 | 34.38 | 5.05 | 21 | 37 | 688 | 0.0907 | 1.55 | no |
-| 11 | 2 | dc | 22 | 22 | 1.58 | 0.07 | 2.18 | 0.09 | 26.82 | 1.17 | 22 | 38 | 720 | 0.0918 | 1.53 | no |
-| 6 | 4 | dc | 24 | 24 | 2.15 | 0.35 | 3.16 | 0.27 | 38.11 | 4.86 | 24 | 40 | 784 | 0.1116 | 1.26 | no |
 
 The lowest passing order is 16 (rank = 16, moments = 1, point = dc). Its worst selection-set errors are 0.01% (delay), 0.00% (slew), 0.75% (droop). Played once on the 256 points of the check set, its worst errors are 0.00% (delay), 0.00% (slew), 0.98% (droop).
 It is written to `models/ss_100C_1v40/mesh6/svdmor.toml`.

@@ -2,7 +2,7 @@
 
 mesh_large is drawn and extracted as mesh6 is, with 5366 free nodes and 48 taps. As in the paper, every tap is an ideal current source: each pattern pulses its taps with 0.4 mA for 50 ps between ramps of 20 ps. A model meets the bound when the peak droop of every tap lies within 5% of the largest peak droop of the reference, on every pattern. This comparison gates nothing.
 
-These figures were made by `ipmor compare mesh_large --corner ss_100C_1v40` at commit d6d7741 on 2026-12-20. The reference took 8.35 s of transient time per pattern.
+These figures were made by `ipmor compare mesh_large --corner ss_100C_1v40` at commit f9b4779 on 2026-12-20. The reference took 8.35 s of transient time per pattern.
 
 | method | settings | order | states | VCCS | worst droop error % | network s | smallest eigenvalue of Re Z (Ohm) | meets |
 |---|---|---|---|---|---|---|---|---|
