@@ -66,13 +66,15 @@ def test_rc_ramp_against_closed_form(rc_raw):
         assert result["delay"] == pytest.approx(delay, rel=2e-3)
         assert result["wire"] == pytest.approx(delay, rel=2e-3)
         assert result["slew"] == pytest.approx(slew, rel=2e-3)
+        # the driver pin here is the source itself, a linear ramp whose 20% to 80% span is 0.6 of it
+        assert result["pin_slew"] == pytest.approx(0.6 * RAMP, rel=2e-3)
 
 
 @pytest.mark.flow
 def test_swapped_edge_finds_nothing(rc_raw):
     time, waves = measure.read_raw(rc_raw, ["in", "out"])
     result = measure.measure_edge(time, waves["in"], waves["in"], waves["out"], THRESHOLDS, VDD, "fall")
-    assert result == {"delay": None, "wire": None, "slew": None}
+    assert result == {"delay": None, "wire": None, "slew": None, "pin_slew": None}
 
 
 def test_slew_derate_scales_slew():

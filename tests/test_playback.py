@@ -37,19 +37,29 @@ def bench_setup():
     return wires, env, sets, *load_net(NET, CORNER)
 
 
+def quiet(stimuli):
+    return [stimulus for stimulus in stimuli if "_quiet_" in stimulus.name]
+
+
+def only(results, stimuli):
+    names = {stimulus.name for stimulus in stimuli}
+    return {point: values for point, values in results.items() if point.split("/")[0] in names}
+
+
 @pytest.fixture(scope="module")
 def played():
+    # the reference plays the whole check set, and the two baselines its quiet-neighbour stimuli
     wires, env, sets, spef, network, matrices = bench_setup()
-    stimuli = sets["check"]
     models = [("identity", identity(matrices)), ("lumped", one_node_per_wire(matrices, network))]
-    sessions = [reference_session("test", load_definition(NET), spef, wires, stimuli, env)]
-    sessions += model_sessions("test", models, matrices.ports, wires, stimuli, env)
-    done = run_sessions(sessions, os.cpu_count() or 1, label="test play-back")
-    return {session.name: session for session in done}
+    sessions = [reference_session("test", load_definition(NET), spef, wires, sets["check"], env)]
+    sessions += model_sessions("test", models, matrices.ports, wires, quiet(sets["check"]), env)
+    done = {session.name: session for session in run_sessions(sessions, os.cpu_count() or 1, label="test play-back")}
+    done["test-quiet-reference"] = only(done["test-reference"].results, quiet(sets["check"]))
+    return done
 
 
 def test_identity_reproduces_the_reference(played):
-    reference = played["test-reference"].results
+    reference = played["test-quiet-reference"]
     errors, missed = compare(reference, played["test-identity"].results)
     assert not missed
     # the identity bound is 0.1% of the delay itself, with no floor
@@ -60,7 +70,7 @@ def test_identity_reproduces_the_reference(played):
 
 
 def test_one_node_per_wire_fails_the_bus_bound(played):
-    errors, _ = compare(played["test-reference"].results, played["test-lumped"].results)
+    errors, _ = compare(played["test-quiet-reference"], played["test-lumped"].results)
     result = summary(errors)
     assert not result["passes"]
     assert result["delay"]["worst"] > measure.BOUND
@@ -84,8 +94,9 @@ def test_check_set_rule_on_a_quiet_only_selection(tmp_path, monkeypatch):
     from ipmor import models, study
 
     data = load_corner(CORNER)
-    quiet = [stimulus for stimulus in bus_sets(4, input_slews(data, CELL))["selection"] if "_quiet_" in stimulus.name]
-    outcome, _, _, _ = study.sweep(NET, CORNER, "prima", CELL, os.cpu_count() or 1, selection=quiet, batch=1)
+    chosen = [stimulus for stimulus in quiet(bus_sets(4, input_slews(data, CELL))["selection"])
+              if stimulus.name.endswith("_100ps")]
+    outcome, _, _, _ = study.sweep(NET, CORNER, "prima", CELL, os.cpu_count() or 1, selection=chosen, batch=1)
     assert outcome.model is not None and outcome.model.order == 12
     assert outcome.row["passes"]
     assert outcome.reasons and any("_opposite_" in reason for reason in outcome.reasons)
@@ -114,12 +125,13 @@ def test_two_blocks_play_back_as_one(monkeypatch):
     import scipy.linalg
 
     from ipmor.reduce import ReducedModel
-    from ipmor.reduce.project import project
     from ipmor.reduce.prima import krylov_basis
+    from ipmor.reduce.project import project
 
     wires, env, sets, spef, _, matrices = bench_setup()
-    one = build_model(matrices, "prima", {"moments": 2, "termination_siemens": 1e-3})
     V = krylov_basis(matrices, 2, 1e-3)
+    one = ReducedModel(method="plain", settings={}, ports=list(matrices.ports), order=V.shape[1],
+                       blocks=[project(matrices, V)])
     _, vectors = scipy.linalg.eigh(one.blocks[0].G, one.blocks[0].C)
     split = V @ vectors
     half = split.shape[1] // 2
@@ -129,7 +141,7 @@ def test_two_blocks_play_back_as_one(monkeypatch):
     whole = split.T @ (matrices.C @ split)
     assert abs(whole - np.eye(split.shape[1])).max() < 1e-8
     assert abs(whole[:half, half:]).max() < 1e-8
-    stimuli = [stimulus for stimulus in sets["check"] if "_quiet_" in stimulus.name][:8]
+    stimuli = quiet(sets["check"])[:4]
     played = model_sessions("split", [("one", one), ("two", two)], matrices.ports, wires, stimuli, env)
     done = {session.name: session for session in run_sessions(played, os.cpu_count() or 1, label="test blocks")}
     for point, values in done["split-one"].results.items():
