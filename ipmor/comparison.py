@@ -102,18 +102,19 @@ def report(path, net, matrices, taps, rows, found, reference, run):
         f"reference took {reference.seconds:.2f} s of transient time per pattern.",
         "",
         "| method | settings | order | states | VCCS | worst droop error % | network s "
-        "| smallest eigenvalue of Re Z (Ohm) | meets |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| smallest eigenvalue of Re Z (Ohm) | passive | meets |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
         lines.append(f"| {row['method']} | {row['settings']} | {row['order']} | {row['states']} | {row['vccs']} "
                      f"| {row['worst_pct']:.2f} | {row['network_s']:.4f} | {row['passivity']:.4g} "
-                     f"| {'yes' if row['meets'] else 'no'} |")
+                     f"| {'yes' if row['passive'] else 'no'} | {'yes' if row['meets'] else 'no'} |")
     lines += ["", "| method | order that meets the bound here | order in the paper |", "|---|---|---|"]
     for method in ("prima", "demor"):
         order = found[method]["order"] if method in found else f"none up to m = {LARGEST}"
         lines.append(f"| {method.upper() if method == 'prima' else 'DeMOR'} | {order} | {PAPER[method]} |")
     lines += ["", "The order of a DeMOR model is its largest submodel, as the paper counts it, and its states count "
-              "every submodel.", ""]
+              "every submodel. Meeting the droop bound says nothing of passivity: a DeMOR model whose Hermitian part "
+              "of Z(j omega) has a negative eigenvalue between 1 MHz and 100 GHz is marked not passive above.", ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
