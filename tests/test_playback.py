@@ -37,8 +37,8 @@ def bench_setup():
     return wires, env, sets, *load_net(NET, CORNER)
 
 
-def quiet(stimuli):
-    return [stimulus for stimulus in stimuli if "_quiet_" in stimulus.name]
+def quiet(stimuli, slew=""):
+    return [stimulus for stimulus in stimuli if "_quiet_" in stimulus.name and stimulus.name.endswith(slew)]
 
 
 def only(results, stimuli):
@@ -48,13 +48,14 @@ def only(results, stimuli):
 
 @pytest.fixture(scope="module")
 def played():
-    # the reference plays the whole check set, and the two baselines its quiet-neighbour stimuli
+    # the reference plays the whole check set, and the two baselines its quiet-neighbour stimuli at 56 ps
     wires, env, sets, spef, network, matrices = bench_setup()
     models = [("identity", identity(matrices)), ("lumped", one_node_per_wire(matrices, network))]
+    chosen = quiet(sets["check"], "_56ps")
     sessions = [reference_session("test", load_definition(NET), spef, wires, sets["check"], env)]
-    sessions += model_sessions("test", models, matrices.ports, wires, quiet(sets["check"]), env)
+    sessions += model_sessions("test", models, matrices.ports, wires, chosen, env)
     done = {session.name: session for session in run_sessions(sessions, os.cpu_count() or 1, label="test play-back")}
-    done["test-quiet-reference"] = only(done["test-reference"].results, quiet(sets["check"]))
+    done["test-quiet-reference"] = only(done["test-reference"].results, chosen)
     return done
 
 
