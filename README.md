@@ -17,9 +17,7 @@ make bench               # the bus and mesh benches on the check set
 make test                # set up, then pytest and signoff run signoff/ipmor.toml
 ```
 
-The tests that need the kit, a tool or the built nets carry the marker `flow`, so `.venv/bin/python -m pytest -m "not flow"` runs the unit layer alone in a few seconds.
-
-Each sets up a virtual environment in `.venv` and build what they need under `build/`. `JOBS=N` sets the number of ngspice workers (default: the core count), which is capped at one worker for each 2 GB of memory.
+Each sets up a virtual environment in `.venv` and builds what it needs under `build/`. `JOBS=N` sets the number of ngspice workers (default: the core count), which is capped at one worker for each 2 GB of memory. The tests that need the kit, a tool or the built nets carry the marker `flow`, so `.venv/bin/python -m pytest -m "not flow"` runs the unit layer alone in a few seconds.
 
 ## Tools
 
