@@ -15,6 +15,7 @@ from string import Template
 from . import IpmorError
 from . import measure
 from .corners import BUILD, ROOT
+from .layout import tool
 
 DECKS = ROOT / "decks"
 START = 100e-12
@@ -95,17 +96,20 @@ def _number(value):
     return f"{value:.10g}"
 
 
+def edge_parameters(k, edge, stimulus, environment):
+    """Start and end level and full-swing ramp time of input k; a quiet input stays low."""
+    vdd = environment.vdd
+    start, end = {"rise": (0.0, vdd), "fall": (vdd, 0.0), "quiet": (0.0, 0.0)}[edge]
+    return {f"a{k}": start, f"b{k}": end,
+            f"r{k}": ramp(stimulus.slew, environment.thresholds, "rise" if edge == "quiet" else edge)}
+
+
 def stimulus_parameters(stimulus, wires, environment):
     values = {}
-    for k, (wire, edge) in enumerate(zip(wires, stimulus.edges)):
-        vdd = environment.vdd
-        start, end = {"rise": (0.0, vdd), "fall": (vdd, 0.0), "quiet": (0.0, 0.0)}[edge]
+    for k, edge in enumerate(stimulus.edges):
         caps = environment.receiver_caps
-        load = caps[edge] if edge in caps else (caps["rise"] + caps["fall"]) / 2
-        values[f"a{k}"] = start
-        values[f"b{k}"] = end
-        values[f"r{k}"] = ramp(stimulus.slew, environment.thresholds, "rise" if edge == "quiet" else edge)
-        values[f"c{k}"] = load
+        values.update(edge_parameters(k, edge, stimulus, environment))
+        values[f"c{k}"] = caps[edge] if edge in caps else (caps["rise"] + caps["fall"]) / 2
     return values
 
 
@@ -181,11 +185,7 @@ def deck(session):
 def mesh_parameters(stimulus, environment):
     values = {}
     for k, edge in enumerate(stimulus.edges):
-        vdd = environment.vdd
-        start, end = {"rise": (0.0, vdd), "fall": (vdd, 0.0), "quiet": (0.0, 0.0)}[edge]
-        values[f"a{k}"] = start
-        values[f"b{k}"] = end
-        values[f"r{k}"] = ramp(stimulus.slew, environment.thresholds, "rise" if edge == "quiet" else edge)
+        values.update(edge_parameters(k, edge, stimulus, environment))
         values[f"i{k}"] = 0.0 if edge == "quiet" else TAP_CURRENT
     return values
 
@@ -205,16 +205,14 @@ def mesh_deck(session):
     drivers, loads, vectors = [], [], []
     load = environment.receiver_caps["rise"]
     for k, tap in enumerate(taps):
-        if session.ideal and session.pulse > 0:
-            # a current pulse of the ramp time up and down with the pulse's width between
-            top, end = f"{{{_number(START)}+r{k}+{_number(session.pulse)}}}", \
-                f"{{{_number(START)}+2*r{k}+{_number(session.pulse)}}}"
-            drivers.append(f"Itap{k} {tap.name} 0 PWL(0 0 {_number(START)} 0 {{{_number(START)}+r{k}}} {{i{k}}} "
-                           f"{top} {{i{k}}} {end} 0)")
-            vectors.append(tap.name)
-            continue
         if session.ideal:
-            drivers.append(f"Itap{k} {tap.name} 0 PWL(0 0 {_number(START)} 0 {{{_number(START)}+r{k}}} {{i{k}}})")
+            # a current step, or with a pulse width a pulse that ramps down as it ramped up
+            fall = ""
+            if session.pulse > 0:
+                width = _number(session.pulse)
+                fall = f" {{{_number(START)}+r{k}+{width}}} {{i{k}}} {{{_number(START)}+2*r{k}+{width}}} 0"
+            drivers.append(f"Itap{k} {tap.name} 0 PWL(0 0 {_number(START)} 0 {{{_number(START)}+r{k}}} {{i{k}}}"
+                           f"{fall})")
             vectors.append(tap.name)
             continue
         drivers.append(f"Vin{k} in{k} 0 PWL(0 {{a{k}}} {_number(START)} {{a{k}}} {{{_number(START)}+r{k}}} {{b{k}}})")
@@ -342,13 +340,6 @@ def run_ngspice(folder, log):
         finally:
             with RUNNING_LOCK:
                 RUNNING.discard(process)
-
-
-def tool(name):
-    found = shutil.which(name)
-    if not found:
-        raise IpmorError(f"{name}: not found on PATH")
-    return found
 
 
 def run_session(session, folder):

@@ -345,8 +345,8 @@ def _assemble(network, path, kind="bus"):
         _connected(network, path)
 
 
-def _connected(network, path):
-    """Every net of a bus is one piece of resistors, so that no wire floats in parts."""
+def _parts(network):
+    """The piece of resistors that each node belongs to, as a find function."""
     parent = {name: name for name in network.nodes}
 
     def find(name):
@@ -357,12 +357,18 @@ def _connected(network, path):
 
     for first, second, _ in network.resistors:
         parent[find(first)] = find(second)
+    return find
+
+
+def _connected(network, path):
+    """Every net of a bus is one piece of resistors, so that no wire floats in parts."""
+    find = _parts(network)
     for net, facts in network.nets.items():
         if net in network.supply:
             continue
         parts = {}
         for node in sorted(facts["nodes"]):
-            if node in parent:
+            if node in network.index:
                 parts.setdefault(find(node), node)
         if len(parts) > 1:
             named = sorted(parts.values())
@@ -371,18 +377,9 @@ def _connected(network, path):
 
 def _reach_reference(network, path):
     """Every node of a mesh reaches a pad through resistors, or G is singular."""
-    links = {name: [] for name in network.nodes}
-    for first, second, _ in network.resistors:
-        links[first].append(second)
-        links[second].append(first)
-    reached = {node for node, _ in network.grounded_resistors}
-    stack = list(reached)
-    while stack:
-        for other in links[stack.pop()]:
-            if other not in reached:
-                reached.add(other)
-                stack.append(other)
-    cut = [name for name in network.nodes if name not in reached]
+    find = _parts(network)
+    tied = {find(node) for node, _ in network.grounded_resistors}
+    cut = [name for name in network.nodes if find(name) not in tied]
     if cut:
         raise IpmorError(f"{path}: node {cut[0]} and {len(cut) - 1} more have no resistive path to a pad")
 

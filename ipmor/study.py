@@ -9,7 +9,7 @@ from pathlib import Path
 from . import IpmorError
 from .corners import BUILD, ROOT, corner
 from .liberty import load_corner
-from .measure import FIGURES, compare, error_pct, summary
+from .measure import FIGURES, compare, error_pct, passes, summary
 from .models import model_path, write_model
 from .playback import run_sessions
 from .reduce import elmore
@@ -129,7 +129,7 @@ def sweep(net, corner_name, method, cell, jobs, selection=None, batch=None):
     outcome.check = {figure: result[figure]["worst"] for figure in figures}
     outcome.check_points = len(done["check-reference"].results)
     outcome.reasons = [f"{figure} {result[figure]['worst']:.2f}% at {result[figure]['point']}"
-                       for figure in figures if result[figure]["worst"] > 5.0] + [f"failed {point}" for point in missed]
+                       for figure in figures if not passes(result[figure]["worst"])] + [f"failed {point}" for point in missed]
     return outcome, matrices, reference, timing
 
 
@@ -227,7 +227,7 @@ def run_elmore(args):
             groups[pattern] = summary(chosen)
     result = summary(errors)
     misses = [f"{figure} {result[figure]['worst']:.2f}% at {result[figure]['point']}"
-              for figure in errors if result[figure]["worst"] > 5.0]
+              for figure in errors if not passes(result[figure]["worst"])]
     set_pending(f"study:{args.net}:elmore", f"the Elmore baseline misses the bound on the check set: "
                                             f"{'; '.join(misses)}" if misses else None)
     elmore_report(REPORTS / f"{args.net}-elmore.md", args, run_facts, result, groups, len(errors["wire"]),

@@ -113,7 +113,7 @@ def test_moment_solves_shifted_system(matrices):
 
 
 def test_deflation_just_past_its_limit():
-    from ipmor.reduce.prima import DEFLATION, orthonormalise
+    from ipmor.reduce.shared import DEFLATION, orthonormalise
 
     first = np.zeros(6)
     first[0] = 1.0

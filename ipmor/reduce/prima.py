@@ -4,26 +4,7 @@ from .. import IpmorError
 from ..network import moment, terminated
 from . import ReducedModel
 from .project import project
-from .shared import constant_modes, remainder_basis, shared_block
-
-DEFLATION = 1e-10
-
-
-def orthonormalise(block, basis):
-    """Twice modified Gram-Schmidt of the columns of block against basis and each other."""
-    kept = []
-    for column in block.T:
-        vector = column.copy()
-        norm = np.linalg.norm(vector)
-        if norm == 0.0:
-            continue
-        for _ in range(2):
-            for previous in basis + kept:
-                vector -= (previous @ vector) * previous
-        if np.linalg.norm(vector) < DEFLATION * norm:
-            continue
-        kept.append(vector / np.linalg.norm(vector))
-    return kept
+from .shared import constant_modes, orthonormalise, remainder_basis, shared_block
 
 
 def krylov_basis(matrices, moments, termination, start=None):

@@ -5,9 +5,29 @@ import scipy.sparse.csgraph as csgraph
 from .. import IpmorError
 from .project import project
 
-# a column whose C-orthogonal part is below this share of its own norm lies in the constant modes
 DEFLATION = 1e-10
 FLOATING = 1e-9
+
+
+def orthonormalise(block, basis, scales=None):
+    """Twice modified Gram-Schmidt of the columns of block against basis and each other.
+
+    A column is dropped when less than DEFLATION of its scale is left, the scale being its own
+    norm unless scales gives the norm it had before it was projected.
+    """
+    kept = []
+    for number, column in enumerate(np.asarray(block, dtype=float).T):
+        vector = column.copy()
+        norm = np.linalg.norm(vector) if scales is None else scales[number]
+        if norm == 0.0:
+            continue
+        for _ in range(2):
+            for previous in basis + kept:
+                vector -= (previous @ vector) * previous
+        if np.linalg.norm(vector) < DEFLATION * norm:
+            continue
+        kept.append(vector / np.linalg.norm(vector))
+    return kept
 
 
 def constant_modes(matrices):
@@ -45,19 +65,7 @@ def remainder_basis(matrices, N, V):
     it is left at the scale it had.
     """
     V = np.asarray(V, dtype=float)
-    projected = c_orthogonal(matrices, N, V)
-    kept = []
-    for column, original in zip(projected.T, V.T):
-        norm = np.linalg.norm(original)
-        if norm == 0.0:
-            continue
-        vector = column.copy()
-        for _ in range(2):
-            for previous in kept:
-                vector -= (previous @ vector) * previous
-        if np.linalg.norm(vector) < DEFLATION * norm:
-            continue
-        kept.append(vector / np.linalg.norm(vector))
+    kept = orthonormalise(c_orthogonal(matrices, N, V), [], scales=np.linalg.norm(V, axis=0))
     return np.array(kept).T if kept else np.zeros((matrices.size, 0))
 
 
