@@ -23,7 +23,7 @@ class Plan:
     reference: Session
     played: Session
     full: Session
-    timed: Session
+    timed: Session = None
 
 
 def rebuild(path, record, matrices):
@@ -44,10 +44,11 @@ def run(args):
     corner(corner_name)
     jobs = args.jobs or os.cpu_count() or 1
     data = load_corner(corner_name)
-    written = read_models(corner_name, kind=args.bench)
+    kind, quick = args.bench.removesuffix("_quick"), args.bench.endswith("_quick")
+    written = read_models(corner_name, kind=kind)
     if not written:
-        raise IpmorError(f"no written {args.bench} model at {corner_name}")
-    figures = FIGURES[args.bench]
+        raise IpmorError(f"no written {kind} model at {corner_name}")
+    figures = FIGURES[kind]
 
     plans = []
     sessions = []
@@ -59,23 +60,29 @@ def run(args):
         wires = ports_of(definition)
         env = net_environment(data, CELL, definition, recorded_step(data, net),
                               os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
-        stimuli = stimulus_sets(definition, data, CELL)["check"]
+        stimuli = stimulus_sets(definition, data, CELL)["quick" if quick else "check"]
         spef, network, matrices = load_net(net, corner_name)
         model, moved = rebuild(path, record, matrices)
         drift += moved
-        kind = definition.kind
         label = record["method"]
-        played = model_sessions(f"check-{net}", [(label, model)], matrices.ports, wires, stimuli, env, kind=kind)
-        timed = model_sessions(f"network-{net}", [(label, model)], matrices.ports, wires, stimuli, env,
-                               ideal=True, kind=kind)
+        prefix = "quick" if quick else "check"
+        played = model_sessions(f"{prefix}-{net}", [(label, model)], matrices.ports, wires, stimuli, env, kind=kind)
         if net not in references:
-            references[net] = (reference_session(f"check-{net}", definition, spef, wires, stimuli, env),
-                               reference_session(f"network-{net}", definition, spef, wires, stimuli, env, ideal=True))
-            sessions += list(references[net])
-        reference, full = references[net]
-        plans.append(Plan(net, f"{net}_{record['method']}", model, reference, played[0], full, timed[0]))
-        sessions += [played[0], timed[0]]
-        print(f"bench {args.bench}: {net} {record['method']} order {model.order} on {len(stimuli)} check stimuli",
+            references[net] = [reference_session(f"{prefix}-{net}", definition, spef, wires, stimuli, env)]
+            if not quick:
+                references[net].append(reference_session(f"network-{net}", definition, spef, wires, stimuli, env,
+                                                         ideal=True))
+            sessions += references[net]
+        plan = Plan(net, f"{net}_{record['method']}", model, references[net][0], played[0],
+                    None if quick else references[net][1])
+        sessions.append(plan.played)
+        # the network-time sessions give the speedup, which the quick benches do not print
+        if not quick:
+            plan.timed = model_sessions(f"network-{net}", [(label, model)], matrices.ports, wires, stimuli, env,
+                                        ideal=True, kind=kind)[0]
+            sessions.append(plan.timed)
+        plans.append(plan)
+        print(f"bench {args.bench}: {net} {record['method']} order {model.order} on {len(stimuli)} stimuli",
               file=sys.stderr)
 
     run_sessions(sessions, jobs, label=f"bench {args.bench}")
@@ -93,9 +100,10 @@ def run(args):
             values[f"{plan.label}_{figure}_err_pct"] = result[figure]["worst"]
             print(f"bench {args.bench}: {plan.label} {figure} worst {result[figure]['worst']:.3f}% at "
                   f"{result[figure]['point']}", file=sys.stderr)
-        if plan.timed.seconds <= 0:
-            raise IpmorError(f"{plan.label}: the model's network time was not measured")
-        values[f"{plan.label}_speedup"] = plan.full.seconds / plan.timed.seconds
+        if not quick:
+            if plan.timed.seconds <= 0:
+                raise IpmorError(f"{plan.label}: the model's network time was not measured")
+            values[f"{plan.label}_speedup"] = plan.full.seconds / plan.timed.seconds
         values[f"{plan.label}_order"] = plan.model.order
         values[f"{plan.label}_model_states"] = plan.played.counts["states"]
         values[f"{plan.label}_model_capacitors"] = plan.played.counts["capacitors"]
@@ -107,14 +115,15 @@ def run(args):
         values[f"{plan.net}_reference_resistors"] = plan.reference.counts["resistors"]
         values[f"{plan.net}_reference_capacitors"] = plan.reference.counts["capacitors"]
         values[f"{plan.net}_points"] = len(plan.reference.results)
-        if args.bench == "mesh":
+        if kind == "mesh":
             droops = [point["droop"] for point in plan.reference.results.values()]
             values[f"{plan.net}_reference_droop_mv"] = 1e3 * max(droops)
 
     for figure in figures:
         print(f"{figure}_err_pct = {worst[figure]:.4f}")
     print(f"order_drift = {drift}")
-    print(f"speedup = {min(value for key, value in values.items() if key.endswith('_speedup')):.4f}")
+    if not quick:
+        print(f"speedup = {min(value for key, value in values.items() if key.endswith('_speedup')):.4f}")
     for key, value in values.items():
         print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
     return 0

@@ -63,7 +63,7 @@ def run(args):
     found = {}
     for method, extra in (("prima", {}), ("demor", {"threshold": 0.1, "point": "dc"})):
         for moments in range(1, LARGEST + 1):
-            settings = {**extra, "moments": moments, "termination_siemens": 0.0}
+            settings = {**extra, "moments": moments}
             model = build_model(matrices, method, settings, jobs=args.jobs)
             if model.order > matrices.size:
                 break
@@ -73,10 +73,10 @@ def run(args):
             run_sessions([played], args.jobs, label=f"compare {method}")
             errors = droop_errors(reference.results, played.results)
             worst = max(errors.values())
-            smallest, _, passive = passivity(model)
+            judged = passivity(model)
             rows.append({"method": method, "settings": describe(model), "order": model.order, "states": model.states,
                          "vccs": played.counts["vccs"], "worst_pct": 100 * worst, "network_s": played.seconds,
-                         "meets": worst <= BOUND, "passivity": smallest, "passive": passive})
+                         "meets": worst <= BOUND, "passivity": judged.sweep_min, "passive": judged.passive})
             print(f"compare {args.net}: {method} {describe(model)}, order {model.order}, {model.states} states: "
                   f"worst droop error {100 * worst:.2f}% of the peak", file=sys.stderr)
             if worst <= BOUND:
@@ -114,7 +114,9 @@ def report(path, net, matrices, taps, rows, found, reference, run):
         order = found[method]["order"] if method in found else f"none up to m = {LARGEST}"
         lines.append(f"| {method.upper() if method == 'prima' else 'DeMOR'} | {order} | {PAPER[method]} |")
     lines += ["", "The order of a DeMOR model is its largest submodel, as the paper counts it, and its states count "
-              "every submodel. Meeting the droop bound says nothing of passivity: a DeMOR model whose Hermitian part "
-              "of Z(j omega) has a negative eigenvalue between 1 MHz and 100 GHz is marked not passive above.", ""]
+              "every submodel. Meeting the droop bound says nothing of passivity, which is judged on the whole axis as "
+              "in the study: K symmetric, the 1/omega^2 term positive semidefinite, and no negative eigenvalue of "
+              "the Hermitian part of Z(j omega) from a tenth of the smallest nonzero pole to ten times the largest.",
+              ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))

@@ -25,6 +25,8 @@ def write_model(path, net, corner_name, model, cell, selection, run):
         lines += ["", "[check]", f"points = {selection['check_points']}"]
         for figure, value in selection["check"].items():
             lines.append(f"{figure}_err_pct = {value:.4f}")
+    if "passivity" in selection:
+        lines += ["", "[passivity]"] + [f"{key} = {value:.6g}" for key, value in selection["passivity"].items()]
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")
     partial.write_text("\n".join(lines) + "\n")

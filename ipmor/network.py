@@ -8,9 +8,6 @@ from . import IpmorError
 
 PIVOT = 1e-12
 
-# driver ports of a floating bus are tied to the reference by 1 kOhm while a Krylov space is built
-TERMINATION_SIEMENS = 1e-3
-
 
 @dataclass
 class Matrices:
@@ -67,15 +64,21 @@ def assemble(network):
                     roles=[port.role for port in network.ports], nodes=list(network.nodes))
 
 
-def terminated(matrices, conductance=TERMINATION_SIEMENS):
-    """G with a conductance to the reference at every driver port (Krylov spaces only)."""
-    drivers = matrices.B[:, matrices.driver_columns()]
-    return matrices.G + sparse.csc_matrix(conductance * drivers @ drivers.T)
+def moment(G, C, B, s, N=None):
+    """Solve (G + sC) M = B with one sparse LU.
 
-
-def moment(G, C, B, s):
-    """Solve (G + sC) M = B with one sparse LU."""
+    With the constant modes N of a net with floating wires, the solve runs on the C-orthogonal
+    remainder: [G + sC, CN; N'C, 0] [M; Y] = [B; 0], so that M is C-orthogonal to N. The border is
+    scaled to the size of G + sC to keep the pivots of the solve apart from rounding.
+    """
     A = sparse.csc_matrix(G + s * C)
+    right = np.asarray(B, dtype=float)
+    floating = 0 if N is None else N.shape[1]
+    if floating:
+        CN = sparse.csc_matrix(C @ N)
+        scale = abs(A).max() / abs(CN).max()
+        A = sparse.bmat([[A, scale * CN], [scale * CN.T, None]], format="csc")
+        right = np.concatenate([right, np.zeros((floating,) + right.shape[1:])])
     try:
         lu = sparse_linalg.splu(A)
     except RuntimeError as error:
@@ -84,7 +87,7 @@ def moment(G, C, B, s):
     if pivots.max() == 0.0 or pivots.min() < PIVOT * pivots.max():
         raise IpmorError(f"G + sC is singular at s = {s:g}: smallest pivot {pivots.min():.3g} "
                          f"against {pivots.max():.3g}")
-    M = lu.solve(np.asarray(B, dtype=float))
+    M = lu.solve(right)
     if not np.all(np.isfinite(M)):
         raise IpmorError(f"G + sC is singular at s = {s:g}")
-    return M
+    return M[:M.shape[0] - floating]

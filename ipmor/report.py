@@ -45,9 +45,7 @@ def demor_tables(matrices, groups):
             shared = ", ".join(f"{value:g}" for value in groups[(point, threshold)])
             lines.append(f"| {point} | {threshold:g} | {sparsity(weights, threshold):.3f} | {largest} | {shared} |")
     lines += ["", "The order of a DeMOR model is its shared block plus its largest submodel, as the paper counts it; "
-              "states count every block. A model whose Hermitian part of Z(j omega) has a negative eigenvalue "
-              "between 1 MHz and 100 GHz (40 points a decade) is not passive, is flagged below and is never "
-              "written.", ""]
+              "states count every block.", ""]
     return lines
 
 
@@ -64,7 +62,7 @@ def study_report(path, args, outcome, full_seconds, matrices, run, definition, r
     else:
         where = ("compared with the full extracted network at every switching receiver. Error is "
                  "|model - reference| / max(|reference|, 40 ps), and the bound is 5%.")
-    names = [key for key in METHODS[method].settings if key != "termination_siemens"]
+    names = list(METHODS[method].settings)
     lines = [
         f"# {args.net}: {name} at {args.corner}",
         "",
@@ -89,32 +87,53 @@ def study_report(path, args, outcome, full_seconds, matrices, run, definition, r
     if swept:
         groups = threshold_groups(matrices)
         lines += demor_tables(matrices, groups)
-    header = " | ".join(f"{figure} worst % | {figure} median %" for figure in figures)
-    extra = " | thresholds | smallest eigenvalue of Re Z (Ohm) | passive" if swept else ""
     lines += [
-        f"| {' | '.join(names)} | order | states | {header} | C | R | VCCS | network s | speedup{extra} | passes |",
-        "|" + "---|" * (len(names) + 2 + 2 * len(figures) + 6 + (3 if swept else 0)),
+        "Every model is judged passive on the whole axis. K = sum L'C^-1 B over the blocks must be symmetric to "
+        "1e-9 of its largest entry, the symmetric part of the 1/omega^2 term sum L'C^-1 G C^-1 B must be positive "
+        "semidefinite, and the Hermitian part of Z(j omega) must have no negative eigenvalue on a sweep from a "
+        "tenth of the smallest nonzero pole to ten times the largest, 40 points a decade. Only a passive model "
+        "is written. Once a model has met the bound, the models above it that are not passive are not played.",
+        "",
+    ]
+    header = " | ".join(f"{figure} worst % | {figure} median %" for figure in figures)
+    extra = " | thresholds" if swept else ""
+    lines += [
+        f"| {' | '.join(names)} | order | states | {header} | C | R | VCCS | network s | speedup{extra} "
+        "| K asymmetry | 1/omega^2 min | Re Z min (Ohm) | at Hz | passive | meets |",
+        "|" + "---|" * (len(names) + 2 + 2 * len(figures) + 5 + (1 if swept else 0) + 6),
     ]
     for row in outcome.rows:
-        cells = " | ".join(f"{row[f'{figure}_worst']:.2f} | {row[f'{figure}_median']:.2f}" for figure in figures)
         more = ""
         if swept:
-            shared = ", ".join(f"{value:g}" for value in groups[(row["point"], row["threshold"])])
-            more = f" | {shared} | {row['passivity_min']:.4g} | {'yes' if row['passive'] else 'no'}"
+            more = " | " + ", ".join(f"{value:g}" for value in groups[(row["point"], row["threshold"])])
+        passive = (f" | {row['asymmetry']:.3g} | {row['damping_min']:.3g} | {row['passivity_min']:.4g} "
+                   f"| {row['passivity_hz']:.3g} | {'yes' if row['passive'] else 'no'}")
+        if row["passes"] is None:
+            cells = " | ".join(["not played", ""] * len(figures) + [""] * 5)
+            lines.append(f"| {' | '.join(str(row[key]) for key in names)} | {row['order']} | {row['states']} "
+                         f"| {cells}{more}{passive} | not played |")
+            continue
+        cells = " | ".join(f"{row[f'{figure}_worst']:.2f} | {row[f'{figure}_median']:.2f}" for figure in figures)
         lines.append(
             f"| {' | '.join(str(row[key]) for key in names)} | {row['order']} | {row['states']} | {cells} "
             f"| {row['capacitors']} | {row['resistors']} | {row['vccs']} | {row['network_s']:.4f} "
-            f"| {row['speedup']:.2f}{more} | {'yes' if row['passes'] else 'no'} |")
+            f"| {row['speedup']:.2f}{more}{passive} | {'yes' if row['passes'] else 'no'} |")
     lines.append("")
-    if outcome.model is None:
+    meeting = outcome.meeting
+    if meeting is None:
         lines.append(f"No {name} model meets the bound on the selection set, so none is written.")
     else:
+        lines.append(f"The lowest order that meets the bound on the selection set is {meeting['order']} "
+                     f"({settings_text(meeting, names)}), which is {'passive' if meeting['passive'] else 'not passive'}.")
+    if meeting is not None and outcome.model is None:
+        lines.append(f"No passive {name} model meets the bound, so none is written.")
+    if outcome.model is not None:
         chosen = outcome.row
         worst = ", ".join(f"{chosen[f'{figure}_worst']:.2f}% ({figure})" for figure in figures)
         check = ", ".join(f"{outcome.check[figure]:.2f}% ({figure})" for figure in figures)
-        lines.append(f"The lowest passing order is {chosen['order']} ({settings_text(chosen, names)}). Its worst "
-                     f"selection-set errors are {worst}. Played once on the {outcome.check_points} points of the "
-                     f"check set, its worst errors are {check}.")
+        lines.append(f"The lowest passive order that meets the bound is {chosen['order']} "
+                     f"({settings_text(chosen, names)}). Its worst selection-set errors are {worst}. Played once "
+                     f"on the {outcome.check_points} points of the check set, its worst errors are {check}.")
         if outcome.written:
             lines.append(f"It is written to `{target.relative_to(target.parents[3])}`.")
         else:

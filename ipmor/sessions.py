@@ -3,7 +3,7 @@ from pathlib import Path
 from . import IpmorError, layout
 from .corners import BUILD, corner_file, spef_path
 from .header import cell_netlist, subckt_pins, write_header
-from .network import TERMINATION_SIEMENS, assemble
+from .network import assemble
 from .playback import Environment, Session, Tap, Wire
 from .realise import subcircuit
 from .reference import netlist
@@ -165,11 +165,6 @@ def load_net(net, corner_name):
     spef = spef_path(net, corner_name)
     network = read_spef(spef, supply=definition.supply, pins=definition.spef_pins())
     return spef, network, assemble(network)
-
-
-def termination_of(matrices):
-    """Driver ports of a floating bus are terminated for the Krylov space; a mesh has a DC path already."""
-    return TERMINATION_SIEMENS if matrices.driver_columns() else 0.0
 
 
 def model_sessions(name, models, ports, wires, stimuli, env, ideal=False, kind="bus"):

@@ -16,7 +16,8 @@ from .reduce import elmore
 from .reduce.methods import METHODS, build_model
 from .report import elmore_report, study_report
 from .sessions import (load_definition, load_net, model_sessions, net_environment, ports_of, recorded_step,
-                       reference_session, stimulus_sets, termination_of)
+                       reference_session, stimulus_sets)
+from .reduce.demor import passivity
 
 REPORTS = ROOT / "reports"
 PENDING = ROOT / "signoff" / "pending"
@@ -32,6 +33,7 @@ class Outcome:
     check_points: int = 0
     written: bool = False
     reasons: list = field(default_factory=list)
+    meeting: dict = None
 
 
 def git_revision():
@@ -90,31 +92,40 @@ def sweep(net, corner_name, method, cell, jobs, selection=None, batch=None):
     run_sessions([reference, timing], jobs, label="study reference")
 
     outcome = Outcome(rows=[])
-    settings = iter(METHODS[method].sweep(matrices, termination_of(matrices)))
+    settings = iter(METHODS[method].sweep(matrices))
     batch = batch or max(BATCH, jobs)
     chunk = list(islice(settings, batch))
     while chunk and outcome.model is None:
-        first = len(outcome.rows)
-        models = [(f"o{first + k}", build_model(matrices, method, choice, jobs=jobs)) for k, choice in enumerate(chunk)]
+        built = [build_model(matrices, method, choice, jobs=jobs) for choice in chunk]
+        judged = [(model, passivity(model)) for model in built]
+        # once a model has met the bound, only a passive one can still be written
+        played = [k for k, (_, found) in enumerate(judged) if outcome.meeting is None or found.passive]
+        models = [(f"o{len(outcome.rows) + k}", judged[k][0]) for k in played]
         sessions = model_sessions("selection", models, matrices.ports, wires, stimuli, env, kind=kind)
         sessions += model_sessions("network", models, matrices.ports, wires, stimuli, env, ideal=True, kind=kind)
         done = {session.name: session for session in run_sessions(sessions, jobs, label="study")}
-        for label, model in models:
+        for k, (model, found) in enumerate(judged):
+            if k not in played:
+                outcome.rows.append(unplayed_row(model, found, figures))
+                continue
+            label = f"o{len(outcome.rows)}"
             row = study_row(model, reference, done[f"selection-{label}"], done[f"network-{label}"], timing,
                             figures, env.vdd)
-            if METHODS[method].passivity is not None:
-                row["passivity_min"], row["passivity_hz"], row["passive"] = METHODS[method].passivity(model)
-                row["passes"] = row["passes"] and row["passive"]
+            row.update(passivity_columns(found))
             outcome.rows.append(row)
             shown = ", ".join(f"{figure} {row[f'{figure}_worst']:.2f}%" for figure in figures)
-            flagged = "" if row.get("passive", True) else ", not passive"
+            flagged = "" if found.passive else ", not passive"
             print(f"study: {describe(model)}, order {row['order']}: {shown}{flagged}"
-                  f"{', passes' if row['passes'] else ''}", file=sys.stderr)
-            if row["passes"] and outcome.model is None:
+                  f"{', meets the bound' if row['passes'] else ''}", file=sys.stderr)
+            if row["passes"] and outcome.meeting is None:
+                outcome.meeting = row
+            if row["passes"] and found.passive and outcome.model is None:
                 outcome.model, outcome.row = model, row
-        if outcome.model is None and outcome.rows[-1]["order"] >= matrices.size:
-            raise IpmorError(f"no {method} model of {net} passes up to order n = {matrices.size}: "
-                             "a model of order n that misses is a fault of the pipe")
+        if outcome.model is None and max(row["order"] for row in outcome.rows) >= matrices.size:
+            if outcome.meeting is None:
+                raise IpmorError(f"no {method} model of {net} passes up to order n = {matrices.size}: "
+                                 "a model of order n that misses is a fault of the pipe")
+            break
         chunk = list(islice(settings, batch))
     if outcome.model is None:
         return outcome, matrices, reference, timing
@@ -134,7 +145,39 @@ def sweep(net, corner_name, method, cell, jobs, selection=None, batch=None):
 
 
 def describe(model):
-    return ", ".join(f"{key} = {value}" for key, value in model.settings.items() if key != "termination_siemens")
+    return ", ".join(f"{key} = {value}" for key, value in model.settings.items())
+
+
+def passivity_columns(found):
+    return {"symmetric": found.symmetric, "asymmetry": found.asymmetry, "damping": found.damping,
+            "damping_min": found.damping_min, "sweep": found.sweep, "passivity_min": found.sweep_min,
+            "passivity_hz": found.sweep_hz, "passive": found.passive}
+
+
+def unplayed_row(model, found, figures):
+    """A model left unplayed because it is not passive and a lower order already met the bound."""
+    row = {**model.settings, "order": model.order, "states": model.states, "capacitors": None, "resistors": None,
+           "vccs": None, "network_s": None, "speedup": None, "passes": None, "points": 0}
+    for figure in figures:
+        row.update({f"{figure}_worst": None, f"{figure}_median": None, f"{figure}_point": None})
+    row.update(passivity_columns(found))
+    return row
+
+
+def settings_of(row, method):
+    return ", ".join(f"{key} = {row[key]}" for key in METHODS[method].settings)
+
+
+def passivity_text(row):
+    """Why a model is not passive, in words."""
+    reasons = []
+    if not row["symmetric"]:
+        reasons.append(f"K is not symmetric (largest asymmetry {row['asymmetry']:.3g} of its largest entry)")
+    if not row["damping"]:
+        reasons.append(f"the 1/omega^2 term has an eigenvalue of {row['damping_min']:.4g}")
+    if not row["sweep"]:
+        reasons.append(f"Re Z has an eigenvalue of {row['passivity_min']:.4g} Ohm at {row['passivity_hz']:.4g} Hz")
+    return "; ".join(reasons) or "passive"
 
 
 def settle(outcome, net, corner_name, method, cell, kind, run_facts, pending=PENDING):
@@ -143,12 +186,19 @@ def settle(outcome, net, corner_name, method, cell, kind, run_facts, pending=PEN
     key = f"study:{net}:{method}"
     figures = FIGURES[kind]
     if outcome.model is None:
-        best = min(outcome.rows, key=lambda row: max(row[f"{figure}_worst"] for figure in figures))
+        played = [row for row in outcome.rows if row["passes"] is not None]
+        best = min(played, key=lambda row: max(row[f"{figure}_worst"] for figure in figures))
         reason = ", ".join(f"{figure} {best[f'{figure}_worst']:.2f}%" for figure in figures)
-        set_pending(key, f"no {method} model of {net} meets the selection set; best at order "
-                         f"{best['order']}: {reason}", pending)
+        if outcome.meeting is None:
+            text = f"no {method} model of {net} meets the selection set; best at order {best['order']}: {reason}"
+        else:
+            meeting = outcome.meeting
+            text = (f"no passive {method} model of {net} meets the selection set; the lowest order that meets "
+                    f"it is {meeting['order']} ({settings_of(meeting, method)}), not written because "
+                    f"{passivity_text(meeting)}")
+        set_pending(key, text, pending)
         target.unlink(missing_ok=True)
-        print(f"study {net}: no passing {method} model; listed in {pending}", file=sys.stderr)
+        print(f"study {net}: no {method} model written; listed in {pending}", file=sys.stderr)
     elif outcome.reasons:
         set_pending(key, f"{method} order {outcome.model.order} ({describe(outcome.model)}) passes the "
                          f"selection set and misses the check set: {'; '.join(outcome.reasons)}", pending)
@@ -158,6 +208,8 @@ def settle(outcome, net, corner_name, method, cell, kind, run_facts, pending=PEN
     else:
         selection = {"worst": {figure: outcome.row[f"{figure}_worst"] for figure in figures},
                      "points": outcome.row["points"], "check": outcome.check, "check_points": outcome.check_points}
+        selection["passivity"] = {key: outcome.row[key] for key in ("asymmetry", "damping_min", "passivity_min",
+                                                                      "passivity_hz")}
         write_model(target, net, corner_name, outcome.model, cell, selection, run_facts)
         set_pending(key, None, pending)
         outcome.written = True

@@ -73,7 +73,7 @@ def test_scaling_and_the_threshold():
 # the implicit form
 
 def test_each_output_is_its_own_submodel(mesh_two):
-    model = demor(mesh_two, 0.5, 1, "dc", 0.0)
+    model = demor(mesh_two, 0.5, 1, "dc")
     assert [block.outputs for block in model.blocks] == [("tap0",), ("tap1",)]
     assert all(block.inputs == ("tap0", "tap1") for block in model.blocks)
     for omega in (1e8, 1e10, 1e12):
@@ -87,7 +87,7 @@ def test_a_submodel_matches_the_moments_of_its_dominant_inputs(mesh_two):
     G, C, B = mesh_two.G.toarray(), mesh_two.C.toarray(), mesh_two.B
     weights = scaled(relative_gain_array(point_matrix(mesh_two, constant_modes(mesh_two), "dc")))
     moments = 2
-    model = demor(mesh_two, 0.0, moments, "dc", 0.0)
+    model = demor(mesh_two, 0.0, moments, "dc")
     for i, block in enumerate(model.blocks):
         inputs = list(dominant_inputs(weights, 0.0)[i])
         full = np.linalg.solve(G, B[:, inputs])
@@ -101,16 +101,83 @@ def test_a_submodel_matches_the_moments_of_its_dominant_inputs(mesh_two):
 
 # passivity
 
-def test_a_one_state_model_with_a_negative_real_part_is_flagged():
+def one_port(residues, poles):
+    """A one-port model of one block: Z(s) = sum r / (s + p), with C = I."""
+    count = len(poles)
+    block = Block(C=np.eye(count), G=np.diag(poles), B=np.ones((count, 1)), L=np.array(residues, float)[:, None],
+                  inputs=("p",), outputs=("p",))
+    return ReducedModel(method="demor", settings={}, ports=["p"], order=count, blocks=[block])
+
+
+def test_a_one_state_model_with_a_negative_real_part_is_refused():
     state = dict(C=np.array([[1e-15]]), G=np.array([[1e-3]]), inputs=("p",), outputs=("p",))
     flipped = ReducedModel(method="demor", settings={}, ports=["p"], order=1,
                            blocks=[Block(B=np.array([[1.0]]), L=np.array([[-1.0]]), **state)])
-    value, frequency, passive = passivity(flipped)
-    assert not passive and value == pytest.approx(-1e3 / (1 + (2 * np.pi * 1e6 * 1e-12) ** 2), rel=1e-6)
+    found = passivity(flipped)
+    assert not found.passive and not found.sweep and not found.damping
+    # the sweep starts at a tenth of the pole, 1e11 rad/s
+    assert found.sweep_min == pytest.approx(-1e3 / (1 + 0.1 ** 2), rel=1e-6)
+    assert found.low_hz == pytest.approx(1e11 / (2 * np.pi)) and found.high_hz == pytest.approx(1e13 / (2 * np.pi))
     plain = ReducedModel(method="demor", settings={}, ports=["p"], order=1,
                          blocks=[Block(B=np.array([[1.0]]), L=np.array([[1.0]]), **state)])
-    value, _, passive = passivity(plain)
-    assert passive and value > 0
+    found = passivity(plain)
+    assert found.passive and found.sweep_min > 0
+
+
+def test_a_negative_high_frequency_term_is_refused_where_the_sweep_is_positive():
+    # Re Z = 1/(w^2 + 1) - 1.001/(w^2 + 100) is positive up to 314 rad/s, past the sweep's end at 100,
+    # and its 1/w^2 term 1 - 10.01 is negative
+    model = one_port([1.0, -0.1001], [1.0, 10.0])
+    found = passivity(model)
+    assert found.symmetric and found.sweep and found.sweep_min > 0
+    assert not found.damping and found.damping_min == pytest.approx(1.0 - 1.001)
+    assert not found.passive
+
+
+def asymmetric(share):
+    """A two-port model whose K has one off-diagonal entry share above its mirror, relative to the largest."""
+    C, G = np.eye(2), np.diag([1.0, 2.0])
+    B = np.eye(2)
+    L = np.array([[1.0, 0.0], [share, 1.0]])
+    block = Block(C=C, G=G, B=B, L=L, inputs=("a", "b"), outputs=("a", "b"))
+    return ReducedModel(method="demor", settings={}, ports=["a", "b"], order=2, blocks=[block])
+
+
+def test_asymmetry_of_k_just_inside_and_just_past_rounding():
+    from ipmor.reduce.demor import ROUNDING
+
+    inside = passivity(asymmetric(0.5 * ROUNDING))
+    assert inside.symmetric and inside.asymmetry == pytest.approx(0.5 * ROUNDING, rel=1e-6)
+    past = passivity(asymmetric(2 * ROUNDING))
+    assert not past.symmetric and not past.passive
+
+
+def test_the_sweep_spans_the_poles():
+    found = passivity(one_port([1.0, 1.0], [1e9, 1e12]))
+    assert found.passive
+    assert found.low_hz == pytest.approx(1e8 / (2 * np.pi)) and found.high_hz == pytest.approx(1e13 / (2 * np.pi))
+
+
+def test_prima_models_of_the_cases_are_passive(rc_two, mesh_two):
+    from ipmor.reduce.prima import prima
+
+    for matrices in (rc_two, mesh_two):
+        for moments in (1, 2, 3):
+            assert passivity(prima(matrices, moments)).passive
+
+
+@pytest.mark.flow
+def test_passivity_on_the_nets():
+    from ipmor.reduce.prima import prima
+    from ipmor.sessions import load_net
+
+    _, _, bus4 = load_net("bus4", "ss_100C_1v40")
+    found = passivity(demor(bus4, 0.03, 4, "sr"))
+    assert not found.passive and not found.symmetric
+    for net in ("bus4", "mesh6"):
+        _, _, matrices = load_net(net, "ss_100C_1v40")
+        for moments in (1, 2, 3, 4):
+            assert passivity(prima(matrices, moments)).passive, (net, moments)
 
 
 @pytest.mark.flow
@@ -124,8 +191,7 @@ def test_demor_bus_model_starts_high_at_the_far_receivers(tmp_path):
 
     env, matrices, wires, current = bus4_held_high(tmp_path)
     written = [record for _, record in read_models("ss_100C_1v40", kind="bus") if record["method"] == "demor"]
-    settings = written[0]["settings"] if written else {"threshold": 0.1, "moments": 2, "point": "dc",
-                                                       "termination_siemens": 1e-3}
+    settings = written[0]["settings"] if written else {"threshold": 0.1, "moments": 2, "point": "dc"}
     model = build_model(matrices, "demor", settings)
     network, _ = subcircuit(model, "model")
     levels, drawn = held_high(tmp_path, "demor", network, "model", matrices.ports, wires, env)

@@ -9,12 +9,12 @@ from ipmor import IpmorError, layout, measure, playback
 from ipmor.network import assemble, moment
 from ipmor.playback import Environment, Session, Tap, measure_mesh, run_session
 from ipmor.reduce.prima import prima
+from ipmor.reduce.shared import constant_modes
 from ipmor.reference import netlist
 from ipmor.report import worst_droop
 from ipmor.spef import read_spef
 from ipmor.stimuli import Stimulus, mesh_sets
 from ipmor.measure import compare, summary
-from ipmor.sessions import termination_of
 
 GRID = CASES / "grid.toml"
 TWO = CASES / "mesh_two.spef"
@@ -117,7 +117,7 @@ def test_mesh_loader_ties_pads_and_keeps_taps():
     assert sorted(network.nodes) == ["m:1", "m:2", "tap0", "tap1"]
     assert sorted(value for _, value in network.grounded_resistors) == [100.0, 300.0]
     matrices = assemble(network)
-    assert termination_of(matrices) == 0.0
+    assert constant_modes(matrices).shape[1] == 0
     assert np.linalg.matrix_rank(matrices.G.toarray()) == matrices.size
 
 
@@ -175,11 +175,11 @@ def test_mesh_without_pad_is_refused():
 
 # reduction
 
-def test_prima_on_a_mesh_matches_moments_without_termination():
+def test_prima_on_a_mesh_matches_moments():
     matrices = assemble(read_spef(TWO, supply=(), pins=PINS))
     G, C, B = matrices.G.toarray(), matrices.C.toarray(), matrices.B
     start = np.linalg.solve(G, B)
-    model = prima(matrices, 2, termination_of(matrices))
+    model = prima(matrices, 2)
     block = model.blocks[0]
     assert model.order == 4
     Z0 = B.T @ start
@@ -188,7 +188,7 @@ def test_prima_on_a_mesh_matches_moments_without_termination():
     assert np.allclose(B_r.T @ np.linalg.solve(G_r, B_r), Z0, rtol=1e-9)
     assert np.allclose(-B_r.T @ np.linalg.solve(G_r, C_r @ np.linalg.solve(G_r, B_r)), Z1, rtol=1e-9)
 
-    one = prima(matrices, 1, 0.0)
+    one = prima(matrices, 1)
     G_r, B_r = one.blocks[0].G, one.blocks[0].B
     assert one.order == 2
     assert np.allclose(B_r.T @ np.linalg.solve(G_r, B_r), Z0, rtol=1e-9)

@@ -4,7 +4,7 @@ import scipy.sparse as sparse
 
 from conftest import CASES
 from ipmor import IpmorError
-from ipmor.network import assemble, moment, terminated
+from ipmor.network import assemble, moment
 from ipmor.realise import eigenbasis, subcircuit
 from ipmor.reduce.prima import krylov_basis, prima
 from ipmor.reduce.project import project
@@ -17,69 +17,41 @@ def matrices():
     return assemble(read_spef(CASES / "rc_two.spef", supply=()))
 
 
-def block_moments(G, C, B, count):
-    """Bt (-G^-1 C)^j G^-1 B for j < count, dense."""
-    G = G.toarray() if sparse.issparse(G) else G
-    C = C.toarray() if sparse.issparse(C) else C
-    state = np.linalg.solve(G, B)
-    found = []
-    for _ in range(count):
-        found.append(B.T @ state)
-        state = -np.linalg.solve(G, C @ state)
-    return found
-
-
-def relative(one, other):
-    return abs(one - other).max() / abs(one).max()
-
-
-@pytest.mark.parametrize("moments", [1, 2])
-def test_prima_matches_block_moments(matrices, moments):
-    # the Krylov space itself; its split into a shared block and a remainder is tested in test_svdmor.py
-    V = krylov_basis(matrices, moments, 1e-3)
-    block = project(matrices, V)
-    G_t = terminated(matrices).toarray()
-    full = block_moments(G_t, matrices.C, matrices.B, 2 * moments + 1)
-    reduced = block_moments(V.T @ G_t @ V, block.C, block.B, 2 * moments + 1)
-    for j in range(moments):
-        assert relative(full[j], reduced[j]) < 1e-9, f"moment {j}"
-    # with V = W and B = L the congruence matches 2m moments
-    for j in range(moments, 2 * moments):
-        assert relative(full[j], reduced[j]) < 1e-6, f"moment {j}"
-    if moments == 1:
-        assert relative(full[2], reduced[2]) > 1e-2
-
-
-def test_basis_is_orthonormal_and_capped(matrices):
+def test_basis_is_orthonormal_c_orthogonal_and_capped(matrices):
+    N = constant_modes(matrices)
     for moments in (1, 2, 5):
-        V = krylov_basis(matrices, moments, 1e-3)
+        V = krylov_basis(matrices, moments)
         assert np.allclose(V.T @ V, np.eye(V.shape[1]), atol=1e-10)
+        assert abs(N.T @ (matrices.C @ V)).max() < 1e-12 * abs(matrices.C).max()
         assert V.shape[1] <= matrices.size
-    assert krylov_basis(matrices, 5, 1e-3).shape[1] == matrices.size
+    assert krylov_basis(matrices, 5).shape[1] == matrices.size - N.shape[1]
 
 
 def test_projection_is_of_the_bare_network(matrices):
-    model = prima(matrices, 2, 1e-3)
+    model = prima(matrices, 2)
     N = constant_modes(matrices)
-    rest = remainder_basis(matrices, N, krylov_basis(matrices, 2, 1e-3))
+    rest = remainder_basis(matrices, N, krylov_basis(matrices, 2))
     shared, block = model.blocks
     assert np.allclose(shared.C, N.T @ matrices.C.toarray() @ N, rtol=1e-12, atol=1e-30) and not shared.G.any()
     assert np.allclose(block.G, rest.T @ matrices.G.toarray() @ rest, rtol=1e-12, atol=1e-18)
-    assert not np.allclose(block.G, rest.T @ terminated(matrices).toarray() @ rest, rtol=1e-6)
     assert np.allclose(block.C, rest.T @ matrices.C.toarray() @ rest, rtol=1e-12, atol=1e-30)
     assert np.allclose(block.B, rest.T @ matrices.B)
 
 
+def test_no_termination_setting(matrices):
+    assert prima(matrices, 1).settings == {"moments": 1}
+
+
 @pytest.mark.parametrize("moments", [1, 2, 3])
 def test_realised_matrices_are_positive_semidefinite(matrices, moments):
-    for block in prima(matrices, moments, 1e-3).blocks:
+    for block in prima(matrices, moments).blocks:
         for matrix in (block.C, block.G):
             values = np.linalg.eigvalsh(matrix)
             assert values.min() >= -1e-12 * max(abs(values).max(), 1e-300)
         values, vectors = eigenbasis(block)
         assert values.min() >= 0
         assert np.allclose(vectors.T @ block.C @ vectors, np.eye(len(values)), atol=1e-8)
-    text, counts = subcircuit(prima(matrices, moments, 1e-3), "model")
+    text, counts = subcircuit(prima(matrices, moments), "model")
     for line in text.splitlines():
         if line[0] in "RC":
             assert float(line.split()[3]) > 0, line
@@ -87,28 +59,37 @@ def test_realised_matrices_are_positive_semidefinite(matrices, moments):
 
 def test_floating_wires_keep_a_zero_eigenvalue(matrices):
     # a bus wire has no dc path, so each wire leaves one capacitor-only state
-    found = [eigenbasis(block)[0] for block in prima(matrices, 2, 1e-3).blocks]
+    found = [eigenbasis(block)[0] for block in prima(matrices, 2).blocks]
     assert (found[0] == 0).all() and len(found[0]) == 2
     assert (found[1] == 0).sum() == 0
 
 
 def test_negative_reduced_conductance_refused(matrices):
-    block = prima(matrices, 1, 1e-3).blocks[-1]
+    block = prima(matrices, 1).blocks[-1]
     block.G = block.G - 2 * abs(block.G).max() * np.eye(block.order)
     with pytest.raises(IpmorError, match="negative eigenvalue"):
         eigenbasis(block)
 
 
-def test_singular_termination_refused(matrices):
-    bare = matrices.G
+def test_bare_floating_net_is_singular_without_its_border(matrices):
     with pytest.raises(IpmorError, match="singular"):
-        moment(bare, matrices.C, matrices.B, 0.0)
+        moment(matrices.G, matrices.C, matrices.B, 0.0)
+
+
+def test_bordered_solve_is_c_orthogonal_and_solves_the_remainder(matrices):
+    N = constant_modes(matrices)
+    G, C, B = matrices.G.toarray(), matrices.C.toarray(), matrices.B
+    M = moment(matrices.G, matrices.C, B, 0.0, N)
+    assert abs(N.T @ C @ M).max() < 1e-12 * abs(C @ M).max()
+    # G M = B less its part along CN, with the weights that leave it orthogonal to N
+    along = C @ N @ np.linalg.solve(N.T @ C @ N, N.T @ B)
+    assert np.allclose(G @ M, B - along, atol=1e-9 * abs(B).max())
 
 
 def test_moment_solves_shifted_system(matrices):
     s = 1e9
-    M = moment(terminated(matrices), matrices.C, matrices.B, s)
-    A = (terminated(matrices) + s * matrices.C).toarray()
+    M = moment(matrices.G, matrices.C, matrices.B, s)
+    A = (matrices.G + s * matrices.C).toarray()
     assert np.allclose(A @ M, matrices.B, atol=1e-9)
 
 

@@ -40,12 +40,12 @@ def small_session(tmp_path, name="small", ideal=False):
 # model files
 
 SETTINGS = [
-    ({"termination_siemens": 1e-3}, "settings has no 'moments'"),
-    ({"moments": 2.7, "termination_siemens": 1e-3}, "moments must be a whole number, not 2.7"),
-    ({"moments": "2", "termination_siemens": 1e-3}, "moments must be a whole number, not '2'"),
-    ({"moments": True, "termination_siemens": 1e-3}, "moments must be a whole number"),
-    ({"moments": 2, "termination_siemens": "1m"}, "termination_siemens must be a number"),
-    ({"moments": 2, "termination_siemens": 1e-3, "order": 3}, "unknown key 'order'"),
+    ({}, "settings has no 'moments'"),
+    ({"moments": 2.7}, "moments must be a whole number, not 2.7"),
+    ({"moments": "2"}, "moments must be a whole number, not '2'"),
+    ({"moments": True}, "moments must be a whole number"),
+    ({"moments": 2, "order": 3}, "unknown key 'order'"),
+    ({"moments": 2, "termination_siemens": 1e-3}, "unknown key 'termination_siemens'"),
 ]
 
 
@@ -77,7 +77,6 @@ states = 24
 
 [settings]
 moments = 2
-termination_siemens = 0.001
 
 [selection]
 points = 112
@@ -110,11 +109,11 @@ def test_a_model_file_outside_its_net_folder_is_refused(tmp_path, monkeypatch):
 
 def test_a_drifted_order_is_counted_and_printed(capsys):
     matrices = assemble(read_spef(CASES / "rc_two.spef", supply=()))
-    record = {"method": "prima", "order": 4, "settings": {"moments": 2, "termination_siemens": 1e-3}}
+    record = {"method": "prima", "order": 4, "settings": {"moments": 2}}
     model, moved = rebuild("written.toml", record, matrices)
-    assert model.order == 8 and moved == 4
-    assert "rebuilt order 8 differs from the written order 4" in capsys.readouterr().err
-    _, moved = rebuild("written.toml", dict(record, order=8), matrices)
+    assert model.order == 10 and moved == 6
+    assert "rebuilt order 10 differs from the written order 4" in capsys.readouterr().err
+    _, moved = rebuild("written.toml", dict(record, order=10), matrices)
     assert moved == 0
 
 

@@ -93,19 +93,18 @@ def test_elmore_time_grounds_every_driver(two):
 # the shared block
 
 @pytest.mark.parametrize("moments", [1, 2])
-def test_shared_block_and_remainder_span_plain_prima(rc_two, moments):
+def test_the_remainder_basis_spans_the_krylov_space(rc_two, moments):
     N = constant_modes(rc_two)
-    V = krylov_basis(rc_two, moments, 1e-3)
+    V = krylov_basis(rc_two, moments)
     rest = remainder_basis(rc_two, N, V)
-    assert abs(N.T @ (rc_two.C @ rest)).max() < 1e-12 * abs(rc_two.C).max()
-    both = np.hstack([N, rest])
-    assert both.shape[1] == V.shape[1]
-    assert np.allclose(scipy.linalg.subspace_angles(both, V), 0.0, atol=1e-7)
+    assert abs(N.T @ (rc_two.C @ V)).max() < 1e-12 * abs(rc_two.C).max()
+    assert rest.shape[1] == V.shape[1]
+    assert np.allclose(scipy.linalg.subspace_angles(rest, V), 0.0, atol=1e-7)
 
 
 def test_prima_with_a_shared_block_matches_plain_prima(rc_two):
-    model = prima(rc_two, 2, 1e-3)
-    assert [block.order for block in model.blocks] == [2, 6] and model.order == 8
+    model = prima(rc_two, 2)
+    assert [block.order for block in model.blocks] == [2, 8] and model.order == 10
     shared = model.blocks[0]
     assert not shared.G.any() and shared.inputs == shared.outputs == tuple(rc_two.ports)
     for s in (1e8, 1e10):
@@ -132,7 +131,7 @@ def test_rank_is_raised_to_the_end_of_its_group():
 
 @pytest.mark.parametrize("point", ["dc", "sr"])
 def test_svdmor_port_map_is_symmetric_and_realises_passively(rc_two, point):
-    model = svdmor(rc_two, 1, 2, point, 1e-3)
+    model = svdmor(rc_two, 1, 2, point)
     assert model.settings["rank"] == 1
     for block in model.blocks:
         assert np.allclose(block.B, block.L)
@@ -145,8 +144,8 @@ def test_svdmor_port_map_is_symmetric_and_realises_passively(rc_two, point):
 
 @pytest.mark.parametrize("point", ["dc", "sr"])
 def test_svdmor_with_every_port_is_prima(rc_two, point):
-    full = svdmor(rc_two, len(rc_two.ports), 2, point, 1e-3)
-    plain = prima(rc_two, 2, 1e-3)
+    full = svdmor(rc_two, len(rc_two.ports), 2, point)
+    plain = prima(rc_two, 2)
     assert full.order == plain.order
     for s in (1e8, 1e9, 1e10):
         assert np.allclose(response(full, s), response(plain, s), rtol=1e-9)
@@ -269,7 +268,7 @@ def test_svdmor_below_the_port_count_starts_high_with_its_shared_block(tmp_path)
     from ipmor.reduce.svdmor import terminal_basis
 
     env, matrices, wires, current = bus4_held_high(tmp_path)
-    model = svdmor(matrices, 4, 2, "dc", 1e-3)
+    model = svdmor(matrices, 4, 2, "dc")
     assert model.settings["rank"] < len(matrices.ports) and len(model.blocks) == 2
     network, _ = subcircuit(model, "model")
     shared, drawn = held_high(tmp_path, "shared", network, "model", matrices.ports, wires, env)
@@ -279,7 +278,7 @@ def test_svdmor_below_the_port_count_starts_high_with_its_shared_block(tmp_path)
     # the same model without its shared block, whose figures the closing note quotes
     values, vectors = terminal_basis(matrices, "dc")
     chosen = vectors[:, :model.settings["rank"]]
-    V = krylov_basis(matrices, 2, 1e-3, start=matrices.B @ chosen)
+    V = krylov_basis(matrices, 2, start=matrices.B @ chosen)
     block = project(matrices, V)
     block.B, block.L = block.B @ chosen @ chosen.T, block.L @ chosen @ chosen.T
     from ipmor.reduce import ReducedModel
@@ -291,7 +290,7 @@ def test_svdmor_below_the_port_count_starts_high_with_its_shared_block(tmp_path)
 
 
 @pytest.mark.flow
-def test_bus4_shared_block_and_remainder_span_plain_prima():
+def test_bus4_krylov_space_is_c_orthogonal_to_the_constant_modes():
     from ipmor.corners import spef_path
     from ipmor.sessions import load_net
 
@@ -301,11 +300,11 @@ def test_bus4_shared_block_and_remainder_span_plain_prima():
     N = constant_modes(matrices)
     assert N.shape[1] == 4
     assert abs(N.T @ (matrices.G @ N)).max() <= 1e-12 * abs(matrices.G).max()
-    V = krylov_basis(matrices, 2, 1e-3)
+    V = krylov_basis(matrices, 2)
     rest = remainder_basis(matrices, N, V)
     weights = abs(matrices.C).max()
-    assert abs(N.T @ (matrices.C @ rest)).max() < 1e-12 * weights * np.sqrt(matrices.size)
-    assert (N.shape[1], rest.shape[1]) == (4, 20)
-    assert np.allclose(scipy.linalg.subspace_angles(np.hstack([N, rest]), V), 0.0, atol=1e-6)
-    model = prima(matrices, 2, 1e-3)
-    assert model.order == 24 and [block.order for block in model.blocks] == [4, 20]
+    assert abs(N.T @ (matrices.C @ V)).max() < 1e-12 * weights * np.sqrt(matrices.size)
+    assert (N.shape[1], rest.shape[1]) == (4, 24)
+    assert np.allclose(scipy.linalg.subspace_angles(rest, V), 0.0, atol=1e-6)
+    model = prima(matrices, 2)
+    assert model.order == 28 and [block.order for block in model.blocks] == [4, 24]

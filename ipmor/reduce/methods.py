@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from .. import IpmorError
 from .prima import prima
-from .demor import demor, demor_sweep, passivity
+from .demor import demor, demor_sweep
 from .svdmor import svdmor, svdmor_sweep
 
 
@@ -12,37 +12,34 @@ class Method:
     build: object
     settings: dict
     sweep: object
-    passivity: object = None
 
 
-def prima_sweep(matrices, termination):
+def prima_sweep(matrices):
     """Block moments from 1 upward; the study stops at the first passing model or at order n."""
     for moments in range(1, matrices.size + 1):
-        yield {"moments": moments, "termination_siemens": termination}
+        yield {"moments": moments}
 
 
 METHODS = {
     "prima": Method(
         name="prima",
-        build=lambda matrices, settings, jobs: prima(matrices, settings["moments"], settings["termination_siemens"]),
-        settings={"moments": int, "termination_siemens": float},
+        build=lambda matrices, settings, jobs: prima(matrices, settings["moments"]),
+        settings={"moments": int},
         sweep=prima_sweep,
     ),
     "svdmor": Method(
         name="svdmor",
         build=lambda matrices, settings, jobs: svdmor(matrices, settings["rank"], settings["moments"],
-                                                      settings["point"], settings["termination_siemens"]),
-        settings={"rank": int, "moments": int, "point": str, "termination_siemens": float},
+                                                      settings["point"]),
+        settings={"rank": int, "moments": int, "point": str},
         sweep=svdmor_sweep,
     ),
-    # the combined DeMOR model has L != B, so its passivity is not structural and is swept
     "demor": Method(
         name="demor",
         build=lambda matrices, settings, jobs: demor(matrices, settings["threshold"], settings["moments"],
-                                                     settings["point"], settings["termination_siemens"], jobs),
-        settings={"threshold": float, "moments": int, "point": str, "termination_siemens": float},
+                                                     settings["point"], jobs),
+        settings={"threshold": float, "moments": int, "point": str},
         sweep=demor_sweep,
-        passivity=passivity,
     ),
 }
 

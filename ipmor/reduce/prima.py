@@ -1,29 +1,33 @@
 import numpy as np
 
 from .. import IpmorError
-from ..network import moment, terminated
+from ..network import moment
 from . import ReducedModel
 from .project import project
 from .shared import constant_modes, orthonormalise, remainder_basis, shared_block
 
 
-def krylov_basis(matrices, moments, termination, start=None):
-    """Block Krylov space of G_t^-1 C from G_t^-1 start (the ports' B unless given), on the unprojected net."""
+def krylov_basis(matrices, moments, start=None, N=None):
+    """Block Krylov space of G+ C from G+ start (the ports' B unless given) on the remainder.
+
+    G+ is the bordered solve of `moment` on the part of the net that is C-orthogonal to its
+    constant modes N, so the space holds the remainder's block moments exactly.
+    """
     if moments < 1:
         raise IpmorError(f"PRIMA needs at least one block moment, got {moments}")
-    G = terminated(matrices, termination)
-    C = matrices.C
+    N = constant_modes(matrices) if N is None else N
+    G, C = matrices.G, matrices.C
     start = matrices.B if start is None else start
-    basis = orthonormalise(moment(G, C, start, 0.0), [])
+    basis = orthonormalise(moment(G, C, start, 0.0, N), [])
     block = np.array(basis).T
     for _ in range(moments - 1):
         if len(basis) >= matrices.size or block.size == 0:
             break
-        block_new = orthonormalise(moment(G, C, C @ block, 0.0), basis)
+        block_new = orthonormalise(moment(G, C, C @ block, 0.0, N), basis)
         basis += block_new
         block = np.array(block_new).T if block_new else np.zeros((matrices.size, 0))
     basis = basis[:matrices.size]
-    return np.array(basis).T
+    return np.array(basis).T if basis else np.zeros((matrices.size, 0))
 
 
 def with_shared_block(method, settings, matrices, V, port_map=None):
@@ -46,6 +50,6 @@ def with_shared_block(method, settings, matrices, V, port_map=None):
     return model
 
 
-def prima(matrices, moments, termination):
-    V = krylov_basis(matrices, moments, termination)
-    return with_shared_block("prima", {"moments": moments, "termination_siemens": termination}, matrices, V)
+def prima(matrices, moments):
+    V = krylov_basis(matrices, moments)
+    return with_shared_block("prima", {"moments": moments}, matrices, V)

@@ -29,13 +29,13 @@ def terminal_basis(matrices, point):
     return values, right.T
 
 
-def svdmor(matrices, rank, moments, point, termination):
+def svdmor(matrices, rank, moments, point):
     """PRIMA on the terminal-reduced input B V_k, with the port map V_k V_k' on the reduced block."""
     values, vectors = terminal_basis(matrices, point)
     rank = rounded_rank(values, rank)
     chosen = vectors[:, :rank]
-    V = krylov_basis(matrices, moments, termination, start=matrices.B @ chosen)
-    settings = {"rank": rank, "moments": moments, "point": point, "termination_siemens": termination}
+    V = krylov_basis(matrices, moments, start=matrices.B @ chosen)
+    settings = {"rank": rank, "moments": moments, "point": point}
     return with_shared_block("svdmor", settings, matrices, V, port_map=chosen @ chosen.T)
 
 
@@ -44,15 +44,15 @@ def points_of(matrices):
     return ("dc", "sr") if constant_modes(matrices).shape[1] else ("dc",)
 
 
-def svdmor_sweep(matrices, termination, moments=(1, 2, 3, 4)):
+def svdmor_sweep(matrices, moments=(1, 2, 3, 4)):
     """Every rank group and block moment at every point, in order of increasing model order."""
     found = []
     for point in points_of(matrices):
         values, _ = terminal_basis(matrices, point)
         for rank in group_ends(values):
             for count in moments:
-                settings = {"rank": rank, "moments": count, "point": point, "termination_siemens": termination}
-                order = svdmor(matrices, rank, count, point, termination).order
+                settings = {"rank": rank, "moments": count, "point": point}
+                order = svdmor(matrices, rank, count, point).order
                 if order <= matrices.size:
                     found.append((order, point, rank, count, settings))
     return [entry[-1] for entry in sorted(found, key=lambda entry: entry[:4])]

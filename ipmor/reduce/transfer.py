@@ -6,22 +6,8 @@ from ..network import moment
 
 
 def dc_moment(matrices, N):
-    """B'G^-1 B of the part of the net that is C-orthogonal to its constant modes N.
-
-    G is singular on the constant modes, so the solve runs on G + a CN (N'CN)^-1 N'C, which
-    equals G on that part and forces the solution to be C-orthogonal to N. The scale a brings
-    the border to the size of G, so that the pivots of the solve stay apart from rounding.
-    """
-    if N.shape[1] == 0:
-        return matrices.B.T @ moment(matrices.G, matrices.C, matrices.B, 0.0)
-    CN = sparse.csc_matrix(matrices.C @ N)
-    weights = np.linalg.inv(N.T @ (matrices.C @ N))
-    border = CN @ sparse.csc_matrix(weights) @ CN.T
-    scale = abs(matrices.G).max() / abs(border).max()
-    bordered = sparse.csc_matrix(matrices.G + scale * border)
-    driven = matrices.B - CN @ (weights @ (N.T @ matrices.B))
-    solution = moment(bordered, matrices.C, driven, 0.0)
-    return matrices.B.T @ solution
+    """B'G+ B of the part of the net that is C-orthogonal to its constant modes N (all of it when N is empty)."""
+    return matrices.B.T @ moment(matrices.G, matrices.C, matrices.B, 0.0, N)
 
 
 def elmore_time(matrices):
