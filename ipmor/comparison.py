@@ -113,6 +113,15 @@ def report(path, net, matrices, taps, rows, found, reference, run):
     for method in ("prima", "demor"):
         order = found[method]["order"] if method in found else f"none up to m = {LARGEST}"
         lines.append(f"| {method.upper() if method == 'prima' else 'DeMOR'} | {order} | {PAPER[method]} |")
+    least = next((row for row in rows if row["method"] == "prima"), None)
+    others = [row for row in rows if row["method"] == "demor"]
+    if least is not None and others:
+        separates = least["meets"] != any(row["meets"] for row in others)
+        shown = ", ".join(f"{row['worst_pct']:.2f}% (order {row['order']})" for row in others)
+        verdict = "separates" if separates else "does not separate"
+        lines += ["", f"PRIMA at its least order ({least['settings']}, order {least['order']}) has a worst droop "
+                  f"error of {least['worst_pct']:.2f}%, and the DeMOR models above have {shown}. The 5% bound "
+                  f"{verdict} them here."]
     lines += ["", "The order of a DeMOR model is its largest submodel, as the paper counts it, and its states count "
               "every submodel. Meeting the droop bound says nothing of passivity, which is judged on the whole axis as "
               "in the study: K symmetric, the 1/omega^2 term positive semidefinite, and no negative eigenvalue of "

@@ -22,7 +22,7 @@ def eigenbasis(block):
 
 
 def _value(number):
-    return f"{number:.12g}"
+    return f"{number:.17g}"
 
 
 def subcircuit(model, name, reference="ref"):
