@@ -1,7 +1,7 @@
 Design review cases
 ===================
 
-Every failing case raised by the reviews of the design is listed once below, under the key that the review gave it: R for the first review of the architecture, S for the second review, T for the review of the changed architecture, and B for a case found while building. Severity is high where a gate could pass a wrong model or fail a right one, medium where a stage would crash, report a wrong figure outside a gate or break a budget, and low where only cost or clarity suffers. A case whose part is not built yet names the pending row that holds it.
+Every failing case raised by the reviews of the design is listed once below, under the key that the review gave it: R for the first review of the architecture, S for the second review, T for the review of the changed architecture, U for the fourth review's findings on the methods as built and V for its reading of the changed plan, and B for a case found while building. Severity is high where a gate could pass a wrong model or fail a right one, medium where a stage would crash, report a wrong figure outside a gate or break a budget, and low where only cost or clarity suffers. A case whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ Every failing case raised by the reviews of the design is listed once below, und
    * - R2
      - The termination resistance decided the RGA and the SVD, and removing it with a negative VCCS left a realised G with a negative eigenvalue.
      - high
-     - The termination shapes Krylov spaces only, and every model projects the bare network. SVDMOR and DeMOR take apart the DC moment of the remainder or the bare net at s_r, never a terminated one. DeMOR's passivity is swept and reported, and a model that is not passive is never written.
+     - No termination is used. Every model projects the bare network, and SVDMOR and DeMOR take apart the DC moment of the remainder or the bare net at s_r. The later fix of U2 removed the termination from the Krylov spaces as well.
      - ``tests/test_prima.py::test_projection_is_of_the_bare_network`` and ``test_realised_matrices_are_positive_semidefinite``; ``tests/test_svdmor.py``; ``tests/test_demor.py``
    * - R3
      - DeMOR's order, counted as its total states, could never be the lowest.
@@ -125,8 +125,8 @@ Every failing case raised by the reviews of the design is listed once below, und
    * - T2
      - Projecting against the constant modes inside the Arnoldi loop deflates a driver's first vector and ends its chain.
      - high
-     - Blocks are built on the unprojected terminated net, and each finished column is projected against N and dropped only when its C-orthogonal part is below 1e-10 of its own norm. PRIMA at m = 2 on bus4 keeps 4 + 20 states.
-     - ``tests/test_svdmor.py::test_bus4_shared_block_and_remainder_span_plain_prima``
+     - Each finished column is projected against N and dropped only when its C-orthogonal part is below 1e-10 of its own norm. Since U2 every block is a bordered solve on the remainder, so its columns are C-orthogonal to N as they are made. PRIMA at m = 2 on bus4 keeps 4 + 24 states.
+     - ``tests/test_svdmor.py::test_bus4_krylov_space_is_c_orthogonal_to_the_constant_modes``
    * - T3
      - With one driver grounded, the other wires float, so the Elmore delay behind the second RGA point does not exist.
      - medium
@@ -147,3 +147,68 @@ Every failing case raised by the reviews of the design is listed once below, und
      - high
      - The mesh is written as one loop-free net per rail and per strap, and both readers join the two pins of each crossing into one node.
      - ``tests/test_mesh.py::test_mesh6_keeps_its_loops_and_free_nodes``
+   * - U1
+     - The passivity sweep of DeMOR ended at 100 GHz, below the fastest poles, and called the bus4 model of order 37 passive although its Hermitian part is negative from about 200 GHz. K = sum L'C^-1 B is not symmetric for any DeMOR setting of bus4.
+     - high
+     - A model is passive when K is symmetric to 1e-9 of its largest entry, the symmetric part of the 1/omega^2 term is positive semidefinite, and the Hermitian part of Z(j omega) has no negative eigenvalue from a tenth of the smallest nonzero pole to ten times the largest. The study writes only a passive model and reports the lowest order that meets the bound beside the lowest passive one.
+     - ``tests/test_demor.py::test_passivity_on_the_nets``, ``test_a_negative_high_frequency_term_is_refused_where_the_sweep_is_positive`` and ``test_asymmetry_of_k_just_inside_and_just_past_rounding``; ``reports/bus4-demor.md``, ``reports/mesh6-demor.md``
+   * - U2
+     - Krylov spaces built on the net with 1 kOhm at each driver and projected afterwards missed the remainder's DC moment (6.1% for PRIMA m = 1 on bus4, up to 25% for DeMOR submodels).
+     - high
+     - Every Krylov block is the bordered solve [G CN; N'C 0] on the remainder, written once in ``moment``, and no termination is left in the code or the model files.
+     - ``tests/test_moments.py``; ``tests/test_prima.py::test_bordered_solve_is_c_orthogonal_and_solves_the_remainder``
+   * - U3
+     - The moment test compared the Krylov routine with itself, so a second block taken at s = 1e9 passed every unit test.
+     - high
+     - The realised netlist is read back and its residue and block moments are compared to 1e-10 with those of the bare net from a dense eigendecomposition of (G, C), after the sense element's 1/g_s is taken off exactly. Two planted bugs, a second block at s = 1e9 and a border with N in place of CN, must fail it.
+     - ``tests/test_moments.py::test_planted_fault_fails_the_moment_check`` and ``test_plain_copy_passes_the_moment_check``
+   * - U4
+     - Single victims with uniform neighbours at slews up to 562 ps let the rank-8 SVDMOR model of bus4 pass the check set at 2.8% and miss a random draw by 34.0%.
+     - high
+     - Both bus sets carry a strength-two covering array of wire edges beside the victim patterns, and every kind of pattern plays at two slews, so that the sets span the driver's input-slew index from 10 ps to 10 ns. Every study was run again on the new sets.
+     - ``tests/test_stimuli.py``; ``reports/bus4-svdmor.md``
+   * - U5
+     - With transistor cells on both sides no written model makes a whole run faster (mesh6 PRIMA 1.00, DeMOR 1.53 of the full net's time; bus4 PRIMA 0.99).
+     - medium
+     - Not built yet. The fitted ramp-plus-resistance drivers and the fast play-back stand on the pending list as ``unbuilt:drivers:ramp_resistance``.
+     - none yet
+   * - U6
+     - The kit's ss_100C_1v40 tables are 17% to 28% slower than the six cells simulated with the combined models.
+     - medium
+     - Not built yet. The kit comparison with both set-ups stands on the pending list as ``unbuilt:drivers:kit_comparison``.
+     - none yet
+   * - U7
+     - Net-file widths never reached the DEF, so mesh6 was drawn at the layer defaults and a strap below the met4 minimum passed DRC.
+     - high
+     - Not built yet. Nondefault rules per width and the width tests stand on the pending list as ``unbuilt:nets:drawn_widths``.
+     - none yet
+   * - U8
+     - The cache served an edited delay as a figure and did not cover the measuring code in the play-back module.
+     - high
+     - Not built yet. The wider key and the content digest stand on the pending list as ``unbuilt:cache:content_digest``.
+     - none yet
+   * - V1
+     - A moment test of the plan would have failed SVDMOR, whose error at its point is sigma_(k+1) by design, and the 1 mOhm sense element, and would have passed a border written with N in place of CN.
+     - high
+     - SVDMOR is compared with V_k V_k' M_j V_k V_k', with the 2-norm of its error at DC equal to sigma_(k+1). The sense term is taken off exactly and tested alone, and the reference moments never come from ``moment``.
+     - ``tests/test_moments.py::test_svdmor_matches_residue_and_projected_block_moments``, ``test_svdmor_at_dc_misses_h_by_the_next_singular_value`` and ``test_whole_net_written_adds_only_the_sense_term``
+   * - V2
+     - Driver fits trained a decade apart would miss every held-back slew by 16% to 21%.
+     - high
+     - Not built yet. Training at index points and midpoints stands with the driver fits as ``unbuilt:drivers:ramp_resistance``.
+     - none yet
+   * - V3
+     - With the covering array, six cells and six faults that each replay a whole bench, signoff would need 63 to 95 minutes.
+     - medium
+     - The quick benches play buf_8 on a fixed sixteen stimuli of the check set, their rows bus_quick_delay, bus_quick_wire and mesh_quick_delay gate the clean run, and every planted fault points at them. The budgets are counted by stimulus runs in the closing note of the issue that made the change.
+     - ``signoff run signoff/ipmor.toml`` in ``.ci/run``
+   * - V4
+     - A driver fit left out of the written list would take mux2i_1's slower A1 level with it.
+     - medium
+     - Not built yet. Every cell's state in the corner file comes with the six cells, under ``unbuilt:cell:sky130_fd_sc_hd__mux2i_1``.
+     - none yet
+   * - V5
+     - Only PRIMA's first block solved through ``moment``, so the planted fault "C in place of G" left PRIMA at m = 2 with both moments.
+     - high
+     - Every Krylov block, the bordered solve and the transfer matrices of SVDMOR and DeMOR call ``moment``, so the fault moves every written model.
+     - ``tests/faults/dc_moment_uses_c.patch``, caught by bus_quick_delay and mesh_quick_delay in ``signoff run``
