@@ -82,14 +82,49 @@ def ramp(slew, thresholds, edge):
     return slew * thresholds["slew_derate"] / span
 
 
+def input_crossing(stimulus, thresholds):
+    """Time from START at which the last switching input crosses its threshold."""
+    latest = 0.0
+    for k in stimulus.switching():
+        edge = stimulus.edges[k]
+        level = thresholds[f"input_{edge}"]
+        share = level if edge == "rise" else 1.0 - level
+        latest = max(latest, share * ramp(stimulus.slew, thresholds, edge))
+    return latest
+
+
 def stop_time(stimulus, thresholds, settle=SETTLE):
+    """End of the run: the stimulus's own window after its last input crossing, or the ramp and a fixed settle."""
+    if stimulus.window is not None:
+        return START + input_crossing(stimulus, thresholds) + stimulus.window
     edge = next((stimulus.edges[i] for i in stimulus.switching()), "rise")
     return START + ramp(stimulus.slew, thresholds, edge) + settle
 
 
+def check_window(session, stimulus, stop):
+    """Refuse a stimulus whose window cannot hold its slowest edge behind the session's driver cell."""
+    thresholds = session.environment.thresholds
+    cell = session.environment.cell
+    window = stop - START - input_crossing(stimulus, thresholds)
+    if stimulus.need is None:
+        if session.ideal:
+            return
+        raise IpmorError(f"session {session.name}: stimulus {stimulus.name} has a window of {window * 1e9:.3f} ns "
+                         f"and no time that its slowest edge needs behind {cell}; time it from the cell's tables")
+    if not session.ideal and stimulus.cell != cell:
+        raise IpmorError(f"session {session.name}: stimulus {stimulus.name} was timed behind {stimulus.cell}, "
+                         f"not behind {cell}")
+    # the window is rebuilt from the stop time, so rounding is allowed for
+    if window < stimulus.need * (1 - 1e-9):
+        raise IpmorError(f"session {session.name}: stimulus {stimulus.name} has a window of {window * 1e9:.3f} ns, "
+                         f"and its slowest edge needs {stimulus.need * 1e9:.3f} ns")
+
+
 def session_stop(session, stimulus):
     settle = MESH_SETTLE if session.kind == "mesh" else SETTLE
-    return stop_time(stimulus, session.environment.thresholds, settle)
+    stop = stop_time(stimulus, session.environment.thresholds, settle)
+    check_window(session, stimulus, stop)
+    return stop
 
 
 def _number(value):

@@ -8,7 +8,7 @@ from .playback import Environment, Session, Tap, Wire
 from .realise import subcircuit
 from .reference import netlist
 from .spef import read_spef
-from .stimuli import bus_sets, mesh_sets
+from .stimuli import bus_quick, bus_sets, driver_arc, mesh_quick, mesh_sets, timed
 
 # side inputs that make the output of each driver cell follow its first input (Boolean difference of
 # its Liberty function); mux2i_1 is played with A1 at both levels and the slower kept
@@ -54,10 +54,30 @@ def ports_of(definition):
 
 
 def stimulus_sets(definition, data, cell):
+    """Selection, check and quick stimuli of a net, each with the window that its edges need behind cell."""
     slews = input_slews(data, cell)
     if definition.kind == "mesh":
-        return mesh_sets(len(mesh_taps(definition)), slews)
-    return bus_sets(len(bus_wires(definition)), slews)
+        taps = mesh_taps(definition)
+        sets = mesh_sets(len(taps), slews)
+        loads = [definition.tap_load] * len(taps)
+    else:
+        wires = bus_wires(definition)
+        sets = bus_sets(len(wires), slews)
+        receiver_cell, receiver_pin = receiver_of(definition)
+        try:
+            pin = data["receivers"][receiver_cell][receiver_pin]
+        except KeyError:
+            raise IpmorError(f"corner {data['corner']} has no capacitance of {receiver_cell} "
+                             f"pin {receiver_pin}") from None
+        # the driver sees the whole wire, its coupling included, and every receiver on it
+        network = read_spef(spef_path(definition.name, data["corner"]), supply=definition.supply,
+                            pins=definition.spef_pins())
+        receiver = max(pin["rise_capacitance"], pin["fall_capacitance"])
+        loads = [network.totals[wire.net] + len(wire.receivers) * receiver for wire in wires]
+    arc = driver_arc(data, cell)
+    sets = {name: timed(stimuli, cell, arc, loads) for name, stimuli in sets.items()}
+    sets["quick"] = mesh_quick(sets["check"]) if definition.kind == "mesh" else bus_quick(sets["check"])
+    return sets
 
 
 def net_environment(data, cell, definition, step, header=None, cells=None):
@@ -156,8 +176,7 @@ def thresholds(data):
 
 
 def input_slews(data, cell):
-    arcs = data["arcs"][cell]
-    return arcs[0]["cell_rise"]["index_1"]
+    return driver_arc(data, cell)["cell_rise"]["index_1"]
 
 
 def load_net(net, corner_name):

@@ -1,4 +1,5 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
+from itertools import combinations, product
 from math import sqrt
 
 from . import IpmorError
@@ -9,12 +10,62 @@ class Stimulus:
     name: str
     edges: tuple
     slew: float
+    # run time after the last input crosses its threshold, and what the slowest edge behind the
+    # driving cell needs; a stimulus without them is played with the fixed settle of its kind
+    window: float | None = None
+    need: float | None = None
+    cell: str | None = None
 
     def switching(self):
         return [i for i, edge in enumerate(self.edges) if edge != "quiet"]
 
 
 OPPOSITE = {"rise": "fall", "fall": "rise"}
+LEVELS = ("rise", "fall", "quiet")
+LETTERS = {"r": "rise", "f": "fall", "q": "quiet"}
+VICTIM_KINDS = ("quiet", "same", "opposite")
+QUICK = 16
+
+# a margin beyond the table bound for the wire's own delay to the far receiver, coupling
+# that switches against the victim and supply droop at a mesh tap
+MARGIN = 2e-9
+
+# covering arrays of strength two over rise, fall and quiet, in which every pair of columns
+# holds all nine pairs of levels. FOUR_WIRES is the orthogonal array (a, b, a+b, a+2b) over
+# GF(3) with 0, 1, 2 written r, f, q. SIX_WIRES came from a search, and no row of its first
+# five or six columns is all quiet.
+FOUR_WIRES = ("rrrr", "rffq", "rqqf", "frff", "ffqr", "fqrq", "qrqq", "qfrf", "qqfr")
+SIX_WIRES = ("fffrrr", "fqrffr", "frfqqq", "frqrff", "qfffqf", "qfqqfq",
+             "qqqrqr", "qrrfrf", "rfrrqq", "rqfqff", "rqqfrq", "rrrqrr")
+
+
+def covering_rows(wires):
+    """Rows of the covering array for a bus, the first columns of the smallest array that is wide enough."""
+    array = next((rows for rows in (FOUR_WIRES, SIX_WIRES) if len(rows[0]) >= wires), None)
+    if array is None:
+        raise IpmorError(f"a bus of {wires} wires is wider than the covering arrays, which hold "
+                         f"{len(SIX_WIRES[0])} wires at the most")
+    rows = []
+    for row in array:
+        edges = tuple(LETTERS[letter] for letter in row[:wires])
+        if edges not in rows and set(edges) != {"quiet"}:
+            rows.append(edges)
+    return rows
+
+
+def check_pairs(label, stimuli, wires):
+    """Refuse a set in which some pair of wires misses one of the nine pairs of levels.
+
+    Two quiet wires are only asked for on a bus of three wires or more, because on two wires
+    that pair is a row with nothing switching."""
+    for first, second in combinations(range(wires), 2):
+        seen = {(stimulus.edges[first], stimulus.edges[second]) for stimulus in stimuli}
+        for pair in product(LEVELS, repeat=2):
+            if pair == ("quiet", "quiet") and wires < 3:
+                continue
+            if pair not in seen:
+                raise IpmorError(f"{label} set: wires w{first} and w{second} never see {pair[0]} "
+                                 f"and {pair[1]} together")
 
 
 def _pattern(wires, victim, edge, neighbours):
@@ -26,35 +77,69 @@ def _pattern(wires, victim, edge, neighbours):
     return tuple(edges)
 
 
-def _set(prefix, wires, plan):
-    stimuli = []
-    for neighbours, slews in plan:
-        for slew in slews:
-            for victim in range(wires):
-                for edge in ("rise", "fall"):
-                    name = f"{prefix}_w{victim}_{edge}_{neighbours}_{slew * 1e12:.0f}ps"
-                    stimuli.append(Stimulus(name, _pattern(wires, victim, edge, neighbours), slew))
+def _label(slew):
+    return f"{slew * 1e12:.0f}ps"
+
+
+def _spread(slews, kinds):
+    """Two slews for each kind, from twice as many slots spread evenly from the fastest to the slowest."""
+    last = len(slews) - 1
+    slots = [slews[int(j * last / (2 * kinds - 1) + 0.5)] for j in range(2 * kinds)]
+    return [(slots[k], slots[kinds + k]) for k in range(kinds)]
+
+
+def _slews(index, kinds, what):
+    """Index points and the geometric midpoints between them, for sets of the given number of kinds."""
+    index = sorted(index)
+    if any(later <= earlier for earlier, later in zip(index, index[1:])):
+        raise IpmorError(f"input-slew index {index} has a repeated point")
+    if not kinds + 1 <= len(index) <= 2 * kinds:
+        raise IpmorError(f"input-slew index has {len(index)} points, the {what} sets need "
+                         f"{kinds + 1} to {2 * kinds}")
+    between = [sqrt(index[k] * index[k + 1]) for k in range(len(index) - 1)]
+    return _spread(index, kinds), _spread(between, kinds)
+
+
+def _unique(stimuli):
+    names = [stimulus.name for stimulus in stimuli]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise IpmorError(f"stimulus names repeat: {', '.join(repeated)}")
     return stimuli
 
 
+def _bus_set(prefix, wires, plan):
+    stimuli = []
+    for kind, slews in plan:
+        for turn, slew in enumerate(slews):
+            if kind == "mixed":
+                for row, edges in enumerate(covering_rows(wires)):
+                    stimuli.append(Stimulus(f"{prefix}_mixed{row}_{_label(slew)}", edges, slew))
+                continue
+            for victim in range(wires):
+                edge = ("rise", "fall")[(victim + turn) % 2]
+                name = f"{prefix}_w{victim}_{edge}_{kind}_{_label(slew)}"
+                stimuli.append(Stimulus(name, _pattern(wires, victim, edge, kind), slew))
+    return _unique(stimuli)
+
+
 def bus_sets(wires, index):
-    """Selection and check stimuli of a bus from the driver's input-slew index (seconds)."""
-    index = sorted(index)
+    """Selection and check stimuli of a bus from the driver's input-slew index (seconds).
+
+    Each kind of pattern (quiet, same and opposite neighbours, then the covering array) plays at
+    two slews. Eight slews are spread evenly over the index points for the selection and over their
+    geometric midpoints for the check, and kind k takes the k-th and the (k + 4)-th of them. A victim
+    kind drives even wires rising and odd wires falling at its first slew and the reverse at its second.
+    """
     if wires < 1:
         raise IpmorError("a bus needs at least one wire")
-    if len(index) < 5:
-        raise IpmorError(f"input-slew index has {len(index)} points, the bus sets need 5")
-    between = [sqrt(index[k] * index[k + 1]) for k in range(len(index) - 1)]
-    selection = _set("sel", wires, [
-        ("quiet", (index[2], index[3])),
-        ("opposite", (index[1],)),
-        ("same", (index[4],)),
-    ])
-    check = _set("chk", wires, [
-        ("quiet", (between[1], between[2])),
-        ("opposite", (between[3],)),
-    ])
-    return {"selection": selection, "check": check}
+    kinds = VICTIM_KINDS + ("mixed",)
+    chosen, between = _slews(index, len(kinds), "bus")
+    sets = {"selection": _bus_set("sel", wires, zip(kinds, chosen)),
+            "check": _bus_set("chk", wires, zip(kinds, between))}
+    for label, stimuli in sets.items():
+        check_pairs(label, stimuli, wires)
+    return sets
 
 
 def _tap_patterns(side, which):
@@ -74,27 +159,97 @@ def _tap_patterns(side, which):
     return [k for k, (row, column) in enumerate(grid) if chosen(row, column)]
 
 
-def _mesh_set(prefix, taps, patterns, slews):
+def _mesh_set(prefix, taps, plan):
     side = round(sqrt(taps))
     stimuli = []
-    for pattern in patterns:
+    for pattern, slews in plan:
         switching = set(_tap_patterns(side, pattern))
         for slew in slews:
             for edge in ("rise", "fall"):
                 edges = tuple(edge if k in switching else "quiet" for k in range(taps))
-                stimuli.append(Stimulus(f"{prefix}_{pattern}_{edge}_{slew * 1e12:.0f}ps", edges, slew))
-    return stimuli
+                stimuli.append(Stimulus(f"{prefix}_{pattern}_{edge}_{_label(slew)}", edges, slew))
+    return _unique(stimuli)
 
 
 def mesh_sets(taps, index):
-    """Selection and check stimuli of a mesh whose taps form a square grid, from the input-slew index (seconds)."""
-    index = sorted(index)
+    """Selection and check stimuli of a mesh whose taps form a square grid, from the input-slew index (seconds).
+
+    The tap patterns take their slews from the index as the kinds of a bus do."""
     side = round(sqrt(taps)) if taps > 0 else 0
     if taps < 4 or side * side != taps:
         raise IpmorError(f"a mesh needs its taps in a square grid of at least 2 by 2, not {taps}")
-    if len(index) < 4:
-        raise IpmorError(f"input-slew index has {len(index)} points, the mesh sets need 4")
-    between = [sqrt(index[k] * index[k + 1]) for k in range(len(index) - 1)]
-    selection = _mesh_set("sel", taps, ("all", "nearquadrant", "alternate", "centre"), (index[2], index[3]))
-    check = _mesh_set("chk", taps, ("farquadrant", "diagonal", "third", "corner"), (between[1], between[2]))
-    return {"selection": selection, "check": check}
+    selection = ("all", "nearquadrant", "alternate", "centre")
+    check = ("farquadrant", "diagonal", "third", "corner")
+    chosen, between = _slews(index, len(selection), "mesh")
+    return {"selection": _mesh_set("sel", taps, zip(selection, chosen)),
+            "check": _mesh_set("chk", taps, zip(check, between))}
+
+
+def bus_quick(check):
+    """The mixed and opposite-neighbour stimuli of a bus check set, slowest first."""
+    chosen = [stimulus for stimulus in check if "_mixed" in stimulus.name or "_opposite_" in stimulus.name]
+    return _slowest(chosen, "mixed and opposite-neighbour stimuli of the check set")
+
+
+def mesh_quick(check):
+    return _slowest(list(check), "stimuli of the mesh check set")
+
+
+def _slowest(stimuli, what):
+    if len(stimuli) < QUICK:
+        raise IpmorError(f"the quick set takes {QUICK} {what}, there are {len(stimuli)}")
+    return sorted(stimuli, key=lambda stimulus: -stimulus.slew)[:QUICK]
+
+
+# windows from the driver's tables
+
+def driver_arc(data, cell):
+    """The Liberty arc of a cell from its switching input, the first in pin order."""
+    if cell not in data["arcs"] or cell not in data["cells"]:
+        raise IpmorError(f"corner {data['corner']} has no arcs of cell {cell}")
+    pin = data["cells"][cell]["inputs"][0]
+    arcs = [arc for arc in data["arcs"][cell] if arc["related_pin"] == pin]
+    if len(arcs) != 1:
+        raise IpmorError(f"corner {data['corner']}: cell {cell} has {len(arcs)} arcs from pin {pin}, not one")
+    return arcs[0]
+
+
+def _next_point(axis, value, what):
+    # a small tolerance, so a slew equal to an index point up to rounding takes that point
+    for k, point in enumerate(axis):
+        if point >= value * (1 - 1e-6):
+            return k
+    raise IpmorError(f"{what} {value:.4g} is beyond the last table point {axis[-1]:.4g}")
+
+
+def edge_time(arc, edge, slew, load):
+    """Cell delay plus output transition of one output edge, at the next table points up in slew and load."""
+    total = 0.0
+    for table in (arc[f"cell_{edge}"], arc[f"{edge}_transition"]):
+        row = _next_point(table["index_1"], slew, "input slew")
+        column = _next_point(table["index_2"], load, "load")
+        total += table["values"][row][column]
+    return total
+
+
+def timed(stimuli, cell, arc, loads):
+    """Stimuli with the window that the slowest edge of each needs behind the driving cell.
+
+    loads holds the capacitance that the driver of each wire or tap sees, in farads."""
+    if arc["timing_sense"] not in ("positive_unate", "negative_unate"):
+        raise IpmorError(f"cell {cell}: timing sense {arc['timing_sense']} is not a unate sense")
+    flip = arc["timing_sense"] == "negative_unate"
+    found = []
+    for stimulus in stimuli:
+        if len(stimulus.edges) != len(loads):
+            raise IpmorError(f"stimulus {stimulus.name} has {len(stimulus.edges)} ports, the loads {len(loads)}")
+        slowest = 0.0
+        for k in stimulus.switching():
+            edge = OPPOSITE[stimulus.edges[k]] if flip else stimulus.edges[k]
+            try:
+                slowest = max(slowest, edge_time(arc, edge, stimulus.slew, loads[k]))
+            except IpmorError as error:
+                raise IpmorError(f"stimulus {stimulus.name} behind {cell}: {error}") from None
+        need = slowest + MARGIN
+        found.append(replace(stimulus, window=need, need=need, cell=cell))
+    return found

@@ -351,7 +351,7 @@ def mesh_played():
 
     definition, env, sets, spef, _, _ = mesh_setup()
     taps = ports_of(definition)
-    everything = [stimulus for stimulus in sets["selection"] if stimulus.name == "sel_all_rise_100ps"]
+    everything = [stimulus for stimulus in sets["selection"] if stimulus.name == "sel_all_rise_316ps"]
     names = [tap.name for tap in taps]
     shorted = (f".subckt ideal {' '.join(names)} ref\n"
                + "\n".join(f"Vshort{k} {name} ref 0" for k, name in enumerate(names)) + "\n.ends ideal\n")
