@@ -32,7 +32,7 @@ build/nets/%/$(RC).spice: build/nets/%/$(RC).spef ipmor/reference.py
 	$(IPMOR) reference $* --corner $(CORNER)
 
 # the time step is chosen on every net of the study
-build/corners/$(CORNER).json: $(NETS:%=build/nets/%/$(RC).spef) ipmor/liberty.py ipmor/step.py
+build/corners/$(CORNER).json: $(NETS:%=build/nets/%/$(RC).spef) ipmor/liberty.py ipmor/step.py ipmor/stimuli.py
 	$(IPMOR) corner $(CORNER) $(NETS:%=--net %) -j $(JOBS)
 
 draw: $(NETS:%=build/nets/%.def) $(LARGE:%=build/nets/%.def)

@@ -195,7 +195,7 @@ def settle(outcome, net, corner_name, method, cell, kind, run_facts, pending=PEN
             meeting = outcome.meeting
             text = (f"no passive {method} model of {net} meets the selection set; the lowest order that meets "
                     f"it is {meeting['order']} ({settings_of(meeting, method)}), not written because "
-                    f"{passivity_text(meeting)}")
+                    f"{passivity_text(meeting)}; best at order {best['order']}: {reason}")
         set_pending(key, text, pending)
         target.unlink(missing_ok=True)
         print(f"study {net}: no {method} model written; listed in {pending}", file=sys.stderr)

@@ -122,9 +122,6 @@ def test_check_set_rule_on_a_quiet_only_selection(tmp_path, monkeypatch):
     assert record["cell"] == CELL and record["order"] == 12 and record["settings"]["moments"] == 1
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="the call krylov_basis(matrices, 2, 1e-3) still passes the old termination, which "
-                   "krylov_basis now takes as its start block")
 def test_two_blocks_play_back_as_one(monkeypatch):
     # the bus4 PRIMA basis split into two blocks that are C- and G-orthogonal, realised in one subcircuit
     import numpy as np
@@ -133,9 +130,10 @@ def test_two_blocks_play_back_as_one(monkeypatch):
     from ipmor.reduce import ReducedModel
     from ipmor.reduce.prima import krylov_basis
     from ipmor.reduce.project import project
+    from ipmor.reduce.shared import constant_modes
 
     wires, env, sets, spef, _, matrices = bench_setup()
-    V = krylov_basis(matrices, 2, 1e-3)
+    V = np.hstack([constant_modes(matrices), krylov_basis(matrices, 2)])
     one = ReducedModel(method="plain", settings={}, ports=list(matrices.ports), order=V.shape[1],
                        blocks=[project(matrices, V)])
     _, vectors = scipy.linalg.eigh(one.blocks[0].G, one.blocks[0].C)
