@@ -83,7 +83,7 @@ mesh_large is written by `nets/mesh_large.py` in the style of mesh6: 30 met1 rai
 
 ## Model path
 
-The SPEF is read into a network (`ipmor/spef.py`), whose MNA matrices (`ipmor/network.py`) have every port in impedance form. Supply nets of the net definition and the pads of a mesh are the reference. A coupling capacitor that OpenRCX lists under both of its nets is one element, and each net's summed capacitance must equal its `*D_NET` total. The methods are registered in `ipmor/reduce/methods.py`, each with its build function, its settings and the order in which the study sweeps them. PRIMA (`ipmor/reduce/prima.py`) builds a block Krylov space at s0 = 0 and projects the bare network onto it. A bus is terminated by 1 kOhm at each driver port for the Krylov space only, because its wires float. The mesh has a DC path through its pads, so its space starts at G⁻¹B with no termination. Every solve of (G + sC)M = B goes through `moment` in `ipmor/network.py`. A model is one or more blocks, each naming the ports that it takes current from and the ports whose voltage it adds to. Each block is realised in the eigenbasis of its pencil with one capacitor and one conductance per state, and every port has one sense node into which each block that drives it adds its output (`ipmor/realise.py`).
+The SPEF is read into a network (`ipmor/spef.py`), whose MNA matrices (`ipmor/network.py`) have every port in impedance form. Supply nets of the net definition and the pads of a mesh are the reference. A coupling capacitor that OpenRCX lists under both of its nets is one element, and each net's summed capacitance must equal its `*D_NET` total. The methods are registered in `ipmor/reduce/methods.py`, each with its build function, its settings and the order in which the study sweeps them. PRIMA (`ipmor/reduce/prima.py`) builds a block Krylov space at s0 = 0 and projects the bare network onto it. Every solve of (G + sC)M = B goes through `moment` in `ipmor/network.py`, the Krylov blocks of every method and the transfer matrices of SVDMOR and DeMOR included. On a net with floating wires `moment` solves the bordered system [G + sC, CN; N'C, 0][M; Y] = [B; 0], which is G on the part of the net that is C-orthogonal to the constant modes N, so each Krylov space holds the block moments of that remainder exactly. No termination is used. The mesh has a DC path through its pads and no border. A model is one or more blocks, each naming the ports that it takes current from and the ports whose voltage it adds to. Each block is realised in the eigenbasis of its pencil with one capacitor and one conductance per state, and every port has one sense node into which each block that drives it adds its output (`ipmor/realise.py`).
 
 The reference netlist (`ipmor/reference.py`) turns the SPEF into SPICE line by line and shares no code with the model path.
 
@@ -94,19 +94,27 @@ The reference netlist (`ipmor/reference.py`) turns the SPEF into SPICE line by l
 | Elmore | `ipmor/reduce/elmore.py` | none | no model |
 | PRIMA | `ipmor/reduce/prima.py` | block moments m | shared states plus the remainder's |
 | SVDMOR | `ipmor/reduce/svdmor.py` | rank k, block moments m, point (dc or sr) | shared states plus the remainder's |
+| DeMOR | `ipmor/reduce/demor.py` | threshold, block moments m, point (dc or sr) | shared states plus the largest submodel |
 
-A bus wire has no DC path to the reference, so G of bus4 has one constant mode per wire. These modes form one shared block with C = N'CN, G = 0 and the full port map, and each method reduces only the part of its Krylov space that is C-orthogonal to them (`ipmor/reduce/shared.py`). The Krylov blocks are built on the unprojected terminated net, and each finished column is projected and dropped only when less than 1e-10 of its own norm is left. PRIMA at m = 2 on bus4 so keeps 4 + 20 states, the span of plain PRIMA. The mesh has no constant mode and no shared block.
+A bus wire has no DC path to the reference, so G of bus4 has one constant mode per wire. These modes form one shared block with C = N'CN, G = 0 and the full port map, and each method reduces only the part of its Krylov space that is C-orthogonal to them (`ipmor/reduce/shared.py`). A column is dropped only when less than 1e-10 of its own norm is left after it is made orthogonal to the columns before it. PRIMA at m = 1 on bus4 keeps 4 + 12 states and at m = 2 4 + 24. The mesh has no constant mode and no shared block.
 
 SVDMOR takes apart the transfer matrix at one point: the DC moment B'G⁻¹B of the part of the net that is C-orthogonal to its constant modes (`dc`), or, on a bus, the bare net at s_r = 1/tau (`sr`), where tau is the largest Elmore delay to any port with every driver port grounded (`ipmor/reduce/transfer.py`). It keeps the k largest singular values, with k raised to the end of a group of values within a part in a million, runs PRIMA on the input B V_k, and maps the ports of the reduced block by V_k V_k', so the model is a congruence and passive. The study sweeps every rank group with m = 1 to 4, at both points on bus4 and at DC on mesh6, in order of increasing model order.
+
+DeMOR takes the relative gain array of the same transfer matrix, scales each entry to |λ| or 1/|λ|, and gives each output its own submodel, projected onto the Krylov space of the inputs whose scaled entry reaches the threshold. Each submodel keeps every input and only its own output, so the combined model has L ≠ B and its passivity is judged on the whole frequency axis (`passivity` in `ipmor/reduce/demor.py`). K = ΣL̃ᵀC̃⁻¹B̃ over the blocks must be symmetric to 1e-9 of its largest entry, the symmetric part of the 1/ω² term ΣL̃ᵀC̃⁻¹G̃C̃⁻¹B̃ must be positive semidefinite, and the Hermitian part of Z̃(jω) must have no negative eigenvalue on a sweep from a tenth of the smallest nonzero pole to ten times the largest, 40 points a decade. The study judges every model of every method this way and writes only a passive one.
 
 The Elmore baseline takes the wire delay at each receiver from the first moment of the transfer from its driver port, with that port forced and the other driver ports grounded, and the receiver slew from the driver pin's slew and the root of the second central moment times ln 4, added in quadrature. It is compared with the reference on the check set (`ipmor study bus4 --method elmore`, `reports/bus4-elmore.md`).
 
 ## Stimuli and error
 
-| set | use | bus stimuli | mesh stimuli |
+Every set plays each kind of pattern at two input slews, and the kinds together span the driver's input-slew index, 10 ps to 10 ns for buf_8 (`ipmor/stimuli.py`). The bus kinds are single victims with quiet, same-direction and opposite neighbours, which drive the even wires rising and the odd wires falling at their first slew and the reverse at their second, and the mixed patterns, the rows of a covering array of strength two. Every pair of wires sees each of the nine pairs of rise, fall and quiet at least once in a set, and a set that lacks one is refused.
+
+| set | use | bus4 | mesh6 |
 |---|---|---|---|
-| selection | chooses the lowest passing order | every wire as victim on both edges at input slews of 100 ps and 316 ps with quiet neighbours, with opposite neighbours at 31.6 ps and with same-direction neighbours at 1 ns | all taps, the quadrant of tap0, alternate taps and the single tap9, on both edges at 100 ps and 316 ps |
-| check | gates the written model in signoff | every wire as victim on both edges at 56 ps and 178 ps with quiet neighbours, and with opposite neighbours at 562 ps | the quadrant of tap15, the diagonal, every third tap and the single corner tap3, on both edges at 56 ps and 178 ps |
+| selection | chooses the lowest passing order | 42 stimuli at the index points: quiet 10 ps and 316 ps, same 31.6 ps and 1 ns, opposite 100 ps and 3.16 ns, mixed 316 ps and 10 ns | 16 stimuli: all taps, the quadrant of tap0, alternate taps and the single tap9, both edges, each pattern at two index points from 10 ps to 10 ns |
+| check | gates the written models in signoff, never chooses | 42 stimuli at the geometric midpoints: quiet 17.8 ps and 562 ps, same and opposite 56 ps and 1.78 ns, mixed 178 ps and 5.62 ns | 16 stimuli: the quadrant of tap15, the diagonal, every third tap and the single corner tap3, both edges, each at two midpoints from 17.8 ps to 5.62 ns |
+| quick | the quick benches and the planted faults | 16 of the check set: the mixed patterns at 5.62 ns, the opposite neighbours at 1.78 ns and three mixed patterns at 178 ps | the whole check set |
+
+Each stimulus runs for a window after its last input crossing that holds its slowest edge: the driver's cell delay and output transition from its Liberty tables at the next index point up in slew and in load, plus 2 ns. The load is the wire's total capacitance with its receivers (bus4 about 0.57 pF, read at the 1.08 pF point) or the tap load (mesh6, read at 232 fF). The longest window is 10.45 ns on bus4 and 6.07 ns on mesh6, and a stimulus whose window is shorter than its edge needs is refused.
 
 Input slews are Liberty values (20% to 80% with a derate of 1). On the bus, stage delay runs from the driver input to a receiver, and wire delay from the driver output to a receiver. On the mesh, stage delay and slew are taken at the output of every switching tap driver, and the peak droop (VDD less the lowest tap voltage in the window) at every tap. Quiet tap drivers hold their input low. Error at one point is |model − reference| / max(|reference|, 40 ps), and droop error is |model − reference| / max(reference droop, 2% of VDD).
 
