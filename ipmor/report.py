@@ -94,6 +94,11 @@ def study_report(path, args, outcome, full_seconds, matrices, run, definition, r
         "tenth of the smallest nonzero pole to ten times the largest, 40 points a decade. Only a passive model "
         "is written. Once a model has met the bound, the models above it that are not passive are not played.",
         "",
+        "Every candidate first plays the screen, the mixed patterns of a bus or the all-taps patterns of a mesh in "
+        "the selection set. A candidate that misses the bound there misses the selection set, so it plays no "
+        "more, and its errors in the table are those of the screen's points alone. The others play the rest of "
+        "the set.",
+        "",
     ]
     header = " | ".join(f"{figure} worst % | {figure} median %" for figure in figures)
     extra = " | thresholds" if swept else ""
@@ -114,6 +119,12 @@ def study_report(path, args, outcome, full_seconds, matrices, run, definition, r
                          f"| {cells}{more}{passive} | not played |")
             continue
         cells = " | ".join(f"{row[f'{figure}_worst']:.2f} | {row[f'{figure}_median']:.2f}" for figure in figures)
+        if row["screened"]:
+            lines.append(
+                f"| {' | '.join(str(row[key]) for key in names)} | {row['order']} | {row['states']} | {cells} "
+                f"| {row['capacitors']} | {row['resistors']} | {row['vccs']} | | {more}{passive} "
+                f"| no, on the screen's {row['points']} points |")
+            continue
         lines.append(
             f"| {' | '.join(str(row[key]) for key in names)} | {row['order']} | {row['states']} | {cells} "
             f"| {row['capacitors']} | {row['resistors']} | {row['vccs']} | {row['network_s']:.4f} "

@@ -23,6 +23,9 @@ REPORTS = ROOT / "reports"
 PENDING = ROOT / "signoff" / "pending"
 BATCH = 6
 
+# the patterns that every candidate plays first; one that misses on them misses the whole set
+SCREEN = {"bus": "_mixed", "mesh": "_all_"}
+
 
 @dataclass
 class Outcome:
@@ -55,7 +58,7 @@ def study_row(model, reference, played, timed, timing, figures, vdd):
            "capacitors": played.counts["capacitors"], "resistors": played.counts["resistors"],
            "vccs": played.counts["vccs"], "network_s": timed.seconds,
            "speedup": timing.seconds / timed.seconds if timed.seconds > 0 else float("inf"),
-           "passes": result["passes"], "points": len(reference.results)}
+           "passes": result["passes"], "points": len(reference.results), "screened": False}
     for figure in figures:
         row[f"{figure}_worst"] = result[figure]["worst"]
         row[f"{figure}_median"] = result[figure]["median"]
@@ -90,6 +93,14 @@ def sweep(net, corner_name, method, cell, jobs, selection=None, batch=None):
     reference = reference_session("selection", definition, spef, wires, stimuli, env)
     timing = reference_session("network", definition, spef, wires, stimuli, env, ideal=True)
     run_sessions([reference, timing], jobs, label="study reference")
+    screen = [stimulus for stimulus in stimuli if SCREEN[kind] in stimulus.name]
+    if len(screen) == len(stimuli):
+        screen = []
+    names = {stimulus.name for stimulus in screen}
+    rest = [stimulus for stimulus in stimuli if stimulus.name not in names]
+    screen_reference = {point: values for point, values in reference.results.items()
+                        if point.split("/")[0] in names}
+    print(f"study {net}: every candidate plays the {len(screen)} stimuli of the screen first", file=sys.stderr)
 
     outcome = Outcome(rows=[])
     settings = iter(METHODS[method].sweep(matrices))
@@ -101,20 +112,34 @@ def sweep(net, corner_name, method, cell, jobs, selection=None, batch=None):
         # once a model has met the bound, only a passive one can still be written
         played = [k for k, (_, found) in enumerate(judged) if outcome.meeting is None or found.passive]
         models = [(f"o{len(outcome.rows) + k}", judged[k][0]) for k in played]
-        sessions = model_sessions("selection", models, matrices.ports, wires, stimuli, env, kind=kind)
-        sessions += model_sessions("network", models, matrices.ports, wires, stimuli, env, ideal=True, kind=kind)
+        screens, screened = {}, set()
+        if screen:
+            sessions = model_sessions("screen", models, matrices.ports, wires, screen, env, kind=kind)
+            screens = {session.name: session for session in run_sessions(sessions, jobs, label="study screen")}
+            screened = {label for label, _ in models
+                        if not summary(compare(screen_reference, screens[f"screen-{label}"].results,
+                                               env.vdd)[0])["passes"]}
+        full = [(label, model) for label, model in models if label not in screened]
+        sessions = model_sessions("selection", full, matrices.ports, wires, rest, env, kind=kind)
+        sessions += model_sessions("network", full, matrices.ports, wires, stimuli, env, ideal=True, kind=kind)
         done = {session.name: session for session in run_sessions(sessions, jobs, label="study")}
         for k, (model, found) in enumerate(judged):
             if k not in played:
                 outcome.rows.append(unplayed_row(model, found, figures))
                 continue
             label = f"o{len(outcome.rows)}"
-            row = study_row(model, reference, done[f"selection-{label}"], done[f"network-{label}"], timing,
-                            figures, env.vdd)
+            if label in screened:
+                row = screened_row(model, screen_reference, screens[f"screen-{label}"], figures, env.vdd)
+            else:
+                played_session = done[f"selection-{label}"]
+                if screen:
+                    played_session.results.update(screens[f"screen-{label}"].results)
+                row = study_row(model, reference, played_session, done[f"network-{label}"], timing, figures,
+                                env.vdd)
             row.update(passivity_columns(found))
             outcome.rows.append(row)
             shown = ", ".join(f"{figure} {row[f'{figure}_worst']:.2f}%" for figure in figures)
-            flagged = "" if found.passive else ", not passive"
+            flagged = ("" if found.passive else ", not passive") + (", missed on the screen" if row["screened"] else "")
             print(f"study: {describe(model)}, order {row['order']}: {shown}{flagged}"
                   f"{', meets the bound' if row['passes'] else ''}", file=sys.stderr)
             if row["passes"] and outcome.meeting is None:
@@ -154,10 +179,24 @@ def passivity_columns(found):
             "passivity_hz": found.sweep_hz, "passive": found.passive}
 
 
+def screened_row(model, reference, played, figures, vdd):
+    """A model that missed on the screen, with the errors of the screen's points alone."""
+    result = summary(compare(reference, played.results, vdd)[0])
+    row = {**model.settings, "order": model.order, "states": model.states,
+           "capacitors": played.counts["capacitors"], "resistors": played.counts["resistors"],
+           "vccs": played.counts["vccs"], "network_s": None, "speedup": None, "passes": False,
+           "points": len(reference), "screened": True}
+    for figure in figures:
+        row[f"{figure}_worst"] = result[figure]["worst"]
+        row[f"{figure}_median"] = result[figure]["median"]
+        row[f"{figure}_point"] = result[figure]["point"]
+    return row
+
+
 def unplayed_row(model, found, figures):
     """A model left unplayed because it is not passive and a lower order already met the bound."""
     row = {**model.settings, "order": model.order, "states": model.states, "capacitors": None, "resistors": None,
-           "vccs": None, "network_s": None, "speedup": None, "passes": None, "points": 0}
+           "vccs": None, "network_s": None, "speedup": None, "passes": None, "points": 0, "screened": False}
     for figure in figures:
         row.update({f"{figure}_worst": None, f"{figure}_median": None, f"{figure}_point": None})
     row.update(passivity_columns(found))
