@@ -21,7 +21,6 @@ from .reduce.demor import passivity
 
 REPORTS = ROOT / "reports"
 PENDING = ROOT / "signoff" / "pending"
-BATCH = 6
 
 # the patterns that every candidate plays first; one that misses on them misses the whole set
 SCREEN = {"bus": "_mixed", "mesh": "_all_"}
@@ -104,7 +103,7 @@ def sweep(net, corner_name, method, cell, jobs, selection=None, batch=None):
 
     outcome = Outcome(rows=[])
     settings = iter(METHODS[method].sweep(matrices))
-    batch = batch or max(BATCH, jobs)
+    batch = batch or jobs
     chunk = list(islice(settings, batch))
     while chunk and outcome.model is None:
         built = [build_model(matrices, method, choice, jobs=jobs) for choice in chunk]
