@@ -120,32 +120,25 @@ Input slews are Liberty values (20% to 80% with a derate of 1). On the bus, stag
 
 ## Results
 
-Each sweep is in `reports/NET-METHOD.md`, which names the run that made it (`ipmor study` at commit f9b4779 on 2026-12-20), and each written model in `models/ss_100C_1v40/NET/METHOD.toml`. The check-set errors, orders, counts and speedups below were printed by the bus and mesh benches in `signoff run signoff/ipmor.toml`, run by `.ci/run` on a clean clone at commit 8db21b6 on 2026-12-20, on two cores. Speedup is the ngspice transient time of the full network over that of the model, both driven at their ports by ideal sources (ramps at the bus drivers, current steps of 0.4 mA at the switching taps), with the recorded 8 ps maximum step. It varies from run to run, by a factor of up to four on the mesh between this run and a signoff run on six cores of the same machine, and no row gates it.
+Each sweep is in `reports/NET-METHOD.md`, which names the run that made it, and each written model in `models/ss_100C_1v40/NET/METHOD.toml`. The studies below ran on 2026-12-20 on the stimulus sets over the whole index, at the 2 ps maximum step that the corner stage chose on them (`ipmor study`, commits 4a078a5 to 4b1419e, four workers each for two studies at a time on eight cores). The errors are the worst over the check set with buf_8, as the study recorded them.
 
-| net | method | settings | order | states | VCCS | delay error % | slew error % | wire delay error % | droop error % | speedup |
-|---|---|---|---|---|---|---|---|---|---|---|
-| bus4 | PRIMA | m = 2 | 24 | 24 | 552 | 0.0135 | 0.0219 | 0.1184 | | 1.69 |
-| bus4 | SVDMOR | k = 8, m = 2, dc | 20 | 20 | 456 | 2.8379 | 2.3487 | 4.3362 | | 3.08 |
-| bus4 | DeMOR | threshold 0.03 (0.01 alike), m = 4, sr | 37 | 264 | 3452 | 0.0128 | 0.0209 | 0.0159 | | 0.35 |
-| mesh6 | PRIMA | m = 1 | 16 | 16 | 528 | 0.0022 | 0.0008 | | 0.9810 | 11.23 |
-| mesh6 | SVDMOR | k = 16, m = 1, dc | 16 | 16 | 528 | 0.0022 | 0.0008 | | 0.9810 | 13.11 |
-| mesh6 | DeMOR | threshold 0.3 (0.1 alike), m = 2, dc | 2 | 32 | 560 | 0.0053 | 0.0016 | | 0.6566 | 4.46 |
+| net | method | written model | order | states | check delay % | check slew % | check wire or droop % |
+|---|---|---|---|---|---|---|---|
+| bus4 | PRIMA | m = 1 | 16 | 16 | 3.98 | 2.84 | 4.87 |
+| bus4 | SVDMOR | k = 12, m = 1, dc (every port, the PRIMA model) | 16 | 16 | 3.98 | 2.84 | 4.87 |
+| bus4 | DeMOR | none: no passive model meets the bound | | | | | |
+| mesh6 | PRIMA | m = 1 | 16 | 16 | 0.0031 | 0.0012 | 2.64 |
+| mesh6 | SVDMOR | k = 16, m = 1, dc (every port, the PRIMA model) | 16 | 16 | 0.0031 | 0.0012 | 2.64 |
+| mesh6 | DeMOR | none: no passive model meets the bound | | | | | |
 
-The full bus has 204 nodes, 200 resistors and 501 capacitors, and the full mesh 478 nodes, 504 resistors and 514 capacitors. On the mesh, halving the step to 4 ps moved no reference delay of the selection set by more than 0.02%, a slew by 0.12% and a droop by 0.15% of the droop measure, in a one-off run.
+On bus4 PRIMA at one block moment (4 shared states and 12 of the remainder) is the lowest passing order of every method. The covering array decides SVDMOR: every rank below the port count misses the selection set, and rank 8 at DC with m = 1 (order 12) misses it by 4.59% in delay and 7.42% in slew on the mixed patterns alone. At s_r the SVDMOR models miss far more, because the constant modes, which the shared block already holds, rule the bare net's transfer matrix there. The lowest DeMOR order that meets the bound is 8 (threshold 0.3 at DC, m = 2; 3.05% delay, 4.82% slew, 3.92% wire), and it is not passive: K is asymmetric by 0.11 of its largest entry, its 1/ω² term has a negative eigenvalue and the Hermitian part of Z̃(jω) reaches −9.78 Ω at 27.9 GHz. No DeMOR setting of bus4 is passive, so none is written, and `study:bus4:demor` holds the figures.
 
-On bus4, SVDMOR passes at the lowest order (20, rank 8 at the DC moment of the remainder with m = 2) and at the lowest cost (456 VCCS), ahead of PRIMA (order 24, 552 VCCS). DeMOR passes only at order 37: every DeMOR model below it has a Hermitian part of Z(j omega) with a negative eigenvalue, and its lowest passive passing model (threshold 0.03 at s_r, m = 4) has 264 states and runs slower than the full network. At the DC moment the scaled RGA of bus4 is block-diagonal per wire, and the thresholds 0.01, 0.03 and 0.1 select the same inputs. The SVDMOR models at s_r miss the bound far below rank 12, because the constant modes, which the shared block already holds, rule the bare net's transfer matrix there.
+On mesh6 PRIMA at m = 1 is again the lowest passing order. SVDMOR needs every port: from rank 9 up its models pass the screen and miss the rest of the selection set by 26% to 29% in droop. DeMOR at threshold 0.3 meets the bound from order 2 (m = 2, 32 states, 1.06% droop), but no DeMOR model of mesh6 is passive. At order 2 the sweep of the Hermitian part stays positive (0.317 Ω at its lowest) and the 1/ω² term is positive semidefinite, and K is asymmetric by 0.0186 of its largest entry, so the model is refused and `study:mesh6:demor` holds it.
 
-On mesh6, DeMOR passes at the lowest order (2, threshold 0.3 at DC with m = 2, 32 states), and PRIMA at the lowest cost (order 16, 16 states, 528 VCCS against DeMOR's 560, and the shorter network time in the sweep). SVDMOR needs every port (rank 16) and is then the same model as PRIMA. The mesh is nearly quasi-static at these edges: one block moment of PRIMA already meets every row.
+The Elmore baseline misses the bound on the check set of bus4 by far (`reports/bus4-elmore.md`, same day): 489.70% in wire delay at chk_mixed0_5623ps/bus1_mid, where all four wires rise together and the measured wire delay is a few picoseconds, and 409.86% in slew at chk_w1_fall_same_56ps/bus1_far, where the neighbours switch with the victim and its coupling does not load it.
 
-The Elmore baseline misses the bound on the check set of bus4 (`reports/bus4-elmore.md`, same run as the sweeps):
-
-| stimuli | wire delay worst % | wire delay median % | slew worst % | slew median % |
-|---|---|---|---|---|
-| quiet neighbours | 75.74 | 30.27 | 15.62 | 7.35 |
-| opposite neighbours | 79.71 | 29.89 | 50.43 | 24.82 |
-
-On mesh_large with ideal current pulses (`reports/mesh_large.md`, `ipmor compare mesh_large` at commit bfd3612), PRIMA meets 5% of the peak droop at every tap at order 48 (m = 1) and DeMOR at threshold 0.1 at order 2 (m = 1, 52 states), against 200 and 24 in the paper. That DeMOR model is not passive. The comparison gates nothing.
+On mesh_large with ideal current pulses (`reports/mesh_large.md`, `ipmor compare mesh_large` at commit 24bf336), PRIMA at its least order (m = 1, order 48) is within 0.72% of the peak droop at every tap, and DeMOR at threshold 0.1 (m = 1, order 2, 52 states) within 2.56%, against orders 200 and 24 in the paper. The 5% bound does not separate the two. That DeMOR model is not passive. The comparison gates nothing.
 
 ## Open items
 
-`signoff/pending` lists every figure not met yet and every part of the design not built yet. Three items are open beside the unbuilt parts. No coupling capacitor of bus4 can be flipped with the reference C positive definite and a delay shift past the bound, so the flipped-coupling fault is not caught. Magic's lumped capacitance with its high-capacitance style is about 40% above OpenRCX's total with the kit's max rules on bus4, past the 15% bound; on mesh6 and mesh_large the two agree within 1.5% and 4.5%. The Elmore baseline misses the bus bound, as listed under `study:bus4:elmore`.
+`signoff/pending` lists every figure not met yet and every part of the design not built yet. Beside the unbuilt parts, these items are open. No coupling capacitor of bus4 can be flipped with the reference C positive definite and a delay shift past the bound, so the flipped-coupling fault is not caught. Magic's lumped capacitance with its high-capacitance style is about 40% above OpenRCX's total with the kit's max rules on bus4, past the 15% bound. DeMOR writes no model on either net, because none of its models is passive (`study:bus4:demor`, `study:mesh6:demor`), and the Elmore baseline misses the bus bound (`study:bus4:elmore`).
