@@ -5,11 +5,13 @@ CORNER ?= ss_100C_1v40
 NET ?= bus4
 METHOD ?= prima
 NETS := bus4 mesh6
+# a study of a net outside NETS chooses the corner's time step with that net among the others
+CORNER_NETS := $(sort $(NETS) $(NET))
 LARGE := mesh_large
 JOBS ?= $(shell nproc)
 RC := max
 
-.PHONY: setup draw extract corner reference study compare bench test clean
+.PHONY: setup draw extract corner reference study compare bench test clean FORCE
 
 # the DEF and SPEF are read again by later stages, so make keeps them
 .SECONDARY:
@@ -31,9 +33,17 @@ build/nets/%/$(RC).spef: build/nets/%.def ipmor/extract.py tcl/extract.tcl
 build/nets/%/$(RC).spice: build/nets/%/$(RC).spef ipmor/reference.py
 	$(IPMOR) reference $* --corner $(CORNER)
 
-# the time step is chosen on every net of the study
-build/corners/$(CORNER).json: $(NETS:%=build/nets/%/$(RC).spef) ipmor/liberty.py ipmor/step.py ipmor/stimuli.py
-	$(IPMOR) corner $(CORNER) $(NETS:%=--net %) -j $(JOBS)
+# the time step is chosen on every net of the study, and again when that list of nets changes
+build/corners/$(CORNER).json: $(CORNER_NETS:%=build/nets/%/$(RC).spef) build/corners/$(CORNER).nets \
+		ipmor/liberty.py ipmor/step.py ipmor/stimuli.py
+	$(IPMOR) corner $(CORNER) $(CORNER_NETS:%=--net %) -j $(JOBS)
+
+# rewritten only when the list differs, so an unchanged list leaves the corner file as it is
+build/corners/$(CORNER).nets: FORCE
+	@mkdir -p $(@D)
+	@echo '$(CORNER_NETS)' | cmp -s - $@ || echo '$(CORNER_NETS)' > $@
+
+FORCE:
 
 draw: $(NETS:%=build/nets/%.def) $(LARGE:%=build/nets/%.def)
 extract: $(NETS:%=build/nets/%/$(RC).spef) $(LARGE:%=build/nets/%/$(RC).spef)

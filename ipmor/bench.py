@@ -8,7 +8,7 @@ from .liberty import load_corner
 from .playback import Session, run_sessions
 from .measure import FIGURES, compare, summary
 from .models import read_models
-from .reduce.methods import build_model
+from .reduce.methods import build_model, check_order
 from .sessions import (load_definition, load_net, model_sessions, net_environment, ports_of, recorded_step,
                        reference_session, stimulus_sets)
 
@@ -27,25 +27,31 @@ class Plan:
 
 
 def rebuild(path, record, matrices):
-    """The written model rebuilt from its net and settings, and how far its order moved from the written one.
+    """The written model rebuilt from its net and settings, and how far its order and states moved.
 
-    A moved order is printed and the model still played back, so a fault shows as a figure, not a crash.
+    A moved order or state count is printed and the model still played back, so a fault shows as a
+    figure, not a crash. Settings whose model would pass the order n of the net are refused instead.
     """
+    check_order(record["method"], record["settings"], matrices, path)
     model = build_model(matrices, record["method"], record["settings"], path)
-    moved = abs(model.order - record["order"])
-    if moved:
-        print(f"bench: {path}: rebuilt order {model.order} differs from the written order {record['order']}",
-              file=sys.stderr)
+    if model.order > matrices.size:
+        raise IpmorError(f"{path}: the rebuilt order {model.order} is above the net's order n = {matrices.size}")
+    moved = 0
+    for key, value in (("order", model.order), ("states", model.states)):
+        if value != record[key]:
+            moved += abs(value - record[key])
+            print(f"bench: {path}: rebuilt {key} {value} differs from the written {key} {record[key]}",
+                  file=sys.stderr)
     return model, moved
 
 
 def run(args):
     corner_name = args.corner or os.environ.get("SIGNOFF_CORNER") or "ss_100C_1v40"
     corner(corner_name)
-    jobs = args.jobs or os.cpu_count() or 1
+    jobs = (os.cpu_count() or 1) if args.jobs is None else args.jobs
     data = load_corner(corner_name)
     kind, quick = args.bench.removesuffix("_quick"), args.bench.endswith("_quick")
-    written = read_models(corner_name, kind=kind)
+    written = read_models(corner_name, kind=kind, cells=data["arcs"])
     if not written:
         raise IpmorError(f"no written {kind} model at {corner_name}")
     figures = FIGURES[kind]
@@ -82,8 +88,11 @@ def run(args):
                                         ideal=True, kind=kind)[0]
             sessions.append(plan.timed)
         plans.append(plan)
-        print(f"bench {args.bench}: {net} {record['method']} order {model.order} on {len(stimuli)} stimuli",
-              file=sys.stderr)
+        print(f"bench {args.bench}: {net} {record['method']} order {model.order} on {len(stimuli)} stimuli "
+              f"with {CELL}", file=sys.stderr)
+        if record["cell"] != CELL:
+            print(f"bench {args.bench}: {path} was chosen with {record['cell']}; the bench plays {CELL}",
+                  file=sys.stderr)
 
     run_sessions(sessions, jobs, label=f"bench {args.bench}")
 

@@ -63,6 +63,9 @@ def main(argv=None):
     args = parser().parse_args(argv)
     module = importlib.import_module(f"ipmor.{args.module}")
     try:
+        # refused before the nets are loaded, with the play-back's own words
+        if getattr(args, "jobs", None) is not None and args.jobs < 1:
+            raise IpmorError(f"worker count must be at least 1, got {args.jobs}")
         return module.run(args) or 0
     except IpmorError as error:
         print(f"ipmor {args.verb}: error: {error}", file=sys.stderr)

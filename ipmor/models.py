@@ -1,11 +1,14 @@
 import tomllib
 
 from . import IpmorError, layout
-from .corners import ROOT
+from .corners import ROOT, corner_file
+from .measure import FIGURES
 from .reduce.methods import check_settings
 
 MODELS = ROOT / "models"
 KEYS = ("net", "corner", "method", "cell", "order", "states", "settings", "selection")
+TABLES = ("check", "passivity")
+PASSIVITY = ("asymmetry", "damping_min", "passivity_min", "passivity_hz")
 
 
 def model_path(corner_name, net, method):
@@ -33,7 +36,31 @@ def write_model(path, net, corner_name, model, cell, selection, run):
     partial.replace(path)
 
 
-def read_model(path, corner_name):
+def net_definition(path, net):
+    try:
+        return layout.load_net(net)
+    except IpmorError as error:
+        raise IpmorError(f"{path}: net {net} has no usable net file ({error})") from None
+
+
+def check_keys(path, data, kind):
+    """Every key of the file, at the top and in each table, must be one that the study writes."""
+    unknown = sorted(set(data) - set(KEYS) - set(TABLES))
+    if unknown:
+        raise IpmorError(f"{path}: unknown key {unknown[0]!r}")
+    figures = {"points"} | {f"{figure}_err_pct" for figure in FIGURES[kind]}
+    for table, known in (("selection", figures), ("check", figures), ("passivity", set(PASSIVITY))):
+        if table not in data:
+            continue
+        if not isinstance(data[table], dict):
+            raise IpmorError(f"{path}: {table} must be a table")
+        unknown = sorted(set(data[table]) - known)
+        if unknown:
+            raise IpmorError(f"{path}: [{table}] has unknown key {unknown[0]!r}")
+
+
+def read_model(path, corner_name, cells=None):
+    """One model file, refused with its path on any fault; cells, where given, are the corner's driver cells."""
     try:
         data = tomllib.loads(path.read_text())
     except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
@@ -46,14 +73,21 @@ def read_model(path, corner_name):
     if path.parent.name != data["net"] or path.stem != data["method"]:
         raise IpmorError(f"{path}: holds net {data['net']} and method {data['method']}, "
                          f"not those of its path")
+    definition = net_definition(path, data["net"])
+    check_keys(path, data, definition.kind)
     for key in ("order", "states"):
         if isinstance(data[key], bool) or not isinstance(data[key], int) or data[key] < 1:
             raise IpmorError(f"{path}: {key} must be a positive whole number, not {data[key]!r}")
+    if not isinstance(data["cell"], str):
+        raise IpmorError(f"{path}: cell must be a cell name, not {data['cell']!r}")
+    if cells is not None and data["cell"] not in cells:
+        raise IpmorError(f"{path}: cell {data['cell']!r} is not a driver cell of {corner_file(corner_name)} "
+                         f"({', '.join(sorted(cells))})")
     check_settings(data["method"], data["settings"], path)
     return data
 
 
-def read_models(corner_name, kind="bus"):
+def read_models(corner_name, kind="bus", cells=None):
     """Written models of the nets of one kind at a corner, as (path, record)."""
     folder = MODELS / corner_name
     if not folder.is_dir():
@@ -63,8 +97,8 @@ def read_models(corner_name, kind="bus"):
         raise IpmorError(f"{stray[0]}: a model file belongs in {folder}/NET/METHOD.toml")
     models = []
     for path in sorted(folder.glob("*/*.toml")):
-        data = read_model(path, corner_name)
-        definition = layout.load_net(data["net"])
+        data = read_model(path, corner_name, cells)
+        definition = net_definition(path, data["net"])
         if not definition.gated:
             raise IpmorError(f"{path}: net {data['net']} is not gated, so no model of it is written")
         if definition.kind == kind:

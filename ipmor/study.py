@@ -38,13 +38,14 @@ class Outcome:
     meeting: dict = None
 
 
-def git_revision():
+def git_revision(root=ROOT):
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        # only the inputs of a run count; the models and reports that runs write do not
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "ipmor", "decks",
-                                "nets", "tcl", "signoff/ipmor.toml"], cwd=ROOT, capture_output=True, text=True,
+        # only the inputs of a run count, a new untracked net or module among them; the models and reports
+        # that runs write do not
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=all", "--", "ipmor", "decks",
+                                "nets", "tcl", "signoff/ipmor.toml"], cwd=root, capture_output=True, text=True,
                                check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"

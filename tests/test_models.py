@@ -1,12 +1,16 @@
+import subprocess
+
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, need_tool
 from ipmor import measure
 from ipmor.corners import spef_path
+from ipmor.liberty import load_corner
 from ipmor.measure import FIGURES
 from ipmor.models import read_models
 from ipmor.reduce.methods import build_model
 from ipmor.sessions import load_definition, load_net
+from ipmor.study import git_revision
 
 CORNER = "ss_100C_1v40"
 NETS = sorted(path.stem for path in (ROOT / "nets").glob("*.toml"))
@@ -65,3 +69,41 @@ def test_written_model_met_the_bound_on_the_selection_set(path, record):
     for figure in FIGURES[load_definition(record["net"]).kind]:
         assert measure.passes(record["selection"][f"{figure}_err_pct"])
     assert record["selection"]["points"] > 0
+
+
+@pytest.mark.flow
+def test_every_written_model_names_a_driver_cell_of_the_corner():
+    cells = load_corner(CORNER)["arcs"]
+    for kind in ("bus", "mesh"):
+        for path, record in read_models(CORNER, kind=kind, cells=cells):
+            assert record["cell"] in cells, path
+
+
+def git(folder, *arguments):
+    return subprocess.run(["git", "-c", "user.name=test", "-c", "user.email=test@localhost",
+                           "-c", "commit.gpgsign=false", *arguments], cwd=folder, capture_output=True, text=True,
+                          check=True).stdout.strip()
+
+
+def test_an_untracked_input_marks_the_commit_as_changed(tmp_path):
+    need_tool("git")
+    for name in ("ipmor/__init__.py", "nets/bus4.toml", "models/ss_100C_1v40/bus4/prima.toml"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text("")
+    git(tmp_path, "init", "--quiet")
+    git(tmp_path, "add", ".")
+    git(tmp_path, "commit", "--quiet", "-m", "first")
+    commit = git(tmp_path, "rev-parse", "--short", "HEAD")
+    assert git_revision(tmp_path) == commit
+
+    # a run's own outputs are no input
+    (tmp_path / "models/ss_100C_1v40/bus4/svdmor.toml").write_text("")
+    assert git_revision(tmp_path) == commit
+
+    for name in ("nets/pair.toml", "ipmor/reduce/wide.py", "decks/pair.sp", "tcl/pair.tcl"):
+        path = tmp_path / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("")
+        assert git_revision(tmp_path) == f"{commit}+changes", name
+        path.unlink()
+    assert git_revision(tmp_path) == commit

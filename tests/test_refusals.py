@@ -1,3 +1,5 @@
+import argparse
+import importlib
 import json
 import os
 import signal
@@ -9,13 +11,15 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT, fake_tool
-from ipmor import IpmorError, models, playback
+from ipmor import IpmorError, bench, cli, models, playback
 from ipmor.bench import rebuild
+from ipmor.corners import spef_path
 from ipmor.network import assemble
 from ipmor.playback import Environment, Session, Wire, cached, run_sessions
-from ipmor.reduce.methods import build_model, check_settings
+from ipmor.reduce import ReducedModel
+from ipmor.reduce.methods import METHODS, Method, build_model, check_settings
 from ipmor.reference import netlist
-from ipmor.sessions import environment
+from ipmor.sessions import environment, load_net
 from ipmor.spef import read_spef
 from ipmor.stimuli import Stimulus
 
@@ -61,8 +65,8 @@ def test_unknown_method_refused():
         check_settings("nokit", {}, "here")
 
 
-def write_record(folder, text):
-    path = folder / "ss_100C_1v40" / "bus4" / "prima.toml"
+def write_record(folder, text, net="bus4", method="prima"):
+    path = folder / "ss_100C_1v40" / net / f"{method}.toml"
     path.parent.mkdir(parents=True)
     path.write_text(text)
     return path
@@ -107,14 +111,195 @@ def test_a_model_file_outside_its_net_folder_is_refused(tmp_path, monkeypatch):
         models.read_models(CORNER)
 
 
+def rc_two():
+    return assemble(read_spef(CASES / "rc_two.spef", supply=()))
+
+
 def test_a_drifted_order_is_counted_and_printed(capsys):
-    matrices = assemble(read_spef(CASES / "rc_two.spef", supply=()))
-    record = {"method": "prima", "order": 4, "settings": {"moments": 2}}
-    model, moved = rebuild("written.toml", record, matrices)
+    record = {"method": "prima", "order": 4, "states": 10, "settings": {"moments": 2}}
+    model, moved = rebuild("written.toml", record, rc_two())
     assert model.order == 10 and moved == 6
     assert "rebuilt order 10 differs from the written order 4" in capsys.readouterr().err
-    _, moved = rebuild("written.toml", dict(record, order=10), matrices)
+    _, moved = rebuild("written.toml", dict(record, order=10), rc_two())
     assert moved == 0
+
+
+def test_drifted_states_are_counted_and_printed(capsys):
+    record = {"method": "prima", "order": 10, "states": 99, "settings": {"moments": 2}}
+    model, moved = rebuild("written.toml", record, rc_two())
+    assert model.states == 10 and moved == 89
+    assert "written.toml: rebuilt states 10 differs from the written states 99" in capsys.readouterr().err
+
+
+# settings in their range
+
+DEMOR = RECORD.replace('method = "prima"', 'method = "demor"').replace(
+    "moments = 2", 'threshold = 0.1\nmoments = 2\npoint = "dc"')
+
+
+@pytest.mark.parametrize("threshold", ["0", "-0.5", "1.5", "nan", "inf"])
+def test_a_demor_threshold_outside_zero_to_one_is_refused(tmp_path, threshold):
+    path = write_record(tmp_path, DEMOR.replace("threshold = 0.1", f"threshold = {threshold}"), method="demor")
+    with pytest.raises(IpmorError, match=r"settings threshold must lie in 0 < threshold <= 1, not") as caught:
+        models.read_model(path, CORNER)
+    assert str(path) in str(caught.value)
+
+
+@pytest.mark.parametrize("method, settings, message", [
+    ("prima", "moments = 0", "settings moments must be at least 1, not 0"),
+    ("prima", "moments = -1", "settings moments must be at least 1, not -1"),
+    ("svdmor", 'rank = 0\nmoments = 1\npoint = "dc"', "settings rank 0 is outside 1 to the port count"),
+    ("svdmor", 'rank = 1\nmoments = 1\npoint = "ac"', "settings point must be dc or sr, not 'ac'"),
+])
+def test_a_setting_out_of_range_names_the_model_file(tmp_path, method, settings, message):
+    text = RECORD.replace('method = "prima"', f'method = "{method}"').replace("moments = 2", settings)
+    path = write_record(tmp_path, text, method=method)
+    with pytest.raises(IpmorError, match=message) as caught:
+        models.read_model(path, CORNER)
+    assert str(caught.value).startswith(f"{path}: ")
+
+
+@pytest.mark.parametrize("method, settings, message", [
+    ("svdmor", {"rank": 99, "moments": 1, "point": "dc"}, "settings rank 99 is outside 1 to 4"),
+    ("prima", {"moments": 4}, "settings moments 4 times 4 inputs is order 16, above the net's order n = 12"),
+    ("svdmor", {"rank": 4, "moments": 4, "point": "dc"}, "moments 4 times 4 inputs is order 16"),
+    ("demor", {"threshold": 1.0, "moments": 13, "point": "dc"}, "moments 13 times 1 inputs is order 13"),
+    ("demor", {"threshold": 0.01, "moments": 4, "point": "sr"}, "moments 4 times 4 inputs is order 16"),
+])
+def test_settings_past_the_net_are_refused_on_rebuild(method, settings, message):
+    record = {"method": method, "order": 4, "states": 4, "settings": settings}
+    with pytest.raises(IpmorError, match=message) as caught:
+        rebuild("written.toml", record, rc_two())
+    assert str(caught.value).startswith("written.toml: ")
+
+
+def test_a_rebuilt_order_above_n_is_refused(monkeypatch):
+    def wide(matrices, settings, jobs):
+        return ReducedModel(method="wide", settings=settings, ports=list(matrices.ports), order=matrices.size + 1)
+
+    monkeypatch.setitem(METHODS, "wide", Method(name="wide", build=wide, settings={"moments": int}, sweep=None,
+                                                inputs=lambda matrices, settings: 1))
+    record = {"method": "wide", "order": 13, "states": 13, "settings": {"moments": 1}}
+    with pytest.raises(IpmorError, match="written.toml: the rebuilt order 13 is above the net's order n = 12"):
+        rebuild("written.toml", record, rc_two())
+
+
+def test_a_point_that_the_net_does_not_allow_is_refused():
+    pins = {"pad0": ("pad", "pad0"), "pad1": ("pad", "pad1"), "tap0": ("tap", "tap0"), "tap1": ("tap", "tap1")}
+    matrices = assemble(read_spef(CASES / "mesh_two.spef", supply=(), pins=pins))
+    for method, settings in (("svdmor", {"rank": 1, "moments": 1, "point": "sr"}),
+                             ("demor", {"threshold": 0.1, "moments": 1, "point": "sr"})):
+        with pytest.raises(IpmorError, match=r"written.toml: settings point 'sr' is not one of this net's "
+                                             r"points \(dc\); s_r is defined only on a net with floating wires"):
+            build_model(matrices, method, settings, "written.toml")
+
+
+def written_net(net):
+    if not spef_path(net, CORNER).is_file():
+        pytest.fail(f"{spef_path(net, CORNER)} is missing; run make extract first")
+    return load_net(net, CORNER)[2]
+
+
+@pytest.mark.flow
+@pytest.mark.parametrize("method, settings, message", [
+    ("demor", {"threshold": 0.1, "moments": 500, "point": "dc"}, "moments 500 times 1 inputs is order 500, above "
+                                                                 "the net's order n = 478"),
+    ("svdmor", {"rank": 4, "moments": 1, "point": "sr"}, "settings point 'sr' is not one of this net's points"),
+])
+def test_mesh6_settings_past_the_net_are_refused(method, settings, message):
+    path = f"models/{CORNER}/mesh6/{method}.toml"
+    record = {"method": method, "order": 16, "states": 16, "settings": settings}
+    with pytest.raises(IpmorError, match=message) as caught:
+        rebuild(path, record, written_net("mesh6"))
+    assert str(caught.value).startswith(f"{path}: ")
+
+
+# keys, nets and cells of a model file
+
+FULL = RECORD + """delay_err_pct = 3.0
+slew_err_pct = 2.0
+wire_err_pct = 4.0
+
+[check]
+points = 192
+delay_err_pct = 3.0
+slew_err_pct = 2.0
+wire_err_pct = 4.0
+
+[passivity]
+asymmetry = 2e-16
+damping_min = 2e+22
+passivity_min = 0.0008
+passivity_hz = 8e+11
+"""
+
+
+@pytest.mark.parametrize("after, message", [
+    ("states = 24\n", "prima.toml: unknown key 'termination_siemens'"),
+    ("moments = 2\n", "prima.toml: settings has unknown key 'termination_siemens' for prima"),
+    ("points = 112\n", "prima.toml: [selection] has unknown key 'termination_siemens'"),
+    ("points = 192\n", "prima.toml: [check] has unknown key 'termination_siemens'"),
+    ("passivity_hz = 8e+11\n", "prima.toml: [passivity] has unknown key 'termination_siemens'"),
+])
+def test_an_unknown_key_is_refused_in_every_table(tmp_path, after, message):
+    assert models.read_model(write_record(tmp_path / "whole", FULL), CORNER)["check"]["points"] == 192
+    path = write_record(tmp_path, FULL.replace(after, after + "termination_siemens = 1e-3\n"))
+    with pytest.raises(IpmorError) as caught:
+        models.read_model(path, CORNER)
+    assert str(caught.value).startswith(f"{path}: ")
+    assert message in str(caught.value)
+
+
+def test_a_model_of_a_net_without_a_net_file_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(models, "MODELS", tmp_path)
+    path = write_record(tmp_path, RECORD.replace('net = "bus4"', 'net = "nonet"'), net="nonet")
+    message = r"net nonet has no usable net file \(.*nonet.toml: no net definition\)"
+    with pytest.raises(IpmorError, match=message) as caught:
+        models.read_models(CORNER)
+    assert str(caught.value).startswith(f"{path}: ")
+
+
+CELLS = {"sky130_fd_sc_hd__buf_8": [], "sky130_fd_sc_hd__clkinv_4": []}
+
+
+def test_a_cell_that_is_not_a_driver_cell_of_the_corner_is_refused(tmp_path):
+    path = write_record(tmp_path, RECORD.replace("sky130_fd_sc_hd__buf_8", "nocell_1"))
+    with pytest.raises(IpmorError, match=r"cell 'nocell_1' is not a driver cell of .*build/corners/"
+                                         r"ss_100C_1v40.json \(sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__clkinv_4\)"
+                       ) as caught:
+        models.read_model(path, CORNER, cells=CELLS)
+    assert str(caught.value).startswith(f"{path}: ")
+    driven = write_record(tmp_path / "driven", RECORD.replace("buf_8", "clkinv_4"))
+    assert models.read_model(driven, CORNER, cells=CELLS)["cell"] == "sky130_fd_sc_hd__clkinv_4"
+
+
+def test_the_bench_refuses_a_model_whose_cell_the_corner_does_not_drive(tmp_path, monkeypatch):
+    monkeypatch.setattr(models, "MODELS", tmp_path)
+    monkeypatch.setattr(bench, "load_corner", lambda name: {"corner": name, "arcs": CELLS})
+    path = write_record(tmp_path, RECORD.replace("sky130_fd_sc_hd__buf_8", "nocell_1"))
+    arguments = argparse.Namespace(bench="bus_quick", corner=CORNER, jobs=1)
+    with pytest.raises(IpmorError, match="cell 'nocell_1' is not a driver cell") as caught:
+        bench.run(arguments)
+    assert str(caught.value).startswith(f"{path}: ")
+
+
+# worker count
+
+@pytest.mark.parametrize("arguments", [
+    ["bench", "mesh", "-j", "0"],
+    ["bench", "bus_quick", "-j", "-1"],
+    ["study", "bus4", "-j", "0"],
+    ["study", "bus4", "--method", "elmore", "-j", "0"],
+    ["compare", "mesh_large", "-j", "0"],
+    ["corner", CORNER, "--net", "bus4", "-j", "0"],
+], ids=["bench", "bus_quick_negative", "study", "elmore", "compare", "corner"])
+def test_a_worker_count_below_one_is_refused_by_every_verb(monkeypatch, capsys, arguments):
+    verb = cli.parser().parse_args(arguments)
+    module = importlib.import_module(f"ipmor.{verb.module}")
+    monkeypatch.setattr(module, "run", lambda args: pytest.fail(f"ipmor {args.verb} ran with -j {args.jobs}"))
+    assert cli.main(arguments) == 2
+    assert (f"ipmor {arguments[0]}: error: worker count must be at least 1, got {arguments[-1]}"
+            in capsys.readouterr().err)
 
 
 # sessions

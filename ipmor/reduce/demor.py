@@ -46,6 +46,20 @@ def rga_weights(matrices, point):
     return scaled(relative_gain_array(point_matrix(matrices, constant_modes(matrices), point)))
 
 
+def check_threshold(settings, where, ports=None):
+    """Scaled RGA entries lie in 0 to 1, so a threshold of 0 takes every input and one above 1 none but i."""
+    threshold = settings["threshold"]
+    # nan fails both comparisons, so it is refused here too
+    if not 0 < threshold <= 1:
+        raise IpmorError(f"{where}: settings threshold must lie in 0 < threshold <= 1, not {threshold!r}")
+
+
+def largest_input_set(matrices, settings):
+    """The largest set of dominant inputs of any output at the threshold and point of the settings."""
+    chosen = dominant_inputs(rga_weights(matrices, settings["point"]), settings["threshold"])
+    return max(len(inputs) for inputs in chosen)
+
+
 def submodel(matrices, N, output, inputs, moments):
     """The block of one output: the Krylov space of its dominant inputs, every input kept, output i alone."""
     ports = list(matrices.ports)

@@ -2,8 +2,8 @@ from dataclasses import dataclass
 
 from .. import IpmorError
 from .prima import prima
-from .demor import demor, demor_sweep
-from .svdmor import svdmor, svdmor_sweep
+from .demor import check_threshold, demor, demor_sweep, largest_input_set
+from .svdmor import check_rank, points_of, svdmor, svdmor_sweep
 
 
 @dataclass(frozen=True)
@@ -12,6 +12,8 @@ class Method:
     build: object
     settings: dict
     sweep: object
+    check: object = None
+    inputs: object = None
 
 
 def prima_sweep(matrices):
@@ -26,6 +28,7 @@ METHODS = {
         build=lambda matrices, settings, jobs: prima(matrices, settings["moments"]),
         settings={"moments": int},
         sweep=prima_sweep,
+        inputs=lambda matrices, settings: len(matrices.ports),
     ),
     "svdmor": Method(
         name="svdmor",
@@ -33,6 +36,8 @@ METHODS = {
                                                       settings["point"]),
         settings={"rank": int, "moments": int, "point": str},
         sweep=svdmor_sweep,
+        check=check_rank,
+        inputs=lambda matrices, settings: settings["rank"],
     ),
     "demor": Method(
         name="demor",
@@ -40,12 +45,14 @@ METHODS = {
                                                      settings["point"], jobs),
         settings={"threshold": float, "moments": int, "point": str},
         sweep=demor_sweep,
+        check=check_threshold,
+        inputs=largest_input_set,
     ),
 }
 
 
 def check_settings(method, settings, where):
-    """Settings of a method, each present once with its own type; where names the file that holds them."""
+    """Settings of a method, each present once with its own type and in its range; where names their file."""
     if method not in METHODS:
         raise IpmorError(f"{where}: method {method!r} is not built (known: {', '.join(METHODS)})")
     wanted = METHODS[method].settings
@@ -64,11 +71,35 @@ def check_settings(method, settings, where):
             raise IpmorError(f"{where}: settings {key} must be a number, not {value!r}")
         if kind is str and not isinstance(value, str):
             raise IpmorError(f"{where}: settings {key} must be a name, not {value!r}")
+
+    if settings["moments"] < 1:
+        raise IpmorError(f"{where}: settings moments must be at least 1, not {settings['moments']}")
+    if "point" in settings and settings["point"] not in ("dc", "sr"):
+        raise IpmorError(f"{where}: settings point must be dc or sr, not {settings['point']!r}")
+    if METHODS[method].check:
+        METHODS[method].check(settings, where)
     return settings
 
 
-def build_model(matrices, method, settings, where="settings", jobs=1):
+def check_net(method, settings, matrices, where):
+    """Settings that the net allows: a transfer point of the net and no more ports than it has."""
     check_settings(method, settings, where)
-    if settings.get("point", "dc") not in ("dc", "sr"):
-        raise IpmorError(f"{where}: settings point must be dc or sr, not {settings['point']!r}")
+    if "point" in settings and settings["point"] not in points_of(matrices):
+        raise IpmorError(f"{where}: settings point {settings['point']!r} is not one of this net's points "
+                         f"({', '.join(points_of(matrices))}); s_r is defined only on a net with floating wires")
+    if METHODS[method].check:
+        METHODS[method].check(settings, where, ports=len(matrices.ports))
+
+
+def check_order(method, settings, matrices, where):
+    """A moment count whose Krylov space would pass the order n of the net is refused before it is built."""
+    check_net(method, settings, matrices, where)
+    inputs = METHODS[method].inputs(matrices, settings)
+    if settings["moments"] * inputs > matrices.size:
+        raise IpmorError(f"{where}: settings moments {settings['moments']} times {inputs} inputs is order "
+                         f"{settings['moments'] * inputs}, above the net's order n = {matrices.size}")
+
+
+def build_model(matrices, method, settings, where="settings", jobs=1):
+    check_net(method, settings, matrices, where)
     return METHODS[method].build(matrices, settings, jobs)

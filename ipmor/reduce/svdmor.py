@@ -18,6 +18,14 @@ def rounded_rank(values, rank):
     return rank
 
 
+def check_rank(settings, where, ports=None):
+    """A rank from 1 to the port count, where the net and so its ports are known."""
+    rank = settings["rank"]
+    if rank < 1 or (ports is not None and rank > ports):
+        top = "the port count" if ports is None else ports
+        raise IpmorError(f"{where}: settings rank {rank} is outside 1 to {top}")
+
+
 def group_ends(values):
     return sorted({rounded_rank(values, rank) for rank in range(1, len(values) + 1)})
 
