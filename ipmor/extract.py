@@ -50,6 +50,7 @@ def openrcx(net, def_path, spef, rc, log, openroad=None):
         IPMOR_SPEF=str(Path(spef).resolve()),
         IPMOR_MAX_RES=f"{MAX_RES_OHM:g}",
         IPMOR_COUPLING_THRESHOLD=f"{COUPLING_THRESHOLD_FF:g}",
+        IPMOR_LEF_RES="1" if net.resistance == "tech_lef" else "0",
     )
     Path(spef).unlink(missing_ok=True)
     command = [openroad, "-exit", "-no_init", "-no_splash", str(EXTRACT_TCL)]

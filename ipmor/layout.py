@@ -22,6 +22,11 @@ PIN_DIRECTIONS = {"driver": "INPUT", "receiver": "OUTPUT", "pad": "INPUT", "tap"
 LINE_POINTS = 8
 JOIN_PIN = 300
 
+# default width of each routing layer in the kit's tech LEF, nm; a wire of another width names a
+# nondefault rule, because a regular DEF route takes its layer's default width
+DEFAULT_WIDTHS = {"li1": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300, "met5": 1600}
+RESISTANCES = ("rules", "tech_lef")
+
 # tech LEF via of each pair of adjacent routing layers
 VIAS = {
     ("li1", "met1"): "L1M1_PR",
@@ -119,6 +124,7 @@ class Net:
     stacks: tuple = ()
     tap_load: float | None = None
     gated: bool = True
+    resistance: str = "rules"
 
     @property
     def signal_nets(self):
@@ -387,8 +393,11 @@ def parse_net(data, path):
     gated = data.get("gated", True)
     if not isinstance(gated, bool):
         refuse(f"gated must be true or false, not {gated!r}")
+    resistance = data.get("resistance", "rules")
+    if resistance not in RESISTANCES:
+        refuse(f"resistance must be one of {', '.join(RESISTANCES)}, not {resistance!r}")
     net = Net(name, path, path_step, tuple(wires), tuple(ports), rails, kind, receiver, supply, tuple(stacks),
-              tap_load, gated)
+              tap_load, gated, resistance)
     if stacks and not net.crossings():
         refuse("no wires cross where the stacks are to be placed")
     stacked = {point for point, _ in net.crossings()}
@@ -507,13 +516,27 @@ def def_text(net):
             lines.append(f"  + USE {use} ;")
         lines += ["END SPECIALNETS", ""]
 
+    # a rule for every width other than its layer's default
+    pieces = net.pieces()
+    chosen = {piece.name: piece_rule(net, piece) for piece in pieces}
+    rules = sorted({rule for rule in chosen.values() if rule})
+    if rules:
+        lines.append(f"NONDEFAULTRULES {len(rules)} ;")
+        for rule in rules:
+            layer, width = rule_width(rule)
+            lines.append(f"- {rule}")
+            lines += [f"  + LAYER {name} WIDTH {width if name == layer else default}"
+                      for name, default in DEFAULT_WIDTHS.items()]
+            lines.append("  ;")
+        lines += ["END NONDEFAULTRULES", ""]
+
     # signal nets; a mesh as regular nets, because OpenRCX extracts no special net
     points_at = [point for point, _ in net.crossings()]
-    pieces = net.pieces()
     lines.append(f"NETS {len(pieces)} ;")
     for piece in pieces:
         listed = " ".join(f"( PIN {pin.name} )" for pin in pins if pin.piece == piece.name)
-        lines.append(f"- {piece.name} {listed} + USE SIGNAL")
+        rule = f" + NONDEFAULTRULE {chosen[piece.name]}" if chosen[piece.name] else ""
+        lines.append(f"- {piece.name} {listed}{rule} + USE SIGNAL")
         keyword = "+ ROUTED"
         for wire in piece.wires:
             points = path_points(wire, net.ports, net.path_step, points_at)
@@ -528,6 +551,24 @@ def def_text(net):
         lines.append("  ;")
     lines += ["END NETS", "", "END DESIGN", ""]
     return "\n".join(lines)
+
+
+def piece_rule(net, piece):
+    """The nondefault rule of a piece's wires, or None where they take their layers' default widths."""
+    widths = {(wire.layer, wire.width) for wire in piece.wires}
+    ruled = {(layer, width) for layer, width in widths if width != DEFAULT_WIDTHS[layer]}
+    if not ruled:
+        return None
+    if len(widths) > 1:
+        shown = ", ".join(f"{layer} {width / DBU:g} um" for layer, width in sorted(widths))
+        raise IpmorError(f"{net.source}: net {piece.name} joins wires of {shown}; one net takes one width rule")
+    layer, width = ruled.pop()
+    return f"{layer}_w{width}"
+
+
+def rule_width(rule):
+    layer, width = rule.rsplit("_w", 1)
+    return layer, int(width)
 
 
 def route_lines(head, points):
@@ -630,9 +671,9 @@ def draw(net, def_path, workdir, magic):
     troubles = [line.strip() for line in lines if re.match(r"(DEF|LEF) read.*\((Error|Warning)\)", line)]
     if troubles:
         raise IpmorError(f"{net.source}: {troubles[0]} (log {log})")
-    rules = [line.split(" ", 1)[1] for line in lines if line.startswith("ipmor-drc: ")]
-    if rules:
-        raise IpmorError(f"{net.source}: DRC errors (count and rule): {'; '.join(rules)} (log {log})")
+    found = [line.split(" ", 1)[1] for line in lines if line.startswith("ipmor-drc: ")]
+    if found:
+        raise IpmorError(f"{net.source}: DRC errors: {'; '.join(drc_places(net, found))} (log {log})")
     errors = [line.split(" ", 1)[1] for line in lines if line.startswith("ipmor-error: ")]
     if code != 0 or errors:
         reason = errors[-1] if errors else f"Magic exited with code {code}"
@@ -650,6 +691,40 @@ def draw(net, def_path, workdir, magic):
     # magic stamps the save time; it is pinned so the committed layout changes only with its geometry
     text = mag_path.read_text()
     mag_path.write_text(re.sub(r"^timestamp \d+$", "timestamp 0", text, count=1, flags=re.M))
+
+
+def check_tap_grid(net):
+    """The taps of a gated mesh must form a square grid, as its stimulus sets take them."""
+    taps = sum(port.role == "tap" for port in net.ports)
+    if net.kind == "mesh" and net.gated and (taps < 4 or round(taps ** 0.5) ** 2 != taps):
+        raise IpmorError(f"{net.source}: mesh taps must form a square grid of at least 2 by 2, not {taps} taps")
+
+
+def wire_box(wire):
+    """The drawn rectangle of a wire in nm, half a width past each end."""
+    half = wire.width / 2
+    xs, ys = (wire.start[0], wire.end[0]), (wire.start[1], wire.end[1])
+    return min(xs) - half, min(ys) - half, max(xs) + half, max(ys) + half
+
+
+def drc_places(net, found, touch=10):
+    """Each DRC error of Magic's list with the wires of the net file whose shapes it touches."""
+    places = []
+    for line in found:
+        rule, _, area = line.partition(" | ")
+        try:
+            left, bottom, right, top = (float(value) * DBU for value in area.split())
+        except ValueError:
+            raise IpmorError(f"{net.source}: unreadable DRC line from Magic: {line!r}") from None
+        named = []
+        for number, wire in enumerate(net.wires, 1):
+            low_x, low_y, high_x, high_y = wire_box(wire)
+            if left <= high_x + touch and right >= low_x - touch and bottom <= high_y + touch and top >= low_y - touch:
+                named.append(f"wire {number} ({wire.layer}, {wire.width / DBU:g} um, net {wire.net})")
+        where = ", ".join(named) if named else "no wire of the net file"
+        places.append(f"{rule} at ({left / DBU:g}, {bottom / DBU:g}) to ({right / DBU:g}, {top / DBU:g}) um, "
+                      f"on {where}")
+    return places
 
 
 def check_connectivity(net, path):
@@ -694,6 +769,7 @@ def check_connectivity(net, path):
 def run(args):
     started = time.monotonic()
     net = load_net(args.net)
+    check_tap_grid(net)
     magic = tool("magic")
     workdir = net_dir(net.name)
     staging = workdir / "staging"

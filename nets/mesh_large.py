@@ -11,7 +11,7 @@ def text():
     top = round((RAILS - 1) * RAIL_PITCH, 3)
     right = (STRAPS - 1) * STRAP_PITCH
     lines = ["# written by nets/mesh_large.py", 'name = "mesh_large"', 'kind = "mesh"', "supply = []",
-             "path_step_um = 10.0", "", "# played back with ideal current pulses for the comparison with the paper only",
+             "path_step_um = 10.0", 'resistance = "tech_lef"', "", "# played back with ideal current pulses for the comparison with the paper only",
              "gated = false", "", "[tap]", "load_ff = 100.0", "",
              "[[stack]]", 'net = "VPWR"', 'bottom = "met1"', 'top = "met4"', ""]
     for row in range(RAILS):

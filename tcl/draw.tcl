@@ -27,19 +27,27 @@ if {[catch {
     load $cell
     step "read [file tail $def] into cell $cell"
 
-    # design rules
+    # design rules; listall searches only the cursor box, which is grown past the cell
+    # because an error strip can lie just outside the drawn shapes
     select top cell
     drc style drc(full)
     drc check
     drc catchup
+    select top cell
+    box grow c 2um
+    set scale [cif scale out]
     set errors 0
     foreach {rule boxes} [drc listall why] {
-        puts "ipmor-drc: [llength $boxes] $rule"
+        foreach area $boxes {
+            set microns [lmap value $area {expr {$value * $scale}}]
+            puts "ipmor-drc: $rule | $microns"
+        }
         incr errors [llength $boxes]
     }
+    set total [drc list count total]
     flush stdout
-    if {$errors > 0} {
-        puts "ipmor-error: $errors DRC errors in $cell"
+    if {$errors > 0 || $total > 0} {
+        puts "ipmor-error: $errors DRC errors listed and $total counted in $cell"
         exit 3
     }
     step "DRC clean"
