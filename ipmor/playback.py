@@ -1,3 +1,4 @@
+import ast
 import hashlib
 import json
 import os
@@ -74,6 +75,7 @@ class Session:
     results: dict = field(default_factory=dict)
     seconds: float = 0.0
     counts: dict = field(default_factory=dict)
+    from_cache: bool = False
 
 
 def ramp(slew, thresholds, edge):
@@ -292,19 +294,6 @@ def measure_mesh(path, stimulus, taps, environment, stop, ideal=False):
     return points
 
 
-def cache_key(text, includes, thresholds):
-    digest = hashlib.sha256()
-    digest.update(text.encode())
-    for include in includes:
-        digest.update(b"\0")
-        digest.update(Path(include).read_bytes() if isinstance(include, Path) else include.encode())
-    digest.update(b"\0")
-    digest.update(json.dumps(thresholds, sort_keys=True).encode())
-    digest.update(b"\0")
-    digest.update(Path(measure.__file__).read_bytes())
-    return digest.hexdigest()
-
-
 def _measure_stimulus(path, stimulus, wires, environment, stop):
     names = []
     for k, wire in enumerate(wires):
@@ -336,6 +325,71 @@ def expected_points(session):
     return names
 
 
+def measure_session(session, folder, output):
+    """Points and mean transient time of a finished session, from its log text and its raw files."""
+    log = folder / "deck.log"
+    seconds = [float(line.split("=")[1]) for line in output.splitlines()
+               if line.strip().startswith("Transient analysis time")]
+    if len(seconds) != len(session.stimuli):
+        raise IpmorError(f"session {session.name}: {len(seconds)} transient runs reported for "
+                         f"{len(session.stimuli)} stimuli; log {log}")
+
+    environment = session.environment
+    points = {}
+    for stimulus in session.stimuli:
+        raw = folder / f"{stimulus.name}.raw"
+        if session.kind == "mesh":
+            points.update(measure_mesh(raw, stimulus, session.wires, environment, session_stop(session, stimulus),
+                                       session.ideal))
+        elif not session.ideal:
+            points.update(_measure_stimulus(raw, stimulus, session.wires, environment,
+                                            stop_time(stimulus, environment.thresholds)))
+        raw.unlink(missing_ok=True)
+    if set(points) != expected_points(session):
+        raise IpmorError(f"session {session.name}: measured {len(points)} points, not the "
+                         f"{len(expected_points(session))} of its stimuli; log {log}")
+    return points, sum(seconds) / len(seconds)
+
+
+# a new function that reads a raw file or the log belongs in this list, or the cache would
+# go on serving what the old code measured
+MEASURING = ("measure_mesh", "_measure_stimulus", "expected_points", "measure_session")
+
+
+def measuring_source(text):
+    """Source of the measuring functions of a playback.py text, in the order of MEASURING."""
+    functions = {node.name: ast.get_source_segment(text, node) for node in ast.parse(text).body
+                 if isinstance(node, ast.FunctionDef)}
+    missing = [name for name in MEASURING if name not in functions]
+    if missing:
+        raise IpmorError(f"playback.py has no measuring function {missing[0]} to key the cache by")
+    return "\n".join(functions[name] for name in MEASURING)
+
+
+MEASURING_SOURCE = measuring_source(Path(__file__).read_text())
+
+
+def cache_key(text, includes, thresholds):
+    digest = hashlib.sha256()
+    digest.update(text.encode())
+    for include in includes:
+        digest.update(b"\0")
+        digest.update(Path(include).read_bytes() if isinstance(include, Path) else include.encode())
+    digest.update(b"\0")
+    digest.update(json.dumps(thresholds, sort_keys=True).encode())
+    digest.update(b"\0")
+    digest.update(Path(measure.__file__).read_bytes())
+    digest.update(b"\0")
+    digest.update(MEASURING_SOURCE.encode())
+    return digest.hexdigest()
+
+
+def content_digest(points, seconds):
+    """SHA-256 of the points and seconds of a cache entry as JSON text with sorted keys."""
+    text = json.dumps({"points": points, "seconds": seconds}, sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
 def cached(path, session):
     """Points and seconds of a cache entry, or None with a line naming an entry that can't be used."""
     if not path.is_file():
@@ -346,17 +400,24 @@ def cached(path, session):
         if not isinstance(points, dict) or set(points) != expected_points(session):
             raise ValueError("its points are not those of the session")
     except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError) as error:
-        print(f"play-back: cache entry {path} of {session.name} is unreadable ({error}); running again",
-              file=sys.stderr, flush=True)
-        return None
-    return points, seconds
+        reason = f"is unreadable ({error})"
+    else:
+        if "digest" not in stored:
+            reason = "has no digest of its content"
+        elif stored["digest"] != content_digest(points, stored["seconds"]):
+            reason = "holds points or seconds that do not match its digest"
+        else:
+            return points, seconds
+    print(f"play-back: cache entry {path} of {session.name} {reason}; running again", file=sys.stderr, flush=True)
+    return None
 
 
 def write_cache(path, session):
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}.partial")
-    partial.write_text(json.dumps({"deck": session.name, "points": session.results, "seconds": session.seconds},
-                                  indent=1, sort_keys=True))
+    entry = {"deck": session.name, "points": session.results, "seconds": session.seconds,
+             "digest": content_digest(session.results, session.seconds)}
+    partial.write_text(json.dumps(entry, indent=1, sort_keys=True))
     partial.replace(path)
 
 
@@ -387,6 +448,7 @@ def run_session(session, folder):
     key = cache_key(text, [environment.header, environment.cells, session.network], environment.thresholds)
     cache = BUILD / "cache" / f"{key}.json"
     found = cached(cache, session)
+    session.from_cache = found is not None
     if found is not None:
         session.results, session.seconds = found
         return session
@@ -409,26 +471,7 @@ def run_session(session, folder):
         reason = failed[0] if failed else f"exit status {status}"
         raise IpmorError(f"session {session.name} failed ({reason}); deck {folder / 'deck.sp'}, log {log}")
 
-    seconds = [float(line.split("=")[1]) for line in output.splitlines()
-               if line.strip().startswith("Transient analysis time")]
-    if len(seconds) != len(session.stimuli):
-        raise IpmorError(f"session {session.name}: {len(seconds)} transient runs reported for "
-                         f"{len(session.stimuli)} stimuli; log {log}")
-    points = {}
-    for stimulus in session.stimuli:
-        raw = folder / f"{stimulus.name}.raw"
-        if session.kind == "mesh":
-            points.update(measure_mesh(raw, stimulus, session.wires, environment, session_stop(session, stimulus),
-                                       session.ideal))
-        elif not session.ideal:
-            points.update(_measure_stimulus(raw, stimulus, session.wires, environment,
-                                            stop_time(stimulus, environment.thresholds)))
-        raw.unlink(missing_ok=True)
-    if set(points) != expected_points(session):
-        raise IpmorError(f"session {session.name}: measured {len(points)} points, not the "
-                         f"{len(expected_points(session))} of its stimuli; log {log}")
-    session.results = points
-    session.seconds = sum(seconds) / len(seconds)
+    session.results, session.seconds = measure_session(session, folder, output)
     write_cache(cache, session)
     return session
 
@@ -491,4 +534,13 @@ def run_sessions(sessions, jobs, label="play-back"):
         pool.shutdown(wait=True)
         for folder in made:
             shutil.rmtree(folder, ignore_errors=True)
+
+    served = sum(session.from_cache for session in done)
+    if not done:
+        print(f"{label}: no session to play, no ngspice ran", file=sys.stderr, flush=True)
+    elif served == len(done):
+        print(f"{label}: every session came from the cache, no ngspice ran", file=sys.stderr, flush=True)
+    else:
+        print(f"{label}: {len(done) - served} of {len(done)} sessions ran in ngspice, {served} came from the cache",
+              file=sys.stderr, flush=True)
     return done

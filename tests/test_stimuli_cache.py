@@ -1,9 +1,14 @@
+import ast
+import json
+import threading
 from pathlib import Path
 
 import pytest
 
+from conftest import fake_tool
 from ipmor import IpmorError, measure, playback
-from ipmor.stimuli import bus_sets
+from ipmor.playback import Environment, Session, Wire
+from ipmor.stimuli import Stimulus, bus_sets
 
 INDEX = [0.01e-9, 0.0316228e-9, 0.1e-9, 0.316228e-9, 1e-9, 3.16228e-9, 10e-9]
 
@@ -73,6 +78,216 @@ def test_cache_misses_on_measure_change(tmp_path, monkeypatch):
     changed.write_text(Path(measure.__file__).read_text().replace("FLOOR = 40e-12", "FLOOR = 20e-12"))
     monkeypatch.setattr(measure, "__file__", str(changed))
     assert playback.cache_key("deck", [include], THRESHOLDS) != key
+
+
+SESSION_THRESHOLDS = {f"{kind}_{edge}": value for kind, value in
+                      (("input", 0.5), ("output", 0.5), ("slew_lower", 0.2), ("slew_upper", 0.8))
+                      for edge in ("rise", "fall")}
+SESSION_THRESHOLDS["slew_derate"] = 1.0
+DELAY = 0.2e-9
+PORTS = ["a_drv", "a_far", "b_drv", "b_far"]
+
+
+def cache_session(tmp_path, name="cached-bus"):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.4\n")
+    env = Environment(header=header, cells=header, cell="none", vdd=1.4, step=1e-12, thresholds=SESSION_THRESHOLDS,
+                      receiver_caps={"rise": 1e-15, "fall": 1e-15}, driver_pins=("input", "ground", "supply", "output"))
+    network = f".subckt reference {' '.join(PORTS)} ref\n* {name}\n.ends reference\n"
+    wires = [Wire("a", "a_drv", ("a_far",)), Wire("b", "b_drv", ("b_far",))]
+    stimuli = [Stimulus("one", ("rise", "quiet"), 100e-12, window=2e-9, need=1e-9, cell="none"),
+               Stimulus("two", ("fall", "rise"), 100e-12, window=2e-9, need=1e-9, cell="none")]
+    return Session(name, network, "reference", PORTS, wires, stimuli, env)
+
+
+def stand_in_measure(path, stimulus, wires, environment, stop):
+    return {f"{stimulus.name}/{receiver}": {"delay": DELAY, "wire": 0.1e-9, "slew": 0.3e-9, "pin_slew": 0.25e-9,
+                                            "window": 1.9e-9}
+            for k in stimulus.switching() for receiver in wires[k].receivers}
+
+
+@pytest.fixture
+def ngspice_runs(tmp_path, monkeypatch):
+    """A stand-in ngspice that counts its runs, with a stand-in for the reading of its raw files."""
+    runs = tmp_path / "runs.log"
+    body = f'echo run >> "{runs}"\necho "Transient analysis time = 0.25"\necho "Transient analysis time = 0.35"'
+    fake_tool(tmp_path, monkeypatch, "ngspice", body)
+    monkeypatch.setattr(playback, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(playback, "_measure_stimulus", stand_in_measure)
+    # a failed pool earlier in the test run leaves the stop flag set, and run_session alone never clears it
+    monkeypatch.setattr(playback, "STOPPING", threading.Event())
+    return lambda: len(runs.read_text().split()) if runs.exists() else 0
+
+
+def only_entry(tmp_path):
+    entries = list((tmp_path / "build" / "cache").glob("*.json"))
+    assert len(entries) == 1, entries
+    return entries[0]
+
+
+def only_key(session):
+    environment = session.environment
+    return playback.cache_key(playback.deck(session), [environment.header, environment.cells, session.network],
+                              environment.thresholds)
+
+
+def entry_lines(capsys):
+    return [line for line in capsys.readouterr().err.splitlines() if "cache entry" in line]
+
+
+def test_an_entry_written_by_a_run_is_used(tmp_path, ngspice_runs):
+    first = playback.run_session(cache_session(tmp_path), tmp_path / "run")
+    assert ngspice_runs() == 1 and not first.from_cache
+    stored = json.loads(only_entry(tmp_path).read_text())
+    assert stored["digest"] == playback.content_digest(first.results, 0.3)
+
+    second = playback.run_session(cache_session(tmp_path), tmp_path / "run")
+    assert ngspice_runs() == 1 and second.from_cache
+    assert second.results == first.results and second.seconds == pytest.approx(0.3)
+
+
+def edit_entry(tmp_path, change):
+    entry = only_entry(tmp_path)
+    stored = json.loads(entry.read_text())
+    change(stored)
+    entry.write_text(json.dumps(stored, indent=1, sort_keys=True))
+    return entry
+
+
+def test_an_entry_with_one_delay_changed_runs_again(tmp_path, ngspice_runs, capsys):
+    playback.run_session(cache_session(tmp_path), tmp_path / "run")
+
+    def change(stored):
+        stored["points"]["two/b_far"]["delay"] = 4.4 * DELAY
+
+    entry = edit_entry(tmp_path, change)
+    capsys.readouterr()
+    again = playback.run_session(cache_session(tmp_path), tmp_path / "run")
+    assert ngspice_runs() == 2 and not again.from_cache
+    assert again.results["two/b_far"]["delay"] == DELAY
+    assert entry_lines(capsys) == [f"play-back: cache entry {entry} of cached-bus holds points or seconds "
+                                   f"that do not match its digest; running again"]
+    assert playback.cached(entry, cache_session(tmp_path))[0]["two/b_far"]["delay"] == DELAY
+
+
+def test_an_entry_with_its_seconds_changed_runs_again(tmp_path, ngspice_runs, capsys):
+    playback.run_session(cache_session(tmp_path), tmp_path / "run")
+
+    def change(stored):
+        stored["seconds"] = 0.03
+
+    entry = edit_entry(tmp_path, change)
+    capsys.readouterr()
+    again = playback.run_session(cache_session(tmp_path), tmp_path / "run")
+    assert ngspice_runs() == 2 and not again.from_cache
+    assert again.seconds == pytest.approx(0.3)
+    lines = entry_lines(capsys)
+    assert len(lines) == 1 and str(entry) in lines[0] and "of cached-bus" in lines[0]
+    assert "do not match its digest" in lines[0]
+
+
+def test_an_entry_without_a_digest_runs_again(tmp_path, ngspice_runs, capsys):
+    playback.run_session(cache_session(tmp_path), tmp_path / "run")
+    entry = edit_entry(tmp_path, lambda stored: stored.pop("digest"))
+    capsys.readouterr()
+    again = playback.run_session(cache_session(tmp_path), tmp_path / "run")
+    assert ngspice_runs() == 2 and not again.from_cache
+    assert entry_lines(capsys) == [f"play-back: cache entry {entry} of cached-bus has no digest of its content; "
+                                   f"running again"]
+
+
+def function_text(text, name):
+    return next(ast.get_source_segment(text, node) for node in ast.parse(text).body
+                if isinstance(node, ast.FunctionDef) and node.name == name)
+
+
+# one edit inside each measuring function of playback.py
+MEASURING_EDITS = [
+    ("measure_mesh", 'point = {"droop": measure.droop(waves[tap.name], vdd)}',
+     'point = {"droop": measure.droop(waves[tap.name], 0.99 * vdd)}'),
+    ("_measure_stimulus", 'values["window"] = None if start is None else stop - start',
+     'values["window"] = None if start is None else stop - start - 1e-12'),
+    ("expected_points", 'names |= {f"{stimulus.name}/{tap.name}" for tap in session.wires}',
+     'names |= {f"{stimulus.name}/{tap.name}" for tap in session.wires[1:]}'),
+    ("measure_session", "return points, sum(seconds) / len(seconds)", "return points, max(seconds)"),
+]
+
+
+@pytest.mark.parametrize("name, old, new", MEASURING_EDITS)
+def test_a_change_to_the_measuring_code_of_playback_misses_the_cache(tmp_path, ngspice_runs, monkeypatch, name,
+                                                                    old, new):
+    text = Path(playback.__file__).read_text()
+    assert playback.measuring_source(text) == playback.MEASURING_SOURCE
+    assert text.count(old) == 1 and old in function_text(text, name)
+    key = only_key(cache_session(tmp_path))
+    playback.run_session(cache_session(tmp_path), tmp_path / "run")
+    assert only_entry(tmp_path).stem == key
+
+    monkeypatch.setattr(playback, "MEASURING_SOURCE", playback.measuring_source(text.replace(old, new)))
+    assert only_key(cache_session(tmp_path)) != key
+    again = playback.run_session(cache_session(tmp_path), tmp_path / "run")
+    assert ngspice_runs() == 2 and not again.from_cache
+
+
+OUTSIDE_EDITS = [
+    ("worker_count", "return max(1, min(jobs, total // MEMORY_PER_WORKER))",
+     "return max(1, min(jobs, total // MEMORY_PER_WORKER, 4))"),
+    ("run_ngspice", 'OMP_NUM_THREADS="1"', 'OMP_NUM_THREADS="2"'),
+    ("run_sessions", 'label="play-back"', 'label="session"'),
+]
+
+
+@pytest.mark.parametrize("name, old, new", OUTSIDE_EDITS)
+def test_a_change_outside_the_measuring_code_keeps_the_cache(tmp_path, ngspice_runs, monkeypatch, name, old, new):
+    text = Path(playback.__file__).read_text()
+    assert text.count(old) == 1 and old in function_text(text, name)
+    playback.run_session(cache_session(tmp_path), tmp_path / "run")
+
+    monkeypatch.setattr(playback, "MEASURING_SOURCE", playback.measuring_source(text.replace(old, new)))
+    again = playback.run_session(cache_session(tmp_path), tmp_path / "run")
+    assert ngspice_runs() == 1 and again.from_cache
+
+
+def test_every_function_that_calls_measure_is_in_the_key():
+    tree = ast.parse(Path(playback.__file__).read_text())
+    functions = {node.name: node for node in tree.body if isinstance(node, ast.FunctionDef)}
+    assert set(playback.MEASURING) <= set(functions)
+    callers = {name for name, node in functions.items()
+               if any(isinstance(part, ast.Call) and isinstance(part.func, ast.Attribute)
+                      and isinstance(part.func.value, ast.Name) and part.func.value.id == "measure"
+                      for part in ast.walk(node))}
+    assert callers == {"measure_mesh", "_measure_stimulus"}
+    assert callers <= set(playback.MEASURING)
+
+
+def test_a_missing_measuring_function_is_refused():
+    text = Path(playback.__file__).read_text().replace("def measure_mesh(", "def mesh_measure(")
+    with pytest.raises(IpmorError, match="no measuring function measure_mesh"):
+        playback.measuring_source(text)
+
+
+def test_a_run_says_how_many_sessions_came_from_the_cache(tmp_path, ngspice_runs, monkeypatch, capsys):
+    def sessions():
+        return [cache_session(tmp_path, "first"), cache_session(tmp_path, "second")]
+
+    def summary():
+        return [line for line in capsys.readouterr().err.splitlines() if "sessions, " not in line]
+
+    playback.run_sessions(sessions(), 2, label="bench bus")
+    assert ngspice_runs() == 2
+    assert summary() == ["bench bus: 2 of 2 sessions ran in ngspice, 0 came from the cache"]
+
+    # with ngspice off PATH only the cache can serve the sessions
+    monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
+    done = playback.run_sessions(sessions(), 2, label="bench bus")
+    assert ngspice_runs() == 2 and all(session.from_cache for session in done)
+    assert summary() == ["bench bus: every session came from the cache, no ngspice ran"]
+
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    playback.BUILD.joinpath("cache", f"{only_key(cache_session(tmp_path, 'first'))}.json").unlink()
+    playback.run_sessions(sessions(), 2, label="bench bus")
+    assert ngspice_runs() == 3
+    assert summary() == ["bench bus: 1 of 2 sessions ran in ngspice, 1 came from the cache"]
 
 
 def test_ramp_from_liberty_slew():
