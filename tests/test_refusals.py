@@ -15,7 +15,7 @@ from ipmor import IpmorError, bench, cli, models, playback
 from ipmor.bench import rebuild
 from ipmor.corners import spef_path
 from ipmor.network import assemble
-from ipmor.playback import Environment, Session, Wire, cached, run_sessions
+from ipmor.playback import Environment, Session, Wire, cached, content_digest, run_sessions
 from ipmor.reduce import ReducedModel
 from ipmor.reduce.methods import METHODS, Method, build_model, check_settings
 from ipmor.reference import netlist
@@ -344,7 +344,7 @@ def test_a_whole_cache_entry_is_used(tmp_path):
     session = small_session(tmp_path)
     path = tmp_path / "entry.json"
     points = {name: {"delay": 1e-10} for name in ("one/a_far", "two/a_far", "two/b_far")}
-    path.write_text(json.dumps({"points": points, "seconds": 0.5}))
+    path.write_text(json.dumps({"points": points, "seconds": 0.5, "digest": content_digest(points, 0.5)}))
     assert cached(path, session) == (points, 0.5)
 
 
