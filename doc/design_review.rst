@@ -180,13 +180,13 @@ Every failing case raised by the reviews of the design is listed once below, und
    * - U7
      - Net-file widths never reached the DEF, so mesh6 was drawn at the layer defaults and a strap below the met4 minimum passed DRC.
      - high
-     - Not built yet. Nondefault rules per width and the width tests stand on the pending list as ``unbuilt:nets:drawn_widths``.
-     - none yet
+     - Every wire of another width than its layer's default names a nondefault rule of its width in the DEF, and Magic draws it at that width. The kit's OpenRCX rules hold one width per layer, so a net file of wide wires takes its resistance from the tech LEF's sheet resistance (``resistance = "tech_lef"``). The DRC step lists every error with the wire it touches, after the search box was found to miss an error strip beside a narrow wire. mesh6 was re-drawn for its droop window.
+     - ``tests/test_widths.py``; the capacitance misses stand as ``check:capacitance:wide`` and ``check:capacitance:mesh6``
    * - U8
      - The cache served an edited delay as a figure and did not cover the measuring code in the play-back module.
      - high
-     - Not built yet. The wider key and the content digest stand on the pending list as ``unbuilt:cache:content_digest``.
-     - none yet
+     - The key covers the measuring functions of the play-back module beside the whole measuring module, each entry carries a SHA-256 of its points and seconds and runs again when they do not match, and a run served wholly from the cache says that no ngspice ran.
+     - ``tests/test_stimuli_cache.py::test_an_entry_with_one_delay_changed_runs_again``, ``test_an_entry_with_its_seconds_changed_runs_again`` and ``test_a_change_to_the_measuring_code_of_playback_misses_the_cache``
    * - V1
      - A moment test of the plan would have failed SVDMOR, whose error at its point is sigma_(k+1) by design, and the 1 mOhm sense element, and would have passed a border written with N in place of CN.
      - high
