@@ -1,6 +1,6 @@
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from . import IpmorError
 from .corners import corner
@@ -45,6 +45,15 @@ def rebuild(path, record, matrices):
     return model, moved
 
 
+def joined(parts):
+    """One session of the results of its parts, which play one network on parts of a stimulus set."""
+    results = {}
+    for part in parts:
+        results.update(part.results)
+    return replace(parts[0], results=results, stimuli=[stimulus for part in parts for stimulus in part.stimuli],
+                   seconds=sum(part.seconds for part in parts))
+
+
 def run(args):
     corner_name = args.corner or os.environ.get("SIGNOFF_CORNER") or "ss_100C_1v40"
     corner(corner_name)
@@ -59,6 +68,7 @@ def run(args):
     plans = []
     sessions = []
     references = {}
+    timing = {}
     drift = 0
     for path, record in written:
         net = record["net"]
@@ -66,22 +76,28 @@ def run(args):
         wires = ports_of(definition)
         env = net_environment(data, CELL, definition, recorded_step(data, net),
                               os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
-        stimuli = stimulus_sets(definition, data, CELL)["quick" if quick else "check"]
+        sets = stimulus_sets(definition, data, CELL)
+        stimuli = sets["quick" if quick else "check"]
         spef, network, matrices = load_net(net, corner_name)
         model, moved = rebuild(path, record, matrices)
         drift += moved
         label = record["method"]
-        prefix = "quick" if quick else "check"
-        played = model_sessions(f"{prefix}-{net}", [(label, model)], matrices.ports, wires, stimuli, env, kind=kind)
+
+        # the check set plays as the quick set and the rest, so the quick bench finds its sessions in the cache
+        names = {stimulus.name for stimulus in sets["quick"]}
+        rest = [stimulus for stimulus in stimuli if stimulus.name not in names]
+        parts = [part for part in (sets["quick"], rest) if part]
+        played = [model_sessions(f"part{number}-{net}", [(label, model)], matrices.ports, wires, part, env,
+                                 kind=kind)[0] for number, part in enumerate(parts)]
         if net not in references:
-            references[net] = [reference_session(f"{prefix}-{net}", definition, spef, wires, stimuli, env)]
-            if not quick:
-                references[net].append(reference_session(f"network-{net}", definition, spef, wires, stimuli, env,
-                                                         ideal=True))
+            references[net] = [reference_session(f"part{number}-{net}", definition, spef, wires, part, env)
+                               for number, part in enumerate(parts)]
             sessions += references[net]
-        plan = Plan(net, f"{net}_{record['method']}", model, references[net][0], played[0],
-                    None if quick else references[net][1])
-        sessions.append(plan.played)
+            if not quick:
+                timing[net] = reference_session(f"network-{net}", definition, spef, wires, stimuli, env, ideal=True)
+                sessions.append(timing[net])
+        plan = Plan(net, f"{net}_{record['method']}", model, references[net], played, timing.get(net))
+        sessions += played
         # the network-time sessions give the speedup, which the quick benches do not print
         if not quick:
             plan.timed = model_sessions(f"network-{net}", [(label, model)], matrices.ports, wires, stimuli, env,
@@ -95,6 +111,8 @@ def run(args):
                   file=sys.stderr)
 
     run_sessions(sessions, jobs, label=f"bench {args.bench}")
+    for plan in plans:
+        plan.reference, plan.played = joined(plan.reference), joined(plan.played)
 
     worst = {figure: 0.0 for figure in figures}
     values = {}

@@ -196,9 +196,12 @@ def mesh_quick(check):
 
 
 def _slowest(stimuli, what):
+    """The QUICK slowest stimuli in the order of the check set, so that a bench can play them as one session
+    whose deck the quick bench finds in the cache."""
     if len(stimuli) < QUICK:
         raise IpmorError(f"the quick set takes {QUICK} {what}, there are {len(stimuli)}")
-    return sorted(stimuli, key=lambda stimulus: -stimulus.slew)[:QUICK]
+    chosen = {stimulus.name for stimulus in sorted(stimuli, key=lambda stimulus: -stimulus.slew)[:QUICK]}
+    return [stimulus for stimulus in stimuli if stimulus.name in chosen]
 
 
 # windows from the driver's tables

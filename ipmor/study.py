@@ -263,9 +263,10 @@ def run(args):
     corner(args.corner)
     started = datetime.datetime.now(datetime.timezone.utc)
     definition = load_definition(args.net)
-    outcome, matrices, reference, timing = sweep(args.net, args.corner, args.method, args.cell, args.jobs)
+    # the commit is taken before the sweep, so an edit during a long run can't be named as its input
     run_facts = {"command": f"ipmor study {args.net} --corner {args.corner} --method {args.method} --cell {args.cell}",
                  "commit": git_revision(), "date": started.strftime("%Y-%m-%d")}
+    outcome, matrices, reference, timing = sweep(args.net, args.corner, args.method, args.cell, args.jobs)
     target = settle(outcome, args.net, args.corner, args.method, args.cell, definition.kind, run_facts)
 
     folder = BUILD / "study" / args.corner
