@@ -12,6 +12,7 @@ from ipmor import IpmorError, measure
 from ipmor.network import Matrices, assemble
 from ipmor.realise import eigenbasis, subcircuit
 from ipmor.reduce import elmore
+from ipmor.reduce.demor import port_sum
 from ipmor.reduce.prima import krylov_basis, prima
 from ipmor.reduce.shared import constant_modes, remainder_basis
 from ipmor.reduce.svdmor import group_ends, rounded_rank, svdmor
@@ -27,13 +28,7 @@ THRESHOLDS["slew_derate"] = 1.0
 
 def response(model, s):
     """Port impedance of a model at a real point s, summed over its blocks."""
-    ports = list(model.ports)
-    Z = np.zeros((len(ports), len(ports)))
-    for block in model.blocks:
-        rows = [ports.index(port) for port in block.outputs]
-        columns = [ports.index(port) for port in block.inputs]
-        Z[np.ix_(rows, columns)] += block.L.T @ np.linalg.solve(block.G + s * block.C, block.B)
-    return Z
+    return port_sum(model, lambda block: block.L.T @ np.linalg.solve(block.G + s * block.C, block.B))
 
 
 def full_response(matrices, s):

@@ -152,13 +152,15 @@ def test_magic_draws_the_rule_width(drawn):
         assert max(heights) * 10 == round(width * 1000), (width, boxes)
 
 
+def check_capacitance(net, folder):
+    network = read_spef(folder / "max.spef", supply=net.supply, pins=net.spef_pins())
+    result = extract.compare(extract.read_magic(folder / "magic.max.spice", net), extract.net_totals(net, network))
+    extract.check_capacitance(result, folder / "capacitance.json")
+
+
 @pytest.mark.flow
 def test_magic_and_openrcx_capacitance_agree_on_a_048_um_wire(drawn):
-    net, folder = drawn[0.48]
-    result = extract.compare(extract.read_magic(folder / "magic.max.spice", net),
-                             extract.net_totals(net, read_spef(folder / "max.spef", supply=net.supply,
-                                                               pins=net.spef_pins())))
-    extract.check_capacitance(result, folder / "capacitance.json")
+    check_capacitance(*drawn[0.48])
 
 
 @pytest.mark.flow
@@ -166,11 +168,7 @@ def test_magic_and_openrcx_capacitance_agree_on_a_048_um_wire(drawn):
                    reason="the kit's OpenRCX rules hold one width per layer and no area term, so a 1.0 um met1 wire "
                           "extracts to 10.76 fF against Magic's 13.72 fF, 27.5% apart (check:capacitance:wide)")
 def test_magic_and_openrcx_capacitance_agree_on_a_1_um_wire(drawn):
-    net, folder = drawn[1.0]
-    result = extract.compare(extract.read_magic(folder / "magic.max.spice", net),
-                             extract.net_totals(net, read_spef(folder / "max.spef", supply=net.supply,
-                                                               pins=net.spef_pins())))
-    extract.check_capacitance(result, folder / "capacitance.json")
+    check_capacitance(*drawn[1.0])
 
 
 @pytest.mark.flow

@@ -106,13 +106,8 @@ def demor_sweep(matrices, moments=(1, 2, 3, 4)):
 
 def impedance(model, omega):
     """Z(j omega) of a model at the ports, summed over its blocks."""
-    ports = list(model.ports)
-    Z = np.zeros((len(ports), len(ports)), dtype=complex)
-    for block in model.blocks:
-        rows = [ports.index(port) for port in block.outputs]
-        columns = [ports.index(port) for port in block.inputs]
-        Z[np.ix_(rows, columns)] += block.L.T @ np.linalg.solve(block.G + 1j * omega * block.C, block.B)
-    return Z
+    return port_sum(model, lambda block: block.L.T @ np.linalg.solve(block.G + 1j * omega * block.C, block.B),
+                    complex)
 
 
 # K, the 1/omega^2 term and the sweep are judged against this share of their own scale
@@ -137,10 +132,10 @@ class Passivity:
         return self.symmetric and self.damping and self.sweep
 
 
-def port_sum(model, term):
+def port_sum(model, term, kind=float):
     """A port matrix summed over the blocks of term(block), which maps a block's inputs to its outputs."""
     ports = list(model.ports)
-    total = np.zeros((len(ports), len(ports)))
+    total = np.zeros((len(ports), len(ports)), dtype=kind)
     for block in model.blocks:
         rows = [ports.index(port) for port in block.outputs]
         columns = [ports.index(port) for port in block.inputs]
