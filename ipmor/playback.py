@@ -438,14 +438,20 @@ def run_ngspice(folder, log):
                 RUNNING.discard(process)
 
 
-def run_session(session, folder):
-    """Run one session in a worker's folder; results per point, from the cache where it holds them."""
+def session_key(session):
+    """The deck of a session and its cache key."""
     environment = session.environment
     for path, what in ((environment.header, "corner header"), (environment.cells, "cell netlist")):
         if not Path(path).is_file():
             raise IpmorError(f"{path}: no {what} for session {session.name}")
     text = deck(session)
-    key = cache_key(text, [environment.header, environment.cells, session.network], environment.thresholds)
+    return text, cache_key(text, [environment.header, environment.cells, session.network], environment.thresholds)
+
+
+def run_session(session, folder):
+    """Run one session in a worker's folder; results per point, from the cache where it holds them."""
+    environment = session.environment
+    text, key = session_key(session)
     cache = BUILD / "cache" / f"{key}.json"
     found = cached(cache, session)
     session.from_cache = found is not None
@@ -517,10 +523,17 @@ def run_sessions(sessions, jobs, label="play-back"):
         finally:
             folders.put(folder)
 
+    # sessions with one deck, such as two methods that give one model, play once
+    keys = [session_key(session)[1] for session in sessions]
+    first = {}
+    for session, key in zip(sessions, keys):
+        first.setdefault(key, session)
+    unique = list(first.values())
+
     STOPPING.clear()
     pool = ThreadPoolExecutor(max_workers=workers)
     try:
-        for session in pool.map(work, sessions):
+        for session in pool.map(work, unique):
             done.append(session)
             print(f"{label}: {len(done)}/{len(sessions)} sessions, {session.name} "
                   f"({clock.monotonic() - started:.0f} s)", file=sys.stderr, flush=True)
@@ -534,6 +547,12 @@ def run_sessions(sessions, jobs, label="play-back"):
         pool.shutdown(wait=True)
         for folder in made:
             shutil.rmtree(folder, ignore_errors=True)
+
+    for session, key in zip(sessions, keys):
+        played = first[key]
+        if played is not session:
+            session.results, session.seconds, session.from_cache = dict(played.results), played.seconds, True
+            done.append(session)
 
     served = sum(session.from_cache for session in done)
     if not done:

@@ -290,6 +290,17 @@ def test_a_run_says_how_many_sessions_came_from_the_cache(tmp_path, ngspice_runs
     assert summary() == ["bench bus: 1 of 2 sessions ran in ngspice, 1 came from the cache"]
 
 
+def test_sessions_of_one_deck_play_once(tmp_path, ngspice_runs, capsys):
+    one, other = cache_session(tmp_path, "same"), cache_session(tmp_path, "same")
+    other.name = "copy"
+    third = cache_session(tmp_path, "third")
+    done = playback.run_sessions([one, other, third], 2, label="bench bus")
+    assert ngspice_runs() == 2
+    assert {session.name for session in done} == {"same", "copy", "third"}
+    assert other.results == one.results and other.results is not one.results and other.seconds == one.seconds
+    assert other.from_cache and not one.from_cache
+
+
 def test_ramp_from_liberty_slew():
     thresholds = {"slew_lower_rise": 0.2, "slew_upper_rise": 0.8, "slew_derate": 1.0}
     assert playback.ramp(0.6e-9, thresholds, "rise") == pytest.approx(1e-9)

@@ -41,7 +41,8 @@ def svdmor(matrices, rank, moments, point):
     """PRIMA on the terminal-reduced input B V_k, with the port map V_k V_k' on the reduced block."""
     values, vectors = terminal_basis(matrices, point)
     rank = rounded_rank(values, rank)
-    chosen = vectors[:, :rank]
+    # at full rank V_k V_k' is the identity, so the ports are kept as they are and the model is PRIMA's
+    chosen = vectors[:, :rank] if rank < len(values) else np.eye(len(values))
     V = krylov_basis(matrices, moments, start=matrices.B @ chosen)
     settings = {"rank": rank, "moments": moments, "point": point}
     return with_shared_block("svdmor", settings, matrices, V, port_map=chosen @ chosen.T)
