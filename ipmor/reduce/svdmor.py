@@ -45,7 +45,8 @@ def svdmor(matrices, rank, moments, point):
     chosen = vectors[:, :rank] if rank < len(values) else np.eye(len(values))
     V = krylov_basis(matrices, moments, start=matrices.B @ chosen)
     settings = {"rank": rank, "moments": moments, "point": point}
-    return with_shared_block("svdmor", settings, matrices, V, port_map=chosen @ chosen.T)
+    full = rank == len(values)
+    return with_shared_block("svdmor", settings, matrices, V, port_map=None if full else chosen @ chosen.T)
 
 
 def points_of(matrices):
