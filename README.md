@@ -62,24 +62,26 @@ Receivers are capacitors of the kit Liberty's rise or fall capacitance of sky130
 
 ## The net mesh6
 
-mesh6 is the VPWR net of a small block, 500 um by 109 um. Six met1 rails, 0.48 um wide and 21.76 um (eight cell rows) apart, run west to east under six met4 straps, 1.6 um wide and 100 um apart, which reach 5 um past the outer rails. Every one of the 36 crossings carries a via stack of the kit's tech LEF vias M1M2_PR, M2M3_PR and M3M4_PR, with a short met3 patch because a lone via landing is below the met3 minimum area. Two pads on met4, at diagonal strap ends, are tied to the ideal supply. Sixteen taps sit on the four inner rails midway between straps. Every tap is the VPWR and VPB pin of a sky130_fd_sc_hd__buf_8 whose output drives 100 fF and whose VGND is the ideal ground. The DEF path points are at most 10 um apart.
+mesh6 is the VPWR net of a block 3000 um by 109 um. Six met1 rails, 0.48 um wide and 21.76 um (eight cell rows) apart, run west to east under six met4 straps, 1.6 um wide and 600 um apart, which reach 5 um past the outer rails. Every one of the 36 crossings carries a via stack of the kit's tech LEF vias M1M2_PR, M2M3_PR and M3M4_PR, with a short met3 patch because a lone via landing is below the met3 minimum area. Two pads on met4, at diagonal strap ends, are tied to the ideal supply. Sixteen taps sit on the four inner rails midway between straps. Every tap is the VPWR and VPB pin of a sky130_fd_sc_hd__buf_8 whose output drives 100 fF and whose VGND is the ideal ground. The DEF path points are at most 25 um apart.
 
 | port | role | position (um) |
 |---|---|---|
 | pad0 | pad, met4, tied to VDD | (0, 113.8) |
-| pad1 | pad, met4, tied to VDD | (500, -5) |
-| tap0 to tap3 | tap, met1 | x = 50, 150, 350, 450 at y = 21.76 |
+| pad1 | pad, met4, tied to VDD | (3000, -5) |
+| tap0 to tap3 | tap, met1 | x = 300, 900, 2100, 2700 at y = 21.76 |
 | tap4 to tap7 | tap, met1 | the same x at y = 43.52 |
 | tap8 to tap11 | tap, met1 | the same x at y = 65.28 |
 | tap12 to tap15 | tap, met1 | the same x at y = 87.04 |
 
-OpenRCX orders the wires of a net into a tree and drops every segment that closes a loop, without a warning. Written as one net, the same geometry came out as a spanning tree (507 segments on 508 nodes), and in a one-off ngspice run that is not part of the project its worst tap drooped 567 mV (40% of VDD) instead of 107 mV. The DEF therefore holds the mesh as twelve loop-free regular nets, one per rail with its via stacks and one per strap, and each crossing carries one pin on each of its two nets. Both readers join those two pins into one node, tie the pads to the reference terminal, and keep the taps as ports. The joined net has 478 free nodes and 504 resistors, 26 more than a tree. Magic sees one net, whose lumped capacitance (382.9 fF) is 1.5% above OpenRCX's total over the twelve nets (377.2 fF).
+A regular route in DEF takes its layer's default width, so each rail and strap names a nondefault rule of its width (`met1_w480`, `met4_w1600`) in the DEF's NONDEFAULTRULES section, which lists every routing layer. Magic's DEF reader honours the rule and draws the rails at 0.48 um and the straps at 1.6 um, so its DRC judges the drawn widths. OpenRCX stores the width, but the kit's rules files hold one width per layer (met1 0.14 um) with neither a width term for resistance nor an area term for capacitance. The mesh's net file therefore sets `resistance = "tech_lef"`, and OpenRCX takes the resistance of its wires from the max tech LEF's sheet resistance and drawn width (met1 0.145 Ohm per square, met4 0.056), while the capacitance stays that of the rules. Each 25 um segment of a rail is 7.70 Ohm, 0.145 Ohm per square over 25.48 um by 0.48 um, because OpenRCX counts half a width past both ends of every segment. The bus keeps the rules' resistance, because its wires are of minimum width.
 
-The max rules give every met1 segment the resistance of a minimum-width wire (16.9 Ohm per 10 um at 0.48 um and at 1.0 um alike), and each via stack 31.2 Ohm. The strap pitch and the pad positions were therefore chosen, at fixed widths, for the droop. With all sixteen taps switching on a rising input of 100 ps, the reference's peak droop is 107.1 mV (7.65% of VDD) at tap14, within the 5% to 10% budget. A model with an ideal supply misses the delay row on the check set by 10.3% (tests/test_mesh.py).
+OpenRCX orders the wires of a net into a tree and drops every segment that closes a loop, without a warning. The DEF therefore holds the mesh as twelve loop-free regular nets, one per rail with its via stacks and one per strap, and each crossing carries one pin on each of its two nets. Both readers join those two pins into one node, tie the pads to the reference terminal, and keep the taps as ports. The joined net has 838 free nodes and 862 resistors. Magic's lumped capacitance of the wide wires (2172.4 fF) is 16.7% above OpenRCX's total (1861.6 fF), past the 15% bound, because the rules have no area term, and the miss stands on the pending list.
+
+Drawn at its widths, the earlier mesh6 (straps 100 um apart) drooped 38.3 mV (2.74% of VDD) with all sixteen taps switching on a 10 ps input, below the 5% to 10% budget. The strap pitch was chosen again at fixed rail and strap widths: 400 um gave 5.51%, 500 um 6.27% and 600 um 6.95% in one-off runs with path points 10 um apart (`ipmor draw` and `ipmor extract` of variants, played by the reference session), and 600 um with points 25 um apart gave 6.82%. In the study's reference (`ipmor study mesh6`, commit bc89da2), the peak droop with all sixteen taps switching on a rising input of 10 ps is 95.4 mV (6.82% of VDD) at tap10, within the budget, and a model with an ideal supply misses the delay row of the check set (tests/test_mesh.py).
 
 ## The net mesh_large
 
-mesh_large is written by `nets/mesh_large.py` in the style of mesh6: 30 met1 rails 10.88 um apart under 30 met4 straps 20 um apart, a via stack at each of the 900 crossings, four pads at the corner strap ends, and 48 taps between straps on eight rails. It extracts to 5366 free nodes, and Magic's lumped capacitance lies 4.5% above OpenRCX's total. Its net file says `gated = false`: it is played back with ideal current pulses at the taps, as in the paper, never with transistor cells and never in a bench, and no model of it is written.
+mesh_large is written by `nets/mesh_large.py` in the style of mesh6, with its widths drawn and its resistance from the tech LEF: 30 met1 rails 0.48 um wide and 10.88 um apart under 30 met4 straps 1.6 um wide and 20 um apart, a via stack at each of the 900 crossings, four pads at the corner strap ends, and 48 taps between straps on eight rails. It extracts to 5366 free nodes, and Magic's lumped capacitance lies 0.04% above OpenRCX's total. Its net file says `gated = false`: it is played back with ideal current pulses at the taps, as in the paper, never with transistor cells and never in a bench, and no model of it is written.
 
 ## Model path
 
@@ -120,25 +122,25 @@ Input slews are Liberty values (20% to 80% with a derate of 1). On the bus, stag
 
 ## Results
 
-Each sweep is in `reports/NET-METHOD.md`, which names the run that made it, and each written model in `models/ss_100C_1v40/NET/METHOD.toml`. The studies below ran on 2026-12-20 on the stimulus sets over the whole index, at the 2 ps maximum step that the corner stage chose on them (`ipmor study`, commits 4a078a5 to 4b1419e, four workers each for two studies at a time on eight cores). The errors are the worst over the check set with buf_8, as the study recorded them.
+Each sweep is in `reports/NET-METHOD.md`, which names the run that made it, and each written model in `models/ss_100C_1v40/NET/METHOD.toml`. The studies below ran on 2026-12-20 on the stimulus sets over the whole index, at the 2 ps maximum step that the corner stage chose on them (`ipmor study`; bus4 at commits 4a078a5 to 24bf336 with four workers each for two studies at a time on eight cores). The errors are the worst over the check set with buf_8, as the study recorded them.
 
 | net | method | written model | order | states | check delay % | check slew % | check wire or droop % |
 |---|---|---|---|---|---|---|---|
 | bus4 | PRIMA | m = 1 | 16 | 16 | 3.98 | 2.84 | 4.87 |
 | bus4 | SVDMOR | k = 12, m = 1, dc (every port, the PRIMA model) | 16 | 16 | 3.98 | 2.84 | 4.87 |
 | bus4 | DeMOR | none: no passive model meets the bound | | | | | |
-| mesh6 | PRIMA | m = 1 | 16 | 16 | 0.0031 | 0.0012 | 2.64 |
-| mesh6 | SVDMOR | k = 16, m = 1, dc (every port, the PRIMA model) | 16 | 16 | 0.0031 | 0.0012 | 2.64 |
+| mesh6 | PRIMA | m = 2 | 32 | 32 | 0.0007 | 0.0009 | 0.12 |
+| mesh6 | SVDMOR | k = 16, m = 2, dc (every port, the PRIMA model) | 32 | 32 | 0.0019 | 0.0009 | 0.12 |
 | mesh6 | DeMOR | none: no passive model meets the bound | | | | | |
 
 On bus4 PRIMA at one block moment (4 shared states and 12 of the remainder) is the lowest passing order of every method. The covering array decides SVDMOR: every rank below the port count misses the selection set, and rank 8 at DC with m = 1 (order 12) misses it by 4.59% in delay and 7.42% in slew on the mixed patterns alone. At s_r the SVDMOR models miss far more, because the constant modes, which the shared block already holds, rule the bare net's transfer matrix there. The lowest DeMOR order that meets the bound is 8 (threshold 0.3 at DC, m = 2; 3.05% delay, 4.82% slew, 3.92% wire), and it is not passive: K is asymmetric by 0.11 of its largest entry, its 1/ω² term has a negative eigenvalue and the Hermitian part of Z̃(jω) reaches −9.78 Ω at 27.9 GHz. No DeMOR setting of bus4 is passive, so none is written, and `study:bus4:demor` holds the figures.
 
-On mesh6 PRIMA at m = 1 is again the lowest passing order. SVDMOR needs every port: from rank 9 up its models pass the screen and miss the rest of the selection set by 26% to 29% in droop. DeMOR at threshold 0.3 meets the bound from order 2 (m = 2, 32 states, 1.06% droop), but no DeMOR model of mesh6 is passive. At order 2 the sweep of the Hermitian part stays positive (0.317 Ω at its lowest) and the 1/ω² term is positive semidefinite, and K is asymmetric by 0.0186 of its largest entry, so the model is refused and `study:mesh6:demor` holds it.
+The mesh rows come from the studies of the re-drawn mesh6 (commits bc89da2 and 375adc9). PRIMA at m = 1 (order 16) misses the droop row by 12.07% on the all-taps patterns of the screen, and m = 2 (order 32) is the lowest passing order. SVDMOR again needs every port: from rank 9 up its models pass the screen and miss the rest of the selection set by 28% to 37% in droop, and rank 16 with m = 2 is the PRIMA model of order 32. DeMOR at threshold 0.3 meets the bound from order 2 (m = 2, 32 states, 1.44% droop), but no DeMOR model of mesh6 is passive. At order 2 the Hermitian part of Z̃(jω) stays positive on the sweep (0.319 Ω at its lowest) and the 1/ω² term is positive semidefinite, and K is asymmetric by 0.0066 of its largest entry, so the model is refused and `study:mesh6:demor` holds it.
 
 The Elmore baseline misses the bound on the check set of bus4 by far (`reports/bus4-elmore.md`, same day): 489.70% in wire delay at chk_mixed0_5623ps/bus1_mid, where all four wires rise together and the measured wire delay is a few picoseconds, and 409.86% in slew at chk_w1_fall_same_56ps/bus1_far, where the neighbours switch with the victim and its coupling does not load it.
 
-On mesh_large with ideal current pulses (`reports/mesh_large.md`, `ipmor compare mesh_large` at commit 24bf336), PRIMA at its least order (m = 1, order 48) is within 0.72% of the peak droop at every tap, and DeMOR at threshold 0.1 (m = 1, order 2, 52 states) within 2.56%, against orders 200 and 24 in the paper. The 5% bound does not separate the two. That DeMOR model is not passive. The comparison gates nothing.
+On mesh_large with ideal current pulses (`reports/mesh_large.md`, `ipmor compare mesh_large` at commit 1755e3e, after the re-draw), PRIMA at its least order (m = 1, order 48) is within 0.08% of the peak droop at every tap, and DeMOR at threshold 0.1 (m = 1, order 1, 48 states) within 0.02%, against orders 200 and 24 in the paper. The 5% bound does not separate the two. That DeMOR model is not passive. The comparison gates nothing.
 
 ## Open items
 
-`signoff/pending` lists every figure not met yet and every part of the design not built yet. Beside the unbuilt parts, these items are open. No coupling capacitor of bus4 can be flipped with the reference C positive definite and a delay shift past the bound, so the flipped-coupling fault is not caught. Magic's lumped capacitance with its high-capacitance style is about 40% above OpenRCX's total with the kit's max rules on bus4, past the 15% bound. DeMOR writes no model on either net, because none of its models is passive (`study:bus4:demor`, `study:mesh6:demor`), and the Elmore baseline misses the bus bound (`study:bus4:elmore`).
+`signoff/pending` lists every figure not met yet and every part of the design not built yet. Beside the unbuilt parts, these items are open. No coupling capacitor of bus4 can be flipped with the reference C positive definite and a delay shift past the bound, so the flipped-coupling fault is not caught. Magic's lumped capacitance with its high-capacitance style is about 40% above OpenRCX's total with the kit's max rules on bus4, 16.7% above it on mesh6 and 27.5% above it on a 1.0 um met1 wire, all past the 15% bound, because the rules hold one width per layer and no area term. DeMOR writes no model on either net, because none of its models is passive (`study:bus4:demor`, `study:mesh6:demor`), and the Elmore baseline misses the bus bound (`study:bus4:elmore`).
