@@ -198,7 +198,8 @@ def test_magic_refuses_spacing_just_under_the_rule(tmp_path):
     text = pair_text().replace("0.28]", "0.27]")
     net = layout.load_net("case", write_case(tmp_path, text))
     def_path = layout.write_def(net, tmp_path / "case.def")
-    with pytest.raises(IpmorError, match=r"DRC errors \(count and rule\): \d+ Metal2 spacing < 0.14um \(met2.2\)"):
+    with pytest.raises(IpmorError, match=r"DRC errors: Metal2 spacing < 0.14um \(met2.2\) at .* on wire 1 \(met2, "
+                                         r"0.14 um, net bus0\)"):
         layout.draw(net, def_path, tmp_path, shutil.which("magic") or "magic")
     assert not (tmp_path / "case.mag").exists()
 

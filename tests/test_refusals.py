@@ -202,8 +202,8 @@ def written_net(net):
 
 @pytest.mark.flow
 @pytest.mark.parametrize("method, settings, message", [
-    ("demor", {"threshold": 0.1, "moments": 500, "point": "dc"}, "moments 500 times 1 inputs is order 500, above "
-                                                                 "the net's order n = 478"),
+    ("demor", {"threshold": 0.1, "moments": 900, "point": "dc"}, "moments 900 times 1 inputs is order 900, above "
+                                                                 "the net's order n = 838"),
     ("svdmor", {"rank": 4, "moments": 1, "point": "sr"}, "settings point 'sr' is not one of this net's points"),
 ])
 def test_mesh6_settings_past_the_net_are_refused(method, settings, message):
