@@ -58,6 +58,9 @@ def run(args):
     corner_name = args.corner or os.environ.get("SIGNOFF_CORNER") or "ss_100C_1v40"
     corner(corner_name)
     jobs = (os.cpu_count() or 1) if args.jobs is None else args.jobs
+    if args.bench == "kit":
+        from .drivers import kit_bench
+        return kit_bench(corner_name, jobs)
     data = load_corner(corner_name)
     kind, quick = args.bench.removesuffix("_quick"), args.bench.endswith("_quick")
     written = read_models(corner_name, kind=kind, cells=data["arcs"])

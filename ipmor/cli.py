@@ -52,7 +52,7 @@ def parser():
     verb.set_defaults(module="comparison")
 
     verb = verbs.add_parser("bench", help="gate the written models on the check set (signoff bench)")
-    verb.add_argument("bench", choices=["bus", "mesh", "bus_quick", "mesh_quick"])
+    verb.add_argument("bench", choices=["bus", "mesh", "bus_quick", "mesh_quick", "kit"])
     verb.add_argument("--corner", default=None, help="default: $SIGNOFF_CORNER, else ss_100C_1v40")
     verb.add_argument("-j", "--jobs", type=int, default=None)
     verb.set_defaults(module="bench")
