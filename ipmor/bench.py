@@ -4,13 +4,14 @@ from dataclasses import dataclass, replace
 
 from . import IpmorError
 from .corners import corner
-from .liberty import load_corner
+from .liberty import DRIVERS, load_corner
 from .playback import Session, run_sessions
 from .measure import FIGURES, compare, summary
 from .models import read_models
 from .reduce.methods import build_model, check_order
 from .sessions import (load_definition, load_net, model_sessions, net_environment, ports_of, recorded_step,
                        reference_session, stimulus_sets)
+from .stimuli import quarter
 
 CELL = "sky130_fd_sc_hd__buf_8"
 
@@ -20,10 +21,14 @@ class Plan:
     net: str
     label: str
     model: object
-    reference: Session
-    played: Session
+    references: dict
+    played: dict
     full: Session
     timed: Session = None
+
+
+def short(cell):
+    return cell.removeprefix("sky130_fd_sc_hd__")
 
 
 def rebuild(path, record, matrices):
@@ -68,6 +73,8 @@ def run(args):
         raise IpmorError(f"no written {kind} model at {corner_name}")
     figures = FIGURES[kind]
 
+    # buf_8 plays the whole set and every other driver cell a fixed quarter of it; the quick benches stay on buf_8
+    cells = [CELL] if quick else [CELL] + [cell for cell in DRIVERS if cell != CELL]
     plans = []
     sessions = []
     references = {}
@@ -77,76 +84,93 @@ def run(args):
         net = record["net"]
         definition = load_definition(net)
         wires = ports_of(definition)
-        env = net_environment(data, CELL, definition, recorded_step(data, net),
-                              os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
-        sets = stimulus_sets(definition, data, CELL)
-        stimuli = sets["quick" if quick else "check"]
         spef, network, matrices = load_net(net, corner_name)
         model, moved = rebuild(path, record, matrices)
         drift += moved
         label = record["method"]
-
-        # the check set plays as the quick set and the rest, so the quick bench finds its sessions in the cache
-        names = {stimulus.name for stimulus in sets["quick"]}
-        rest = [stimulus for stimulus in stimuli if stimulus.name not in names]
-        parts = [part for part in (sets["quick"], rest) if part]
-        played = [model_sessions(f"part{number}-{net}", [(label, model)], matrices.ports, wires, part, env,
-                                 kind=kind)[0] for number, part in enumerate(parts)]
-        if net not in references:
-            references[net] = [reference_session(f"part{number}-{net}", definition, spef, wires, part, env)
-                               for number, part in enumerate(parts)]
-            sessions += references[net]
-            if not quick:
+        played = {}
+        for cell in cells:
+            # signoff hands over the netlist of its bench's one cell; the others are the kit's own netlists
+            netlist = os.environ.get("SIGNOFF_NETLIST") if cell == CELL else None
+            env = net_environment(data, cell, definition, recorded_step(data, net), os.environ.get("SIGNOFF_HEADER"),
+                                  netlist)
+            sets = stimulus_sets(definition, data, cell)
+            if cell == CELL:
+                stimuli = sets["quick" if quick else "check"]
+                # the check set plays as the quick set and the rest, so the quick bench finds its sessions in
+                # the cache
+                names = {stimulus.name for stimulus in sets["quick"]}
+                rest = [stimulus for stimulus in stimuli if stimulus.name not in names]
+                parts = [part for part in (sets["quick"], rest) if part]
+                tag = "part"
+            else:
+                parts = [quarter(sets["check"])]
+                tag = short(cell)
+            played[cell] = [model_sessions(f"{tag}{number}-{net}", [(label, model)], matrices.ports, wires, part,
+                                           env, kind=kind)[0] for number, part in enumerate(parts)]
+            sessions += played[cell]
+            if (net, cell) not in references:
+                references[net, cell] = [reference_session(f"{tag}{number}-{net}", definition, spef, wires, part, env)
+                                         for number, part in enumerate(parts)]
+                sessions += references[net, cell]
+            if cell == CELL and not quick and net not in timing:
                 timing[net] = reference_session(f"network-{net}", definition, spef, wires, stimuli, env, ideal=True)
                 sessions.append(timing[net])
-        plan = Plan(net, f"{net}_{record['method']}", model, references[net], played, timing.get(net))
-        sessions += played
+            if cell == CELL:
+                check, first = stimuli, env
+            print(f"bench {args.bench}: {net} {record['method']} order {model.order} on "
+                  f"{sum(len(part) for part in parts)} stimuli with {cell}", file=sys.stderr)
+        plan = Plan(net, f"{net}_{record['method']}", model, {cell: references[net, cell] for cell in cells}, played,
+                    timing.get(net))
         # the network-time sessions give the speedup, which the quick benches do not print
         if not quick:
-            plan.timed = model_sessions(f"network-{net}", [(label, model)], matrices.ports, wires, stimuli, env,
+            plan.timed = model_sessions(f"network-{net}", [(label, model)], matrices.ports, wires, check, first,
                                         ideal=True, kind=kind)[0]
             sessions.append(plan.timed)
         plans.append(plan)
-        print(f"bench {args.bench}: {net} {record['method']} order {model.order} on {len(stimuli)} stimuli "
-              f"with {CELL}", file=sys.stderr)
         if record["cell"] != CELL:
-            print(f"bench {args.bench}: {path} was chosen with {record['cell']}; the bench plays {CELL}",
-                  file=sys.stderr)
+            print(f"bench {args.bench}: {path} was chosen with {record['cell']}; the bench plays {CELL} on the "
+                  f"whole set", file=sys.stderr)
 
     run_sessions(sessions, jobs, label=f"bench {args.bench}")
     for plan in plans:
-        plan.reference, plan.played = joined(plan.reference), joined(plan.played)
+        plan.references = {cell: joined(parts) for cell, parts in plan.references.items()}
+        plan.played = {cell: joined(parts) for cell, parts in plan.played.items()}
 
     worst = {figure: 0.0 for figure in figures}
     values = {}
     measured = set()
     for plan in plans:
-        errors, missed = compare(plan.reference.results, plan.played.results, plan.reference.environment.vdd)
-        for point in missed:
-            print(f"bench {args.bench}: {plan.label}: failed point {point}", file=sys.stderr)
-        result = summary(errors)
-        for figure in figures:
-            worst[figure] = max(worst[figure], result[figure]["worst"])
-            values[f"{plan.label}_{figure}_err_pct"] = result[figure]["worst"]
-            print(f"bench {args.bench}: {plan.label} {figure} worst {result[figure]['worst']:.3f}% at "
-                  f"{result[figure]['point']}", file=sys.stderr)
+        for cell in cells:
+            reference, played = plan.references[cell], plan.played[cell]
+            errors, missed = compare(reference.results, played.results, reference.environment.vdd)
+            for point in missed:
+                print(f"bench {args.bench}: {plan.label} with {cell}: failed point {point}", file=sys.stderr)
+            result = summary(errors)
+            for figure in figures:
+                worst[figure] = max(worst[figure], result[figure]["worst"])
+                name = plan.label if cell == CELL else f"{plan.label}_{short(cell)}"
+                values[f"{name}_{figure}_err_pct"] = result[figure]["worst"]
+                print(f"bench {args.bench}: {plan.label} with {short(cell)} {figure} worst "
+                      f"{result[figure]['worst']:.3f}% at {result[figure]['point']}", file=sys.stderr)
+        played, reference = plan.played[CELL], plan.references[CELL]
         if not quick:
             if plan.timed.seconds <= 0:
                 raise IpmorError(f"{plan.label}: the model's network time was not measured")
             values[f"{plan.label}_speedup"] = plan.full.seconds / plan.timed.seconds
         values[f"{plan.label}_order"] = plan.model.order
-        values[f"{plan.label}_model_states"] = plan.played.counts["states"]
-        values[f"{plan.label}_model_capacitors"] = plan.played.counts["capacitors"]
-        values[f"{plan.label}_model_resistors"] = plan.played.counts["resistors"]
-        values[f"{plan.label}_model_vccs"] = plan.played.counts["vccs"]
+        values[f"{plan.label}_model_states"] = played.counts["states"]
+        values[f"{plan.label}_model_capacitors"] = played.counts["capacitors"]
+        values[f"{plan.label}_model_resistors"] = played.counts["resistors"]
+        values[f"{plan.label}_model_vccs"] = played.counts["vccs"]
         if plan.net in measured:
             continue
         measured.add(plan.net)
-        values[f"{plan.net}_reference_resistors"] = plan.reference.counts["resistors"]
-        values[f"{plan.net}_reference_capacitors"] = plan.reference.counts["capacitors"]
-        values[f"{plan.net}_points"] = len(plan.reference.results)
+        values[f"{plan.net}_reference_resistors"] = reference.counts["resistors"]
+        values[f"{plan.net}_reference_capacitors"] = reference.counts["capacitors"]
+        values[f"{plan.net}_points"] = sum(len(plan.references[cell].results) for cell in cells)
         if kind == "mesh":
-            droops = [point["droop"] for point in plan.reference.results.values()]
+            droops = [point["droop"] for point in reference.results.values()]
             values[f"{plan.net}_reference_droop_mv"] = 1e3 * max(droops)
 
     for figure in figures:

@@ -66,16 +66,21 @@ def levels(thresholds, vdd, edge):
     }
 
 
-def measure_edge(time, source, driver, receiver, thresholds, vdd, edge):
-    """Stage delay, wire delay and slew at one receiver; None where a threshold is never crossed."""
-    level = levels(thresholds, vdd, edge)
-    start = crossing(time, source, level["input"], edge)
-    pin = crossing(time, driver, level["output"], edge)
-    arrival = crossing(time, receiver, level["input"], edge)
-    first = crossing(time, receiver, level["lower"] if edge == "rise" else level["upper"], edge)
-    last = crossing(time, receiver, level["upper"] if edge == "rise" else level["lower"], edge)
-    pin_first = crossing(time, driver, level["lower"] if edge == "rise" else level["upper"], edge)
-    pin_last = crossing(time, driver, level["upper"] if edge == "rise" else level["lower"], edge)
+def measure_edge(time, source, driver, receiver, thresholds, vdd, edge, output_edge=None):
+    """Stage delay, wire delay and slew at one receiver; None where a threshold is never crossed.
+
+    edge is the driver input's edge and output_edge that of its output and the wire, the opposite one
+    behind an inverting cell."""
+    output_edge = output_edge or edge
+    start = crossing(time, source, levels(thresholds, vdd, edge)["input"], edge)
+    level = levels(thresholds, vdd, output_edge)
+    pin = crossing(time, driver, level["output"], output_edge)
+    arrival = crossing(time, receiver, level["input"], output_edge)
+    rising = output_edge == "rise"
+    first = crossing(time, receiver, level["lower"] if rising else level["upper"], output_edge)
+    last = crossing(time, receiver, level["upper"] if rising else level["lower"], output_edge)
+    pin_first = crossing(time, driver, level["lower"] if rising else level["upper"], output_edge)
+    pin_last = crossing(time, driver, level["upper"] if rising else level["lower"], output_edge)
     result = {"delay": None, "wire": None, "slew": None, "pin_slew": None}
     if start is not None and arrival is not None:
         result["delay"] = arrival - start

@@ -7,7 +7,9 @@ from .reduce.methods import check_settings
 
 MODELS = ROOT / "models"
 KEYS = ("net", "corner", "method", "cell", "order", "states", "settings", "selection")
-TABLES = ("check", "passivity")
+TABLES = ("check", "passivity", "cells")
+# files of the corner that are not models of a net
+CORNER_FILES = ("kit.toml", "drivers.toml")
 PASSIVITY = ("asymmetry", "damping_min", "passivity_min", "passivity_hz")
 
 
@@ -28,6 +30,9 @@ def write_model(path, net, corner_name, model, cell, selection, run):
         lines += ["", "[check]", f"points = {selection['check_points']}"]
         for figure, value in selection["check"].items():
             lines.append(f"{figure}_err_pct = {value:.4f}")
+    for cell, found in selection.get("cells", {}).items():
+        lines += ["", f"[cells.{cell}]", f"points = {found['points']}"]
+        lines += [f"{figure}_err_pct = {value:.4f}" for figure, value in found.items() if figure != "points"]
     if "passivity" in selection:
         lines += ["", "[passivity]"] + [f"{key} = {value:.6g}" for key, value in selection["passivity"].items()]
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -57,6 +62,12 @@ def check_keys(path, data, kind):
         unknown = sorted(set(data[table]) - known)
         if unknown:
             raise IpmorError(f"{path}: [{table}] has unknown key {unknown[0]!r}")
+    for cell, found in data.get("cells", {}).items():
+        if not isinstance(found, dict):
+            raise IpmorError(f"{path}: cells.{cell} must be a table")
+        unknown = sorted(set(found) - figures)
+        if unknown:
+            raise IpmorError(f"{path}: [cells.{cell}] has unknown key {unknown[0]!r}")
 
 
 def read_model(path, corner_name, cells=None):
@@ -83,6 +94,10 @@ def read_model(path, corner_name, cells=None):
     if cells is not None and data["cell"] not in cells:
         raise IpmorError(f"{path}: cell {data['cell']!r} is not a driver cell of {corner_file(corner_name)} "
                          f"({', '.join(sorted(cells))})")
+    if cells is not None:
+        strange = sorted(set(data.get("cells", {})) - set(cells))
+        if strange:
+            raise IpmorError(f"{path}: cells.{strange[0]} is not a driver cell of {corner_file(corner_name)}")
     check_settings(data["method"], data["settings"], path)
     return data
 
@@ -92,7 +107,7 @@ def read_models(corner_name, kind="bus", cells=None):
     folder = MODELS / corner_name
     if not folder.is_dir():
         raise IpmorError(f"{folder}: no written models")
-    stray = sorted(path for path in folder.glob("*.toml"))
+    stray = sorted(path for path in folder.glob("*.toml") if path.name not in CORNER_FILES)
     if stray:
         raise IpmorError(f"{stray[0]}: a model file belongs in {folder}/NET/METHOD.toml")
     models = []

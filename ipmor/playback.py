@@ -58,6 +58,8 @@ class Environment:
     receiver_caps: dict
     sense: str = "positive_unate"
     driver_pins: tuple = ()
+    # (input slew, maximum step) pairs of the corner, fastest first; empty plays every stimulus at step
+    steps: tuple = ()
 
 
 @dataclass
@@ -158,11 +160,23 @@ def driver_line(name, environment, input_node, output_node, supply_node):
     return f"X{name} {' '.join(nodes[pin] for pin in environment.driver_pins)} {environment.cell}"
 
 
+def stimulus_step(environment, slew):
+    """Maximum time step of a stimulus: that of its slew where the corner records it, the smaller step of the
+    two recorded slews around it, and the environment's own step outside the recorded slews."""
+    for point, step in environment.steps:
+        if abs(point - slew) <= 1e-6 * slew:
+            return step
+    for (low, below), (high, above) in zip(environment.steps, environment.steps[1:]):
+        if low < slew < high:
+            return min(below, above)
+    return environment.step
+
+
 def control_runs(session, parameters, saved, write):
     """The .control lines of a session: one transient and raw file per stimulus."""
-    step = _number(session.environment.step)
     runs = []
     for stimulus in session.stimuli:
+        step = _number(stimulus_step(session.environment, stimulus.slew))
         for key, value in parameters(stimulus).items():
             runs.append(f"alterparam {key}={_number(value)}")
         runs.append("reset")
@@ -304,9 +318,10 @@ def _measure_stimulus(path, stimulus, wires, environment, stop):
         wire = wires[k]
         edge = stimulus.edges[k]
         source = waves[f"in{k}"]
+        output_edge = edge if environment.sense == "positive_unate" else OPPOSITE[edge]
         for receiver in wire.receivers:
             values = measure.measure_edge(time, source, waves[wire.driver], waves[receiver],
-                                          environment.thresholds, environment.vdd, edge)
+                                          environment.thresholds, environment.vdd, edge, output_edge)
             start = measure.crossing(time, source, environment.thresholds[f"input_{edge}"] * environment.vdd, edge)
             values["window"] = None if start is None else stop - start
             points[f"{stimulus.name}/{receiver}"] = values

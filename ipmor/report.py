@@ -144,7 +144,14 @@ def study_report(path, args, outcome, full_seconds, matrices, run, definition, r
         check = ", ".join(f"{outcome.check[figure]:.2f}% ({figure})" for figure in figures)
         lines.append(f"The lowest passive order that meets the bound is {chosen['order']} "
                      f"({settings_text(chosen, names)}). Its worst selection-set errors are {worst}. Played once "
-                     f"on the {outcome.check_points} points of the check set, its worst errors are {check}.")
+                     f"on the check set with each driver cell, {outcome.check_points} points in all, its worst "
+                     f"errors are {check}.")
+        lines += ["", f"| driver cell | points | {' | '.join(f'{figure} worst %' for figure in figures)} |",
+                  "|" + "---|" * (2 + len(figures))]
+        for driver, found in outcome.cells.items():
+            lines.append(f"| {driver} | {found['points']} | "
+                         f"{' | '.join(f'{found[figure]:.2f}' for figure in figures)} |")
+        lines.append("")
         if outcome.written:
             lines.append(f"It is written to `{target.relative_to(target.parents[3])}`.")
         else:

@@ -10,15 +10,6 @@ from .reference import netlist
 from .spef import read_spef
 from .stimuli import bus_quick, bus_sets, driver_arc, mesh_quick, mesh_sets, timed
 
-# side inputs that make the output of each driver cell follow its first input (Boolean difference of
-# its Liberty function); mux2i_1 is played with A1 at both levels and the slower kept
-SIDE_INPUTS = {
-    "sky130_fd_sc_hd__buf_8": {},
-    "sky130_fd_sc_hd__clkinv_4": {},
-    "sky130_fd_sc_hd__nand3_1": {"B": 1, "C": 1},
-    "sky130_fd_sc_hd__a21oi_2": {"A2": 1, "B1": 0},
-    "sky130_fd_sc_hd__o21ai_4": {"A2": 0, "B1": 1},
-}
 GROUND_PINS = ("VGND", "VNB")
 SUPPLY_PINS = ("VPWR", "VPB")
 
@@ -80,18 +71,21 @@ def stimulus_sets(definition, data, cell):
     return sets
 
 
-def net_environment(data, cell, definition, step, header=None, cells=None):
+def net_environment(data, cell, definition, step, header=None, cells=None, steps=None):
     """The environment of a net: receiver pins on a bus, the tap load on a mesh."""
     if definition.kind == "mesh":
         load = definition.tap_load
-        env = environment(data, cell, None, step, header, cells, {"rise": load, "fall": load})
+        env = environment(data, cell, None, step, header, cells, {"rise": load, "fall": load}, steps)
     else:
-        env = environment(data, cell, receiver_of(definition), step, header, cells)
+        env = environment(data, cell, receiver_of(definition), step, header, cells, steps=steps)
     return env
 
 
-def environment(data, cell, receiver, step, header=None, cells=None, loads=None):
-    """Models, cells, thresholds and step of a corner; signoff's header and cells where it gives them."""
+def environment(data, cell, receiver, step, header=None, cells=None, loads=None, steps=None):
+    """Models, cells, thresholds and steps of a corner; signoff's header and cells where it gives them.
+
+    steps, where given, replaces the corner's steps per input slew, as the step test does with () to play
+    every stimulus at step."""
     if cell not in data["arcs"]:
         raise IpmorError(f"{corner_file(data['corner'])}: no arcs of cell {cell} (drivers: {', '.join(data['arcs'])})")
     folder = BUILD / "decks" / data["corner"]
@@ -102,8 +96,9 @@ def environment(data, cell, receiver, step, header=None, cells=None, loads=None)
     if header is None:
         header = folder / "header.spice"
         write_header(data["corner"], header)
+    # one file a cell, so that environments of several cells in one process never share it
     if cells is None:
-        cells = folder / "cells.spice"
+        cells = folder / f"cells-{cell}.spice"
         cell_netlist([cell], cells)
     if loads is None:
         receiver_cell, receiver_pin = receiver
@@ -112,12 +107,24 @@ def environment(data, cell, receiver, step, header=None, cells=None, loads=None)
         except KeyError:
             raise IpmorError(f"corner {data['corner']} has no capacitance of {receiver_cell} pin {receiver_pin}") from None
         loads = {"rise": pin["rise_capacitance"], "fall": pin["fall_capacitance"]}
-    senses = {arc["timing_sense"] for arc in data["arcs"][cell]}
-    if len(senses) != 1 or not senses <= {"positive_unate", "negative_unate"}:
-        raise IpmorError(f"{cell}: timing sense {', '.join(sorted(senses))} is not one unate sense")
-    return Environment(header=Path(header), cells=Path(cells), cell=cell, vdd=data["vdd"], step=step,
-                       thresholds=thresholds(data), receiver_caps=loads, sense=senses.pop(),
+    sense = driver_arc(data, cell)["timing_sense"]
+    if sense not in ("positive_unate", "negative_unate"):
+        raise IpmorError(f"{cell}: timing sense {sense} of its switching input is not a unate sense")
+    if steps is None:
+        steps = recorded_steps(data)
+    return Environment(header=Path(header), cells=Path(cells), cell=cell, vdd=data["vdd"], step=step, steps=steps,
+                       thresholds=thresholds(data), receiver_caps=loads, sense=sense,
                        driver_pins=driver_pins(data, cell, Path(cells)))
+
+
+def cell_state(data, cell):
+    """Switching input, output and side-input levels of a driver cell, as the corner file records them."""
+    states = data.get("states")
+    if states is None:
+        raise IpmorError(f"{corner_file(data['corner'])}: no cell states; run ipmor corner {data['corner']}")
+    if cell not in states:
+        raise IpmorError(f"{corner_file(data['corner'])}: no state of cell {cell} (cells: {', '.join(sorted(states))})")
+    return states[cell]
 
 
 def driver_pins(data, cell, cells):
@@ -125,13 +132,12 @@ def driver_pins(data, cell, cells):
     facts = data["cells"].get(cell)
     if facts is None:
         raise IpmorError(f"{corner_file(data['corner'])}: no function of cell {cell}")
-    if cell not in SIDE_INPUTS:
-        raise IpmorError(f"cell {cell} has no side-input levels (known: {', '.join(SIDE_INPUTS)})")
-    side = SIDE_INPUTS[cell]
+    state = cell_state(data, cell)
+    side = state["side"]
     switching, others = facts["inputs"][0], facts["inputs"][1:]
-    if set(side) != set(others):
-        raise IpmorError(f"cell {cell}: side inputs {', '.join(sorted(side))} are not its inputs "
-                         f"{', '.join(others) or 'beside ' + switching}")
+    if state["input"] != switching or set(side) != set(others):
+        raise IpmorError(f"{corner_file(data['corner'])}: the state of {cell} switches {state['input']} with side "
+                         f"inputs {', '.join(sorted(side)) or 'none'}, not {switching} with {', '.join(others) or 'none'}")
     connections = []
     for pin in subckt_pins(cells, cell):
         if pin == switching:
@@ -161,6 +167,17 @@ def recorded_step(data, net):
         raise IpmorError(f"{path}: the time step was chosen on {', '.join(data['step_nets'])}, not on {net}; "
                          f"run ipmor corner {data['corner']} with --net {net} beside them")
     return data["max_step_s"]
+
+
+def recorded_steps(data):
+    """The corner's maximum step per input slew, as (slew, step) pairs from the fastest slew."""
+    if "steps" not in data:
+        raise IpmorError(f"{corner_file(data['corner'])}: no steps per input slew; run ipmor corner {data['corner']}")
+    pairs = tuple((float(slew), float(step)) for slew, step in data["steps"])
+    if not pairs or any(step <= 0 for _, step in pairs) or list(pairs) != sorted(pairs):
+        raise IpmorError(f"{corner_file(data['corner'])}: steps {data['steps']} are not positive steps in "
+                         f"order of slew")
+    return pairs
 
 
 def receiver_of(definition):

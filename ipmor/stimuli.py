@@ -195,6 +195,17 @@ def mesh_quick(check):
     return _slowest(list(check), "stimuli of the mesh check set")
 
 
+def quarter(check):
+    """A fixed quarter of a check set, the stimulus at place j of each run of four with j stepping on each run.
+
+    Taken down the diagonal, it holds both edges and both slews of every mesh pattern, and on a bus every
+    kind and the slowest mixed patterns."""
+    chosen = [stimulus for place, stimulus in enumerate(check) if place % 4 == (place // 4) % 4]
+    if not chosen:
+        raise IpmorError("the check set is empty, so it has no quarter")
+    return chosen
+
+
 def _slowest(stimuli, what):
     """The QUICK slowest stimuli in the order of the check set, so that a bench can play them as one session
     whose deck the quick bench finds in the cache."""
@@ -225,11 +236,24 @@ def _next_point(axis, value, what):
     raise IpmorError(f"{what} {value:.4g} is beyond the last table point {axis[-1]:.4g}")
 
 
+def _beyond(table, row, load):
+    """A table value at a load past the last index_2 point, straight on from the last interval."""
+    loads, values = table["index_2"], table["values"][row]
+    slope = (values[-1] - values[-2]) / (loads[-1] - loads[-2])
+    return values[-1] + slope * (load - loads[-1])
+
+
 def edge_time(arc, edge, slew, load):
-    """Cell delay plus output transition of one output edge, at the next table points up in slew and load."""
+    """Cell delay plus output transition of one output edge, at the next table points up in slew and load.
+
+    A load past the table, such as a whole bus wire behind a small cell, takes the last interval on in a
+    straight line, which delay and transition follow closely at large loads."""
     total = 0.0
     for table in (arc[f"cell_{edge}"], arc[f"{edge}_transition"]):
         row = _next_point(table["index_1"], slew, "input slew")
+        if load > table["index_2"][-1]:
+            total += _beyond(table, row, load)
+            continue
         column = _next_point(table["index_2"], load, "load")
         total += table["values"][row][column]
     return total

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import IpmorError
 from .corners import BUILD, ROOT, corner
-from .liberty import load_corner
+from .liberty import DRIVERS, load_corner
 from .measure import FIGURES, compare, error_pct, passes, summary
 from .models import model_path, write_model
 from .playback import run_sessions
@@ -36,6 +36,7 @@ class Outcome:
     written: bool = False
     reasons: list = field(default_factory=list)
     meeting: dict = None
+    cells: dict = field(default_factory=dict)
 
 
 def git_revision(root=ROOT):
@@ -155,17 +156,31 @@ def sweep(net, corner_name, method, cell, jobs, selection=None, batch=None):
     if outcome.model is None:
         return outcome, matrices, reference, timing
 
-    # the check set gates the chosen model once and chooses nothing
-    check = sets["check"]
-    sessions = [reference_session("check", definition, spef, wires, check, env)]
-    sessions += model_sessions("check", [("chosen", outcome.model)], matrices.ports, wires, check, env, kind=kind)
-    done = {session.name: session for session in run_sessions(sessions, jobs, label="study check")}
-    errors, missed = compare(done["check-reference"].results, done["check-chosen"].results, env.vdd)
-    result = summary(errors)
-    outcome.check = {figure: result[figure]["worst"] for figure in figures}
-    outcome.check_points = len(done["check-reference"].results)
-    outcome.reasons = [f"{figure} {result[figure]['worst']:.2f}% at {result[figure]['point']}"
-                       for figure in figures if not passes(result[figure]["worst"])] + [f"failed {point}" for point in missed]
+    # the check set gates the chosen model once with every driver cell and chooses nothing
+    sessions, plays = [], []
+    for driver in [cell] + [other for other in DRIVERS if other != cell]:
+        driven = net_environment(data, driver, definition, recorded_step(data, net))
+        check = stimulus_sets(definition, data, driver)["check"]
+        name = f"check-{driver.removeprefix('sky130_fd_sc_hd__')}"
+        pair = [reference_session(name, definition, spef, wires, check, driven),
+                *model_sessions(name, [("chosen", outcome.model)], matrices.ports, wires, check, driven, kind=kind)]
+        plays.append((driver, *pair))
+        sessions += pair
+    run_sessions(sessions, jobs, label="study check")
+    outcome.check = {figure: 0.0 for figure in figures}
+    for driver, checked, chosen in plays:
+        errors, missed = compare(checked.results, chosen.results, env.vdd)
+        result = summary(errors)
+        outcome.cells[driver] = {"points": len(checked.results),
+                                 **{figure: result[figure]["worst"] for figure in figures}}
+        for figure in figures:
+            outcome.check[figure] = max(outcome.check[figure], result[figure]["worst"])
+        outcome.check_points += len(checked.results)
+        outcome.reasons += [f"{figure} {result[figure]['worst']:.2f}% at {result[figure]['point']} with {driver}"
+                            for figure in figures if not passes(result[figure]["worst"])]
+        outcome.reasons += [f"failed {point} with {driver}" for point in missed]
+        shown = ", ".join(f"{figure} {result[figure]['worst']:.2f}%" for figure in figures)
+        print(f"study {net}: check set with {driver}: {shown}", file=sys.stderr)
     return outcome, matrices, reference, timing
 
 
@@ -247,6 +262,7 @@ def settle(outcome, net, corner_name, method, cell, kind, run_facts, pending=PEN
     else:
         selection = {"worst": {figure: outcome.row[f"{figure}_worst"] for figure in figures},
                      "points": outcome.row["points"], "check": outcome.check, "check_points": outcome.check_points}
+        selection["cells"] = outcome.cells
         selection["passivity"] = {key: outcome.row[key] for key in ("asymmetry", "damping_min", "passivity_min",
                                                                       "passivity_hz")}
         write_model(target, net, corner_name, outcome.model, cell, selection, run_facts)

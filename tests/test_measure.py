@@ -71,6 +71,20 @@ def test_rc_ramp_against_closed_form(rc_raw):
 
 
 @pytest.mark.flow
+def test_an_inverting_driver_is_measured_on_the_opposite_output_edge(rc_raw):
+    # the rising and the falling ramp start together, so a rising input into a falling wire has the
+    # delay and slew of either pair alone
+    time, waves = measure.read_raw(rc_raw, ["in", "inb", "outb"])
+    delay = when(0.5) - (START + RAMP / 2)
+    result = measure.measure_edge(time, waves["in"], waves["inb"], waves["outb"], THRESHOLDS, VDD, "rise", "fall")
+    assert result["delay"] == pytest.approx(delay, rel=2e-3)
+    assert result["wire"] == pytest.approx(delay, rel=2e-3)
+    assert result["slew"] == pytest.approx(when(0.8) - when(0.2), rel=2e-3)
+    swapped = measure.measure_edge(time, waves["in"], waves["inb"], waves["outb"], THRESHOLDS, VDD, "rise", "rise")
+    assert swapped["delay"] is None and swapped["slew"] is None
+
+
+@pytest.mark.flow
 def test_swapped_edge_finds_nothing(rc_raw):
     time, waves = measure.read_raw(rc_raw, ["in", "out"])
     result = measure.measure_edge(time, waves["in"], waves["in"], waves["out"], THRESHOLDS, VDD, "fall")

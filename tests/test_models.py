@@ -5,7 +5,7 @@ import pytest
 from conftest import ROOT, need_tool
 from ipmor import measure
 from ipmor.corners import spef_path
-from ipmor.liberty import load_corner
+from ipmor.liberty import DRIVERS, load_corner
 from ipmor.measure import FIGURES
 from ipmor.models import read_models
 from ipmor.reduce.methods import build_model
@@ -69,6 +69,19 @@ def test_written_model_met_the_bound_on_the_selection_set(path, record):
     for figure in FIGURES[load_definition(record["net"]).kind]:
         assert measure.passes(record["selection"][f"{figure}_err_pct"])
     assert record["selection"]["points"] > 0
+
+
+def test_every_written_model_gives_its_check_errors_with_each_driver_cell():
+    for path, record in written():
+        figures = FIGURES[load_definition(record["net"]).kind]
+        assert sorted(record["cells"]) == sorted(DRIVERS), path
+        for cell, found in record["cells"].items():
+            assert found["points"] > 0, (path, cell)
+            for figure in figures:
+                assert measure.passes(found[f"{figure}_err_pct"]), (path, cell, figure)
+        for figure in figures:
+            assert record["check"][f"{figure}_err_pct"] == max(found[f"{figure}_err_pct"]
+                                                                for found in record["cells"].values())
 
 
 @pytest.mark.flow

@@ -94,6 +94,9 @@ points = 112
     ("order = 24", "order = 0", "order must be a positive whole number"),
     ('net = "bus4"', 'net = "mesh6"', "not those of its path"),
     ("[settings]", "[settings", "not a readable model file"),
+    ("points = 112\n", "points = 112\n\n[cells.sky130_fd_sc_hd__nand3_1]\npoints = 48\ndroop_err_pct = 1.0\n",
+     r"\[cells.sky130_fd_sc_hd__nand3_1\] has unknown key 'droop_err_pct'"),
+    ("points = 112\n", "points = 112\ncells = 3\n", "cells.* must be a table|unknown key"),
 ])
 def test_model_file_refused(tmp_path, old, new, message):
     path = write_record(tmp_path, RECORD.replace(old, new))
@@ -102,9 +105,20 @@ def test_model_file_refused(tmp_path, old, new, message):
     assert str(path) in str(caught.value)
 
 
+def test_a_cell_of_another_corner_is_refused_in_the_cells_table(tmp_path):
+    text = RECORD + "\n[cells.sky130_fd_sc_hd__nokit_1]\npoints = 48\ndelay_err_pct = 1.0\n"
+    path = write_record(tmp_path, text)
+    assert models.read_model(path, CORNER)["cells"]["sky130_fd_sc_hd__nokit_1"]["points"] == 48
+    with pytest.raises(IpmorError, match="cells.sky130_fd_sc_hd__nokit_1 is not a driver cell"):
+        models.read_model(path, CORNER, cells=["sky130_fd_sc_hd__buf_8"])
+
+
 def test_a_model_file_outside_its_net_folder_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(models, "MODELS", tmp_path)
     write_record(tmp_path, RECORD)
+    assert [record["order"] for _, record in models.read_models(CORNER)] == [24]
+    # the kit and driver files of the corner sit beside the net folders
+    (tmp_path / "ss_100C_1v40" / "kit.toml").write_text("cells = []\n")
     assert [record["order"] for _, record in models.read_models(CORNER)] == [24]
     (tmp_path / "ss_100C_1v40" / "bus4.toml").write_text(RECORD)
     with pytest.raises(IpmorError, match="belongs in"):

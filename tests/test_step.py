@@ -1,6 +1,8 @@
 import pytest
 
 from ipmor import IpmorError
+from ipmor.playback import Environment, stimulus_step
+from ipmor.sessions import recorded_steps
 from ipmor.step import TOLERANCE_PCT, largest_move
 
 
@@ -37,3 +39,37 @@ def test_missing_crossing_fails():
         largest_move({"a": point(None, 1e-9)}, {"a": point(1e-9, 1e-9)})
     with pytest.raises(IpmorError):
         largest_move({}, {"a": point(1e-9, 1e-9)})
+
+
+# steps per input slew
+
+def stepped(steps, step=0.5e-12):
+    return Environment(header=None, cells=None, cell="none", vdd=1.4, step=step, thresholds={}, receiver_caps={},
+                       steps=steps)
+
+
+def test_a_slew_between_points_takes_the_smaller_step_of_the_two():
+    environment = stepped(((10e-12, 1e-12), (100e-12, 4e-12), (1e-9, 16e-12), (10e-9, 8e-12)))
+    assert stimulus_step(environment, 10e-12) == 1e-12
+    assert stimulus_step(environment, 100e-12) == 4e-12
+    # the smaller step below and above
+    assert stimulus_step(environment, 31.6e-12) == 1e-12
+    assert stimulus_step(environment, 316e-12) == 4e-12
+    assert stimulus_step(environment, 3.16e-9) == 8e-12
+    # last interval and its end
+    assert stimulus_step(environment, 5.62e-9) == 8e-12
+    assert stimulus_step(environment, 10e-9) == 8e-12
+    # outside the recorded slews, the environment's own step
+    assert stimulus_step(environment, 5e-12) == 0.5e-12
+    assert stimulus_step(environment, 20e-9) == 0.5e-12
+    assert stimulus_step(stepped(()), 5.62e-9) == 0.5e-12
+
+
+def test_recorded_steps_are_refused_out_of_order_or_not_positive():
+    data = {"corner": "ss_100C_1v40", "steps": [[10e-12, 1e-12], [100e-12, 4e-12]]}
+    assert recorded_steps(data) == ((10e-12, 1e-12), (100e-12, 4e-12))
+    for steps in ([[100e-12, 4e-12], [10e-12, 1e-12]], [[10e-12, 0.0]], []):
+        with pytest.raises(IpmorError, match="not positive steps in order of slew"):
+            recorded_steps(dict(data, steps=steps))
+    with pytest.raises(IpmorError, match="no steps per input slew"):
+        recorded_steps({"corner": "ss_100C_1v40"})

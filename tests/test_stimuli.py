@@ -8,7 +8,7 @@ from conftest import CASES, FIXTURES
 from ipmor import IpmorError, layout, sessions
 from ipmor.playback import START, Environment, Session, Wire, deck, input_crossing
 from ipmor.stimuli import (FOUR_WIRES, MARGIN, QUICK, SIX_WIRES, Stimulus, bus_quick, bus_sets, check_pairs,
-                           covering_rows, edge_time, mesh_quick, mesh_sets, timed)
+                           covering_rows, edge_time, mesh_quick, mesh_sets, quarter, timed)
 
 INDEX = [0.01e-9, 0.0316228e-9, 0.1e-9, 0.316228e-9, 1e-9, 3.16228e-9, 10e-9]
 MIDPOINTS = [sqrt(first * second) for first, second in zip(INDEX, INDEX[1:])]
@@ -155,6 +155,23 @@ def test_the_quick_set_is_sixteen_of_the_check_set_and_always_the_same():
     assert mesh_quick(mesh) == mesh_quick(mesh_sets(16, INDEX)["check"])
 
 
+def test_the_quarter_takes_every_kind_both_edges_and_the_slowest_slews():
+    check = bus_sets(4, INDEX)["check"]
+    chosen = quarter(check)
+    assert [check.index(stimulus) for stimulus in chosen] == [0, 5, 10, 15, 16, 21, 26, 31, 32, 37]
+    assert {kind for stimulus in chosen for kind in ("quiet", "same", "opposite", "mixed")
+            if f"_{kind}" in stimulus.name} == {"quiet", "same", "opposite", "mixed"}
+    assert max(stimulus.slew for stimulus in chosen) == max(stimulus.slew for stimulus in check)
+
+    mesh = mesh_sets(16, INDEX)["check"]
+    names = [stimulus.name for stimulus in quarter(mesh)]
+    assert len(names) == 4 and {name.split("_")[2] for name in names} == {"rise", "fall"}
+    assert len({name.split("_")[1] for name in names}) == 4
+    assert max(stimulus.slew for stimulus in quarter(mesh)) == max(stimulus.slew for stimulus in mesh)
+    with pytest.raises(IpmorError, match="empty"):
+        quarter([])
+
+
 # windows
 
 def test_an_edge_takes_the_next_table_points_up():
@@ -164,8 +181,12 @@ def test_an_edge_takes_the_next_table_points_up():
     assert edge_time(ARC, "rise", 1e-9, 232.079e-15) == pytest.approx(5e-10 + 4e-9 + 10e-10 + 4e-9)
     with pytest.raises(IpmorError, match="input slew 1.2e-08 is beyond the last table point 1e-08"):
         edge_time(ARC, "rise", 12e-9, 1e-15)
-    with pytest.raises(IpmorError, match="load 6e-12 is beyond"):
-        edge_time(ARC, "rise", 1e-9, 6e-12)
+
+
+def test_a_load_past_the_table_goes_on_from_the_last_interval():
+    # 1 pF past the last column on a slope of 1 ns per 3.92278 pF: 0.25492 ns more in each table
+    assert edge_time(ARC, "rise", 1e-9, 6e-12) == pytest.approx(6.5e-9 + 0.25492e-9 + 7e-9 + 0.25492e-9, rel=1e-5)
+    assert edge_time(ARC, "fall", 1e-9, 6e-12) > edge_time(ARC, "fall", 1e-9, 5e-12)
 
 
 def test_the_window_holds_the_slowest_edge_of_each_stimulus():
@@ -179,8 +200,8 @@ def test_the_window_holds_the_slowest_edge_of_each_stimulus():
     # an inverting cell turns a rising input into a falling output
     inverted = timed(stimuli[1:], "cellx", dict(ARC, timing_sense="negative_unate"), loads)
     assert inverted[0].need == pytest.approx(edge_time(ARC, "rise", 1e-9, 2e-15) + MARGIN)
-    with pytest.raises(IpmorError, match="stimulus both behind cellx: load 6e-12 is beyond"):
-        timed(stimuli, "cellx", ARC, [6e-12, 1e-15])
+    with pytest.raises(IpmorError, match="stimulus both behind cellx: input slew 1.2e-08 is beyond"):
+        timed([Stimulus("both", ("rise", "fall"), 12e-9)], "cellx", ARC, loads)
 
 
 def small_session(tmp_path, stimuli, ideal=False):
