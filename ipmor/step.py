@@ -35,36 +35,52 @@ def largest_move(coarse, fine):
     return worst
 
 
-def choose_step(data, nets, jobs):
-    """Largest step of the ladder at which halving moves no reference delay of any net by more than 0.05%."""
+def choose_steps(data, nets, jobs):
+    """Per input slew of the selection sets, the largest step of the ladder at which halving moves no reference
+    delay of any net at that slew by more than 0.05%.
+
+    A slow edge settles at a coarser step than a 10 ps edge does, and the slow edges take the longest windows,
+    so each slew keeps its own step. A slew leaves the ladder once its step is chosen."""
     plans = []
     for net in nets:
         definition = load_definition(net)
         stimuli = stimulus_sets(definition, data, CELL)["selection"]
         plans.append((net, definition, ports_of(definition), stimuli, spef_path(net, data["corner"])))
+    slews = sorted({stimulus.slew for *_, stimuli, _ in plans for stimulus in stimuli})
+    chosen = {}
     results = {}
     for start in range(0, len(LADDER) - 1, 2):
-        steps = [step for step in LADDER[start:start + 3] if step not in results]
+        open_slews = [slew for slew in slews if slew not in chosen]
         runs = []
-        for step in steps:
+        for step in LADDER[start:start + 3]:
             for net, definition, wires, stimuli, spef in plans:
-                env = net_environment(data, CELL, definition, step)
+                played = [stimulus for stimulus in stimuli if stimulus.slew in open_slews
+                          and (step, stimulus.slew) not in results]
+                if not played:
+                    continue
+                env = net_environment(data, CELL, definition, step, steps=())
                 runs.append((net, step, reference_session(f"step-{net}-{step * 1e12:g}ps", definition, spef, wires,
-                                                          stimuli, env)))
-        run_sessions([session for _, _, session in runs], jobs, label="corner step")
+                                                          played, env)))
+        run_sessions([session for *_, session in runs], jobs, label="corner step")
         for net, step, session in runs:
-            for point, values in session.results.items():
-                results.setdefault(step, {})[f"{net}:{point}"] = values
-        for coarse, fine in zip(LADDER[start:start + 2], LADDER[start + 1:start + 3]):
-            if coarse not in results or fine not in results:
-                continue
-            move, point = largest_move(results[coarse], results[fine])
-            print(f"corner {data['corner']}: step {coarse * 1e12:g} ps against {fine * 1e12:g} ps moves "
-                  f"{point} by {move:.4f}%", file=sys.stderr, flush=True)
-            if move <= TOLERANCE_PCT:
-                return coarse
+            for stimulus in session.stimuli:
+                found = results.setdefault((step, stimulus.slew), {})
+                found.update({f"{net}:{point}": values for point, values in session.results.items()
+                              if point.split("/")[0] == stimulus.name})
+        for slew in open_slews:
+            for coarse, fine in zip(LADDER[start:start + 2], LADDER[start + 1:start + 3]):
+                if slew in chosen or (coarse, slew) not in results or (fine, slew) not in results:
+                    continue
+                move, point = largest_move(results[coarse, slew], results[fine, slew])
+                print(f"corner {data['corner']}: at {slew * 1e12:.0f} ps, step {coarse * 1e12:g} ps against "
+                      f"{fine * 1e12:g} ps moves {point} by {move:.4f}%", file=sys.stderr, flush=True)
+                if move <= TOLERANCE_PCT:
+                    chosen[slew] = coarse
+        if len(chosen) == len(slews):
+            return [[slew, chosen[slew]] for slew in slews]
+    missing = ", ".join(f"{slew * 1e12:.0f} ps" for slew in slews if slew not in chosen)
     raise IpmorError(f"no step down to {LADDER[-1] * 1e12:g} ps keeps the reference delays of {', '.join(nets)} "
-                     f"within {TOLERANCE_PCT}% when halved")
+                     f"within {TOLERANCE_PCT}% when halved at input slews {missing}")
 
 
 def run(args):
@@ -78,11 +94,16 @@ def run(args):
     print(f"corner {name}: read {len(DRIVERS)} driver cells and {len(RECEIVERS)} receiver pins "
           f"in {time.perf_counter() - start:.1f} s, peak memory {peak:.0f} MB", flush=True)
 
+    # the play-back of the step ladder drives its cells in these states
+    print(f"corner {name}: side inputs of {len(data['states'])} driver cells set by their functions", flush=True)
+
     nets = sorted(set(args.net))
-    data["max_step_s"] = choose_step(data, nets, args.jobs)
+    data["steps"] = choose_steps(data, nets, args.jobs)
+    # the step of the fastest slew, for stimuli that have no input slew
+    data["max_step_s"] = min(step for _, step in data["steps"])
     data["step_nets"] = nets
-    print(f"corner {name}: maximum time step {data['max_step_s'] * 1e12:g} ps, chosen on {', '.join(nets)}",
-          flush=True)
+    chosen = ", ".join(f"{step * 1e12:g} ps at {slew * 1e12:.0f} ps" for slew, step in data["steps"])
+    print(f"corner {name}: maximum time step {chosen}, chosen on {', '.join(nets)}", flush=True)
 
     target = corner_file(name)
     write_corner(data, target)
