@@ -51,6 +51,11 @@ def parser():
     verb.add_argument("-j", "--jobs", type=int, default=default_jobs())
     verb.set_defaults(module="comparison")
 
+    verb = verbs.add_parser("kit", help="simulate the driver cells at every point of the kit's tables")
+    verb.add_argument("corner")
+    verb.add_argument("-j", "--jobs", type=int, default=default_jobs())
+    verb.set_defaults(module="drivers")
+
     verb = verbs.add_parser("bench", help="gate the written models on the check set (signoff bench)")
     verb.add_argument("bench", choices=["bus", "mesh", "bus_quick", "mesh_quick", "kit"])
     verb.add_argument("--corner", default=None, help="default: $SIGNOFF_CORNER, else ss_100C_1v40")

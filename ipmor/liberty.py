@@ -34,7 +34,7 @@ THRESHOLDS = {
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TABLE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 KEYS = ("corner", "liberty", "vdd", "temp", "time_unit_s", "cap_unit_f", "thresholds", "slew_derate",
-        "receivers", "arcs", "cells")
+        "receivers", "arcs", "cells", "states")
 
 # nom_voltage and nom_temperature are written with ten digits
 VDD_TOLERANCE = 1e-6

@@ -4,6 +4,7 @@ import time
 
 from . import IpmorError
 from .corners import corner, corner_file, liberty_path, spef_path
+from .drivers import cell_states
 from .liberty import DRIVERS, RECEIVERS, kit_text, read_corner, write_corner
 from .measure import FLOOR
 from .playback import run_sessions
@@ -95,6 +96,7 @@ def run(args):
           f"in {time.perf_counter() - start:.1f} s, peak memory {peak:.0f} MB", flush=True)
 
     # the play-back of the step ladder drives its cells in these states
+    data["states"] = cell_states(data, args.jobs)
     print(f"corner {name}: side inputs of {len(data['states'])} driver cells set by their functions", flush=True)
 
     nets = sorted(set(args.net))

@@ -223,7 +223,7 @@ def build(tmp_path, monkeypatch):
 
 
 def test_corner_file_round_trip(build):
-    data = liberty.read_library(CASE, CORNER)
+    data = dict(liberty.read_library(CASE, CORNER), states={})
     liberty.write_corner(data, build / f"{CORNER}.json")
     assert liberty.load_corner(CORNER) == data
     text = (build / f"{CORNER}.json").read_text()
@@ -240,7 +240,7 @@ def test_corner_file_refusals(build):
     with pytest.raises(IpmorError, match="not a readable corner file"):
         liberty.load_corner(CORNER)
 
-    data = liberty.read_library(CASE, CORNER)
+    data = dict(liberty.read_library(CASE, CORNER), states={})
     liberty.write_corner({key: value for key, value in data.items() if key != "thresholds"}, path)
     with pytest.raises(IpmorError, match="has no thresholds"):
         liberty.load_corner(CORNER)
@@ -256,16 +256,18 @@ def test_corner_verb(build, monkeypatch, capsys):
     monkeypatch.setattr(step, "corner_file", liberty.corner_file)
     monkeypatch.setattr(step, "DRIVERS", ("sky130_fd_sc_hd__buf_8",))
     # the step ladder plays back the bus; its own tests are in test_step.py
-    monkeypatch.setattr(step, "choose_step", lambda data, nets, jobs: 8e-12)
+    monkeypatch.setattr(step, "choose_steps", lambda data, nets, jobs: [[10e-12, 16e-12], [31.6e-12, 8e-12]])
     assert cli.main(["corner", CORNER, "--net", "bus4", "--net", "mesh6"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == f"corner {CORNER}: reading {CASE}"
     assert re.fullmatch(rf"corner {CORNER}: read 1 driver cells and 1 receiver pins in [0-9.]+ s, "
                         r"peak memory [0-9]+ MB", lines[1])
     data = liberty.load_corner(CORNER)
+    assert data["steps"] == [[10e-12, 16e-12], [31.6e-12, 8e-12]]
     assert data["max_step_s"] == 8e-12
     assert data["step_nets"] == ["bus4", "mesh6"]
     assert data["liberty"] == str(CASE)
+    assert data["states"] == {"sky130_fd_sc_hd__buf_8": {"input": "A", "output": "X", "side": {}}}
 
 
 def test_corner_verb_refuses_unknown_corner(capsys):
