@@ -147,6 +147,31 @@ Every failing case raised by the reviews of the design is listed once below, und
      - high
      - The mesh is written as one loop-free net per rail and per strap, and both readers join the two pins of each crossing into one node.
      - ``tests/test_mesh.py::test_mesh6_keeps_its_loops_and_free_nodes``
+   * - B2
+     - Bus receivers were measured on the input's edge, so behind an inverting cell the driver pin and the receivers never crossed (nand3_1 on bus4 reported no delay at chk_w0_rise_quiet_18ps/bus0_far).
+     - high
+     - The driver pin and the receivers are measured on the output edge, the opposite of the input's behind a negative-unate cell.
+     - ``tests/test_measure.py::test_an_inverting_driver_is_measured_on_the_opposite_output_edge``
+   * - B3
+     - One maximum step served every input slew, so the 5.62 ns stimuli ran at the 2 ps that a 32 ps edge needs, and the five other cells on a quarter of the bus check set would have taken 3.5 times as long as buf_8 on the whole set (windows up to 48.8 ns behind mux2i_1).
+     - medium
+     - The step test runs per input slew of the selection sets and keeps the largest step at which halving moves no reference delay at that slew by more than 0.05%. A slew between two recorded slews takes the smaller of their steps.
+     - ``tests/test_step.py::test_a_slew_between_points_takes_the_smaller_step_of_the_two``; ``ipmor corner``
+   * - B4
+     - A whole bus wire behind a small cell is a load past the cell's last index_2 point (mux2i_1 0.2 pF against about 0.57 pF on a bus4 wire), so the window of its stimuli was refused.
+     - medium
+     - Past the last point the delay and transition go on in a straight line from the last interval of the table.
+     - ``tests/test_stimuli.py::test_a_load_past_the_table_goes_on_from_the_last_interval``
+   * - B5
+     - mux2i_1 has a negative-unate and a positive-unate arc from S, so a sense taken over all arcs of the cell refused it.
+     - low
+     - The play-back takes the sense of the arc from the switching input alone.
+     - the six-cell check of ``ipmor study``
+   * - B6
+     - A window counted each bus wire's coupling once, so behind a21oi_2 the far receiver of a wire with both neighbours switching the other way never crossed its slew thresholds in the window (chk_w1_fall_opposite_56ps/bus1_far), and the study stopped there.
+     - medium
+     - The window's load adds the coupling to every neighbour that switches the other way a second time. buf_8's windows did not move, because its loads stay under the same index point.
+     - ``tests/test_stimuli.py::test_a_neighbour_switching_the_other_way_adds_its_coupling_to_the_load``
    * - U1
      - The passivity sweep of DeMOR ended at 100 GHz, below the fastest poles, and called the bus4 model of order 37 passive although its Hermitian part is negative from about 200 GHz. K = sum L'C^-1 B is not symmetric for any DeMOR setting of bus4.
      - high

@@ -51,6 +51,7 @@ def stimulus_sets(definition, data, cell):
         taps = mesh_taps(definition)
         sets = mesh_sets(len(taps), slews)
         loads = [definition.tap_load] * len(taps)
+        coupling = None
     else:
         wires = bus_wires(definition)
         sets = bus_sets(len(wires), slews)
@@ -65,8 +66,14 @@ def stimulus_sets(definition, data, cell):
                             pins=definition.spef_pins())
         receiver = max(pin["rise_capacitance"], pin["fall_capacitance"])
         loads = [network.totals[wire.net] + len(wire.receivers) * receiver for wire in wires]
+        place = {wire.net: k for k, wire in enumerate(wires)}
+        coupling = [[0.0] * len(wires) for _ in wires]
+        for *_, first, second, value in network.couplings:
+            if first in place and second in place and first != second:
+                coupling[place[first]][place[second]] += value
+                coupling[place[second]][place[first]] += value
     arc = driver_arc(data, cell)
-    sets = {name: timed(stimuli, cell, arc, loads) for name, stimuli in sets.items()}
+    sets = {name: timed(stimuli, cell, arc, loads, coupling) for name, stimuli in sets.items()}
     sets["quick"] = mesh_quick(sets["check"]) if definition.kind == "mesh" else bus_quick(sets["check"])
     return sets
 

@@ -259,10 +259,12 @@ def edge_time(arc, edge, slew, load):
     return total
 
 
-def timed(stimuli, cell, arc, loads):
+def timed(stimuli, cell, arc, loads, coupling=None):
     """Stimuli with the window that the slowest edge of each needs behind the driving cell.
 
-    loads holds the capacitance that the driver of each wire or tap sees, in farads."""
+    loads holds the capacitance that the driver of each wire or tap sees, in farads, and coupling, where
+    given, the capacitance between each pair of ports' wires. A wire whose neighbour switches the other way
+    sees that coupling twice, so it is added once more to the load."""
     if arc["timing_sense"] not in ("positive_unate", "negative_unate"):
         raise IpmorError(f"cell {cell}: timing sense {arc['timing_sense']} is not a unate sense")
     flip = arc["timing_sense"] == "negative_unate"
@@ -273,8 +275,11 @@ def timed(stimuli, cell, arc, loads):
         slowest = 0.0
         for k in stimulus.switching():
             edge = OPPOSITE[stimulus.edges[k]] if flip else stimulus.edges[k]
+            load = loads[k]
+            if coupling is not None:
+                load += sum(coupling[k][j] for j in stimulus.switching() if stimulus.edges[j] != stimulus.edges[k])
             try:
-                slowest = max(slowest, edge_time(arc, edge, stimulus.slew, loads[k]))
+                slowest = max(slowest, edge_time(arc, edge, stimulus.slew, load))
             except IpmorError as error:
                 raise IpmorError(f"stimulus {stimulus.name} behind {cell}: {error}") from None
         need = slowest + MARGIN

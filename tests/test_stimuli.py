@@ -189,6 +189,22 @@ def test_a_load_past_the_table_goes_on_from_the_last_interval():
     assert edge_time(ARC, "fall", 1e-9, 6e-12) > edge_time(ARC, "fall", 1e-9, 5e-12)
 
 
+def test_a_neighbour_switching_the_other_way_adds_its_coupling_to_the_load():
+    even = dict(ARC, cell_rise=ARC["cell_fall"], rise_transition=ARC["fall_transition"])
+    coupling = [[0.0, 0.5e-12, 0.0], [0.5e-12, 0.0, 0.3e-12], [0.0, 0.3e-12, 0.0]]
+    loads = [0.3e-12, 0.3e-12, 0.3e-12]
+    opposite, same, quiet = (Stimulus(name, edges, 1e-9) for name, edges in
+                             (("opposite", ("rise", "fall", "rise")), ("same", ("rise", "rise", "rise")),
+                              ("quiet", ("quiet", "fall", "quiet"))))
+    found = timed([opposite, same, quiet], "cellx", even, loads, coupling)
+    # wire 1 falls against two rising neighbours: 0.3 + 0.5 + 0.3 pF, read at the 5 pF point
+    assert found[0].need == pytest.approx(edge_time(even, "fall", 1e-9, 1.1e-12) + MARGIN)
+    assert found[0].need == pytest.approx(2.5e-10 + 3e-9 + 5e-10 + 3e-9 + MARGIN)
+    assert found[0].need > timed([opposite], "cellx", even, loads)[0].need
+    assert found[1].need == pytest.approx(edge_time(even, "rise", 1e-9, 0.3e-12) + MARGIN)
+    assert found[2].need == pytest.approx(edge_time(even, "fall", 1e-9, 0.3e-12) + MARGIN)
+
+
 def test_the_window_holds_the_slowest_edge_of_each_stimulus():
     stimuli = [Stimulus("both", ("rise", "fall"), 1e-9), Stimulus("falling", ("quiet", "fall"), 1e-9)]
     loads = [1e-12, 2e-15]
