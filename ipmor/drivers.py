@@ -14,8 +14,8 @@ from pathlib import Path
 from string import Template
 
 from . import IpmorError, measure
-from .corners import BUILD, ROOT, corner, kit_file
-from .header import _section, cell_netlist, subckt_pins, write_header
+from .corners import BUILD, ROOT, corner, kit_file, pdk_root
+from .header import CELL_NETLIST, _section, _subcircuits, cell_netlist, subckt_pins, write_header
 from .layout import run_logged, tool
 from .liberty import DRIVERS, kit_text, load_corner
 from .playback import DECKS, OPPOSITE, START, STOPPING, ramp, run_ngspice, stop_running, worker_count
@@ -25,6 +25,8 @@ BOUND_PCT = 25.0
 EDGES = ("rise", "fall")
 KINDS = {"delay": ("cell_rise", "cell_fall"), "slew": ("rise_transition", "fall_transition")}
 SENSES = ("positive_unate", "negative_unate")
+# signoff hands over the netlist of its bench's one cell, so it serves that cell alone
+SIGNOFF_CELL = "sky130_fd_sc_hd__buf_8"
 
 # the window runs to the ramp's end and twice the table's delay and transition past it, so a cell
 # may be up to about twice as slow as its table before a point fails
@@ -158,9 +160,7 @@ class Setup:
 
 
 def study_setup(data, cells, header=None, netlist=None):
-    """The study's corner header and the kit's netlist of each cell; signoff's files where it gives them.
-
-    signoff hands over the netlist of its bench's one cell, buf_8, so it serves that cell alone."""
+    """The study's corner header and the kit's netlist of each cell; signoff's files where it gives them."""
     folder = BUILD / "kit" / data["corner"] / "study"
     folder.mkdir(parents=True, exist_ok=True)
     for given, what in ((header, "corner header (SIGNOFF_HEADER)"), (netlist, "cell netlist (SIGNOFF_NETLIST)")):
@@ -168,13 +168,31 @@ def study_setup(data, cells, header=None, netlist=None):
             raise IpmorError(f"{given}: no {what}")
     if header is None:
         header = write_header(data["corner"], folder / "header.spice")
+    if netlist is not None:
+        same_as_kit(Path(netlist), SIGNOFF_CELL)
     netlists = {}
     for cell in cells:
-        if netlist is not None and cell == "sky130_fd_sc_hd__buf_8":
+        if netlist is not None and cell == SIGNOFF_CELL:
             netlists[cell] = Path(netlist)
         else:
             netlists[cell] = cell_netlist([cell], folder / f"{cell}.spice")
     return Setup("study", Path(header), netlists)
+
+
+def devices(block):
+    """The words of a subcircuit's lines, without comments, blank lines and the name that .ends may repeat."""
+    lines = [line.split() for line in block if line.strip() and not line.lstrip().startswith("*")]
+    return [words for words in lines if words[0].lower() != ".ends"]
+
+
+def same_as_kit(netlist, cell):
+    """Refuse signoff's netlist of its bench's one cell unless it is the kit's, as the other cells' are."""
+    given = _subcircuits(netlist).get(cell)
+    if given is None:
+        raise IpmorError(f"{netlist}: no subcircuit {cell}")
+    kit = _subcircuits(pdk_root() / CELL_NETLIST)[cell]
+    if devices(given) != devices(kit):
+        raise IpmorError(f"{netlist}: {cell} is not the kit's netlist of it, and the other cells come from the kit's")
 
 
 def older_setup(data, cells):
@@ -244,20 +262,15 @@ def point_key(edge, row, column):
     return f"{edge}_{row}_{column}"
 
 
-def table_points(arc, sample=False):
-    """Output edge, row and column of every table point, or of the four corners and the centre."""
+def table_points(arc):
+    """Output edge, row and column of every table point of an arc."""
     points = []
     for edge in EDGES:
         delay, transition = arc[f"cell_{edge}"], arc[f"{edge}_transition"]
         if (delay["index_1"], delay["index_2"]) != (transition["index_1"], transition["index_2"]):
             raise IpmorError(f"arc {arc['related_pin']}: cell_{edge} and {edge}_transition have other indices")
         rows, columns = len(delay["index_1"]), len(delay["index_2"])
-        if sample:
-            chosen = sorted({(0, 0), (0, columns - 1), (rows - 1, 0), (rows - 1, columns - 1),
-                             (rows // 2, columns // 2)})
-        else:
-            chosen = itertools.product(range(rows), range(columns))
-        points += [(edge, row, column) for row, column in chosen]
+        points += [(edge, row, column) for row, column in itertools.product(range(rows), range(columns))]
     return points
 
 
@@ -405,12 +418,12 @@ def run_arcs(sessions, data, jobs, label):
     return sessions
 
 
-def arc_sessions(data, setup, cells, sample=False):
+def arc_sessions(data, setup, cells):
     sessions = []
     for cell in cells:
         output = data["cells"][cell]["output"]
         for arc in data["arcs"][cell]:
-            points = table_points(arc, sample)
+            points = table_points(arc)
             sessions += [ArcSession(setup, cell, output, arc, side, points) for side in arc_states(data, cell, arc)]
     return sessions
 
@@ -713,9 +726,11 @@ def kit_bench(corner_name, jobs):
     data = load_corner(corner_name)
     cells = read_kit(corner_name, data["arcs"])
     setup = study_setup(data, cells, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
-    sessions = arc_sessions(data, setup, cells, sample=True)
-    print(f"bench kit: {', '.join(short(cell) for cell in cells)} at the corners and centre of every table, "
-          f"{len(sessions)} sessions", file=sys.stderr)
+    # every table point, as the kit rows define their medians; the medians of the four corners and the
+    # centre alone run above them (nand3_1 delay 26.0% against 24.6%), since the corners hold the largest errors
+    sessions = arc_sessions(data, setup, cells)
+    print(f"bench kit: {', '.join(short(cell) for cell in cells)} at every table point, {len(sessions)} sessions",
+          file=sys.stderr)
     run_arcs(sessions, data, jobs, label="bench kit")
     medians = cell_medians(comparisons(sessions), "study")
 

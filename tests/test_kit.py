@@ -152,6 +152,35 @@ def test_kit_bench_fails_without_a_written_cell(tmp_path, monkeypatch, capsys, t
     assert reason in capsys.readouterr().err
 
 
+# signoff's netlist of its bench's cell
+
+KIT_BUFFER = """* kit cells
+.subckt sky130_fd_sc_hd__buf_8 A VGND VNB VPB VPWR X
+X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+"""
+
+
+@pytest.mark.parametrize("text, same", [
+    ("* from signoff\n" + KIT_BUFFER.split("\n", 1)[1].replace(".ends", ".ends sky130_fd_sc_hd__buf_8"), True),
+    (KIT_BUFFER.replace("w=650000u", "w=420000u"), False),
+    (KIT_BUFFER.replace("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__buf_4"), False),
+])
+def test_signoff_netlist_must_be_the_kits(tmp_path, monkeypatch, text, same):
+    kit = tmp_path / "kit"
+    (kit / drivers.CELL_NETLIST).parent.mkdir(parents=True)
+    (kit / drivers.CELL_NETLIST).write_text(KIT_BUFFER)
+    monkeypatch.setattr(drivers, "pdk_root", lambda: kit)
+    given = tmp_path / "signoff.spice"
+    given.write_text(text)
+    if same:
+        drivers.same_as_kit(given, drivers.SIGNOFF_CELL)
+    else:
+        with pytest.raises(IpmorError, match=re.escape(str(given))):
+            drivers.same_as_kit(given, drivers.SIGNOFF_CELL)
+
+
 # a point that never crosses
 
 def session_at(cell="sky130_fd_sc_hd__clkinv_4"):
@@ -212,3 +241,16 @@ def test_arc_point_against_hand_written_deck(tmp_path):
     for edge in ("rise", "fall"):
         for figure in ("delay", "slew"):
             assert session.results[f"{edge}_3_3"][figure] == pytest.approx(measured[f"{edge}_{figure}"], rel=0.005)
+
+
+# the written list
+
+def test_every_driver_cell_is_written_or_pending():
+    written = set(tomllib.loads((drivers.MODELS / CORNER / "kit.toml").read_text()).get("cells", {}))
+    rows = {line.split(maxsplit=1)[0]: line for line in (drivers.ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.strip()}
+    for cell in liberty.DRIVERS:
+        if cell in written:
+            assert f"kit:{cell}" not in rows, cell
+        else:
+            assert re.search(r"delay median [0-9.]+%, slew median [0-9.]+%", rows.get(f"kit:{cell}", "")), cell
