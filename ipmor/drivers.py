@@ -1,14 +1,11 @@
 import datetime
 import itertools
 import os
-import queue
 import re
 import shutil
 import statistics
 import sys
-import time as clock
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
@@ -18,7 +15,7 @@ from .corners import BUILD, ROOT, corner, kit_file, pdk_root
 from .header import CELL_NETLIST, _section, _subcircuits, cell_netlist, subckt_pins, write_header
 from .layout import run_logged, tool
 from .liberty import DRIVERS, kit_text, load_corner
-from .playback import DECKS, OPPOSITE, START, STOPPING, ramp, run_ngspice, stop_running, worker_count
+from .playback import DECKS, OPPOSITE, START, pooled, ramp, run_ngspice
 from .sessions import GROUND_PINS, SUPPLY_PINS, thresholds
 
 BOUND_PCT = 25.0
@@ -386,35 +383,7 @@ def play(session, data, folder):
 
 def run_arcs(sessions, data, jobs, label):
     """Arc sessions on a pool of workers, one run folder and one ngspice each, folders removed at the end."""
-    workers = min(worker_count(jobs), max(1, len(sessions)))
-    folders = queue.Queue()
-    made = [BUILD / "runs" / f"{os.getpid()}-kit-{k}" for k in range(workers)]
-    for folder in made:
-        folders.put(folder)
-    started = clock.monotonic()
-
-    def work(session):
-        folder = folders.get()
-        try:
-            return play(session, data, folder)
-        finally:
-            folders.put(folder)
-
-    STOPPING.clear()
-    pool = ThreadPoolExecutor(max_workers=workers)
-    try:
-        for count, session in enumerate(pool.map(work, sessions), 1):
-            print(f"{label}: {count}/{len(sessions)} sessions, {session.name} ({clock.monotonic() - started:.0f} s)",
-                  file=sys.stderr, flush=True)
-    except BaseException:
-        pool.shutdown(wait=False, cancel_futures=True)
-        stop_running()
-        pool.shutdown(wait=True)
-        raise
-    finally:
-        pool.shutdown(wait=True)
-        for folder in made:
-            shutil.rmtree(folder, ignore_errors=True)
+    pooled(lambda session, folder: play(session, data, folder), sessions, jobs, "kit-", label)
     return sessions
 
 

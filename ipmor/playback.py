@@ -520,37 +520,32 @@ def stop_running():
             process.kill()
 
 
-def run_sessions(sessions, jobs, label="play-back"):
-    """Run sessions on a pool of workers, each with its own run folder, removed when the pool ends."""
-    workers = min(worker_count(jobs), max(1, len(sessions)))
+def pooled(play, items, jobs, tag, label, total=None):
+    """Play items on a pool of workers, each with its own run folder, removed when the pool ends.
+
+    play(item, folder) returns the finished item, and a progress line is printed as each one ends."""
+    workers = min(worker_count(jobs), max(1, len(items)))
     # folders carry the process id, so two runs in one build tree never share one
     folders = queue.Queue()
-    made = [BUILD / "runs" / f"{os.getpid()}-{k}" for k in range(workers)]
+    made = [BUILD / "runs" / f"{os.getpid()}-{tag}{k}" for k in range(workers)]
     for folder in made:
         folders.put(folder)
     done = []
     started = clock.monotonic()
 
-    def work(session):
+    def work(item):
         folder = folders.get()
         try:
-            return run_session(session, folder)
+            return play(item, folder)
         finally:
             folders.put(folder)
-
-    # sessions with one deck, such as two methods that give one model, play once
-    keys = [session_key(session)[1] for session in sessions]
-    first = {}
-    for session, key in zip(sessions, keys):
-        first.setdefault(key, session)
-    unique = list(first.values())
 
     STOPPING.clear()
     pool = ThreadPoolExecutor(max_workers=workers)
     try:
-        for session in pool.map(work, unique):
-            done.append(session)
-            print(f"{label}: {len(done)}/{len(sessions)} sessions, {session.name} "
+        for item in pool.map(work, items):
+            done.append(item)
+            print(f"{label}: {len(done)}/{total or len(items)} sessions, {item.name} "
                   f"({clock.monotonic() - started:.0f} s)", file=sys.stderr, flush=True)
     except BaseException:
         # an interrupt or a failed session ends every ngspice run of the pool before its folders go
@@ -562,6 +557,17 @@ def run_sessions(sessions, jobs, label="play-back"):
         pool.shutdown(wait=True)
         for folder in made:
             shutil.rmtree(folder, ignore_errors=True)
+    return done
+
+
+def run_sessions(sessions, jobs, label="play-back"):
+    """Run sessions on a pool of workers; sessions with one deck, such as two methods that give one model,
+    play once."""
+    keys = [session_key(session)[1] for session in sessions]
+    first = {}
+    for session, key in zip(sessions, keys):
+        first.setdefault(key, session)
+    done = pooled(run_session, list(first.values()), jobs, "", label, total=len(sessions))
 
     for session, key in zip(sessions, keys):
         played = first[key]
