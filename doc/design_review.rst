@@ -200,8 +200,8 @@ Every failing case raised by the reviews of the design is listed once below, und
    * - U6
      - The kit's ss_100C_1v40 tables are 17% to 28% slower than the six cells simulated with the combined models.
      - medium
-     - Not built yet. The kit comparison with both set-ups stands on the pending list as ``unbuilt:drivers:kit_comparison``.
-     - none yet
+     - ``ipmor kit`` simulates every point of every delay and transition table of the six cells in the study set-up and with the kit's older models and Magic-extracted layouts. A cell whose median misses 25% in the study set-up is left out of ``models/CORNER/kit.toml`` and listed as ``kit:CELL``; at ss_100C_1v40 buf_8, mux2i_1 and o21ai_4 miss, and the older set-up gives medians of 1.8% to 9.1%.
+     - ``reports/kit-ss_100C_1v40.md``; ``tests/test_kit.py``; kit_delay and kit_slew in ``signoff run``
    * - U7
      - Net-file widths never reached the DEF, so mesh6 was drawn at the layer defaults and a strap below the met4 minimum passed DRC.
      - high
@@ -230,8 +230,8 @@ Every failing case raised by the reviews of the design is listed once below, und
    * - V4
      - A driver fit left out of the written list would take mux2i_1's slower A1 level with it.
      - medium
-     - Not built yet. Every cell's state in the corner file comes with the six cells, under ``unbuilt:cell:sky130_fd_sc_hd__mux2i_1``.
-     - none yet
+     - ``ipmor corner`` writes every cell's state to the corner file: switching input, side levels from the Liberty function, and for mux2i_1 the slower A1 level with the edge and point at which ngspice decided it (A1 = 1 at ss_100C_1v40, 36.3 ps slower on the output rise at 316 ps and 10 fF).
+     - ``tests/test_kit.py::test_slower_level_kept_on_the_edge_that_differs_most`` and ``test_first_input_states``; ``tests/test_liberty.py::test_corner_verb``
    * - V5
      - Only PRIMA's first block solved through ``moment``, so the planted fault "C in place of G" left PRIMA at m = 2 with both moments.
      - high

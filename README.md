@@ -2,7 +2,7 @@
 
 Ipmor is a study of interconnect model order reduction for a sky130_fd_sc_hd design at a reduced supply (ss_100C_1v40). Small multi-port RC networks are drawn from a net definition, extracted with OpenRCX, reduced, realised as SPICE subcircuits of capacitors and VCCS elements, and played back in ngspice with transistor-level drivers. Each reduced model is judged against the full extracted network driven by the same transistor cells, and the study reports the lowest order at which stage delay, wire delay and slew stay within 5% or 2 ps.
 
-This release builds the method end to end on two nets and one cell: the readout bus bus4 and the local supply mesh mesh6, each reduced by PRIMA, SVDMOR and DeMOR beside the Elmore baseline and played back with sky130_fd_sc_hd__buf_8. A third net, mesh_large, compares PRIMA and DeMOR with the paper's power-grid result and gates nothing. The other cells, corners and parts of the design stand in `signoff/pending` under `unbuilt:` keys.
+This release builds the method end to end on two nets and six driver cells: the readout bus bus4 and the local supply mesh mesh6, each reduced by PRIMA, SVDMOR and DeMOR beside the Elmore baseline. The order of each method is chosen with sky130_fd_sc_hd__buf_8, and the chosen model is then played on the check set with each of buf_8, clkinv_4, nand3_1, a21oi_2, mux2i_1 and o21ai_4. A third net, mesh_large, compares PRIMA and DeMOR with the paper's power-grid result and gates nothing. The other corners and parts of the design stand in `signoff/pending` under `unbuilt:` keys.
 
 ## Commands
 
@@ -44,9 +44,9 @@ Every stage reads files written by the stage before it, so each can be rerun alo
 | compare | `ipmor compare mesh_large` | `reports/mesh_large.md` |
 | bench | `ipmor bench bus`, `ipmor bench mesh` | `name = value` lines for signoff |
 
-The corner stage reads the kit Liberty once. Its time step is the largest of 16, 8, 4, 2, 1, 0.5 and 0.25 ps at which halving the step moves no reference delay of any net it is given on the selection set by more than 0.05% (with the 40 ps floor of the error measure). The corner file names those nets, and a stage refuses a net that is not among them.
+The corner stage reads the kit Liberty once. For each input slew of the selection sets, its maximum time step is the largest of 16, 8, 4, 2, 1, 0.5 and 0.25 ps at which halving the step moves no reference delay of any net it is given at that slew by more than 0.05% (with the 40 ps floor of the error measure). A stimulus between two of those slews takes the smaller of their two steps. The corner file names the nets, and a stage refuses a net that is not among them. The corner file also records the state of each driver cell: its switching input (the first in pin order), the side-input levels that make the output follow it, and for mux2i_1 the level of A1 that simulation found slower, with the edge and point at which it was decided.
 
-The study plays the models of a method on the selection set in order of increasing order until one meets the bound on every figure, and plays that model once on the check set. A model that also meets the check set is written to `models/CORNER/NET/METHOD.toml` with its settings, its order, the driver cell that chose it and both sets' errors. A model that misses the check set is not written, and the net and method stand on `signoff/pending` under `study:NET:METHOD` with the measured error, because choosing another order on the check set would end its use as unseen data. The benches rebuild exactly the written models and gate each on the check set.
+The study plays the models of a method on the selection set with buf_8 in order of increasing order until one meets the bound on every figure, and plays that model once on the check set with each of the six driver cells. A model that meets the check set with every cell is written to `models/CORNER/NET/METHOD.toml` with its settings, its order, the driver cell that chose it, the selection errors and the check errors per cell. A model that misses the check set is not written, and the net and method stand on `signoff/pending` under `study:NET:METHOD` with the measured error, because choosing another order on the check set would end its use as unseen data. The benches rebuild exactly the written models and gate each on the check set, with buf_8 on the whole set and with each other cell on a fixed quarter of it (every fourth stimulus, taken down the diagonal of each run of four, which holds every bus kind and both edges and slews of every mesh pattern). The quick benches play buf_8 alone.
 
 ## The net bus4
 
@@ -54,7 +54,7 @@ Four met2 wires of 2.5 mm, 0.14 um wide at a 0.28 um pitch, run west to east ove
 
 | port | role | position |
 |---|---|---|
-| busN_drv | driver (buf_8 output) | west end |
+| busN_drv | driver (output of the driver cell) | west end |
 | busN_mid | receiver (dfxtp_1 D) | 1.25 mm |
 | busN_far | receiver (dfxtp_1 D) | 2.5 mm |
 
@@ -62,7 +62,7 @@ Receivers are capacitors of the kit Liberty's rise or fall capacitance of sky130
 
 ## The net mesh6
 
-mesh6 is the VPWR net of a block 3000 um by 109 um. Six met1 rails, 0.48 um wide and 21.76 um (eight cell rows) apart, run west to east under six met4 straps, 1.6 um wide and 600 um apart, which reach 5 um past the outer rails. Every one of the 36 crossings carries a via stack of the kit's tech LEF vias M1M2_PR, M2M3_PR and M3M4_PR, with a short met3 patch because a lone via landing is below the met3 minimum area. Two pads on met4, at diagonal strap ends, are tied to the ideal supply. Sixteen taps sit on the four inner rails midway between straps. Every tap is the VPWR and VPB pin of a sky130_fd_sc_hd__buf_8 whose output drives 100 fF and whose VGND is the ideal ground. The DEF path points are at most 25 um apart.
+mesh6 is the VPWR net of a block 3000 um by 109 um. Six met1 rails, 0.48 um wide and 21.76 um (eight cell rows) apart, run west to east under six met4 straps, 1.6 um wide and 600 um apart, which reach 5 um past the outer rails. Every one of the 36 crossings carries a via stack of the kit's tech LEF vias M1M2_PR, M2M3_PR and M3M4_PR, with a short met3 patch because a lone via landing is below the met3 minimum area. Two pads on met4, at diagonal strap ends, are tied to the ideal supply. Sixteen taps sit on the four inner rails midway between straps. Every tap is the VPWR and VPB pin of a driver cell (buf_8 in the selection set, each of the six cells in turn on the check set) whose output drives 100 fF and whose VGND is the ideal ground. A side input held high is tied to the tap as well. The DEF path points are at most 25 um apart.
 
 | port | role | position (um) |
 |---|---|---|
@@ -116,7 +116,9 @@ Every set plays each kind of pattern at two input slews, and the kinds together 
 | check | gates the written models in signoff, never chooses | 42 stimuli at the geometric midpoints: quiet 17.8 ps and 562 ps, same and opposite 56 ps and 1.78 ns, mixed 178 ps and 5.62 ns | 16 stimuli: the quadrant of tap15, the diagonal, every third tap and the single corner tap3, both edges, each at two midpoints from 17.8 ps to 5.62 ns |
 | quick | the quick benches and the planted faults | 16 of the check set: the mixed patterns at 5.62 ns, the opposite neighbours at 1.78 ns and three mixed patterns at 178 ps | the whole check set |
 
-Each stimulus runs for a window after its last input crossing that holds its slowest edge: the driver's cell delay and output transition from its Liberty tables at the next index point up in slew and in load, plus 2 ns. The load is the wire's total capacitance with its receivers (bus4 about 0.57 pF, read at the 1.08 pF point) or the tap load (mesh6, read at 232 fF). The longest window is 10.45 ns on bus4 and 6.07 ns on mesh6, and a stimulus whose window is shorter than its edge needs is refused.
+Each stimulus runs for a window after its last input crossing that holds its slowest edge: the driving cell's delay and output transition from its Liberty tables at the next index point up in slew and in load, plus 2 ns. The load is the wire's total capacitance with its receivers (bus4 about 0.57 pF), with the coupling to each neighbour that switches the other way added once more, or the tap load (mesh6, 100 fF). A load past the last index point, such as a bus wire behind nand3_1, mux2i_1 or a21oi_2, goes on in a straight line from the last interval of the table. The longest window on bus4 is 10.45 ns behind buf_8 and 86.2 ns behind mux2i_1, and a stimulus whose window is shorter than its edge needs is refused.
+
+Behind an inverting cell the driver pin and the receivers switch on the opposite edge to the input, and they are measured on that edge.
 
 Input slews are Liberty values (20% to 80% with a derate of 1). On the bus, stage delay runs from the driver input to a receiver, and wire delay from the driver output to a receiver. On the mesh, stage delay and slew are taken at the output of every switching tap driver, and the peak droop (VDD less the lowest tap voltage in the window) at every tap. Quiet tap drivers hold their input low. Error at one point is |model − reference| / max(|reference|, 40 ps), and droop error is |model − reference| / max(reference droop, 2% of VDD).
 
