@@ -2,7 +2,7 @@
 
 The net bus4 has 204 nodes and 12 ports. DeMOR models were played back with sky130_fd_sc_hd__buf_8 on the 42 stimuli of the selection set and compared with the full extracted network at every switching receiver. Error is |model - reference| / max(|reference|, 40 ps), and the bound is 5%.
 
-These figures were made by `ipmor study bus4 --corner ss_100C_1v40 --method demor --cell sky130_fd_sc_hd__buf_8` at commit 24bf336 on 2026-12-20.
+These figures were made by `ipmor study bus4 --corner ss_100C_1v40 --method demor --cell sky130_fd_sc_hd__buf_8` at commit 818d620 on 2026-12-20.
 
 The scaled RGA at each point, with the share of its entries at or above each threshold and the largest number of dominant inputs of any output:
 
@@ -26,9 +26,9 @@ Every candidate first plays the screen, the mixed patterns of a bus or the all-t
 | threshold | moments | point | order | states | delay worst % | delay median % | slew worst % | slew median % | wire worst % | wire median % | C | R | VCCS | network s | speedup | thresholds | K asymmetry | 1/omega^2 min | Re Z min (Ohm) | at Hz | passive | meets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 0.3 | 1 | dc | 6 | 24 | 14.73 | 0.93 | 40.34 | 2.43 | 29.16 | 6.01 | 24 | 32 | 332 | |  | 0.3 | 0.0228 | 5.15e+22 | -0.3628 | 5.52e+10 | no | no, on the screen's 96 points |
-| 0.3 | 1 | sr | 7 | 32 | 13.06 | 0.58 | 39.55 | 3.15 | 29.41 | 5.35 | 32 | 40 | 436 | |  | 0.3 | 0.432 | -2.05e+23 | -11.56 | 3.29e+10 | no | no, on the screen's 96 points |
-| 0.1 | 1 | dc | 7 | 40 | 14.74 | 0.89 | 40.06 | 2.44 | 28.41 | 5.83 | 40 | 48 | 540 | |  | 0.01, 0.03, 0.1 | 0.037 | 4.95e+22 | -0.6297 | 1.46e+11 | no | no, on the screen's 96 points |
-| 0.3 | 2 | dc | 8 | 44 | 3.05 | 0.17 | 4.82 | 0.26 | 3.92 | 0.67 | 44 | 52 | 592 | 0.5466 | 1.51 | 0.3 | 0.11 | -2.97e+22 | -9.784 | 2.79e+10 | no | yes |
+| 0.3 | 1 | sr | 7 | 32 | 13.06 | 0.58 | 39.55 | 3.15 | 29.40 | 5.35 | 32 | 40 | 436 | |  | 0.3 | 0.432 | -2.05e+23 | -11.56 | 3.29e+10 | no | no, on the screen's 96 points |
+| 0.1 | 1 | dc | 7 | 40 | 14.74 | 0.89 | 40.05 | 2.45 | 28.40 | 5.83 | 40 | 48 | 540 | |  | 0.01, 0.03, 0.1 | 0.037 | 4.95e+22 | -0.6297 | 1.46e+11 | no | no, on the screen's 96 points |
+| 0.3 | 2 | dc | 8 | 44 | 3.05 | 0.17 | 4.83 | 0.26 | 3.92 | 0.67 | 44 | 52 | 592 | 0.1274 | 1.58 | 0.3 | 0.11 | -2.97e+22 | -9.784 | 2.79e+10 | no | yes |
 | 0.1 | 1 | sr | 9 | 38 | not played |  | not played |  | not played |  |  |  |  |  |  | 0.1 | 0.293 | -5.23e+23 | -23.54 | 2.68e+10 | no | not played |
 | 0.3 | 2 | sr | 10 | 60 | not played |  | not played |  | not played |  |  |  |  |  |  | 0.3 | 0.337 | -8.28e+23 | -9.606 | 5.34e+10 | no | not played |
 | 0.3 | 3 | dc | 10 | 64 | not played |  | not played |  | not played |  |  |  |  |  |  | 0.3 | 0.105 | 2.45e+23 | -3.633 | 1.38e+11 | no | not played |
@@ -49,4 +49,4 @@ Every candidate first plays the screen, the mixed patterns of a bus or the all-t
 The lowest order that meets the bound on the selection set is 8 (threshold = 0.3, moments = 2, point = dc), which is not passive.
 No passive DeMOR model meets the bound, so none is written.
 
-Network time is the ngspice transient time per stimulus with ideal ramps at the driver ports and no transistor cells. The full network took 0.8263 s per stimulus, and speedup is that time over the model's. A speedup below 1 is reported as measured.
+Network time is the ngspice transient time per stimulus with ideal ramps at the driver ports and no transistor cells. The full network took 0.2019 s per stimulus, and speedup is that time over the model's. A speedup below 1 is reported as measured.
