@@ -42,7 +42,8 @@ Every stage reads files written by the stage before it, so each can be rerun alo
 | reference | `ipmor reference NET` | `build/nets/NET/max.spice`, a viewing aid: the study and the benches write the same netlist into each run folder |
 | study | `ipmor study NET --method prima` | `models/ss_100C_1v40/NET/prima.toml`, `reports/NET-prima.md`, `build/study/ss_100C_1v40/NET-prima.csv` |
 | compare | `ipmor compare mesh_large` | `reports/mesh_large.md` |
-| bench | `ipmor bench bus`, `ipmor bench mesh` | `name = value` lines for signoff |
+| kit | `ipmor kit ss_100C_1v40` | `models/ss_100C_1v40/kit.toml`, `reports/kit-ss_100C_1v40.md` |
+| bench | `ipmor bench bus`, `mesh`, `bus_quick`, `mesh_quick`, `kit` | `name = value` lines for signoff |
 
 The corner stage reads the kit Liberty once. For each input slew of the selection sets, its maximum time step is the largest of 16, 8, 4, 2, 1, 0.5 and 0.25 ps at which halving the step moves no reference delay of any net it is given at that slew by more than 0.05% (with the 40 ps floor of the error measure). A stimulus between two of those slews takes the smaller of their two steps. The corner file names the nets, and a stage refuses a net that is not among them. The corner file also records the state of each driver cell: its switching input (the first in pin order), the side-input levels that make the output follow it, and for mux2i_1 the level of A1 that simulation found slower, with the edge and point at which it was decided.
 
@@ -82,6 +83,21 @@ Drawn at its widths, the earlier mesh6 (straps 100 um apart) drooped 38.3 mV (2.
 ## The net mesh_large
 
 mesh_large is written by `nets/mesh_large.py` in the style of mesh6, with its widths drawn and its resistance from the tech LEF: 30 met1 rails 0.48 um wide and 10.88 um apart under 30 met4 straps 1.6 um wide and 20 um apart, a via stack at each of the 900 crossings, four pads at the corner strap ends, and 48 taps between straps on eight rails. It extracts to 5366 free nodes, and Magic's lumped capacitance lies 0.04% above OpenRCX's total. Its net file says `gated = false`: it is played back with ideal current pulses at the taps, as in the paper, never with transistor cells and never in a bench, and no model of it is written.
+
+## Driver cells and the kit's tables
+
+The six driver cells come from the kit's plain SPICE netlists with the corner header of the combined models. `ipmor kit` drives each cell at every point of every delay and transition table of every arc in the kit Liberty of the corner, with a linear ramp of the table's input transition (by the header's slew thresholds and derate) and a lumped load of the table's capacitance, in the slowest side state that the cell's function allows. A cell whose median absolute error over its delay tables or over its transition tables misses 25% is left out of `models/ss_100C_1v40/kit.toml` and stands on `signoff/pending` as `kit:CELL`. The same decks run with the kit's older ngspice models (section ss) and each cell's layout extracted by Magic with resistance, which gates nothing. The kit bench plays every table point of the written cells again and prints the worst cell medians for the rows kit_delay and kit_slew.
+
+| cell | study set-up delay % | transition % | older models with extracted layouts delay % | transition % | written |
+|---|---|---|---|---|---|
+| buf_8 | 27.6 | 28.4 | 1.8 | 5.0 | no |
+| clkinv_4 | 17.6 | 17.0 | 3.3 | 3.2 | yes |
+| nand3_1 | 24.6 | 21.1 | 7.7 | 8.2 | yes |
+| a21oi_2 | 21.5 | 18.2 | 3.4 | 3.5 | yes |
+| mux2i_1 | 26.1 | 18.4 | 7.4 | 9.1 | no |
+| o21ai_4 | 28.5 | 26.9 | 3.1 | 4.7 | no |
+
+The figures are median absolute errors from `ipmor kit ss_100C_1v40` at commit 83fab2c (`reports/kit-ss_100C_1v40.md`). In the study set-up ngspice is faster than the tables, and with the older models and extracted layouts every cell comes within 9.1%, so the offset lies in the device models and netlists of the study set-up, not in the decks. A cell left out of the kit list still drives the study and the benches, because the reference and the models are played with the same transistor cells.
 
 ## Model path
 
@@ -124,25 +140,36 @@ Input slews are Liberty values (20% to 80% with a derate of 1). On the bus, stag
 
 ## Results
 
-Each sweep is in `reports/NET-METHOD.md`, which names the run that made it, and each written model in `models/ss_100C_1v40/NET/METHOD.toml`. The studies below ran on 2026-12-20 on the stimulus sets over the whole index, at the 2 ps maximum step that the corner stage chose on them (`ipmor study`; bus4 at commits 4a078a5 to 24bf336 with four workers each for two studies at a time on eight cores). The errors are the worst over the check set with buf_8, as the study recorded them.
+Each sweep is in `reports/NET-METHOD.md`, which names the run that made it, and each written model in `models/ss_100C_1v40/NET/METHOD.toml`. The studies below ran on 2026-12-20 at the maximum steps per input slew that the corner stage chose (`ipmor study`, bus4 PRIMA from commit 320ceb6 with the kit comparison's files uncommitted in the tree, mesh6 PRIMA at commit 8fbac8e, four workers each). The order was chosen with buf_8 on the selection set, and the errors are the worst over the check set with each driver cell.
 
-| net | method | written model | order | states | check delay % | check slew % | check wire or droop % |
+| net | method | written model | order | states | selection delay, slew, wire or droop % | check delay, slew, wire or droop % with buf_8 | worst of the other five cells |
 |---|---|---|---|---|---|---|---|
-| bus4 | PRIMA | m = 1 | 16 | 16 | 3.98 | 2.84 | 4.87 |
-| bus4 | SVDMOR | k = 12, m = 1, dc (every port, the PRIMA model) | 16 | 16 | 3.98 | 2.84 | 4.87 |
+| bus4 | PRIMA | m = 1 | 16 | 16 | 3.89, 2.86, 4.47 | 3.98, 2.84, 4.87 | 0.91, 0.89, 1.98 (clkinv_4, o21ai_4) |
+| bus4 | SVDMOR | k = 12, m = 1, dc (every port, the PRIMA model) | 16 | 16 | 3.89, 2.86, 4.47 | 3.98, 2.84, 4.87 | 0.91, 0.89, 1.98 |
 | bus4 | DeMOR | none: no passive model meets the bound | | | | | |
-| mesh6 | PRIMA | m = 2 | 32 | 32 | 0.0007 | 0.0009 | 0.12 |
-| mesh6 | SVDMOR | k = 16, m = 2, dc (every port, the PRIMA model) | 32 | 32 | 0.0019 | 0.0009 | 0.12 |
+| mesh6 | PRIMA | m = 2 | 32 | 32 | 0.0003, 0.0007, 0.41 | 0.0003, 0.0001, 0.11 | 0.0039, 0.0032, 0.51 (o21ai_4, clkinv_4) |
+| mesh6 | SVDMOR | k = 16, m = 2, dc (every port, the PRIMA model) | 32 | 32 | | | |
 | mesh6 | DeMOR | none: no passive model meets the bound | | | | | |
 
-On bus4 PRIMA at one block moment (4 shared states and 12 of the remainder) is the lowest passing order of every method. The covering array decides SVDMOR: every rank below the port count misses the selection set, and rank 8 at DC with m = 1 (order 12) misses it by 4.59% in delay and 7.42% in slew on the mixed patterns alone. At s_r the SVDMOR models miss far more, because the constant modes, which the shared block already holds, rule the bare net's transfer matrix there. The lowest DeMOR order that meets the bound is 8 (threshold 0.3 at DC, m = 2; 3.05% delay, 4.82% slew, 3.92% wire), and it is not passive: K is asymmetric by 0.11 of its largest entry, its 1/ω² term has a negative eigenvalue and the Hermitian part of Z̃(jω) reaches −9.78 Ω at 27.9 GHz. No DeMOR setting of bus4 is passive, so none is written, and `study:bus4:demor` holds the figures.
+| cell | bus4 PRIMA check delay % | slew % | wire % | mesh6 PRIMA check delay % | slew % | droop % |
+|---|---|---|---|---|---|---|
+| buf_8 | 3.98 | 2.84 | 4.87 | 0.0003 | 0.0001 | 0.11 |
+| clkinv_4 | 0.91 | 0.89 | 1.97 | 0.0010 | 0.0004 | 0.51 |
+| nand3_1 | 0.01 | 0.04 | 0.12 | below 0.0001 | below 0.0001 | 0.12 |
+| a21oi_2 | 0.10 | 0.14 | 0.83 | 0.0015 | 0.0004 | 0.20 |
+| mux2i_1 (A1 = 1) | 0.02 | 0.04 | 0.24 | below 0.0001 | below 0.0001 | 0.02 |
+| o21ai_4 | 0.84 | 0.70 | 1.98 | 0.0039 | 0.0032 | 0.39 |
 
-The mesh rows come from the studies of the re-drawn mesh6 (commits bc89da2 and 375adc9). PRIMA at m = 1 (order 16) misses the droop row by 12.07% on the all-taps patterns of the screen, and m = 2 (order 32) is the lowest passing order. SVDMOR again needs every port: from rank 9 up its models pass the screen and miss the rest of the selection set by 28% to 37% in droop, and rank 16 with m = 2 is the PRIMA model of order 32. DeMOR at threshold 0.3 meets the bound from order 2 (m = 2, 32 states, 1.44% droop), but no DeMOR model of mesh6 is passive. At order 2 the Hermitian part of Z̃(jω) stays positive on the sweep (0.319 Ω at its lowest) and the 1/ω² term is positive semidefinite, and K is asymmetric by 0.0066 of its largest entry, so the model is refused and `study:mesh6:demor` holds it.
+buf_8, the strongest cell and the one whose output resistance is closest to the wire's, sets every written model's worst error. Behind the weaker cells the driver's own resistance rules the stage, and the same models are five to several hundred times closer to the reference.
 
-The Elmore baseline misses the bound on the check set of bus4 by far (`reports/bus4-elmore.md`, same day): 489.70% in wire delay at chk_mixed0_5623ps/bus1_mid, where all four wires rise together and the measured wire delay is a few picoseconds, and 409.86% in slew at chk_w1_fall_same_56ps/bus1_far, where the neighbours switch with the victim and its coupling does not load it.
+On bus4 PRIMA at one block moment (4 shared states and 12 of the remainder) is the lowest passing order of every method. The covering array decides SVDMOR: every rank below the port count misses the selection set, and rank 8 at DC with m = 1 (order 12) misses it by 4.59% in delay and 7.42% in slew on the mixed patterns alone. At s_r the SVDMOR models miss far more, because the constant modes, which the shared block already holds, rule the bare net's transfer matrix there. The lowest DeMOR order that meets the bound is 8 (threshold 0.3 at DC, m = 2; 3.05% delay, 4.83% slew, 3.92% wire), and it is not passive: K is asymmetric by 0.11 of its largest entry, its 1/ω² term has a negative eigenvalue and the Hermitian part of Z̃(jω) reaches −9.78 Ω at 27.9 GHz. No DeMOR setting of bus4 is passive, so none is written, and `study:bus4:demor` holds the figures.
+
+On mesh6, PRIMA at m = 1 (order 16) misses the droop row by 12.55% on the all-taps patterns of the screen, and m = 2 (order 32) is the lowest passing order. SVDMOR again needs every port: from rank 9 up its models pass the screen and miss the rest of the selection set by 28% to 37% in droop, and rank 16 with m = 2 is the PRIMA model of order 32. DeMOR at threshold 0.3 meets the bound from order 2 (m = 2, 32 states, 1.88% droop), but no DeMOR model of mesh6 is passive. At order 2 the Hermitian part of Z̃(jω) stays positive on the sweep (0.319 Ω at its lowest) and the 1/ω² term is positive semidefinite, and K is asymmetric by 0.0066 of its largest entry, so the model is refused and `study:mesh6:demor` holds it.
+
+The Elmore baseline misses the bound on the check set of bus4 by far (`reports/bus4-elmore.md`, same day): 489.57% in wire delay at chk_mixed0_5623ps/bus1_mid, where all four wires rise together and the measured wire delay is a few picoseconds, and 409.87% in slew at chk_w1_fall_same_56ps/bus1_far, where the neighbours switch with the victim and its coupling does not load it.
 
 On mesh_large with ideal current pulses (`reports/mesh_large.md`, `ipmor compare mesh_large` at commit 1755e3e, after the re-draw), PRIMA at its least order (m = 1, order 48) is within 0.08% of the peak droop at every tap, and DeMOR at threshold 0.1 (m = 1, order 1, 48 states) within 0.02%, against orders 200 and 24 in the paper. The 5% bound does not separate the two. That DeMOR model is not passive. The comparison gates nothing.
 
 ## Open items
 
-`signoff/pending` lists every figure not met yet and every part of the design not built yet. Beside the unbuilt parts, these items are open. No coupling capacitor of bus4 can be flipped with the reference C positive definite and a delay shift past the bound, so the flipped-coupling fault is not caught. Magic's lumped capacitance with its high-capacitance style is about 40% above OpenRCX's total with the kit's max rules on bus4, 16.7% above it on mesh6 and 27.5% above it on a 1.0 um met1 wire, all past the 15% bound, because the rules hold one width per layer and no area term. DeMOR writes no model on either net, because none of its models is passive (`study:bus4:demor`, `study:mesh6:demor`), and the Elmore baseline misses the bus bound (`study:bus4:elmore`).
+`signoff/pending` lists every figure not met yet and every part of the design not built yet. Beside the unbuilt parts, these items are open. No coupling capacitor of bus4 can be flipped with the reference C positive definite and a delay shift past the bound, so the flipped-coupling fault is not caught. Magic's lumped capacitance with its high-capacitance style is about 40% above OpenRCX's total with the kit's max rules on bus4, 16.7% above it on mesh6 and 27.5% above it on a 1.0 um met1 wire, all past the 15% bound, because the rules hold one width per layer and no area term. buf_8, mux2i_1 and o21ai_4 miss the 25% bound against the kit's tables in the study set-up (`kit:CELL`). DeMOR writes no model on either net, because none of its models is passive (`study:bus4:demor`, `study:mesh6:demor`), and the Elmore baseline misses the bus bound (`study:bus4:elmore`).
