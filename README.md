@@ -148,7 +148,7 @@ Each sweep is in `reports/NET-METHOD.md`, which names the run that made it, and 
 | bus4 | SVDMOR | k = 12, m = 1, dc (every port, the PRIMA model) | 16 | 16 | 3.89, 2.86, 4.47 | 3.98, 2.84, 4.87 | 0.91, 0.89, 1.98 |
 | bus4 | DeMOR | none: no passive model meets the bound | | | | | |
 | mesh6 | PRIMA | m = 2 | 32 | 32 | 0.0003, 0.0007, 0.41 | 0.0003, 0.0001, 0.11 | 0.0039, 0.0032, 0.51 (o21ai_4, clkinv_4) |
-| mesh6 | SVDMOR | k = 16, m = 2, dc (every port, the PRIMA model) | 32 | 32 | | | |
+| mesh6 | SVDMOR | k = 16, m = 2, dc (every port, the PRIMA model) | 32 | 32 | 0.0003, 0.0007, 0.41 | 0.0003, 0.0001, 0.11 | 0.0039, 0.0032, 0.51 |
 | mesh6 | DeMOR | none: no passive model meets the bound | | | | | |
 
 | cell | bus4 PRIMA check delay % | slew % | wire % | mesh6 PRIMA check delay % | slew % | droop % |
@@ -164,7 +164,7 @@ buf_8, the strongest cell and the one whose output resistance is closest to the 
 
 On bus4 PRIMA at one block moment (4 shared states and 12 of the remainder) is the lowest passing order of every method. The covering array decides SVDMOR: every rank below the port count misses the selection set, and rank 8 at DC with m = 1 (order 12) misses it by 4.59% in delay and 7.42% in slew on the mixed patterns alone. At s_r the SVDMOR models miss far more, because the constant modes, which the shared block already holds, rule the bare net's transfer matrix there. The lowest DeMOR order that meets the bound is 8 (threshold 0.3 at DC, m = 2; 3.05% delay, 4.83% slew, 3.92% wire), and it is not passive: K is asymmetric by 0.11 of its largest entry, its 1/ω² term has a negative eigenvalue and the Hermitian part of Z̃(jω) reaches −9.78 Ω at 27.9 GHz. No DeMOR setting of bus4 is passive, so none is written, and `study:bus4:demor` holds the figures.
 
-On mesh6, PRIMA at m = 1 (order 16) misses the droop row by 12.55% on the all-taps patterns of the screen, and m = 2 (order 32) is the lowest passing order. SVDMOR again needs every port: from rank 9 up its models pass the screen and miss the rest of the selection set by 28% to 37% in droop, and rank 16 with m = 2 is the PRIMA model of order 32. DeMOR at threshold 0.3 meets the bound from order 2 (m = 2, 32 states, 1.88% droop), but no DeMOR model of mesh6 is passive. At order 2 the Hermitian part of Z̃(jω) stays positive on the sweep (0.319 Ω at its lowest) and the 1/ω² term is positive semidefinite, and K is asymmetric by 0.0066 of its largest entry, so the model is refused and `study:mesh6:demor` holds it.
+On mesh6, PRIMA at m = 1 (order 16) misses the droop row by 12.55% on the all-taps patterns of the screen, and m = 2 (order 32) is the lowest passing order. SVDMOR again needs every port: from rank 9 up its models with m = 2 or more pass the screen and miss the rest of the selection set by 31.6% to 37.0% in droop, and rank 16 with m = 2 is the PRIMA model of order 32. DeMOR at threshold 0.3 meets the bound from order 2 (m = 2, 32 states, 1.88% droop), but no DeMOR model of mesh6 is passive. At order 2 the Hermitian part of Z̃(jω) stays positive on the sweep (0.319 Ω at its lowest) and the 1/ω² term is positive semidefinite, and K is asymmetric by 0.0066 of its largest entry, so the model is refused and `study:mesh6:demor` holds it.
 
 The Elmore baseline misses the bound on the check set of bus4 by far (`reports/bus4-elmore.md`, same day): 489.57% in wire delay at chk_mixed0_5623ps/bus1_mid, where all four wires rise together and the measured wire delay is a few picoseconds, and 409.87% in slew at chk_w1_fall_same_56ps/bus1_far, where the neighbours switch with the victim and its coupling does not load it.
 
