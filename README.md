@@ -140,7 +140,7 @@ Input slews are Liberty values (20% to 80% with a derate of 1). On the bus, stag
 
 ## Results
 
-Each sweep is in `reports/NET-METHOD.md`, which names the run that made it, and each written model in `models/ss_100C_1v40/NET/METHOD.toml`. The studies below ran on 2026-12-20 at the maximum steps per input slew that the corner stage chose (`ipmor study`, bus4 PRIMA from commit 320ceb6 with the kit comparison's files uncommitted in the tree, mesh6 PRIMA at commit 8fbac8e, four workers each). The order was chosen with buf_8 on the selection set, and the errors are the worst over the check set with each driver cell.
+Each sweep is in `reports/NET-METHOD.md`, which names the run that made it, and each written model in `models/ss_100C_1v40/NET/METHOD.toml`. The studies below ran on 2026-12-20 at the maximum steps per input slew that the corner stage chose (`ipmor study`; bus4 PRIMA at commit 598a710 and SVDMOR at ab471a6, mesh6 PRIMA at 8fbac8e and SVDMOR at 818d620, four workers each; each report names its run). The order was chosen with buf_8 on the selection set, and the errors are the worst over the check set with each driver cell.
 
 | net | method | written model | order | states | selection delay, slew, wire or droop % | check delay, slew, wire or droop % with buf_8 | worst of the other five cells |
 |---|---|---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 The net bus4 has 204 nodes and 12 ports. PRIMA models were played back with sky130_fd_sc_hd__buf_8 on the 42 stimuli of the selection set and compared with the full extracted network at every switching receiver. Error is |model - reference| / max(|reference|, 40 ps), and the bound is 5%.
 
-These figures were made by `ipmor study bus4 --corner ss_100C_1v40 --method prima --cell sky130_fd_sc_hd__buf_8` at commit 320ceb6+changes on 2026-12-20.
+These figures were made by `ipmor study bus4 --corner ss_100C_1v40 --method prima --cell sky130_fd_sc_hd__buf_8` at commit 598a710 on 2026-12-20.
 
 Every model is judged passive on the whole axis. K = sum L'C^-1 B over the blocks must be symmetric to 1e-9 of its largest entry, the symmetric part of the 1/omega^2 term sum L'C^-1 G C^-1 B must be positive semidefinite, and the Hermitian part of Z(j omega) must have no negative eigenvalue on a sweep from a tenth of the smallest nonzero pole to ten times the largest, 40 points a decade. Only a passive model is written. Once a model has met the bound, the models above it that are not passive are not played.
 
@@ -12,6 +12,8 @@ Every candidate first plays the screen, the mixed patterns of a bus or the all-t
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 | 16 | 16 | 3.89 | 0.19 | 2.86 | 0.27 | 4.47 | 0.61 | 16 | 24 | 360 | 0.0789 | 2.56 | 2.14e-16 | 1.96e+22 | 0.000789 | 7.94e+11 | yes | yes |
 | 2 | 28 | 28 | 0.03 | 0.00 | 0.09 | 0.00 | 0.09 | 0.01 | 28 | 36 | 648 | 0.1642 | 1.23 | 2.26e-16 | 6.93e+23 | 0.000856 | 4.53e+12 | yes | yes |
+| 3 | 40 | 40 | 0.00 | 0.00 | 0.01 | 0.00 | 0.01 | 0.00 | 40 | 48 | 936 | 0.2465 | 0.82 | 1.62e-16 | 4.96e+24 | 0.0009073 | 1.18e+13 | yes | yes |
+| 4 | 52 | 52 | 0.00 | 0.00 | 0.01 | 0.00 | 0.01 | 0.00 | 52 | 60 | 1224 | 0.2970 | 0.68 | 1.41e-16 | 2.14e+25 | 0.002058 | 1.62e+13 | yes | yes |
 
 The lowest order that meets the bound on the selection set is 16 (moments = 1), which is passive.
 The lowest passive order that meets the bound is 16 (moments = 1). Its worst selection-set errors are 3.89% (delay), 2.86% (slew), 4.47% (wire). Played once on the check set with each driver cell, 1152 points in all, its worst errors are 3.98% (delay), 2.84% (slew), 4.87% (wire).

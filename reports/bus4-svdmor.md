@@ -2,7 +2,7 @@
 
 The net bus4 has 204 nodes and 12 ports. SVDMOR models were played back with sky130_fd_sc_hd__buf_8 on the 42 stimuli of the selection set and compared with the full extracted network at every switching receiver. Error is |model - reference| / max(|reference|, 40 ps), and the bound is 5%.
 
-These figures were made by `ipmor study bus4 --corner ss_100C_1v40 --method svdmor --cell sky130_fd_sc_hd__buf_8` at commit 320ceb6+changes on 2026-12-20.
+These figures were made by `ipmor study bus4 --corner ss_100C_1v40 --method svdmor --cell sky130_fd_sc_hd__buf_8` at commit ab471a6 on 2026-12-20.
 
 Every model is judged passive on the whole axis. K = sum L'C^-1 B over the blocks must be symmetric to 1e-9 of its largest entry, the symmetric part of the 1/omega^2 term sum L'C^-1 G C^-1 B must be positive semidefinite, and the Hermitian part of Z(j omega) must have no negative eigenvalue on a sweep from a tenth of the smallest nonzero pole to ten times the largest, 40 points a decade. Only a passive model is written. Once a model has met the bound, the models above it that are not passive are not played.
 
@@ -56,6 +56,8 @@ Every candidate first plays the screen, the mixed patterns of a bus or the all-t
 | 4 | 3 | dc | 16 | 16 | 61.98 | 3.78 | 55.46 | 11.31 | 201.46 | 13.67 | 16 | 24 | 360 | |  | 2.47e-16 | -9.01e+09 | -3.906e-12 | 4.27e+07 | yes | no, on the screen's 96 points |
 | 6 | 2 | dc | 16 | 16 | 61.01 | 1.81 | 53.93 | 5.81 | 204.80 | 5.99 | 16 | 24 | 360 | |  | 1.23e-16 | -1.48e+09 | -3.934e-12 | 4.27e+07 | yes | no, on the screen's 96 points |
 | 12 | 1 | dc | 16 | 16 | 3.89 | 0.19 | 2.86 | 0.27 | 4.47 | 0.61 | 16 | 24 | 360 | 0.0789 | 2.56 | 2.14e-16 | 1.96e+22 | 0.000789 | 7.94e+11 | yes | yes |
+| 3 | 4 | sr | 16 | 16 | 59.20 | 15.59 | 92.62 | 46.10 | 101.48 | 99.65 | 16 | 24 | 360 | |  | 2.92e-16 | -1.08e+11 | -2.428e-13 | 4.52e+07 | yes | no, on the screen's 96 points |
+| 4 | 3 | sr | 16 | 16 | 56.13 | 10.10 | 87.84 | 43.38 | 105.59 | 81.09 | 16 | 24 | 360 | |  | 1.78e-16 | -2.51e+10 | -5.012e-13 | 4.55e+07 | yes | no, on the screen's 96 points |
 
 The lowest order that meets the bound on the selection set is 16 (rank = 12, moments = 1, point = dc), which is passive.
 The lowest passive order that meets the bound is 16 (rank = 12, moments = 1, point = dc). Its worst selection-set errors are 3.89% (delay), 2.86% (slew), 4.47% (wire). Played once on the check set with each driver cell, 1152 points in all, its worst errors are 3.98% (delay), 2.84% (slew), 4.87% (wire).
