@@ -172,6 +172,11 @@ Every failing case raised by the reviews of the design is listed once below, und
      - medium
      - The window's load adds the coupling to every neighbour that switches the other way a second time. buf_8's windows did not move, because its loads stay under the same index point.
      - ``tests/test_stimuli.py::test_a_neighbour_switching_the_other_way_adds_its_coupling_to_the_load``
+   * - B7
+     - The interrupt test hung when CI ran as a background job, whose children inherit an ignored SIGINT, and an ngspice run that started while the pool was being stopped was never killed.
+     - medium
+     - The test's runner puts Python's SIGINT handler back, and a run that finds the pool stopping once it is registered kills its own ngspice.
+     - ``tests/test_refusals.py::test_an_interrupt_ends_the_ngspice_runs_and_removes_their_folders``
    * - U1
      - The passivity sweep of DeMOR ended at 100 GHz, below the fastest poles, and called the bus4 model of order 37 passive although its Hermitian part is negative from about 200 GHz. K = sum L'C^-1 B is not symmetric for any DeMOR setting of bus4.
      - high

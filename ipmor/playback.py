@@ -444,8 +444,11 @@ def run_ngspice(folder, log):
             raise IpmorError(f"{folder}: not started, the run is being stopped")
         process = subprocess.Popen([tool("ngspice"), "-b", "deck.sp"], cwd=folder, stdout=handle,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
+        # a run stopped while this one was starting is not in the set that stop_running killed
         with RUNNING_LOCK:
             RUNNING.add(process)
+            if STOPPING.is_set():
+                process.kill()
         try:
             return process.wait()
         finally:

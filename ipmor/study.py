@@ -77,8 +77,9 @@ def set_pending(key, reason, path=PENDING):
     partial.replace(path)
 
 
-def sweep(net, corner_name, method, cell, jobs, selection=None, batch=None):
-    """Play the method's models on the selection set in order until one passes, then that one on the check set."""
+def sweep(net, corner_name, method, cell, jobs, selection=None, batch=None, cells=None):
+    """Play the method's models on the selection set in order until one passes, then that one on the check set
+    with every driver cell, or with cells where they are given."""
     definition = load_definition(net)
     wires = ports_of(definition)
     figures = FIGURES[definition.kind]
@@ -158,7 +159,7 @@ def sweep(net, corner_name, method, cell, jobs, selection=None, batch=None):
 
     # the check set gates the chosen model once with every driver cell and chooses nothing
     sessions, plays = [], []
-    for driver in [cell] + [other for other in DRIVERS if other != cell]:
+    for driver in cells or [cell] + [other for other in DRIVERS if other != cell]:
         driven = net_environment(data, driver, definition, recorded_step(data, net))
         check = stimulus_sets(definition, data, driver)["check"]
         name = f"check-{driver.removeprefix('sky130_fd_sc_hd__')}"

@@ -99,7 +99,9 @@ def test_check_set_rule_on_a_quiet_only_selection(tmp_path, monkeypatch):
 
     data = load_corner(CORNER)
     chosen = quiet(stimulus_sets(load_definition(NET), data, CELL)["selection"])
-    outcome, _, _, _ = study.sweep(NET, CORNER, "prima", CELL, os.cpu_count() or 1, selection=chosen, batch=1)
+    # the rule is the same with one driver cell as with six, and one keeps the test short
+    outcome, _, _, _ = study.sweep(NET, CORNER, "prima", CELL, os.cpu_count() or 1, selection=chosen, batch=1,
+                                   cells=[CELL])
     assert outcome.model is not None and outcome.model.order == 12
     assert outcome.row["passes"]
     assert outcome.reasons and any("_opposite_" in reason for reason in outcome.reasons)

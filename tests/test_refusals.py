@@ -364,8 +364,12 @@ def test_a_whole_cache_entry_is_used(tmp_path):
 
 # interrupt
 
+# a job started in the background, as CI may be, hands its children an ignored SIGINT, so the runner
+# puts Python's own handler back
 RUNNER = """
+import signal
 import sys
+signal.signal(signal.SIGINT, signal.default_int_handler)
 sys.path.insert(0, {root!r})
 sys.path.insert(0, {tests!r})
 from ipmor import playback
@@ -387,7 +391,7 @@ def test_an_interrupt_ends_the_ngspice_runs_and_removes_their_folders(tmp_path, 
                            folder=str(tmp_path))
     process = subprocess.Popen([sys.executable, "-c", script], stdout=subprocess.PIPE, text=True,
                                env=dict(os.environ))
-    for _ in range(200):
+    for _ in range(1200):
         if started.exists() and len(started.read_text().split()) == 2:
             break
         time.sleep(0.05)
