@@ -4,7 +4,7 @@ from dataclasses import dataclass, replace
 
 from . import IpmorError
 from .corners import corner
-from .liberty import DRIVERS, load_corner
+from .liberty import drivers_from, load_corner, short
 from .playback import Session, run_sessions
 from .measure import FIGURES, compare, summary
 from .models import read_models
@@ -25,10 +25,6 @@ class Plan:
     played: dict
     full: Session
     timed: Session = None
-
-
-def short(cell):
-    return cell.removeprefix("sky130_fd_sc_hd__")
 
 
 def rebuild(path, record, matrices):
@@ -74,7 +70,7 @@ def run(args):
     figures = FIGURES[kind]
 
     # buf_8 plays the whole set and every other driver cell a fixed quarter of it; the quick benches stay on buf_8
-    cells = [CELL] if quick else [CELL] + [cell for cell in DRIVERS if cell != CELL]
+    cells = [CELL] if quick else drivers_from(CELL)
     plans = []
     sessions = []
     references = {}

@@ -14,7 +14,7 @@ from . import IpmorError, measure
 from .corners import BUILD, ROOT, corner, kit_file, pdk_root
 from .header import CELL_NETLIST, _section, _subcircuits, cell_netlist, subckt_pins, write_header
 from .layout import run_logged, tool
-from .liberty import DRIVERS, kit_text, load_corner
+from .liberty import DRIVERS, kit_text, load_corner, short
 from .playback import DECKS, OPPOSITE, START, pooled, ramp, run_ngspice
 from .sessions import GROUND_PINS, SUPPLY_PINS, thresholds
 
@@ -501,10 +501,6 @@ def worst_cell(medians, figure):
         raise IpmorError("no written cell, so there is no worst median")
     cell = max(sorted(medians), key=lambda name: medians[name][figure])
     return cell, medians[cell][figure]
-
-
-def short(cell):
-    return cell.removeprefix("sky130_fd_sc_hd__")
 
 
 # written cells

@@ -21,6 +21,15 @@ DRIVERS = (
 )
 RECEIVERS = (("sky130_fd_sc_hd__dfxtp_1", "D"),)
 
+
+def short(cell):
+    return cell.removeprefix("sky130_fd_sc_hd__")
+
+
+def drivers_from(first):
+    """The driver cells with first at the head and the others in their order."""
+    return [first] + [cell for cell in DRIVERS if cell != first]
+
 THRESHOLDS = {
     "input_rise": "input_threshold_pct_rise",
     "input_fall": "input_threshold_pct_fall",

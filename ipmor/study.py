@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import IpmorError
 from .corners import BUILD, ROOT, corner
-from .liberty import DRIVERS, load_corner
+from .liberty import drivers_from, load_corner, short
 from .measure import FIGURES, compare, error_pct, passes, summary
 from .models import model_path, write_model
 from .playback import run_sessions
@@ -159,10 +159,10 @@ def sweep(net, corner_name, method, cell, jobs, selection=None, batch=None, cell
 
     # the check set gates the chosen model once with every driver cell and chooses nothing
     sessions, plays = [], []
-    for driver in cells or [cell] + [other for other in DRIVERS if other != cell]:
+    for driver in cells or drivers_from(cell):
         driven = net_environment(data, driver, definition, recorded_step(data, net))
         check = stimulus_sets(definition, data, driver)["check"]
-        name = f"check-{driver.removeprefix('sky130_fd_sc_hd__')}"
+        name = f"check-{short(driver)}"
         pair = [reference_session(name, definition, spef, wires, check, driven),
                 *model_sessions(name, [("chosen", outcome.model)], matrices.ports, wires, check, driven, kind=kind)]
         plays.append((driver, *pair))
