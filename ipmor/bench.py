@@ -5,7 +5,7 @@ from dataclasses import dataclass, replace
 from . import IpmorError
 from .corners import corner
 from .liberty import drivers_from, load_corner, short
-from .playback import Session, run_sessions
+from .playback import Session, join, run_sessions
 from .measure import FIGURES, compare, summary
 from .models import read_models
 from .reduce.methods import build_model, check_order
@@ -48,11 +48,7 @@ def rebuild(path, record, matrices):
 
 def joined(parts):
     """One session of the results of its parts, which play one network on parts of a stimulus set."""
-    results = {}
-    for part in parts:
-        results.update(part.results)
-    return replace(parts[0], results=results, stimuli=[stimulus for part in parts for stimulus in part.stimuli],
-                   seconds=sum(part.seconds for part in parts))
+    return join(replace(parts[0], stimuli=[stimulus for part in parts for stimulus in part.stimuli]), parts)
 
 
 def run(args):

@@ -9,7 +9,7 @@ import sys
 import threading
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 from string import Template
 
@@ -23,6 +23,8 @@ START = 100e-12
 SETTLE = 8e-9
 MESH_SETTLE = 4e-9
 MEMORY_PER_WORKER = 2 * 1024 ** 3
+# stimuli per ngspice run; the quick sets of sixteen play as one
+PART = 16
 
 # current that every switching tap draws in the network-time sessions of a mesh, about
 # the peak VPWR current of sky130_fd_sc_hd__buf_8 at ss_100C_1v40
@@ -563,27 +565,51 @@ def pooled(play, items, jobs, tag, label, total=None):
     return done
 
 
+def split(session, size=None):
+    """A session cut into sessions of at most size (default PART) stimuli, in near-equal parts, so that a long set
+    plays on every worker."""
+    count = -(-len(session.stimuli) // (size or PART))
+    if count <= 1:
+        return [session]
+    cuts = [round(k * len(session.stimuli) / count) for k in range(count + 1)]
+    return [replace(session, name=f"{session.name}-part{k}", stimuli=session.stimuli[cuts[k]:cuts[k + 1]],
+                    results={}, seconds=0.0, counts=dict(session.counts), from_cache=False)
+            for k in range(count)]
+
+
+def join(session, parts):
+    """The results of a session's parts back in the session, with the mean time per stimulus over all of them."""
+    session.results = {}
+    for part in parts:
+        session.results.update(part.results)
+    session.seconds = sum(part.seconds * len(part.stimuli) for part in parts) / len(session.stimuli)
+    session.from_cache = all(part.from_cache for part in parts)
+    return session
+
+
 def run_sessions(sessions, jobs, label="play-back"):
-    """Run sessions on a pool of workers; sessions with one deck, such as two methods that give one model,
-    play once."""
-    keys = [session_key(session)[1] for session in sessions]
+    """Run sessions on a pool of workers, each cut into parts of at most PART stimuli; parts with one deck,
+    such as two methods that give one model, play once."""
+    pieces = [(session, split(session)) for session in sessions]
+    parts = [part for _, found in pieces for part in found]
+    keys = [session_key(part)[1] for part in parts]
     first = {}
-    for session, key in zip(sessions, keys):
-        first.setdefault(key, session)
-    done = pooled(run_session, list(first.values()), jobs, "", label, total=len(sessions))
+    for part, key in zip(parts, keys):
+        first.setdefault(key, part)
+    pooled(run_session, list(first.values()), jobs, "", label, total=len(parts))
 
-    for session, key in zip(sessions, keys):
-        played = first[key]
-        if played is not session:
-            session.results, session.seconds, session.from_cache = dict(played.results), played.seconds, True
-            done.append(session)
+    for part, key in zip(parts, keys):
+        source = first[key]
+        if source is not part:
+            part.results, part.seconds, part.from_cache = dict(source.results), source.seconds, True
+    done = [join(session, found) if len(found) > 1 else session for session, found in pieces]
 
-    served = sum(session.from_cache for session in done)
-    if not done:
+    served = sum(part.from_cache for part in parts)
+    if not parts:
         print(f"{label}: no session to play, no ngspice ran", file=sys.stderr, flush=True)
-    elif served == len(done):
+    elif served == len(parts):
         print(f"{label}: every session came from the cache, no ngspice ran", file=sys.stderr, flush=True)
     else:
-        print(f"{label}: {len(done) - served} of {len(done)} sessions ran in ngspice, {served} came from the cache",
+        print(f"{label}: {len(parts) - served} of {len(parts)} sessions ran in ngspice, {served} came from the cache",
               file=sys.stderr, flush=True)
     return done

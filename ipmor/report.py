@@ -94,18 +94,18 @@ def study_report(path, args, outcome, full_seconds, matrices, run, definition, r
         "tenth of the smallest nonzero pole to ten times the largest, 40 points a decade. Only a passive model "
         "is written. Once a model has met the bound, the models above it that are not passive are not played.",
         "",
-        "Every candidate first plays the screen, the mixed patterns of a bus or the all-taps patterns of a mesh in "
-        "the selection set. A candidate that misses the bound there misses the selection set, so it plays no "
-        "more, and its errors in the table are those of the screen's points alone. The others play the rest of "
-        "the set.",
+        "Every candidate first plays the screen, the mixed patterns and the random part of a bus or the all-taps "
+        "patterns of a mesh in the selection set. A candidate that misses the bound there misses the selection "
+        "set, so it plays no more, and its errors in the table are those of the screen's points alone. The others "
+        "play the rest of the set. The worst point is that of the figure with the largest worst error.",
         "",
     ]
     header = " | ".join(f"{figure} worst % | {figure} median %" for figure in figures)
     extra = " | thresholds" if swept else ""
     lines += [
         f"| {' | '.join(names)} | order | states | {header} | C | R | VCCS | network s | speedup{extra} "
-        "| K asymmetry | 1/omega^2 min | Re Z min (Ohm) | at Hz | passive | meets |",
-        "|" + "---|" * (len(names) + 2 + 2 * len(figures) + 5 + (1 if swept else 0) + 6),
+        "| K asymmetry | 1/omega^2 min | Re Z min (Ohm) | at Hz | passive | meets | worst point |",
+        "|" + "---|" * (len(names) + 2 + 2 * len(figures) + 5 + (1 if swept else 0) + 7),
     ]
     for row in outcome.rows:
         more = ""
@@ -116,19 +116,21 @@ def study_report(path, args, outcome, full_seconds, matrices, run, definition, r
         if row["passes"] is None:
             cells = " | ".join(["not played", ""] * len(figures) + [""] * 5)
             lines.append(f"| {' | '.join(str(row[key]) for key in names)} | {row['order']} | {row['states']} "
-                         f"| {cells}{more}{passive} | not played |")
+                         f"| {cells}{more}{passive} | not played | |")
             continue
         cells = " | ".join(f"{row[f'{figure}_worst']:.2f} | {row[f'{figure}_median']:.2f}" for figure in figures)
+        largest = max(figures, key=lambda figure: (row[f"{figure}_worst"], figure))
+        worst_point = f"{row[f'{largest}_point']} ({largest})"
         if row["screened"]:
             lines.append(
                 f"| {' | '.join(str(row[key]) for key in names)} | {row['order']} | {row['states']} | {cells} "
                 f"| {row['capacitors']} | {row['resistors']} | {row['vccs']} | | {more}{passive} "
-                f"| no, on the screen's {row['points']} points |")
+                f"| no, on the screen's {row['points']} points | {worst_point} |")
             continue
         lines.append(
             f"| {' | '.join(str(row[key]) for key in names)} | {row['order']} | {row['states']} | {cells} "
             f"| {row['capacitors']} | {row['resistors']} | {row['vccs']} | {row['network_s']:.4f} "
-            f"| {row['speedup']:.2f}{more}{passive} | {'yes' if row['passes'] else 'no'} |")
+            f"| {row['speedup']:.2f}{more}{passive} | {'yes' if row['passes'] else 'no'} | {worst_point} |")
     lines.append("")
     meeting = outcome.meeting
     if meeting is None:

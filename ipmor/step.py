@@ -14,6 +14,7 @@ LADDER = (16e-12, 8e-12, 4e-12, 2e-12, 1e-12, 0.5e-12, 0.25e-12)
 TOLERANCE_PCT = 0.05
 CELL = "sky130_fd_sc_hd__buf_8"
 TIMED = ("delay", "wire")
+LADDER_PARTS = ("victim", "mixed", "taps")
 
 
 def largest_move(coarse, fine):
@@ -37,15 +38,18 @@ def largest_move(coarse, fine):
 
 
 def choose_steps(data, nets, jobs):
-    """Per input slew of the selection sets, the largest step of the ladder at which halving moves no reference
-    delay of any net at that slew by more than 0.05%.
+    """Per input slew of the selection sets' victim, mixed and tap patterns, the largest step of the ladder at
+    which halving moves no reference delay of any net at that slew by more than 0.05%.
 
     A slow edge settles at a coarser step than a 10 ps edge does, and the slow edges take the longest windows,
     so each slew keeps its own step. A slew leaves the ladder once its step is chosen."""
     plans = []
     for net in nets:
         definition = load_definition(net)
-        stimuli = stimulus_sets(definition, data, CELL)["selection"]
+        # the kinds that play at two slews each cover every index point; the neighbour combinations and the
+        # random part would multiply the ladder's runs by ten on a bus
+        stimuli = [stimulus for stimulus in stimulus_sets(definition, data, CELL)["selection"]
+                   if stimulus.part in LADDER_PARTS]
         plans.append((net, definition, ports_of(definition), stimuli, spef_path(net, data["corner"])))
     slews = sorted({stimulus.slew for *_, stimuli, _ in plans for stimulus in stimuli})
     chosen = {}

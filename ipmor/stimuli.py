@@ -15,6 +15,8 @@ class Stimulus:
     window: float | None = None
     need: float | None = None
     cell: str | None = None
+    # victim, neighbours, mixed, random or case on a bus, taps on a mesh
+    part: str = ""
 
     def switching(self):
         return [i for i, edge in enumerate(self.edges) if edge != "quiet"]
@@ -24,6 +26,7 @@ OPPOSITE = {"rise": "fall", "fall": "rise"}
 LEVELS = ("rise", "fall", "quiet")
 LETTERS = {"r": "rise", "f": "fall", "q": "quiet"}
 VICTIM_KINDS = ("quiet", "same", "opposite")
+SIDES = {"q": "quiet", "s": "same", "o": "opposite"}
 QUICK = 16
 
 # a margin beyond the table bound for the wire's own delay to the far receiver, coupling
@@ -37,6 +40,38 @@ MARGIN = 2e-9
 FOUR_WIRES = ("rrrr", "rffq", "rqqf", "frff", "ffqr", "fqrq", "qrqq", "qfrf", "qqfr")
 SIX_WIRES = ("fffrrr", "fqrffr", "frfqqq", "frqrff", "qfffqf", "qfqqfq",
              "qqqrqr", "qrrfrf", "rfrrqq", "rqfqff", "rqqfrq", "rrrqrr")
+
+# fixed cases of the check set, edges per wire and slew in ps. rqfr at 1922 ps is an unseen stimulus on which
+# the bus4 PRIMA model of order 16 missed by 18.5% in slew at bus3_far (2.622 ns against 3.216 ns, fifth review W6)
+CASES = {4: (("rqfr", 1922),)}
+
+# random part, begin
+# written by python -m ipmor.draws from the seeds in ipmor/draws.py; edges per wire, slew in ps
+RANDOM = {
+    4: {
+        "selection": (
+            ("frqq", 4894), ("fqqr", 944), ("rqrq", 5681), ("rqrr", 3867), ("rfrq", 223), ("qrrq", 152),
+            ("ffrr", 17), ("frrq", 480), ("qqrf", 498), ("fqff", 127), ("qffr", 374), ("qfrr", 1179),
+            ("rrfq", 1637), ("frff", 181), ("qrfq", 8356), ("qrqr", 305), ("rqfq", 88), ("rfff", 3495),
+            ("qfff", 166), ("fqrq", 229), ("rrqq", 485), ("qrfq", 171), ("rrqq", 447), ("fqqf", 878),
+            ("rfrq", 6469), ("qrfr", 795), ("qqfr", 7231), ("qfqr", 16), ("rrff", 222), ("rfqr", 158),
+            ("frqr", 167), ("qrrq", 725), ("qqrr", 5131), ("frff", 57), ("fffq", 110), ("fqqq", 23),
+            ("frqq", 210), ("ffqq", 24), ("qffq", 203), ("rqfq", 2197), ("rqfr", 61), ("qqfq", 36),
+            ("rqqf", 34), ("qrfr", 6490), ("rrqq", 319), ("rqqr", 5454), ("ffff", 1681), ("rfff", 898),
+        ),
+        "check": (
+            ("rqfr", 71), ("rqrq", 522), ("rqfq", 16), ("qqqf", 834), ("qffq", 11), ("qrfr", 9688),
+            ("rrqq", 5961), ("qrrq", 60), ("qrfr", 3569), ("ffqf", 9710), ("rrrq", 1941), ("frff", 13),
+            ("qfrr", 5090), ("qfqq", 297), ("qqrr", 33), ("rfqf", 174), ("rfff", 31), ("frrr", 80),
+            ("rfqq", 105), ("rqqq", 150), ("rqqq", 11), ("frqf", 74), ("qrff", 3532), ("qfrr", 2619),
+            ("rqqf", 23), ("qqff", 134), ("fqff", 5410), ("qqff", 44), ("fffq", 3743), ("rrfr", 7829),
+            ("frfq", 402), ("rrfq", 126), ("rrff", 5640), ("qrrq", 35), ("rrrq", 391), ("rqrr", 33),
+            ("rrrr", 7388), ("qfrq", 9673), ("qrqr", 104), ("qfqr", 12), ("rrqr", 54), ("qqfq", 3925),
+            ("fffr", 879), ("qfrr", 27), ("qfrf", 2833), ("frqf", 1268), ("qfff", 9548), ("fqff", 1559),
+        ),
+    },
+}
+# random part, end
 
 
 def covering_rows(wires):
@@ -114,31 +149,109 @@ def _bus_set(prefix, wires, plan):
         for turn, slew in enumerate(slews):
             if kind == "mixed":
                 for row, edges in enumerate(covering_rows(wires)):
-                    stimuli.append(Stimulus(f"{prefix}_mixed{row}_{_label(slew)}", edges, slew))
+                    stimuli.append(Stimulus(f"{prefix}_mixed{row}_{_label(slew)}", edges, slew, part="mixed"))
                 continue
             for victim in range(wires):
                 edge = ("rise", "fall")[(victim + turn) % 2]
                 name = f"{prefix}_w{victim}_{edge}_{kind}_{_label(slew)}"
-                stimuli.append(Stimulus(name, _pattern(wires, victim, edge, kind), slew))
-    return _unique(stimuli)
+                stimuli.append(Stimulus(name, _pattern(wires, victim, edge, kind), slew, part="victim"))
+    return stimuli
+
+
+def neighbour_patterns(wires, victim, edge):
+    """Every combination of the neighbours' edges around a victim, the other wires quiet, as (letters, edges).
+
+    The letters give the left and then the right neighbour as q (quiet), s (same) or o (opposite); a wire at
+    the edge of the bus has one letter."""
+    sides = [other for other in (victim - 1, victim + 1) if 0 <= other < wires]
+    found = []
+    for letters in product("qso", repeat=len(sides)):
+        edges = ["quiet"] * wires
+        edges[victim] = edge
+        for other, letter in zip(sides, letters):
+            if letter != "q":
+                edges[other] = edge if letter == "s" else OPPOSITE[edge]
+        found.append(("".join(letters) or "alone", tuple(edges)))
+    return found
+
+
+def _neighbour_set(prefix, wires, slews, taken):
+    """Every victim on both edges with every combination of its neighbours at every slew, each stimulus once and
+    none that taken holds. A victim with an opposite neighbour is that neighbour's victim too, so it plays under
+    the first name."""
+    taken = set(taken)
+    stimuli = []
+    for slew in slews:
+        for victim in range(wires):
+            for edge in ("rise", "fall"):
+                for letters, edges in neighbour_patterns(wires, victim, edge):
+                    if (edges, slew) in taken:
+                        continue
+                    taken.add((edges, slew))
+                    stimuli.append(Stimulus(f"{prefix}_w{victim}_{edge}_{letters}_{_label(slew)}", edges, slew,
+                                            part="neighbours"))
+    return stimuli
+
+
+def check_neighbours(label, stimuli, wires, slews):
+    """Refuse a set that lacks some victim, edge and neighbour combination at one of the slews."""
+    seen = {(stimulus.edges, stimulus.slew) for stimulus in stimuli}
+    for slew in slews:
+        for victim in range(wires):
+            for edge in ("rise", "fall"):
+                for letters, edges in neighbour_patterns(wires, victim, edge):
+                    if (edges, slew) not in seen:
+                        raise IpmorError(f"{label} set: wire w{victim} {edge} with neighbours {letters} never plays "
+                                         f"at {_label(slew)}")
+
+
+def _fixed(prefix, part, rows, wires, index):
+    """Stimuli of a fixed list of (letters, slew in ps), which must lie on the input-slew index."""
+    stimuli = []
+    for number, (letters, picoseconds) in enumerate(rows):
+        slew = picoseconds / 1e12
+        if len(letters) != wires or set(letters) - set(LETTERS) or set(letters) == {"q"}:
+            raise IpmorError(f"{part} stimulus {number} ({letters}) is not an edge pattern of {wires} wires with "
+                             f"one switching")
+        if not min(index) * (1 - 1e-6) <= slew <= max(index) * (1 + 1e-6):
+            raise IpmorError(f"{part} stimulus {number} at {picoseconds} ps lies outside the input-slew index "
+                             f"{min(index) * 1e12:g} ps to {max(index) * 1e12:g} ps")
+        edges = tuple(LETTERS[letter] for letter in letters)
+        stimuli.append(Stimulus(f"{prefix}_{part}{number}_{letters}_{_label(slew)}", edges, slew, part=part))
+    return stimuli
 
 
 def bus_sets(wires, index):
     """Selection and check stimuli of a bus from the driver's input-slew index (seconds).
 
-    Each kind of pattern (quiet, same and opposite neighbours, then the covering array) plays at
-    two slews. Eight slews are spread evenly over the index points for the selection and over their
-    geometric midpoints for the check, and kind k takes the k-th and the (k + 4)-th of them. A victim
-    kind drives even wires rising and odd wires falling at its first slew and the reverse at its second.
+    Each kind of pattern (quiet, same and opposite neighbours, then the covering array) plays at two slews. Eight
+    slews are spread evenly over the index points for the selection and over their geometric midpoints for the
+    check, and kind k takes the k-th and the (k + 4)-th of them. A victim kind drives even wires rising and odd
+    wires falling at its first slew and the reverse at its second. The selection set also plays every victim on
+    both edges with every combination of its neighbours at every index point. Both sets end with their fixed
+    random part and the check set with its fixed cases, where RANDOM and CASES hold them for the bus's width.
     """
     if wires < 1:
         raise IpmorError("a bus needs at least one wire")
     kinds = VICTIM_KINDS + ("mixed",)
     chosen, between = _slews(index, len(kinds), "bus")
-    sets = {"selection": _bus_set("sel", wires, zip(kinds, chosen)),
-            "check": _bus_set("chk", wires, zip(kinds, between))}
+    selection = _bus_set("sel", wires, zip(kinds, chosen))
+    taken = {(stimulus.edges, stimulus.slew) for stimulus in selection}
+    selection += _neighbour_set("sel", wires, sorted(index), taken)
+    check = _bus_set("chk", wires, zip(kinds, between))
+    drawn = RANDOM.get(wires, {})
+    selection += _fixed("sel", "random", drawn.get("selection", ()), wires, index)
+    check += _fixed("chk", "random", drawn.get("check", ()), wires, index)
+    check += _fixed("chk", "case", CASES.get(wires, ()), wires, index)
+    sets = {"selection": _unique(selection), "check": _unique(check)}
     for label, stimuli in sets.items():
         check_pairs(label, stimuli, wires)
+    check_neighbours("selection", sets["selection"], wires, index)
+    shared = {(stimulus.edges, stimulus.slew) for stimulus in sets["selection"]} & \
+             {(stimulus.edges, stimulus.slew) for stimulus in sets["check"]}
+    if shared:
+        edges, slew = sorted(shared)[0]
+        raise IpmorError(f"the selection and check sets share a stimulus: {', '.join(edges)} at {_label(slew)}")
     return sets
 
 
@@ -167,7 +280,7 @@ def _mesh_set(prefix, taps, plan):
         for slew in slews:
             for edge in ("rise", "fall"):
                 edges = tuple(edge if k in switching else "quiet" for k in range(taps))
-                stimuli.append(Stimulus(f"{prefix}_{pattern}_{edge}_{_label(slew)}", edges, slew))
+                stimuli.append(Stimulus(f"{prefix}_{pattern}_{edge}_{_label(slew)}", edges, slew, part="taps"))
     return _unique(stimuli)
 
 

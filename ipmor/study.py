@@ -22,8 +22,9 @@ from .reduce.demor import passivity
 REPORTS = ROOT / "reports"
 PENDING = ROOT / "signoff" / "pending"
 
-# the patterns that every candidate plays first; one that misses on them misses the whole set
-SCREEN = {"bus": "_mixed", "mesh": "_all_"}
+# the parts or patterns that every candidate plays first; one that misses on them misses the whole set
+SCREEN = {"bus": lambda stimulus: stimulus.part in ("mixed", "random"),
+          "mesh": lambda stimulus: "_all_" in stimulus.name}
 
 
 @dataclass
@@ -95,7 +96,7 @@ def sweep(net, corner_name, method, cell, jobs, selection=None, batch=None, cell
     reference = reference_session("selection", definition, spef, wires, stimuli, env)
     timing = reference_session("network", definition, spef, wires, stimuli, env, ideal=True)
     run_sessions([reference, timing], jobs, label="study reference")
-    screen = [stimulus for stimulus in stimuli if SCREEN[kind] in stimulus.name]
+    screen = [stimulus for stimulus in stimuli if SCREEN[kind](stimulus)]
     if len(screen) == len(stimuli):
         screen = []
     names = {stimulus.name for stimulus in screen}

@@ -1,14 +1,16 @@
 from dataclasses import replace
 from itertools import combinations, product
 from math import sqrt
+from pathlib import Path
 
 import pytest
 
 from conftest import CASES, FIXTURES
-from ipmor import IpmorError, layout, sessions
+from ipmor import IpmorError, draws, layout, sessions, stimuli
 from ipmor.playback import START, Environment, Session, Wire, deck, input_crossing
-from ipmor.stimuli import (FOUR_WIRES, MARGIN, QUICK, SIX_WIRES, Stimulus, bus_quick, bus_sets, check_pairs,
-                           covering_rows, edge_time, mesh_quick, mesh_sets, quarter, timed)
+from ipmor.stimuli import (FOUR_WIRES, MARGIN, QUICK, RANDOM, SIX_WIRES, Stimulus, bus_quick, bus_sets,
+                           check_neighbours, check_pairs, covering_rows, edge_time, mesh_quick, mesh_sets,
+                           neighbour_patterns, quarter, timed)
 
 INDEX = [0.01e-9, 0.0316228e-9, 0.1e-9, 0.316228e-9, 1e-9, 3.16228e-9, 10e-9]
 MIDPOINTS = [sqrt(first * second) for first, second in zip(INDEX, INDEX[1:])]
@@ -38,13 +40,19 @@ def pairs_of(stimuli, first, second):
 
 
 def kinds_of(stimuli):
-    """Slews of each kind of pattern, by the names that the sets give."""
+    """Slews of each kind of pattern that plays at two slews, by the names that the sets give."""
     found = {}
     for stimulus in stimuli:
+        if stimulus.part not in ("victim", "mixed", "taps"):
+            continue
         words = stimulus.name.split("_")
         kind = "mixed" if words[1].startswith("mixed") else words[-2] if words[1].startswith("w") else words[1]
         found.setdefault(kind, set()).add(stimulus.slew)
     return found
+
+
+def two_slew_kinds(stimuli):
+    return [stimulus for stimulus in stimuli if stimulus.part in ("victim", "mixed", "taps")]
 
 
 # covering array
@@ -94,8 +102,8 @@ def test_a_set_missing_one_pair_of_levels_is_refused():
 @pytest.mark.parametrize("sets", [bus_sets(4, INDEX), bus_sets(6, INDEX), mesh_sets(16, INDEX)],
                          ids=["bus4", "bus6", "mesh16"])
 def test_selection_and_check_slews_span_the_index_and_never_meet(sets):
-    selection = sorted({stimulus.slew for stimulus in sets["selection"]})
-    check = sorted({stimulus.slew for stimulus in sets["check"]})
+    selection = sorted({stimulus.slew for stimulus in two_slew_kinds(sets["selection"])})
+    check = sorted({stimulus.slew for stimulus in two_slew_kinds(sets["check"])})
     assert selection == pytest.approx(INDEX, rel=1e-9)
     assert check == pytest.approx(MIDPOINTS, rel=1e-9)
     assert selection[0] == pytest.approx(10e-12) and selection[-1] == pytest.approx(10e-9)
@@ -124,8 +132,13 @@ def test_names_are_unique_and_readable():
 def test_counts_stay_within_the_budget():
     bus = bus_sets(4, INDEX)
     mesh = mesh_sets(16, INDEX)
+    # 336 neighbour combinations are 252 stimuli, because a victim with an opposite neighbour is that neighbour's
+    # victim too, and 31 of them are victim or mixed stimuli already; sel_mixed6_316ps repeats a victim stimulus
+    assert len(bus["selection"]) == 24 + 18 + 48 + 252 - 31 == 311
+    assert len({(stimulus.edges, stimulus.slew) for stimulus in bus["selection"]}) == 310
+    assert len({(stimulus.edges, stimulus.slew) for stimulus in bus["check"]}) == 91
+    assert len(bus["check"]) == 24 + 18 + 48 + 1 == 91 <= 96
     for name in ("selection", "check"):
-        assert len(bus[name]) == 42 <= 64
         assert len(mesh[name]) == 16 <= 32
 
 
@@ -135,6 +148,145 @@ def test_counts_stay_within_the_budget():
 def test_an_index_the_sets_cannot_span_is_refused(index, message):
     with pytest.raises(IpmorError, match=message):
         bus_sets(4, index)
+
+
+# neighbour combinations
+
+def test_every_victim_sees_every_neighbour_combination_on_both_edges_at_every_index_slew():
+    selection = bus_sets(4, INDEX)["selection"]
+    seen = {(stimulus.edges, stimulus.slew) for stimulus in selection}
+    combinations_seen = 0
+    for slew in INDEX:
+        for victim in range(4):
+            sides = [other for other in (victim - 1, victim + 1) if 0 <= other < 4]
+            for edge in ("rise", "fall"):
+                for levels in product(("quiet", "same", "opposite"), repeat=len(sides)):
+                    edges = ["quiet"] * 4
+                    edges[victim] = edge
+                    for other, level in zip(sides, levels):
+                        if level != "quiet":
+                            edges[other] = edge if level == "same" else {"rise": "fall", "fall": "rise"}[edge]
+                    assert (tuple(edges), slew) in seen, (victim, edge, levels, slew)
+                    combinations_seen += 1
+    assert combinations_seen == 24 * 2 * 7 == 336
+
+
+def test_neighbour_letters_name_the_left_and_right_neighbours():
+    assert neighbour_patterns(4, 1, "rise")[5] == ("so", ("rise", "rise", "fall", "quiet"))
+    assert neighbour_patterns(4, 0, "fall") == [("q", ("fall", "quiet", "quiet", "quiet")),
+                                                ("s", ("fall", "fall", "quiet", "quiet")),
+                                                ("o", ("fall", "rise", "quiet", "quiet"))]
+    assert neighbour_patterns(1, 0, "rise") == [("alone", ("rise",))]
+    names = {stimulus.name for stimulus in bus_sets(4, INDEX)["selection"]}
+    assert {"sel_w1_rise_qo_1000ps", "sel_w0_fall_s_3162ps"} <= names
+
+
+def test_a_set_missing_one_neighbour_combination_is_refused():
+    selection = bus_sets(4, INDEX)["selection"]
+    check_neighbours("selection", selection, 4, INDEX)
+    lacking = [stimulus for stimulus in selection if stimulus.name != "sel_w1_rise_qo_1000ps"]
+    assert len(lacking) == len(selection) - 1
+    with pytest.raises(IpmorError, match="selection set: wire w1 rise with neighbours qo never plays at 1000ps"):
+        check_neighbours("selection", lacking, 4, INDEX)
+    # the check set plays no neighbour combination at the index points
+    with pytest.raises(IpmorError, match="check set: wire w0 rise with neighbours q never plays at 10ps"):
+        check_neighbours("check", bus_sets(4, INDEX)["check"], 4, INDEX)
+
+
+# fixed random parts and cases
+
+def test_the_random_parts_reproduce_from_their_seeds():
+    found = draws.parts(stimuli.CASES[4])
+    assert found == RANDOM[4]
+    assert {name: len(rows) for name, rows in found.items()} == {"selection": 48, "check": 48}
+    # the committed block is exactly what the generator writes
+    assert draws.listing(found) in Path(stimuli.__file__).read_text()
+    assert draws.draw(draws.SEEDS["selection"]) != draws.draw(draws.SEEDS["check"])
+
+
+def test_the_random_parts_share_no_stimulus_with_each_other_or_any_other_pattern():
+    sets = bus_sets(4, INDEX)
+    parts = {}
+    for name, stimuli in sets.items():
+        for stimulus in stimuli:
+            parts.setdefault((name, stimulus.part), set()).add((stimulus.edges, stimulus.slew))
+    selection, check = parts["selection", "random"], parts["check", "random"]
+    assert len(selection) == len(check) == 48
+    assert not selection & check
+    for key, found in parts.items():
+        if key[1] != "random":
+            assert not found & (selection | check), key
+    assert all(any(edge != "quiet" for edge in edges) for edges, _ in selection | check)
+    slews = [slew for _, slew in selection | check]
+    assert min(slews) >= INDEX[0] and max(slews) <= INDEX[-1]
+    # a log-uniform draw puts about a third of the slews in each decade-and-a-half of the index
+    assert 16 <= sum(slew < 0.316e-9 for slew in slews) <= 48 and 16 <= sum(slew > 1e-9 for slew in slews) <= 48
+
+
+def test_the_draw_keeps_off_the_slews_of_the_other_patterns():
+    kept = draws.kept_slews()
+    assert kept == {10, 18, 32, 56, 100, 178, 316, 562, 1000, 1778, 3162, 5623, 10000}
+    for seed in (1, 2, 3):
+        rows = draws.draw(seed, count=200)
+        assert len(set(rows)) == 200 and not {slew for _, slew in rows} & kept
+        assert all(set(letters) != {"q"} and len(letters) == 4 for letters, _ in rows)
+    taken = draws.draw(7, count=5)
+    assert not set(draws.draw(7, taken=taken, count=5)) & set(taken)
+
+
+def test_the_generator_refuses_a_file_without_its_block(tmp_path):
+    target = tmp_path / "stimuli.py"
+    target.write_text("RANDOM = {}\n")
+    with pytest.raises(IpmorError, match="no single block from '# random part, begin'"):
+        draws.write(target)
+    target.write_text("x = 1\n# random part, begin\nold\n# random part, end\ny = 2\n")
+    draws.write(target)
+    text = target.read_text()
+    assert text.startswith("x = 1\n# random part, begin\n") and text.endswith("# random part, end\ny = 2\n")
+    assert "old" not in text and draws.listing(draws.parts(stimuli.CASES[4])) in text
+
+
+def test_the_case_of_the_fifth_review_is_in_the_check_set_alone():
+    sets = bus_sets(4, INDEX)
+    case = [stimulus for stimulus in sets["check"] if stimulus.part == "case"]
+    assert [(stimulus.name, stimulus.edges, stimulus.slew) for stimulus in case] == [
+        ("chk_case0_rqfr_1922ps", ("rise", "quiet", "fall", "rise"), 1.922e-9)]
+    assert not any((stimulus.edges, stimulus.slew) == (case[0].edges, case[0].slew) for stimulus in sets["selection"])
+    assert sets["check"][-1] == case[0]
+
+
+@pytest.mark.parametrize("rows, message", [
+    ((("rqfr", 9),), "random stimulus 0 at 9 ps lies outside the input-slew index 10 ps to 10000 ps"),
+    ((("rqfr", 10001),), "random stimulus 0 at 10001 ps lies outside"),
+    ((("rqf", 100),), r"random stimulus 0 \(rqf\) is not an edge pattern of 4 wires"),
+    ((("rqxr", 100),), r"random stimulus 0 \(rqxr\) is not an edge pattern"),
+    ((("rrrr", 100), ("qqqq", 200)), r"random stimulus 1 \(qqqq\) is not an edge pattern of 4 wires with one "),
+])
+def test_a_garbled_fixed_stimulus_is_refused(monkeypatch, rows, message):
+    monkeypatch.setitem(stimuli.RANDOM, 4, {"selection": rows, "check": RANDOM[4]["check"]})
+    with pytest.raises(IpmorError, match=message):
+        bus_sets(4, INDEX)
+
+
+def test_fixed_stimuli_at_the_ends_of_the_index_are_taken(monkeypatch):
+    monkeypatch.setitem(stimuli.RANDOM, 4, {"selection": (("rqfr", 10), ("fqrf", 10000)),
+                                            "check": RANDOM[4]["check"]})
+    ends = [stimulus for stimulus in bus_sets(4, INDEX)["selection"] if stimulus.part == "random"]
+    assert [stimulus.slew for stimulus in ends] == pytest.approx([10e-12, 10e-9], rel=1e-12, abs=0)
+
+
+def test_a_fixed_stimulus_in_both_sets_is_refused(monkeypatch):
+    monkeypatch.setitem(stimuli.RANDOM, 4, {"selection": RANDOM[4]["selection"] + (("rqfr", 1922),),
+                                            "check": RANDOM[4]["check"]})
+    with pytest.raises(IpmorError, match="the selection and check sets share a stimulus: rise, quiet, fall, rise "
+                                         "at 1922ps"):
+        bus_sets(4, INDEX)
+
+
+def test_a_bus_of_another_width_has_no_fixed_part():
+    for wires in (2, 6):
+        sets = bus_sets(wires, INDEX)
+        assert not any(stimulus.part in ("random", "case") for stimulus in sets["selection"] + sets["check"])
 
 
 # quick set
@@ -158,10 +310,14 @@ def test_the_quick_set_is_sixteen_of_the_check_set_and_always_the_same():
 def test_the_quarter_takes_every_kind_both_edges_and_the_slowest_slews():
     check = bus_sets(4, INDEX)["check"]
     chosen = quarter(check)
-    assert [check.index(stimulus) for stimulus in chosen] == [0, 5, 10, 15, 16, 21, 26, 31, 32, 37]
+    assert [check.index(stimulus) for stimulus in chosen] == [0, 5, 10, 15, 16, 21, 26, 31, 32, 37, 42, 47, 48, 53,
+                                                            58, 63, 64, 69, 74, 79, 80, 85, 90]
     assert {kind for stimulus in chosen for kind in ("quiet", "same", "opposite", "mixed")
             if f"_{kind}" in stimulus.name} == {"quiet", "same", "opposite", "mixed"}
-    assert max(stimulus.slew for stimulus in chosen) == max(stimulus.slew for stimulus in check)
+    assert max(stimulus.slew for stimulus in two_slew_kinds(chosen)) == max(stimulus.slew for stimulus in
+                                                                           two_slew_kinds(check))
+    assert sum(stimulus.part == "random" for stimulus in chosen) == 12
+    assert chosen[-1].part == "case"
 
     mesh = mesh_sets(16, INDEX)["check"]
     names = [stimulus.name for stimulus in quarter(mesh)]

@@ -320,3 +320,51 @@ def test_worker_count_is_capped_by_memory(tmp_path):
     garbled.write_text("MemFree: 10 kB\n")
     with pytest.raises(IpmorError, match="no MemTotal"):
         playback.memory_bytes(garbled)
+
+
+def long_session(tmp_path, count):
+    session = cache_session(tmp_path, "long")
+    edges = (("rise", "quiet"), ("fall", "rise"), ("quiet", "fall"))
+    session.stimuli = [Stimulus(f"s{k}", edges[k % 3], 100e-12, window=2e-9, need=1e-9, cell="none")
+                       for k in range(count)]
+    return session
+
+
+@pytest.mark.parametrize("count, sizes", [(16, [16]), (17, [8, 9]), (32, [16, 16]), (33, [11, 11, 11]),
+                                          (91, [15, 15, 16, 15, 15, 15]), (0, [0])])
+def test_a_long_session_is_cut_into_near_equal_parts_in_order(tmp_path, count, sizes):
+    session = long_session(tmp_path, count)
+    parts = playback.split(session)
+    assert [len(part.stimuli) for part in parts] == sizes
+    assert [stimulus for part in parts for stimulus in part.stimuli] == session.stimuli
+    if len(parts) == 1:
+        assert parts[0] is session
+    else:
+        assert [part.name for part in parts] == [f"long-part{k}" for k in range(len(parts))]
+        assert all(part.network is session.network and part.results == {} for part in parts)
+
+
+def test_joined_parts_give_the_mean_time_per_stimulus_over_every_stimulus(tmp_path):
+    for slow, fast in ((4.0, 1.0), (1.0, 4.0)):
+        session = long_session(tmp_path, 3)
+        first, second = playback.split(session, size=2)
+        first.results, first.seconds, first.from_cache = {"s0/a_far": {}, "s1/b_far": {}}, fast, True
+        second.results, second.seconds, second.from_cache = {"s2/b_far": {}}, slow, False
+        joined = playback.join(session, [first, second])
+        # two stimuli at the first part's mean and one at the second's, weighted by count
+        assert joined.seconds == pytest.approx((2 * fast + slow) / 3, rel=1e-12, abs=0)
+        assert set(joined.results) == {"s0/a_far", "s1/b_far", "s2/b_far"} and not joined.from_cache
+
+
+def test_run_sessions_plays_a_long_session_in_parts_and_joins_them(tmp_path, ngspice_runs, monkeypatch, capsys):
+    monkeypatch.setattr(playback, "PART", 2)
+    session = long_session(tmp_path, 4)
+    done = playback.run_sessions([session], 2, label="bench bus")
+    assert ngspice_runs() == 2 and done == [session]
+    assert set(session.results) == {"s0/a_far", "s1/a_far", "s1/b_far", "s2/b_far", "s3/a_far"}
+    # the stand-in reports 0.25 s and 0.35 s for the two stimuli of each part
+    assert session.seconds == pytest.approx(0.3, rel=1e-12, abs=0) and not session.from_cache
+    assert "bench bus: 2 of 2 sessions ran in ngspice, 0 came from the cache" in capsys.readouterr().err
+    again = long_session(tmp_path, 4)
+    playback.run_sessions([again], 2, label="bench bus")
+    assert ngspice_runs() == 2 and again.from_cache and again.results == session.results
