@@ -92,7 +92,8 @@ def study_report(path, args, outcome, full_seconds, matrices, run, definition, r
         "1e-9 of its largest entry, the symmetric part of the 1/omega^2 term sum L'C^-1 G C^-1 B must be positive "
         "semidefinite, and the Hermitian part of Z(j omega) must have no negative eigenvalue on a sweep from a "
         "tenth of the smallest nonzero pole to ten times the largest, 40 points a decade. Only a passive model "
-        "is written. Once a model has met the bound, the models above it that are not passive are not played.",
+        "is written. Once a model has met the bound, the models above it that are not passive are not played, and "
+        "once a passive model has met it, no model above it plays past the screen.",
         "",
         "Every candidate first plays the screen, the mixed patterns and the random part of a bus or the all-taps "
         "patterns of a mesh in the selection set. A candidate that misses the bound there misses the selection "

@@ -47,7 +47,7 @@ def choose_steps(data, nets, jobs):
     for net in nets:
         definition = load_definition(net)
         # the kinds that play at two slews each cover every index point; the neighbour combinations and the
-        # random part would multiply the ladder's runs by ten on a bus
+        # random part would multiply the ladder's runs by about seven on a bus
         stimuli = [stimulus for stimulus in stimulus_sets(definition, data, CELL)["selection"]
                    if stimulus.part in LADDER_PARTS]
         plans.append((net, definition, ports_of(definition), stimuli, spef_path(net, data["corner"])))

@@ -122,18 +122,21 @@ def sweep(net, corner_name, method, cell, jobs, selection=None, batch=None, cell
             screened = {label for label, _ in models
                         if not summary(compare(screen_reference, screens[f"screen-{label}"].results,
                                                env.vdd)[0])["passes"]}
-        full = [(label, model) for label, model in models if label not in screened]
-        sessions = model_sessions("selection", full, matrices.ports, wires, rest, env, kind=kind)
-        sessions += model_sessions("network", full, matrices.ports, wires, stimuli, env, ideal=True, kind=kind)
-        done = {session.name: session for session in run_sessions(sessions, jobs, label="study")}
         for k, (model, found) in enumerate(judged):
-            if k not in played:
+            label = f"o{len(outcome.rows)}"
+            # a model above a written one, or one that is not passive above one that met the bound, can't be written
+            if k not in played or outcome.model is not None or (outcome.meeting is not None and not found.passive):
                 outcome.rows.append(unplayed_row(model, found, figures))
                 continue
-            label = f"o{len(outcome.rows)}"
             if label in screened:
                 row = screened_row(model, screen_reference, screens[f"screen-{label}"], figures, env.vdd)
             else:
+                # one candidate at a time, its parts on every worker, so that nothing above the chosen order plays
+                # the rest of the set
+                sessions = model_sessions("selection", [(label, model)], matrices.ports, wires, rest, env, kind=kind)
+                sessions += model_sessions("network", [(label, model)], matrices.ports, wires, stimuli, env,
+                                           ideal=True, kind=kind)
+                done = {session.name: session for session in run_sessions(sessions, jobs, label="study")}
                 played_session = done[f"selection-{label}"]
                 if screen:
                     played_session.results.update(screens[f"screen-{label}"].results)

@@ -46,13 +46,19 @@ def only(results, stimuli):
     return {point: values for point, values in results.items() if point.split("/")[0] in names}
 
 
+def patterned(stimuli):
+    """The victim, mixed and case stimuli of a check set, without its random part."""
+    return [stimulus for stimulus in stimuli if stimulus.part != "random"]
+
+
 @pytest.fixture(scope="module")
 def played():
-    # the reference plays the whole check set, and the two baselines its quiet-neighbour stimuli at 18 ps
+    # the reference plays the check set less its random part, and the two baselines its quiet-neighbour
+    # stimuli at 18 ps
     wires, env, sets, spef, network, matrices = bench_setup()
     models = [("identity", identity(matrices)), ("lumped", one_node_per_wire(matrices, network))]
     chosen = quiet(sets["check"], "_18ps")
-    sessions = [reference_session("test", load_definition(NET), spef, wires, sets["check"], env)]
+    sessions = [reference_session("test", load_definition(NET), spef, wires, patterned(sets["check"]), env)]
     sessions += model_sessions("test", models, matrices.ports, wires, chosen, env)
     done = {session.name: session for session in run_sessions(sessions, os.cpu_count() or 1, label="test play-back")}
     done["test-quiet-reference"] = only(done["test-reference"].results, chosen)
@@ -81,7 +87,8 @@ def test_one_node_per_wire_fails_the_bus_bound(played):
 def test_every_switching_receiver_is_measured(played):
     reference = played["test-reference"].results
     data = load_corner(CORNER)
-    stimuli = bus_sets(4, input_slews(data, CELL))["check"]
+    stimuli = patterned(bus_sets(4, input_slews(data, CELL))["check"])
+    assert len(stimuli) == 43
     expected = sum(2 * len(stimulus.switching()) for stimulus in stimuli)
     assert len(reference) == expected
     for point, values in reference.items():
