@@ -1,7 +1,7 @@
 Design review cases
 ===================
 
-Every failing case raised by the reviews of the design is listed once below, under the key that the review gave it: R for the first review of the architecture, S for the second review, T for the review of the changed architecture, U for the fourth review's findings on the methods as built and V for its reading of the changed plan, and B for a case found while building. Severity is high where a gate could pass a wrong model or fail a right one, medium where a stage would crash, report a wrong figure outside a gate or break a budget, and low where only cost or clarity suffers. A case whose part is not built yet names the pending row that holds it.
+Every failing case raised by the reviews of the design is listed once below, under the key that the review gave it: R for the first review of the architecture, S for the second review, T for the review of the changed architecture, U for the fourth review's findings on the methods as built and V for its reading of the changed plan, W for the fifth review's findings, and B for a case found while building. Severity is high where a gate could pass a wrong model or fail a right one, medium where a stage would crash, report a wrong figure outside a gate or break a budget, and low where only cost or clarity suffers. A case whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ Every failing case raised by the reviews of the design is listed once below, und
    * - S4
      - A selection set with quiet neighbours writes PRIMA m = 1 on bus4, which misses the check set's opposite neighbours.
      - high
-     - The selection set carries opposite and same-direction neighbours, and the study plays its chosen model once on the check set and writes nothing when it misses.
+     - The selection set carries opposite and same-direction neighbours, and the study plays its chosen model once on the check set and writes nothing when it misses. Since the Krylov blocks became bordered solves, m = 1 is order 16 and meets the opposite neighbours of the check set, and the test now plays it on the check set's fixed case of W6, which it misses by 18.5% in slew.
      - ``tests/test_playback.py::test_check_set_rule_on_a_quiet_only_selection``
    * - T1
      - The readers tie every node of a supply net to the reference, so the mesh has no free node and no droop.
@@ -142,6 +142,11 @@ Every failing case raised by the reviews of the design is listed once below, und
      - low
      - The budget row was restated from the measured figure in the architecture. This project has not timed such a session on its own.
      - none
+   * - W6
+     - The bus4 PRIMA model of order 16 met its check set at 4.87% wire delay and missed an unseen stimulus, rise quiet fall rise at 1922 ps behind buf_8, by 18.5% in slew at bus3_far (2.622 ns against 3.216 ns). The victim patterns had uniform neighbours and the covering array played each row at two slews, so a victim with one opposite and one quiet neighbour was seldom played.
+     - high
+     - The selection set plays every victim on both edges with every combination of its neighbours' edges at every index point (252 stimuli on bus4), both sets end with a fixed random part of 48 stimuli drawn once from a seed of each set by ``python -m ipmor.draws``, and the stimulus above is a fixed case of the check set. Chosen again, PRIMA at m = 1 misses the selection set by 48.94% in delay and 159.66% in wire delay at ``sel_w1_rise_so_3162ps/bus1_far``, a neighbour combination, after it had met the mixed patterns and the random part of the screen, and m = 2 (order 28) is written. Played on the new check set with buf_8 in a one-off run at commit 9331af7, the order-16 model meets the victim, mixed and random stimuli (4.87% at worst) and misses only the case, at 18.46% in slew.
+     - ``tests/test_stimuli.py::test_every_victim_sees_every_neighbour_combination_on_both_edges_at_every_index_slew``, ``test_a_set_missing_one_neighbour_combination_is_refused``, ``test_the_random_parts_reproduce_from_their_seeds``, ``test_the_random_parts_share_no_stimulus_with_each_other_or_any_other_pattern`` and ``test_the_case_of_the_fifth_review_is_in_the_check_set_alone``; ``ipmor study bus4 --method prima`` at commit b44ed84 (``reports/bus4-prima.md``)
    * - B1
      - OpenRCX orders a net's wires into a tree and drops every segment that closes a loop, so mesh6 written as one net came out as a spanning tree of 507 segments on 508 nodes.
      - high

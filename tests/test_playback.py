@@ -96,22 +96,29 @@ def test_every_switching_receiver_is_measured(played):
             assert values[figure] is not None and values[figure] > 0, (point, figure)
 
 
-@pytest.mark.xfail(strict=True, reason="PRIMA m = 1 on bus4 is order 16 since the Krylov blocks are bordered solves "
-                   "without termination, and it meets the quiet selection and the whole check set (on the check set "
-                   "of single victims up to 562 ps as well, delay 2.93% at chk_w2_rise_opposite_562ps/bus1_far)")
 def test_check_set_rule_on_a_quiet_only_selection(tmp_path, monkeypatch):
-    # second review, case 4: with quiet neighbours alone, PRIMA m = 1 passes the selection set and misses
-    # the check set's opposite neighbours; the study then writes nothing and lists the net and method
+    # second review, case 4: with quiet neighbours alone, PRIMA m = 1 passes the selection set and misses the
+    # check set, here on its fixed case of the fifth review (W6); the study then writes nothing and lists the
+    # net and method
     from ipmor import models, study
+
+    def case_alone(definition, data, cell):
+        sets = stimulus_sets(definition, data, cell)
+        return dict(sets, check=[stimulus for stimulus in sets["check"] if stimulus.part == "case"])
 
     data = load_corner(CORNER)
     chosen = quiet(stimulus_sets(load_definition(NET), data, CELL)["selection"])
-    # the rule is the same with one driver cell as with six, and one keeps the test short
+    assert len(chosen) == 8
+    # the rule is the same with one driver cell and one check stimulus as with six cells and the whole set
+    monkeypatch.setattr(study, "stimulus_sets", case_alone)
     outcome, _, _, _ = study.sweep(NET, CORNER, "prima", CELL, os.cpu_count() or 1, selection=chosen, batch=1,
                                    cells=[CELL])
-    assert outcome.model is not None and outcome.model.order == 12
-    assert outcome.row["passes"]
-    assert outcome.reasons and any("_opposite_" in reason for reason in outcome.reasons)
+    assert outcome.model is not None and outcome.model.order == 16
+    assert outcome.row["passes"] and outcome.check_points == 6
+    # 2.622 ns against 3.216 ns in the fifth review
+    assert 15 < outcome.check["slew"] < 22
+    assert any(reason.startswith("slew ") and "at chk_case0_rqfr_1922ps/bus3_far" in reason
+               for reason in outcome.reasons)
 
     monkeypatch.setattr(models, "MODELS", tmp_path / "models")
     pending = tmp_path / "pending"
@@ -121,14 +128,14 @@ def test_check_set_rule_on_a_quiet_only_selection(tmp_path, monkeypatch):
     assert not target.exists()
     rows = pending.read_text().splitlines()
     assert rows[0] == "unbuilt:net:other  kept as it is"
-    assert rows[1].startswith("study:bus4:prima  prima order 12 (moments = 1) passes the selection set and misses")
-    assert "_opposite_" in rows[1]
+    assert rows[1].startswith("study:bus4:prima  prima order 16 (moments = 1) passes the selection set and misses")
+    assert "chk_case0_rqfr_1922ps/bus3_far" in rows[1]
 
     outcome.reasons = []
     target = study.settle(outcome, NET, CORNER, "prima", CELL, "bus", facts, pending)
     assert target.is_file() and pending.read_text().splitlines() == ["unbuilt:net:other  kept as it is"]
     record = models.read_model(target, CORNER)
-    assert record["cell"] == CELL and record["order"] == 12 and record["settings"]["moments"] == 1
+    assert record["cell"] == CELL and record["order"] == 16 and record["settings"]["moments"] == 1
 
 
 def test_two_blocks_play_back_as_one(monkeypatch):

@@ -146,12 +146,12 @@ Input slews are Liberty values (20% to 80% with a derate of 1). On the bus, stag
 
 ## Results
 
-Each sweep is in `reports/NET-METHOD.md`, which names the run that made it, and each written model in `models/ss_100C_1v40/NET/METHOD.toml`. The studies below ran on 2026-12-20 at the maximum steps per input slew that the corner stage chose (`ipmor study`; bus4 PRIMA at commit 598a710 and SVDMOR at ab471a6, mesh6 PRIMA at 8fbac8e and SVDMOR at 818d620, four workers each; each report names its run). The order was chosen with buf_8 on the selection set, and the errors are the worst over the check set with each driver cell.
+Each sweep is in `reports/NET-METHOD.md`, which names the run that made it, and each written model in `models/ss_100C_1v40/NET/METHOD.toml`. The studies below ran on 2026-12-20 at the maximum steps per input slew that the corner stage chose (`ipmor study`; bus4 PRIMA at commit b44ed84 and SVDMOR, DeMOR and Elmore at 9331af7 on the stimulus sets above, eight workers each; mesh6 PRIMA at 8fbac8e and SVDMOR at 818d620, four workers each; each report names its run). The order was chosen with buf_8 on the selection set, and the errors are the worst over the check set with each driver cell.
 
 | net | method | written model | order | states | selection delay, slew, wire or droop % | check delay, slew, wire or droop % with buf_8 | worst of the other five cells |
 |---|---|---|---|---|---|---|---|
-| bus4 | PRIMA | m = 1 | 16 | 16 | 3.89, 2.86, 4.47 | 3.98, 2.84, 4.87 | 0.91, 0.89, 1.98 (clkinv_4, o21ai_4) |
-| bus4 | SVDMOR | k = 12, m = 1, dc (every port, the PRIMA model) | 16 | 16 | 3.89, 2.86, 4.47 | 3.98, 2.84, 4.87 | 0.91, 0.89, 1.98 |
+| bus4 | PRIMA | m = 2 | 28 | 28 | 0.03, 0.09, 0.18 | 0.03, 0.09, 0.10 | 0.009, 0.007, 0.027 (clkinv_4) |
+| bus4 | SVDMOR | k = 12, m = 2, dc (every port, the PRIMA model) | 28 | 28 | 0.03, 0.09, 0.18 | 0.03, 0.09, 0.10 | 0.009, 0.007, 0.027 |
 | bus4 | DeMOR | none: no passive model meets the bound | | | | | |
 | mesh6 | PRIMA | m = 2 | 32 | 32 | 0.0003, 0.0007, 0.41 | 0.0003, 0.0001, 0.11 | 0.0039, 0.0032, 0.51 (o21ai_4, clkinv_4) |
 | mesh6 | SVDMOR | k = 16, m = 2, dc (every port, the PRIMA model) | 32 | 32 | 0.0003, 0.0007, 0.41 | 0.0003, 0.0001, 0.11 | 0.0039, 0.0032, 0.51 |
@@ -159,23 +159,23 @@ Each sweep is in `reports/NET-METHOD.md`, which names the run that made it, and 
 
 | cell | bus4 PRIMA check delay % | slew % | wire % | mesh6 PRIMA check delay % | slew % | droop % |
 |---|---|---|---|---|---|---|
-| buf_8 | 3.98 | 2.84 | 4.87 | 0.0003 | 0.0001 | 0.11 |
-| clkinv_4 | 0.91 | 0.89 | 1.97 | 0.0010 | 0.0004 | 0.51 |
-| nand3_1 | 0.01 | 0.04 | 0.12 | below 0.0001 | below 0.0001 | 0.12 |
-| a21oi_2 | 0.10 | 0.14 | 0.83 | 0.0015 | 0.0004 | 0.20 |
-| mux2i_1 (A1 = 1) | 0.02 | 0.04 | 0.24 | below 0.0001 | below 0.0001 | 0.02 |
-| o21ai_4 | 0.84 | 0.70 | 1.98 | 0.0039 | 0.0032 | 0.39 |
+| buf_8 | 0.034 | 0.087 | 0.099 | 0.0003 | 0.0001 | 0.11 |
+| clkinv_4 | 0.0090 | 0.0072 | 0.027 | 0.0010 | 0.0004 | 0.51 |
+| nand3_1 | 0.0007 | 0.0005 | 0.0050 | below 0.0001 | below 0.0001 | 0.12 |
+| a21oi_2 | 0.0023 | 0.0017 | 0.0067 | 0.0015 | 0.0004 | 0.20 |
+| mux2i_1 (A1 = 1) | 0.0007 | 0.0006 | 0.0023 | below 0.0001 | below 0.0001 | 0.02 |
+| o21ai_4 | 0.0031 | 0.0030 | 0.012 | 0.0039 | 0.0032 | 0.39 |
 
-buf_8, the strongest cell and the one whose output resistance is closest to the wire's, sets every written model's worst error. Behind the weaker cells the driver's own resistance rules the stage, and the same models are five to several hundred times closer to the reference.
+buf_8, the strongest cell and the one whose output resistance is closest to the wire's, sets every written model's worst error. Behind the weaker cells the driver's own resistance rules the stage, and the same models are four to several hundred times closer to the reference. Each bus4 cell plays 452 points of the check set, 2712 in all.
 
-On bus4 PRIMA at one block moment (4 shared states and 12 of the remainder) is the lowest passing order of every method. The covering array decides SVDMOR: every rank below the port count misses the selection set, and rank 8 at DC with m = 1 (order 12) misses it by 4.59% in delay and 7.42% in slew on the mixed patterns alone. At s_r the SVDMOR models miss far more, because the constant modes, which the shared block already holds, rule the bare net's transfer matrix there. The lowest DeMOR order that meets the bound is 8 (threshold 0.3 at DC, m = 2; 3.05% delay, 4.83% slew, 3.92% wire), and it is not passive: K is asymmetric by 0.11 of its largest entry, its 1/ω² term has a negative eigenvalue and the Hermitian part of Z̃(jω) reaches −9.78 Ω at 27.9 GHz. No DeMOR setting of bus4 is passive, so none is written, and `study:bus4:demor` holds the figures.
+On bus4, PRIMA at m = 1 (order 16, 4 shared states and 12 of the remainder) meets the screen, the mixed patterns and the random part, and misses the rest of the selection set by 48.94% in delay and 159.66% in wire delay at sel_w1_rise_so_3162ps/bus1_far: bus1 rises at 3.16 ns with bus0 rising beside it and bus2 falling, and the model's far receiver crosses 50% 667 ps after the full net's (2.032 ns against 1.364 ns of stage delay) while its slew is within 0.2%. PRIMA at m = 2 (order 28, 4 + 24) is the lowest passing order of every method. On the check set with buf_8 in a one-off run at commit 9331af7, the order-16 model meets the victim, mixed and random stimuli (4.87% at worst) and misses only the case, by 18.46% in slew at bus3_far (2.622 ns against 3.216 ns). SVDMOR again needs every port. Rank 11 at DC with m = 1 (order 15) misses the screen by 16.25% in slew, and rank 8 with m = 2 and m = 3 and rank 9 with m = 2 (orders 20 to 28) meet the screen and miss the neighbour combinations by 45.5% to 46.3% in delay and 173% to 185% in wire delay. Rank 12 with m = 2 is the PRIMA model of order 28. At s_r the SVDMOR models miss far more, because the constant modes, which the shared block already holds, rule the bare net's transfer matrix there. The lowest DeMOR order that meets the bound is 10 (threshold 0.3 at DC, m = 3, 64 states; 1.89% delay, 2.37% slew, 2.49% wire), and it is not passive: K is asymmetric by 0.105 of its largest entry and the Hermitian part of Z̃(jω) reaches −3.63 Ω at 138 GHz. No DeMOR setting of bus4 is passive, so none is written, and `study:bus4:demor` holds the figures.
 
 On mesh6, PRIMA at m = 1 (order 16) misses the droop row by 12.55% on the all-taps patterns of the screen, and m = 2 (order 32) is the lowest passing order. SVDMOR again needs every port: from rank 9 up its models with m = 2 or more pass the screen and miss the rest of the selection set by 31.6% to 37.0% in droop, and rank 16 with m = 2 is the PRIMA model of order 32. DeMOR at threshold 0.3 meets the bound from order 2 (m = 2, 32 states, 1.88% droop), but no DeMOR model of mesh6 is passive. At order 2 the Hermitian part of Z̃(jω) stays positive on the sweep (0.319 Ω at its lowest) and the 1/ω² term is positive semidefinite, and K is asymmetric by 0.0066 of its largest entry, so the model is refused and `study:mesh6:demor` holds it.
 
-The Elmore baseline misses the bound on the check set of bus4 by far (`reports/bus4-elmore.md`, same day): 489.57% in wire delay at chk_mixed0_5623ps/bus1_mid, where all four wires rise together and the measured wire delay is a few picoseconds, and 409.87% in slew at chk_w1_fall_same_56ps/bus1_far, where the neighbours switch with the victim and its coupling does not load it.
+The Elmore baseline misses the bound on the check set of bus4 by far (`reports/bus4-elmore.md`, commit 9331af7): 498.87% in wire delay at chk_random36_rrrr_7388ps/bus1_mid, where all four wires rise together and the measured wire delay is a few picoseconds, and 409.87% in slew at chk_w1_fall_same_56ps/bus1_far, where the neighbours switch with the victim and its coupling does not load it.
 
 On mesh_large with ideal current pulses (`reports/mesh_large.md`, `ipmor compare mesh_large` at commit 1755e3e, after the re-draw), PRIMA at its least order (m = 1, order 48) is within 0.08% of the peak droop at every tap, and DeMOR at threshold 0.1 (m = 1, order 1, 48 states) within 0.02%, against orders 200 and 24 in the paper. The 5% bound does not separate the two. That DeMOR model is not passive. The comparison gates nothing.
 
 ## Open items
 
-`signoff/pending` lists every figure not met yet and every part of the design not built yet. Beside the unbuilt parts, these items are open. No coupling capacitor of bus4 can be flipped with the reference C positive definite and a delay shift past the bound, so the flipped-coupling fault is not caught. Magic's lumped capacitance with its high-capacitance style is about 40% above OpenRCX's total with the kit's max rules on bus4, 16.7% above it on mesh6 and 27.5% above it on a 1.0 um met1 wire, all past the 15% bound, because the rules hold one width per layer and no area term. buf_8, mux2i_1 and o21ai_4 miss the 25% bound against the kit's tables in the study set-up (`kit:CELL`). DeMOR writes no model on either net, because none of its models is passive (`study:bus4:demor`, `study:mesh6:demor`), and the Elmore baseline misses the bus bound (`study:bus4:elmore`).
+`signoff/pending` lists every figure not met yet and every part of the design not built yet. Beside the unbuilt parts, these items are open. No coupling capacitor of bus4 can be flipped with the reference C positive definite and a delay shift past the bound, so the flipped-coupling fault is not caught. Magic's lumped capacitance with its high-capacitance style is about 40% above OpenRCX's total with the kit's max rules on bus4, 16.7% above it on mesh6 and 27.5% above it on a 1.0 um met1 wire, all past the 15% bound, because the rules hold one width per layer and no area term. buf_8, mux2i_1 and o21ai_4 miss the 25% bound against the kit's tables in the study set-up (`kit:CELL`). DeMOR writes no model on either net, because none of its models is passive (`study:bus4:demor`, `study:mesh6:demor`), and the Elmore baseline misses the bus bound (`study:bus4:elmore`). The corner's steps are chosen on the 42 victim and mixed stimuli of bus4, and halving them moves a reference delay of the neighbour combinations by up to 0.139% and of the random part by up to 0.084%, past the ladder's 0.05% (`step:bus4:selection`, one-off run at commit 9331af7).
