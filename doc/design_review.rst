@@ -145,7 +145,7 @@ Every failing case raised by the reviews of the design is listed once below, und
    * - W6
      - The bus4 PRIMA model of order 16 met its check set at 4.87% wire delay and missed an unseen stimulus, rise quiet fall rise at 1922 ps behind buf_8, by 18.5% in slew at bus3_far (2.622 ns against 3.216 ns). The victim patterns had uniform neighbours and the covering array played each row at two slews, so a victim with one opposite and one quiet neighbour was seldom played.
      - high
-     - The selection set plays every victim on both edges with every combination of its neighbours' edges at every index point (252 stimuli on bus4), both sets end with a fixed random part of 48 stimuli drawn once from a seed of each set by ``python -m ipmor.draws``, and the stimulus above is a fixed case of the check set. Chosen again, PRIMA at m = 1 misses the selection set by 48.94% in delay and 159.66% in wire delay at ``sel_w1_rise_so_3162ps/bus1_far``, a neighbour combination, after it had met the mixed patterns and the random part of the screen, and m = 2 (order 28) is written. Played on the new check set with buf_8 in a one-off run at commit 9331af7, the order-16 model meets the victim, mixed and random stimuli (4.87% at worst) and misses only the case, at 18.46% in slew.
+     - The selection set plays every victim on both edges with every combination of its neighbours' edges at every index point (252 stimuli on bus4), both sets end with a fixed random part of 48 stimuli drawn once from a seed of each set by ``python -m ipmor.draws``, and the stimulus above is a fixed case of the check set. Chosen again, PRIMA at m = 1 misses the selection set by 48.94% in delay and 159.66% in wire delay at ``sel_w1_rise_so_3162ps/bus1_far``, a neighbour combination, after it had met the mixed patterns and the random part of the screen, and m = 2 (order 28) is written. Played on the new check set with buf_8 in a one-off run at commit 9331af7, the order-16 model meets the victim, mixed and random stimuli (4.87% at worst) and misses only the case, at 18.46% in slew. buf_8 plays the whole check set of 91 stimuli in the bus bench, and each other cell 17 of them (10 of the victim and mixed stimuli, 6 of the random part and the case), because with 12 of the random part the bus and mesh benches took 943 s side by side on two cores, past their 15 minutes.
      - ``tests/test_stimuli.py::test_every_victim_sees_every_neighbour_combination_on_both_edges_at_every_index_slew``, ``test_a_set_missing_one_neighbour_combination_is_refused``, ``test_the_random_parts_reproduce_from_their_seeds``, ``test_the_random_parts_share_no_stimulus_with_each_other_or_any_other_pattern`` and ``test_the_case_of_the_fifth_review_is_in_the_check_set_alone``; ``ipmor study bus4 --method prima`` at commit b44ed84 (``reports/bus4-prima.md``)
    * - B1
      - OpenRCX orders a net's wires into a tree and drops every segment that closes a loop, so mesh6 written as one net came out as a spanning tree of 507 segments on 508 nodes.

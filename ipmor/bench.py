@@ -11,7 +11,7 @@ from .models import read_models
 from .reduce.methods import build_model, check_order
 from .sessions import (load_definition, load_net, model_sessions, net_environment, ports_of, recorded_step,
                        reference_session, stimulus_sets)
-from .stimuli import quarter
+from .stimuli import share
 
 CELL = "sky130_fd_sc_hd__buf_8"
 
@@ -65,7 +65,7 @@ def run(args):
         raise IpmorError(f"no written {kind} model at {corner_name}")
     figures = FIGURES[kind]
 
-    # buf_8 plays the whole set and every other driver cell a fixed quarter of it; the quick benches stay on buf_8
+    # buf_8 plays the whole set and every other driver cell a fixed share of it; the quick benches stay on buf_8
     cells = [CELL] if quick else drivers_from(CELL)
     plans = []
     sessions = []
@@ -96,7 +96,7 @@ def run(args):
                 parts = [part for part in (sets["quick"], rest) if part]
                 tag = "part"
             else:
-                parts = [quarter(sets["check"])]
+                parts = [share(sets["check"])]
                 tag = short(cell)
             played[cell] = [model_sessions(f"{tag}{number}-{net}", [(label, model)], matrices.ports, wires, part,
                                            env, kind=kind)[0] for number, part in enumerate(parts)]

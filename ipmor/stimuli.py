@@ -175,34 +175,36 @@ def neighbour_patterns(wires, victim, edge):
     return found
 
 
+def _combinations(wires, slews):
+    """Every victim, edge and neighbour combination at every slew, as (victim, edge, letters, edges, slew)."""
+    for slew in slews:
+        for victim in range(wires):
+            for edge in ("rise", "fall"):
+                for letters, edges in neighbour_patterns(wires, victim, edge):
+                    yield victim, edge, letters, edges, slew
+
+
 def _neighbour_set(prefix, wires, slews, taken):
     """Every victim on both edges with every combination of its neighbours at every slew, each stimulus once and
     none that taken holds. A victim with an opposite neighbour is that neighbour's victim too, so it plays under
     the first name."""
     taken = set(taken)
     stimuli = []
-    for slew in slews:
-        for victim in range(wires):
-            for edge in ("rise", "fall"):
-                for letters, edges in neighbour_patterns(wires, victim, edge):
-                    if (edges, slew) in taken:
-                        continue
-                    taken.add((edges, slew))
-                    stimuli.append(Stimulus(f"{prefix}_w{victim}_{edge}_{letters}_{_label(slew)}", edges, slew,
-                                            part="neighbours"))
+    for victim, edge, letters, edges, slew in _combinations(wires, slews):
+        if (edges, slew) not in taken:
+            taken.add((edges, slew))
+            stimuli.append(Stimulus(f"{prefix}_w{victim}_{edge}_{letters}_{_label(slew)}", edges, slew,
+                                    part="neighbours"))
     return stimuli
 
 
 def check_neighbours(label, stimuli, wires, slews):
     """Refuse a set that lacks some victim, edge and neighbour combination at one of the slews."""
     seen = {(stimulus.edges, stimulus.slew) for stimulus in stimuli}
-    for slew in slews:
-        for victim in range(wires):
-            for edge in ("rise", "fall"):
-                for letters, edges in neighbour_patterns(wires, victim, edge):
-                    if (edges, slew) not in seen:
-                        raise IpmorError(f"{label} set: wire w{victim} {edge} with neighbours {letters} never plays "
-                                         f"at {_label(slew)}")
+    for victim, edge, letters, edges, slew in _combinations(wires, slews):
+        if (edges, slew) not in seen:
+            raise IpmorError(f"{label} set: wire w{victim} {edge} with neighbours {letters} never plays at "
+                             f"{_label(slew)}")
 
 
 def _fixed(prefix, part, rows, wires, index):
@@ -308,14 +310,19 @@ def mesh_quick(check):
     return _slowest(list(check), "stimuli of the mesh check set")
 
 
-def quarter(check):
-    """A fixed quarter of a check set, the stimulus at place j of each run of four with j stepping on each run.
+def share(check):
+    """The fixed share of a check set that each driver cell beside buf_8 plays: the stimulus at place j of each
+    run of four with j stepping on each run, less every other one of the random part's.
 
-    Taken down the diagonal, it holds both edges and both slews of every mesh pattern, and on a bus every
-    kind and the slowest mixed patterns."""
+    Taken down the diagonal, it holds both edges and both slews of every mesh pattern, on a bus every kind and the
+    slowest mixed patterns, and on bus4 the case. With all twelve random stimuli of the bus4 quarter, the bus and
+    mesh benches took 943 s side by side on two cores (commit 4338f78) against their 15 minutes, so the five cells
+    play six of them."""
     chosen = [stimulus for place, stimulus in enumerate(check) if place % 4 == (place // 4) % 4]
+    drawn = [stimulus for stimulus in chosen if stimulus.part == "random"]
+    chosen = [stimulus for stimulus in chosen if stimulus.part != "random" or drawn.index(stimulus) % 2 == 0]
     if not chosen:
-        raise IpmorError("the check set is empty, so it has no quarter")
+        raise IpmorError("the check set is empty, so it has no share for the other driver cells")
     return chosen
 
 

@@ -10,7 +10,7 @@ from ipmor import IpmorError, draws, layout, sessions, stimuli
 from ipmor.playback import START, Environment, Session, Wire, deck, input_crossing
 from ipmor.stimuli import (FOUR_WIRES, MARGIN, QUICK, RANDOM, SIX_WIRES, Stimulus, bus_quick, bus_sets,
                            check_neighbours, check_pairs, covering_rows, edge_time, mesh_quick, mesh_sets,
-                           neighbour_patterns, quarter, timed)
+                           neighbour_patterns, share, timed)
 
 INDEX = [0.01e-9, 0.0316228e-9, 0.1e-9, 0.316228e-9, 1e-9, 3.16228e-9, 10e-9]
 MIDPOINTS = [sqrt(first * second) for first, second in zip(INDEX, INDEX[1:])]
@@ -307,25 +307,26 @@ def test_the_quick_set_is_sixteen_of_the_check_set_and_always_the_same():
     assert mesh_quick(mesh) == mesh_quick(mesh_sets(16, INDEX)["check"])
 
 
-def test_the_quarter_takes_every_kind_both_edges_and_the_slowest_slews():
+def test_the_share_takes_every_kind_both_edges_the_slowest_slews_and_the_case():
     check = bus_sets(4, INDEX)["check"]
-    chosen = quarter(check)
-    assert [check.index(stimulus) for stimulus in chosen] == [0, 5, 10, 15, 16, 21, 26, 31, 32, 37, 42, 47, 48, 53,
-                                                            58, 63, 64, 69, 74, 79, 80, 85, 90]
+    chosen = share(check)
+    # every fourth place down the diagonal, less every other random stimulus among them (47, 53, 63, 69, 79, 85)
+    assert [check.index(stimulus) for stimulus in chosen] == [0, 5, 10, 15, 16, 21, 26, 31, 32, 37, 42, 48, 58, 64,
+                                                            74, 80, 90]
     assert {kind for stimulus in chosen for kind in ("quiet", "same", "opposite", "mixed")
             if f"_{kind}" in stimulus.name} == {"quiet", "same", "opposite", "mixed"}
     assert max(stimulus.slew for stimulus in two_slew_kinds(chosen)) == max(stimulus.slew for stimulus in
                                                                            two_slew_kinds(check))
-    assert sum(stimulus.part == "random" for stimulus in chosen) == 12
+    assert sum(stimulus.part == "random" for stimulus in chosen) == 6
     assert chosen[-1].part == "case"
 
     mesh = mesh_sets(16, INDEX)["check"]
-    names = [stimulus.name for stimulus in quarter(mesh)]
+    names = [stimulus.name for stimulus in share(mesh)]
     assert len(names) == 4 and {name.split("_")[2] for name in names} == {"rise", "fall"}
     assert len({name.split("_")[1] for name in names}) == 4
-    assert max(stimulus.slew for stimulus in quarter(mesh)) == max(stimulus.slew for stimulus in mesh)
+    assert max(stimulus.slew for stimulus in share(mesh)) == max(stimulus.slew for stimulus in mesh)
     with pytest.raises(IpmorError, match="empty"):
-        quarter([])
+        share([])
 
 
 # windows

@@ -47,7 +47,7 @@ Every stage reads files written by the stage before it, so each can be rerun alo
 
 The corner stage reads the kit Liberty once. For each input slew of the selection sets, its maximum time step is the largest of 16, 8, 4, 2, 1, 0.5 and 0.25 ps at which halving the step moves no reference delay of any net it is given at that slew by more than 0.05% (with the 40 ps floor of the error measure). The ladder plays the victim kinds and mixed patterns of a bus (42 stimuli of bus4) and the tap patterns of a mesh, which cover every index point, and not the neighbour combinations or the random part, which would multiply its runs on a bus by about seven. A stimulus between two of those slews takes the smaller of their two steps. The corner file names the nets, and a stage refuses a net that is not among them. The corner file also records the state of each driver cell: its switching input (the first in pin order), the side-input levels that make the output follow it, and for mux2i_1 the level of A1 that simulation found slower, with the edge and point at which it was decided.
 
-The study plays the models of a method on the selection set with buf_8 in order of increasing order until one meets the bound on every figure, and plays that model once on the check set with each of the six driver cells. A model that meets the check set with every cell is written to `models/CORNER/NET/METHOD.toml` with its settings, its order, the driver cell that chose it, the selection errors and the check errors per cell. A model that misses the check set is not written, and the net and method stand on `signoff/pending` under `study:NET:METHOD` with the measured error, because choosing another order on the check set would end its use as unseen data. The benches rebuild exactly the written models and gate each on the check set, with buf_8 on the whole set and with each other cell on a fixed quarter of it (every fourth stimulus, taken down the diagonal of each run of four, which holds every bus kind and both edges and slews of every mesh pattern). The quick benches play buf_8 alone.
+The study plays the models of a method on the selection set with buf_8 in order of increasing order until one meets the bound on every figure, and plays that model once on the check set with each of the six driver cells. A model that meets the check set with every cell is written to `models/CORNER/NET/METHOD.toml` with its settings, its order, the driver cell that chose it, the selection errors and the check errors per cell. A model that misses the check set is not written, and the net and method stand on `signoff/pending` under `study:NET:METHOD` with the measured error, because choosing another order on the check set would end its use as unseen data. The benches rebuild exactly the written models and gate each on the check set, with buf_8 on the whole set and with each other cell on a fixed share of it (every fourth stimulus, taken down the diagonal of each run of four, which holds every bus kind and both edges and slews of every mesh pattern, less every other stimulus of the random part among them). The quick benches play buf_8 alone.
 
 ## The net bus4
 
@@ -136,7 +136,7 @@ Both bus sets end with a fixed random part of 48 stimuli: each wire's edge drawn
 | check | gates the written models in signoff, never chooses | 91 stimuli: the victim kinds and mixed patterns at the geometric midpoints (quiet 17.8 ps and 562 ps, same and opposite 56 ps and 1.78 ns, mixed 178 ps and 5.62 ns), 42 in all; the random part of 48; the case | 16 stimuli: the quadrant of tap15, the diagonal, every third tap and the single corner tap3, both edges, each at two midpoints from 17.8 ps to 5.62 ns |
 | quick | the quick benches and the planted faults | 16 of the check set: the mixed patterns at 5.62 ns, the opposite neighbours at 1.78 ns and three mixed patterns at 178 ps | the whole check set |
 
-The bench's quarter of the bus4 check set holds 23 stimuli: 10 of the 42, 12 of the random part and the case. In the selection set, `sel_mixed6_316ps` repeats the single victim `sel_w1_rise_quiet_316ps`, as in the earlier set. An ngspice session plays at most 16 stimuli, so a longer list is cut into near-equal parts that run on the workers side by side and are joined again.
+The other five cells' share of the bus4 check set holds 17 stimuli: 10 of the 42, 6 of the random part and the case. With all 12 random stimuli of the quarter (23 stimuli a cell), the bus and mesh benches took 943 s side by side on two cores with an empty cache (commit 4338f78), past their 15 minutes, so only the five cells' share was cut, and buf_8 keeps the whole set. In the selection set, `sel_mixed6_316ps` repeats the single victim `sel_w1_rise_quiet_316ps`, as in the earlier set. An ngspice session plays at most 16 stimuli, so a longer list is cut into near-equal parts that run on the workers side by side and are joined again.
 
 Each stimulus runs for a window after its last input crossing that holds its slowest edge: the driving cell's delay and output transition from its Liberty tables at the next index point up in slew and in load, plus 2 ns. The load is the wire's total capacitance with its receivers (bus4 about 0.57 pF), with the coupling to each neighbour that switches the other way added once more, or the tap load (mesh6, 100 fF). A load past the last index point, such as a bus wire behind nand3_1, mux2i_1 or a21oi_2, goes on in a straight line from the last interval of the table. The longest window on bus4 is 10.45 ns behind buf_8 and 86.2 ns behind mux2i_1, and a stimulus whose window is shorter than its edge needs is refused.
 
