@@ -51,7 +51,7 @@ def parts(cases=()):
 
 
 def listing(found, wires=WIRES):
-    lines = [BEGIN, f"# written by python -m ipmor.draws from the seeds in ipmor/draws.py; edges per wire, slew in ps",
+    lines = [BEGIN, "# written by python -m ipmor.draws from the seeds in ipmor/draws.py; edges per wire, slew in ps",
              "RANDOM = {", f"    {wires}: {{"]
     for name, rows in found.items():
         lines.append(f'        "{name}": (')

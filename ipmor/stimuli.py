@@ -26,7 +26,6 @@ OPPOSITE = {"rise": "fall", "fall": "rise"}
 LEVELS = ("rise", "fall", "quiet")
 LETTERS = {"r": "rise", "f": "fall", "q": "quiet"}
 VICTIM_KINDS = ("quiet", "same", "opposite")
-SIDES = {"q": "quiet", "s": "same", "o": "opposite"}
 QUICK = 16
 
 # a margin beyond the table bound for the wire's own delay to the far receiver, coupling
