@@ -35,7 +35,7 @@ build/nets/%/$(RC).spice: build/nets/%/$(RC).spef ipmor/reference.py
 
 # the time step is chosen on every net of the study, and again when that list of nets changes
 build/corners/$(CORNER).json: $(CORNER_NETS:%=build/nets/%/$(RC).spef) build/corners/$(CORNER).nets \
-		ipmor/liberty.py ipmor/step.py ipmor/stimuli.py ipmor/drivers.py decks/arc.sp
+		ipmor/liberty.py ipmor/step.py ipmor/stimuli.py ipmor/arcs.py decks/arc.sp
 	$(IPMOR) corner $(CORNER) $(CORNER_NETS:%=--net %) -j $(JOBS)
 
 # rewritten only when the list differs, so an unchanged list leaves the corner file as it is
@@ -50,16 +50,17 @@ extract: $(NETS:%=build/nets/%/$(RC).spef) $(LARGE:%=build/nets/%/$(RC).spef)
 reference: $(NETS:%=build/nets/%/$(RC).spice)
 corner: build/corners/$(CORNER).json
 
-study: corner extract
+# a stage builds only the nets that it reads
+study: corner build/nets/$(NET)/$(RC).spef
 	$(IPMOR) study $(NET) --corner $(CORNER) --method $(METHOD) -j $(JOBS)
 
 nets/$(LARGE).toml: nets/$(LARGE).py
 	$(PYTHON) $<
 
-compare: corner extract
+compare: corner build/nets/$(LARGE)/$(RC).spef
 	$(IPMOR) compare $(LARGE) --corner $(CORNER) -j $(JOBS)
 
-bench: corner extract
+bench: corner $(NETS:%=build/nets/%/$(RC).spef)
 	$(IPMOR) bench bus --corner $(CORNER) -j $(JOBS)
 	$(IPMOR) bench mesh --corner $(CORNER) -j $(JOBS)
 

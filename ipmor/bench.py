@@ -4,11 +4,13 @@ from dataclasses import dataclass, replace
 
 from . import IpmorError
 from .corners import corner
+from .kit import kit_bench
 from .liberty import drivers_from, load_corner, short
 from .playback import Session, join, run_sessions
+from .processes import usable_cores
 from .measure import FIGURES, compare, summary
 from .models import read_models
-from .reduce.methods import build_model, check_order
+from .reduce.methods import build_model
 from .sessions import (load_definition, load_net, model_sessions, net_environment, ports_of, recorded_step,
                        reference_session, stimulus_sets)
 from .stimuli import share
@@ -33,8 +35,7 @@ def rebuild(path, record, matrices):
     A moved order or state count is printed and the model still played back, so a fault shows as a
     figure, not a crash. Settings whose model would pass the order n of the net are refused instead.
     """
-    check_order(record["method"], record["settings"], matrices, path)
-    model = build_model(matrices, record["method"], record["settings"], path)
+    model = build_model(matrices, record["method"], record["settings"], path, bounded=True)
     if model.order > matrices.size:
         raise IpmorError(f"{path}: the rebuilt order {model.order} is above the net's order n = {matrices.size}")
     moved = 0
@@ -51,12 +52,20 @@ def joined(parts):
     return join(replace(parts[0], stimuli=[stimulus for part in parts for stimulus in part.stimuli]), parts)
 
 
+def least_speedup(values):
+    """The written model with the least speedup, its speedup, and every model's."""
+    ratios = {key.removesuffix("_speedup"): value for key, value in values.items() if key.endswith("_speedup")}
+    if not ratios:
+        raise IpmorError("no model's speedup was measured")
+    slowest = min(sorted(ratios), key=ratios.get)
+    return slowest, ratios[slowest], ratios
+
+
 def run(args):
     corner_name = args.corner or os.environ.get("SIGNOFF_CORNER") or "ss_100C_1v40"
     corner(corner_name)
-    jobs = (os.cpu_count() or 1) if args.jobs is None else args.jobs
+    jobs = usable_cores() if args.jobs is None else args.jobs
     if args.bench == "kit":
-        from .drivers import kit_bench
         return kit_bench(corner_name, jobs)
     data = load_corner(corner_name)
     kind, quick = args.bench.removesuffix("_quick"), args.bench.endswith("_quick")
@@ -169,7 +178,11 @@ def run(args):
         print(f"{figure}_err_pct = {worst[figure]:.4f}")
     print(f"order_drift = {drift}")
     if not quick:
-        print(f"speedup = {min(value for key, value in values.items() if key.endswith('_speedup')):.4f}")
+        slowest, ratio, ratios = least_speedup(values)
+        print(f"bench {args.bench}: speedup is the least of the {len(ratios)} written models' speedups "
+              f"({', '.join(f'{label} {value:.3f}' for label, value in ratios.items())}), that of {slowest}",
+              file=sys.stderr)
+        print(f"speedup = {ratio:.4f}")
     for key, value in values.items():
         print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
     return 0

@@ -1,14 +1,14 @@
 import argparse
 import importlib
-import os
 import sys
 
 from . import IpmorError
+from .processes import usable_cores
 from .reduce.methods import METHODS
 
 
 def default_jobs():
-    return os.cpu_count() or 1
+    return usable_cores()
 
 
 def parser():
@@ -54,7 +54,7 @@ def parser():
     verb = verbs.add_parser("kit", help="simulate the driver cells at every point of the kit's tables")
     verb.add_argument("corner")
     verb.add_argument("-j", "--jobs", type=int, default=default_jobs())
-    verb.set_defaults(module="drivers")
+    verb.set_defaults(module="kit")
 
     verb = verbs.add_parser("bench", help="gate the written models on the check set (signoff bench)")
     verb.add_argument("bench", choices=["bus", "mesh", "bus_quick", "mesh_quick", "kit"])

@@ -9,7 +9,8 @@ from .reduce.demor import passivity
 from .reduce.methods import build_model
 from .sessions import load_definition, load_net, mesh_taps, model_sessions, net_environment, reference_session
 from .stimuli import Stimulus
-from .study import describe, git_revision
+from .record import git_revision
+from .study import describe
 
 REPORTS = ROOT / "reports"
 CELL = "sky130_fd_sc_hd__buf_8"

@@ -6,7 +6,8 @@ from pathlib import Path
 
 from . import IpmorError
 from .corners import BUILD, ROOT, corner, net_dir, pdk_root, spef_path
-from .layout import def_text, load_net, magic_spice_path, path_points, run_logged, tech_lef, tool
+from .layout import def_text, load_net, magic_spice_path, path_points, tech_lef
+from .processes import run_logged, tool
 from .spef import read_spef
 
 EXTRACT_TCL = ROOT / "tcl" / "extract.tcl"

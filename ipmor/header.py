@@ -9,6 +9,8 @@ from .liberty import kit_text
 MODEL_LIBRARY = "libs.tech/combined/sky130.lib.spice"
 CELL_NETLIST = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PASSIVE = ("high", "low")
+GROUND_PINS = ("VGND", "VNB")
+SUPPLY_PINS = ("VPWR", "VPB")
 
 
 def _unquote(word):
@@ -232,3 +234,25 @@ def subckt_pins(path, cell):
                 pins += later[1:].split()
             return [pin for pin in pins if "=" not in pin]
     raise IpmorError(f"{path}: no .subckt {cell}")
+
+
+def pin_roles(path, cell, switching, output, side):
+    """What each pin of the cell's .subckt connects to, in pin order: input, output, ground or supply."""
+    roles = []
+    for pin in subckt_pins(path, cell):
+        if pin == switching:
+            roles.append("input")
+        elif pin == output:
+            roles.append("output")
+        elif pin in GROUND_PINS:
+            roles.append("ground")
+        elif pin in SUPPLY_PINS:
+            roles.append("supply")
+        elif pin in side:
+            roles.append("supply" if side[pin] else "ground")
+        else:
+            raise IpmorError(f"{path}: pin {pin} of {cell} is neither a pin of the state nor a supply pin")
+    for wanted in ("input", "output", "ground", "supply"):
+        if wanted not in roles:
+            raise IpmorError(f"{path}: the .subckt of {cell} has no {wanted} pin")
+    return tuple(roles)

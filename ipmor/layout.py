@@ -2,7 +2,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import time
 import tomllib
 from dataclasses import dataclass
@@ -10,6 +9,7 @@ from pathlib import Path
 
 from . import IpmorError
 from .corners import BUILD, CORNERS, ROOT, kit_file, net_dir, pdk_root
+from .processes import run_logged, tool
 
 NETS = ROOT / "nets"
 DRAW_TCL = ROOT / "tcl" / "draw.tcl"
@@ -589,32 +589,6 @@ def write_def(net, path):
 
 def tech_lef(rc):
     return kit_file(f"libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__{rc}.tlef", f"kit tech LEF for rc {rc}")
-
-
-def tool(name):
-    found = shutil.which(name)
-    if not found:
-        raise IpmorError(f"{name}: not found on PATH")
-    return found
-
-
-def run_logged(command, log, env, prefix):
-    """Run a tool in the folder of its log, keep all output there and pass on its progress lines."""
-    log = Path(log)
-    log.parent.mkdir(parents=True, exist_ok=True)
-    lines = []
-    with open(log, "w") as handle:
-        process = subprocess.Popen(
-            command, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-            text=True, env=env, cwd=log.parent,
-        )
-        for line in process.stdout:
-            handle.write(line)
-            lines.append(line.rstrip("\n"))
-            if line.startswith("ipmor: "):
-                print(f"{prefix}: {line[7:].rstrip()}", flush=True)
-        process.wait()
-    return process.returncode, lines
 
 
 # magic

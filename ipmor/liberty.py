@@ -1,3 +1,4 @@
+import itertools
 import json
 import math
 import os
@@ -40,6 +41,7 @@ THRESHOLDS = {
     "slew_upper_rise": "slew_upper_threshold_pct_rise",
     "slew_upper_fall": "slew_upper_threshold_pct_fall",
 }
+SENSES = ("positive_unate", "negative_unate")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TABLE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 KEYS = ("corner", "liberty", "vdd", "temp", "time_unit_s", "cap_unit_f", "thresholds", "slew_derate",
@@ -317,3 +319,107 @@ def load_corner(name):
     if data["corner"] != name:
         raise IpmorError(f"{path}: the corner file is for {data['corner']}, not {name}")
     return data
+
+
+# functions
+
+def boolean(text, inputs, where):
+    """A Liberty function as a function of a dict of input levels, 0 or 1.
+
+    Operators bind in Liberty's order: ! and ' first, then ^, then & (also * and a space), then | (also +).
+    """
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|\S", text)
+    unknown = [token for token in tokens if re.fullmatch(r"\w+", token) and token not in inputs
+               and token not in ("0", "1")]
+    if unknown:
+        raise IpmorError(f"{where}: function {text!r} names {unknown[0]}, which is not an input")
+    place = 0
+
+    def peek():
+        return tokens[place] if place < len(tokens) else None
+
+    def take(expected=None):
+        nonlocal place
+        token = peek()
+        if token is None or (expected is not None and token != expected):
+            raise IpmorError(f"{where}: function {text!r} is not readable at {token or 'its end'}")
+        place += 1
+        return token
+
+    def primary():
+        token = take()
+        if token == "!":
+            inner = primary()
+            node = lambda levels: 1 - inner(levels)
+        elif token == "(":
+            node = either()
+            take(")")
+        elif token in ("0", "1"):
+            node = lambda levels, value=int(token): value
+        elif token in inputs:
+            node = lambda levels, name=token: levels[name]
+        else:
+            raise IpmorError(f"{where}: function {text!r} is not readable at {token}")
+        while peek() == "'":
+            take()
+            node = lambda levels, inner=node: 1 - inner(levels)
+        return node
+
+    def exclusive():
+        node = primary()
+        while peek() == "^":
+            take()
+            node = lambda levels, left=node, right=primary(): left(levels) ^ right(levels)
+        return node
+
+    def both():
+        node = exclusive()
+        while peek() is not None and peek() not in ("|", "+", ")"):
+            if peek() in ("&", "*"):
+                take()
+            node = lambda levels, left=node, right=exclusive(): left(levels) & right(levels)
+        return node
+
+    def either():
+        node = both()
+        while peek() in ("|", "+"):
+            take()
+            node = lambda levels, left=node, right=both(): left(levels) | right(levels)
+        return node
+
+    if not tokens:
+        raise IpmorError(f"{where}: empty function")
+    function = either()
+    if peek() is not None:
+        raise IpmorError(f"{where}: function {text!r} is not readable at {peek()}")
+    return function
+
+
+def sensitising(function, inputs, pin):
+    """Every level of the other inputs at which the output follows pin, with the sense that it gives."""
+    others = [name for name in inputs if name != pin]
+    found = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, levels))
+        low, high = function({**side, pin: 0}), function({**side, pin: 1})
+        if low != high:
+            found.append((side, "positive_unate" if high else "negative_unate"))
+    return found
+
+
+def arc_states(data, cell, arc):
+    """Side levels of an arc: every sensitising state that gives the arc's own sense."""
+    facts = data["cells"][cell]
+    pin, sense = arc["related_pin"], arc["timing_sense"]
+    if sense not in SENSES:
+        raise IpmorError(f"cell {cell}: arc {pin} to {facts['output']} is {sense}, not a unate arc")
+    function = boolean(facts["function"], facts["inputs"], f"cell {cell}")
+    found = sensitising(function, facts["inputs"], pin)
+    if not found:
+        raise IpmorError(f"cell {cell}: no level of its other inputs lets {facts['output']} follow {pin} "
+                         f"({facts['function']})")
+    sides = [side for side, given in found if given == sense]
+    if not sides:
+        raise IpmorError(f"cell {cell}: no level of its other inputs gives the arc {pin} to {facts['output']} "
+                         f"its {sense} sense ({facts['function']})")
+    return sides

@@ -2,13 +2,9 @@ import ast
 import hashlib
 import json
 import os
-import queue
 import shutil
-import subprocess
 import sys
 import threading
-import time as clock
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 from string import Template
@@ -16,13 +12,12 @@ from string import Template
 from . import IpmorError
 from . import measure
 from .corners import BUILD, ROOT
-from .layout import tool
+from .processes import pooled, run_ngspice
 
 DECKS = ROOT / "decks"
 START = 100e-12
 SETTLE = 8e-9
 MESH_SETTLE = 4e-9
-MEMORY_PER_WORKER = 2 * 1024 ** 3
 # stimuli per ngspice run; the quick sets of sixteen play as one
 PART = 16
 
@@ -31,10 +26,6 @@ PART = 16
 TAP_CURRENT = 0.4e-3
 
 OPPOSITE = {"rise": "fall", "fall": "rise"}
-
-RUNNING = set()
-RUNNING_LOCK = threading.Lock()
-STOPPING = threading.Event()
 
 
 @dataclass(frozen=True)
@@ -438,26 +429,6 @@ def write_cache(path, session):
     partial.replace(path)
 
 
-def run_ngspice(folder, log):
-    """ngspice in batch mode in a run folder, ended at once when the run is interrupted."""
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as handle:
-        if STOPPING.is_set():
-            raise IpmorError(f"{folder}: not started, the run is being stopped")
-        process = subprocess.Popen([tool("ngspice"), "-b", "deck.sp"], cwd=folder, stdout=handle,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
-        # a run stopped while this one was starting is not in the set that stop_running killed
-        with RUNNING_LOCK:
-            RUNNING.add(process)
-            if STOPPING.is_set():
-                process.kill()
-        try:
-            return process.wait()
-        finally:
-            with RUNNING_LOCK:
-                RUNNING.discard(process)
-
-
 def session_key(session):
     """The deck of a session and its cache key."""
     environment = session.environment
@@ -468,10 +439,12 @@ def session_key(session):
     return text, cache_key(text, [environment.header, environment.cells, session.network], environment.thresholds)
 
 
-def run_session(session, folder):
-    """Run one session in a worker's folder; results per point, from the cache where it holds them."""
+def run_session(session, folder, prepared=None):
+    """Run one session in a worker's folder; results per point, from the cache where it holds them.
+
+    prepared is the session's deck and key where the caller has built them already."""
     environment = session.environment
-    text, key = session_key(session)
+    text, key = prepared or session_key(session)
     cache = BUILD / "cache" / f"{key}.json"
     found = cached(cache, session)
     session.from_cache = found is not None
@@ -502,69 +475,6 @@ def run_session(session, folder):
     return session
 
 
-def memory_bytes(path="/proc/meminfo"):
-    try:
-        with open(path) as handle:
-            return next(int(line.split()[1]) * 1024 for line in handle if line.startswith("MemTotal"))
-    except (OSError, StopIteration, ValueError, IndexError):
-        raise IpmorError(f"{path}: no MemTotal to cap the worker count by") from None
-
-
-def worker_count(jobs, total=None):
-    """Workers by count, one for each 2 GB of memory at the most."""
-    if jobs is None or isinstance(jobs, bool) or jobs < 1:
-        raise IpmorError(f"worker count must be at least 1, got {jobs}")
-    total = memory_bytes() if total is None else total
-    return max(1, min(jobs, total // MEMORY_PER_WORKER))
-
-
-def stop_running():
-    STOPPING.set()
-    with RUNNING_LOCK:
-        for process in RUNNING:
-            process.kill()
-
-
-def pooled(play, items, jobs, tag, label, total=None):
-    """Play items on a pool of workers, each with its own run folder, removed when the pool ends.
-
-    play(item, folder) returns the finished item, and a progress line is printed as each one ends."""
-    workers = min(worker_count(jobs), max(1, len(items)))
-    # folders carry the process id, so two runs in one build tree never share one
-    folders = queue.Queue()
-    made = [BUILD / "runs" / f"{os.getpid()}-{tag}{k}" for k in range(workers)]
-    for folder in made:
-        folders.put(folder)
-    done = []
-    started = clock.monotonic()
-
-    def work(item):
-        folder = folders.get()
-        try:
-            return play(item, folder)
-        finally:
-            folders.put(folder)
-
-    STOPPING.clear()
-    pool = ThreadPoolExecutor(max_workers=workers)
-    try:
-        for item in pool.map(work, items):
-            done.append(item)
-            print(f"{label}: {len(done)}/{total or len(items)} sessions, {item.name} "
-                  f"({clock.monotonic() - started:.0f} s)", file=sys.stderr, flush=True)
-    except BaseException:
-        # an interrupt or a failed session ends every ngspice run of the pool before its folders go
-        pool.shutdown(wait=False, cancel_futures=True)
-        stop_running()
-        pool.shutdown(wait=True)
-        raise
-    finally:
-        pool.shutdown(wait=True)
-        for folder in made:
-            shutil.rmtree(folder, ignore_errors=True)
-    return done
-
-
 def split(session, size=None):
     """A session cut into sessions of at most size (default PART) stimuli, in near-equal parts, so that a long set
     plays on every worker."""
@@ -592,11 +502,13 @@ def run_sessions(sessions, jobs, label="play-back"):
     such as two methods that give one model, play once."""
     pieces = [(session, split(session)) for session in sessions]
     parts = [part for _, found in pieces for part in found]
-    keys = [session_key(part)[1] for part in parts]
+    prepared = {id(part): session_key(part) for part in parts}
+    keys = [prepared[id(part)][1] for part in parts]
     first = {}
     for part, key in zip(parts, keys):
         first.setdefault(key, part)
-    pooled(run_session, list(first.values()), jobs, "", label, total=len(parts))
+    pooled(lambda part, folder: run_session(part, folder, prepared[id(part)]), list(first.values()), jobs,
+           BUILD / "runs", label)
 
     for part, key in zip(parts, keys):
         source = first[key]

@@ -2,16 +2,13 @@ from pathlib import Path
 
 from . import IpmorError, layout
 from .corners import BUILD, corner_file, spef_path
-from .header import cell_netlist, subckt_pins, write_header
+from .header import cell_netlist, pin_roles, write_header
 from .network import assemble
 from .playback import Environment, Session, Tap, Wire
 from .realise import subcircuit
 from .reference import netlist
 from .spef import read_spef
 from .stimuli import bus_quick, bus_sets, driver_arc, mesh_quick, mesh_sets, timed
-
-GROUND_PINS = ("VGND", "VNB")
-SUPPLY_PINS = ("VPWR", "VPB")
 
 
 def load_definition(net):
@@ -145,24 +142,7 @@ def driver_pins(data, cell, cells):
     if state["input"] != switching or set(side) != set(others):
         raise IpmorError(f"{corner_file(data['corner'])}: the state of {cell} switches {state['input']} with side "
                          f"inputs {', '.join(sorted(side)) or 'none'}, not {switching} with {', '.join(others) or 'none'}")
-    connections = []
-    for pin in subckt_pins(cells, cell):
-        if pin == switching:
-            connections.append("input")
-        elif pin == facts["output"]:
-            connections.append("output")
-        elif pin in GROUND_PINS:
-            connections.append("ground")
-        elif pin in SUPPLY_PINS:
-            connections.append("supply")
-        elif pin in side:
-            connections.append("supply" if side[pin] else "ground")
-        else:
-            raise IpmorError(f"{cells}: pin {pin} of {cell} is neither a Liberty pin nor a supply pin")
-    for wanted in ("input", "output", "ground", "supply"):
-        if wanted not in connections:
-            raise IpmorError(f"{cells}: the .subckt of {cell} has no {wanted} pin")
-    return tuple(connections)
+    return pin_roles(cells, cell, switching, facts["output"], side)
 
 
 def recorded_step(data, net):

@@ -4,7 +4,7 @@ import time
 
 from . import IpmorError
 from .corners import corner, corner_file, liberty_path, spef_path
-from .drivers import cell_states
+from .arcs import cell_states
 from .liberty import DRIVERS, RECEIVERS, kit_text, read_corner, write_corner
 from .measure import FLOOR
 from .playback import run_sessions

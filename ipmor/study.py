@@ -1,10 +1,8 @@
 import csv
 import datetime
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from itertools import islice
-from pathlib import Path
 
 from . import IpmorError
 from .corners import BUILD, ROOT, corner
@@ -12,6 +10,7 @@ from .liberty import drivers_from, load_corner, short
 from .measure import FIGURES, compare, error_pct, passes, summary
 from .models import model_path, write_model
 from .playback import run_sessions
+from .record import PENDING, git_revision, set_pending
 from .reduce import elmore
 from .reduce.methods import METHODS, build_model
 from .report import elmore_report, study_report
@@ -20,7 +19,6 @@ from .sessions import (load_definition, load_net, model_sessions, net_environmen
 from .reduce.demor import passivity
 
 REPORTS = ROOT / "reports"
-PENDING = ROOT / "signoff" / "pending"
 
 # the parts or patterns that every candidate plays first; one that misses on them misses the whole set
 SCREEN = {"bus": lambda stimulus: stimulus.part in ("mixed", "random"),
@@ -40,20 +38,6 @@ class Outcome:
     cells: dict = field(default_factory=dict)
 
 
-def git_revision(root=ROOT):
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        # only the inputs of a run count, a new untracked net or module among them; the models and reports
-        # that runs write do not
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=all", "--", "ipmor", "decks",
-                                "nets", "tcl", "signoff/ipmor.toml"], cwd=root, capture_output=True, text=True,
-                               check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return commit + ("+changes" if dirty else "")
-
-
 def study_row(model, reference, played, timed, timing, figures, vdd):
     result = summary(compare(reference.results, played.results, vdd)[0])
     row = {**model.settings, "order": model.order, "states": model.states,
@@ -66,16 +50,6 @@ def study_row(model, reference, played, timed, timing, figures, vdd):
         row[f"{figure}_median"] = result[figure]["median"]
         row[f"{figure}_point"] = result[figure]["point"]
     return row
-
-
-def set_pending(key, reason, path=PENDING):
-    """Put one row of the pending list in place, or take it out when reason is None."""
-    lines = [line for line in path.read_text().splitlines() if line.split(maxsplit=1)[:1] != [key]]
-    if reason is not None:
-        lines.append(f"{key}  {reason}")
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text("\n".join(lines) + "\n")
-    partial.replace(path)
 
 
 def sweep(net, corner_name, method, cell, jobs, selection=None, batch=None, cells=None):

@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from conftest import CASES, need_tool
-from ipmor import IpmorError, cli, drivers, liberty
-from ipmor.drivers import ArcSession, Setup
+from ipmor import IpmorError, arcs, cli, kit, liberty
+from ipmor.arcs import ArcSession, Setup
 
 CORNER = "ss_100C_1v40"
 RUN = {"command": f"ipmor kit {CORNER}", "commit": "abc1234", "date": "2026-12-20"}
@@ -35,7 +35,7 @@ FIRST_INPUT = {
 
 @pytest.mark.parametrize("function, inputs, sides", FIRST_INPUT.values(), ids=FIRST_INPUT.keys())
 def test_first_input_states(function, inputs, sides):
-    states = drivers.sensitising(drivers.boolean(function, inputs, "case"), inputs, inputs[0])
+    states = liberty.sensitising(liberty.boolean(function, inputs, "case"), inputs, inputs[0])
     assert [side for side, _ in states] == sides
     assert {sense for _, sense in states} == {"negative_unate"}
 
@@ -44,12 +44,12 @@ def test_select_pin_states_follow_the_arc_sense():
     data = {"cells": {"mux": {"function": "(!A0&!S) | (!A1&S)", "inputs": ["A0", "A1", "S"], "output": "Y"}}}
     negative = {"related_pin": "S", "timing_sense": "negative_unate"}
     positive = {"related_pin": "S", "timing_sense": "positive_unate"}
-    assert drivers.arc_states(data, "mux", negative) == [{"A0": 0, "A1": 1}]
-    assert drivers.arc_states(data, "mux", positive) == [{"A0": 1, "A1": 0}]
+    assert liberty.arc_states(data, "mux", negative) == [{"A0": 0, "A1": 1}]
+    assert liberty.arc_states(data, "mux", positive) == [{"A0": 1, "A1": 0}]
 
 
 def test_operators_bind_in_liberty_order():
-    function = drivers.boolean("A B' + C ^ A", ["A", "B", "C"], "case")
+    function = liberty.boolean("A B' + C ^ A", ["A", "B", "C"], "case")
     for a, b, c in np.ndindex(2, 2, 2):
         assert function({"A": a, "B": b, "C": c}) == (a & (1 - b)) | (c ^ a)
 
@@ -58,13 +58,13 @@ def test_insensitive_first_input_refused():
     data = {"corner": CORNER, "cells": {"cell": {"function": "(B)", "inputs": ["A", "B"], "output": "Y"}},
             "arcs": {"cell": [{"related_pin": "A", "timing_sense": "positive_unate"}]}}
     with pytest.raises(IpmorError, match="cell cell: no level of its other inputs lets Y follow A"):
-        drivers.cell_states(data, 1)
+        arcs.cell_states(data, 1)
 
 
 @pytest.mark.parametrize("text", ["(A &", "A @ B", "A & D"])
 def test_garbled_function_refused(text):
     with pytest.raises(IpmorError, match="cell x: "):
-        drivers.boolean(text, ["A", "B"], "cell x")
+        liberty.boolean(text, ["A", "B"], "cell x")
 
 
 def decided(delays):
@@ -77,7 +77,7 @@ def decided(delays):
                              [("rise", 1, 1), ("fall", 1, 1)])
         session.results = {"rise_1_1": {"delay": rise}, "fall_1_1": {"delay": fall}}
         sessions.append(session)
-    return drivers.decide("mux", arc, sessions)
+    return arcs.decide("mux", arc, sessions)
 
 
 def test_slower_level_kept_on_the_edge_that_differs_most():
@@ -107,44 +107,44 @@ def test_bad_table_refused_with_file_and_cell(name, reason):
 def test_median_over_a_table_of_distinct_errors():
     errors = [(-1) ** k * (k + 0.5) for k in range(48)] + [900.0]
     assert len(set(map(abs, errors))) == 49
-    assert drivers.median_abs(errors) == 24.5
+    assert kit.median_abs(errors) == 24.5
 
     records = [{"setup": "study", "cell": "cell", "figure": figure, "error_pct": error}
                for figure in ("delay", "slew") for error in errors]
-    assert drivers.cell_medians(records, "study") == {"cell": found(24.5, 24.5)}
+    assert kit.cell_medians(records, "study") == {"cell": found(24.5, 24.5)}
 
 
 def test_median_of_nothing_refused():
     with pytest.raises(IpmorError, match="no table point"):
-        drivers.median_abs([])
+        kit.median_abs([])
 
 
 def test_cell_past_the_bound_left_out(tmp_path, monkeypatch):
-    monkeypatch.setattr(drivers, "MODELS", tmp_path)
+    monkeypatch.setattr(kit, "MODELS", tmp_path)
     medians = {"sky130_fd_sc_hd__buf_8": found(25.001, 3.0), "sky130_fd_sc_hd__clkinv_4": found(24.999, 24.999),
                "sky130_fd_sc_hd__nand3_1": found(2.0, 25.001)}
-    path = drivers.kit_path(CORNER)
-    drivers.write_kit(path, CORNER, medians, RUN)
+    path = kit.kit_path(CORNER)
+    kit.write_kit(path, CORNER, medians, RUN)
     assert path.read_text().splitlines()[0] == f"# written by ipmor kit {CORNER} at commit abc1234 on 2026-12-20"
     written = tomllib.loads(path.read_text())
     assert written["corner"] == CORNER
     assert written["cells"] == {"sky130_fd_sc_hd__clkinv_4": {"delay_median_pct": 24.999, "slew_median_pct": 24.999,
                                                               "delay_points": 49, "slew_points": 49}}
-    assert drivers.read_kit(CORNER, medians) == ["sky130_fd_sc_hd__clkinv_4"]
+    assert kit.read_kit(CORNER, medians) == ["sky130_fd_sc_hd__clkinv_4"]
 
 
 @pytest.mark.parametrize("first, second", [(10.0, 20.0), (20.0, 10.0)])
 def test_worst_cell_median_in_either_order(first, second):
     medians = {"one": found(first, second), "two": found(second, first)}
-    assert drivers.worst_cell(medians, "delay") == ("two" if second > first else "one", 20.0)
-    assert drivers.worst_cell(medians, "slew") == ("one" if second > first else "two", 20.0)
+    assert kit.worst_cell(medians, "delay") == ("two" if second > first else "one", 20.0)
+    assert kit.worst_cell(medians, "slew") == ("one" if second > first else "two", 20.0)
 
 
 @pytest.mark.parametrize("text, reason", [(None, "no written kit cells"),
                                           (f'corner = "{CORNER}"\n', "no written cell")])
 def test_kit_bench_fails_without_a_written_cell(tmp_path, monkeypatch, capsys, text, reason):
-    monkeypatch.setattr(drivers, "MODELS", tmp_path)
-    monkeypatch.setattr(drivers, "load_corner", lambda name: {"corner": name, "arcs": {"sky130_fd_sc_hd__buf_8": []}})
+    monkeypatch.setattr(kit, "MODELS", tmp_path)
+    monkeypatch.setattr(kit, "load_corner", lambda name: {"corner": name, "arcs": {"sky130_fd_sc_hd__buf_8": []}})
     if text is not None:
         (tmp_path / CORNER).mkdir()
         (tmp_path / CORNER / "kit.toml").write_text(text)
@@ -169,16 +169,16 @@ X1 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 ])
 def test_signoff_netlist_must_be_the_kits(tmp_path, monkeypatch, text, same):
     kit = tmp_path / "kit"
-    (kit / drivers.CELL_NETLIST).parent.mkdir(parents=True)
-    (kit / drivers.CELL_NETLIST).write_text(KIT_BUFFER)
-    monkeypatch.setattr(drivers, "pdk_root", lambda: kit)
+    (kit / arcs.CELL_NETLIST).parent.mkdir(parents=True)
+    (kit / arcs.CELL_NETLIST).write_text(KIT_BUFFER)
+    monkeypatch.setattr(arcs, "pdk_root", lambda: kit)
     given = tmp_path / "signoff.spice"
     given.write_text(text)
     if same:
-        drivers.same_as_kit(given, drivers.SIGNOFF_CELL)
+        arcs.same_as_kit(given, arcs.SIGNOFF_CELL)
     else:
         with pytest.raises(IpmorError, match=re.escape(str(given))):
-            drivers.same_as_kit(given, drivers.SIGNOFF_CELL)
+            arcs.same_as_kit(given, arcs.SIGNOFF_CELL)
 
 
 # a point that never crosses
@@ -192,7 +192,7 @@ def test_point_that_never_crosses_fails_by_name():
     time = np.linspace(0.0, 2e-9, 401)
     source = np.clip((time - 1e-10) / 5e-10, 0.0, 1.0) * 1.4
     with pytest.raises(IpmorError) as refusal:
-        drivers.point_figures(time, source, np.full_like(time, 1.4), DATA, session_at(), ("fall", 2, 5), 1.9e-9)
+        arcs.point_figures(time, source, np.full_like(time, 1.4), DATA, session_at(), ("fall", 2, 5), 1.9e-9)
     message = str(refusal.value)
     assert "cell sky130_fd_sc_hd__clkinv_4 arc A to Y (negative_unate)" in message
     assert "cell_fall and fall_transition point [2][5]" in message
@@ -200,14 +200,14 @@ def test_point_that_never_crosses_fails_by_name():
     # stops at a third of the supply: past the delay threshold but short of the lower slew threshold
     output = 1.4 - np.clip((time - 3e-10) / 5e-10, 0.0, 1.0) * 0.95
     with pytest.raises(IpmorError, match=re.escape("A to Y (negative_unate) fall_transition point [2][5]")):
-        drivers.point_figures(time, source, output, DATA, session_at(), ("fall", 2, 5), 1.9e-9)
+        arcs.point_figures(time, source, output, DATA, session_at(), ("fall", 2, 5), 1.9e-9)
 
 
 def test_point_that_crosses_is_measured():
     time = np.linspace(0.0, 2e-9, 2001)
     source = np.clip((time - 1e-10) / 5e-10, 0.0, 1.0) * 1.4
     output = 1.4 - np.clip((time - 4e-10) / 1e-9, 0.0, 1.0) * 1.4
-    figures = drivers.point_figures(time, source, output, DATA, session_at(), ("fall", 0, 0), 1.9e-9)
+    figures = arcs.point_figures(time, source, output, DATA, session_at(), ("fall", 0, 0), 1.9e-9)
     assert figures["delay"] == pytest.approx(9e-10 - 3.5e-10, rel=1e-9)
     assert figures["slew"] == pytest.approx(6e-10, rel=1e-9)
 
@@ -224,11 +224,11 @@ def test_arc_point_against_hand_written_deck(tmp_path):
     assert (arc["cell_rise"]["index_1"][3], arc["cell_rise"]["index_2"][3]) == (3.16228e-10, 1.38522e-14)
     assert data["thresholds"] == LEVELS and data["slew_derate"] == 1.0 and data["vdd"] == 1.4
 
-    setup = drivers.study_setup(data, [cell])
-    (side,) = drivers.arc_states(data, cell, arc)
+    setup = arcs.study_setup(data, [cell])
+    (side,) = liberty.arc_states(data, cell, arc)
     assert side == {"A2": 1, "B1": 0}
     session = ArcSession(setup, cell, "Y", arc, side, [("rise", 3, 3), ("fall", 3, 3)])
-    drivers.run_arcs([session], data, 1, "test kit")
+    arcs.run_arcs([session], data, 1, "test kit")
 
     shutil.copyfile(setup.header, tmp_path / "header.spice")
     shutil.copyfile(setup.netlists[cell], tmp_path / "cells.spice")
@@ -246,8 +246,8 @@ def test_arc_point_against_hand_written_deck(tmp_path):
 # the written list
 
 def test_every_driver_cell_is_written_or_pending():
-    written = set(tomllib.loads((drivers.MODELS / CORNER / "kit.toml").read_text()).get("cells", {}))
-    rows = {line.split(maxsplit=1)[0]: line for line in (drivers.ROOT / "signoff" / "pending").read_text().splitlines()
+    written = set(tomllib.loads((kit.MODELS / CORNER / "kit.toml").read_text()).get("cells", {}))
+    rows = {line.split(maxsplit=1)[0]: line for line in (kit.ROOT / "signoff" / "pending").read_text().splitlines()
             if line.strip()}
     for cell in liberty.DRIVERS:
         if cell in written:

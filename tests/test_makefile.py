@@ -8,7 +8,7 @@ from conftest import CASES, ROOT, need_tool
 
 CORNER = "ss_100C_1v40"
 SOURCES = ("pyproject.toml", "ipmor/layout.py", "ipmor/extract.py", "ipmor/reference.py", "ipmor/liberty.py",
-           "ipmor/step.py", "ipmor/stimuli.py", "ipmor/drivers.py", "decks/arc.sp", "tcl/draw.tcl", "tcl/extract.tcl",
+           "ipmor/step.py", "ipmor/stimuli.py", "ipmor/arcs.py", "decks/arc.sp", "tcl/draw.tcl", "tcl/extract.tcl",
            "nets/bus4.toml", "nets/mesh6.toml", "nets/mesh_large.toml", "nets/mesh_large.py")
 
 
@@ -54,6 +54,16 @@ def test_a_study_of_a_net_of_the_list_keeps_the_list(tmp_path):
     lines = make(tmp_path, "-n", "study", "NET=mesh6")
     assert f".venv/bin/python -m ipmor corner {CORNER} --net bus4 --net mesh6 -j 2" in lines
     assert not any("pair" in line for line in lines)
+
+
+@pytest.mark.parametrize("target, nets", [("study", {"bus4", "mesh6"}), ("bench", {"bus4", "mesh6"}),
+                                          ("compare", {"bus4", "mesh6", "mesh_large"}),
+                                          ("test", {"bus4", "mesh6", "mesh_large"})])
+def test_a_stage_draws_only_the_nets_that_it_reads(tmp_path, target, nets):
+    tree(tmp_path)
+    lines = make(tmp_path, "-n", target)
+    drawn = {line.split()[-1] for line in lines if line.startswith(".venv/bin/python -m ipmor draw ")}
+    assert drawn == nets, "\n".join(lines)
 
 
 def test_the_corner_file_is_made_again_when_its_nets_change(tmp_path):

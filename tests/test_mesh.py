@@ -8,6 +8,7 @@ from conftest import CASES, need_tool
 from ipmor import IpmorError, layout, measure, playback
 from ipmor.network import assemble, moment
 from ipmor.playback import Environment, Session, Tap, measure_mesh, run_session
+from ipmor.processes import usable_cores
 from ipmor.reduce.prima import prima
 from ipmor.reduce.shared import constant_modes
 from ipmor.reference import netlist
@@ -363,7 +364,7 @@ def mesh_played():
         reference_session("check", definition, spef, taps, sets["check"], env),
         Session("check-ideal", shorted, "ideal", names, taps, sets["check"], env, kind="mesh"),
     ]
-    done = run_sessions(sessions, os.cpu_count() or 1, label="test mesh")
+    done = run_sessions(sessions, usable_cores(), label="test mesh")
     return env, {session.name: session for session in done}
 
 

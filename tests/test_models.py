@@ -10,7 +10,7 @@ from ipmor.measure import FIGURES
 from ipmor.models import read_models
 from ipmor.reduce.methods import build_model
 from ipmor.sessions import load_definition, load_net
-from ipmor.study import git_revision
+from ipmor.record import git_revision
 
 CORNER = "ss_100C_1v40"
 NETS = sorted(path.stem for path in (ROOT / "nets").glob("*.toml"))

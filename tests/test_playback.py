@@ -1,4 +1,3 @@
-import os
 import resource
 
 import pytest
@@ -8,6 +7,7 @@ from ipmor import IpmorError, measure, playback
 from ipmor.corners import corner_file, spef_path
 from ipmor.liberty import load_corner
 from ipmor.playback import Environment, Session, Wire, run_session, run_sessions
+from ipmor.processes import usable_cores
 from ipmor.reference import netlist
 from ipmor.stimuli import bus_sets
 from ipmor.measure import FIGURES as KINDS, compare, summary
@@ -60,7 +60,7 @@ def played():
     chosen = quiet(sets["check"], "_18ps")
     sessions = [reference_session("test", load_definition(NET), spef, wires, patterned(sets["check"]), env)]
     sessions += model_sessions("test", models, matrices.ports, wires, chosen, env)
-    done = {session.name: session for session in run_sessions(sessions, os.cpu_count() or 1, label="test play-back")}
+    done = {session.name: session for session in run_sessions(sessions, usable_cores(), label="test play-back")}
     done["test-quiet-reference"] = only(done["test-reference"].results, chosen)
     return done
 
@@ -111,7 +111,7 @@ def test_check_set_rule_on_a_quiet_only_selection(tmp_path, monkeypatch):
     assert len(chosen) == 8
     # the rule is the same with one driver cell and one check stimulus as with six cells and the whole set
     monkeypatch.setattr(study, "stimulus_sets", case_alone)
-    outcome, _, _, _ = study.sweep(NET, CORNER, "prima", CELL, os.cpu_count() or 1, selection=chosen, batch=1,
+    outcome, _, _, _ = study.sweep(NET, CORNER, "prima", CELL, usable_cores(), selection=chosen, batch=1,
                                    cells=[CELL])
     assert outcome.model is not None and outcome.model.order == 16
     assert outcome.row["passes"] and outcome.check_points == 6
@@ -163,7 +163,7 @@ def test_two_blocks_play_back_as_one(monkeypatch):
     assert abs(whole[:half, half:]).max() < 1e-8
     stimuli = quiet(sets["check"])[:4]
     played = model_sessions("split", [("one", one), ("two", two)], matrices.ports, wires, stimuli, env)
-    done = {session.name: session for session in run_sessions(played, os.cpu_count() or 1, label="test blocks")}
+    done = {session.name: session for session in run_sessions(played, usable_cores(), label="test blocks")}
     for point, values in done["split-one"].results.items():
         for figure in ("delay", "wire", "slew"):
             other = done["split-two"].results[point][figure]

@@ -6,11 +6,12 @@ import signal
 import subprocess
 import sys
 import time
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT, fake_tool
+from conftest import CASES, ROOT, fake_tool, need_tool
 from ipmor import IpmorError, bench, cli, models, playback
 from ipmor.bench import rebuild
 from ipmor.corners import spef_path
@@ -30,14 +31,14 @@ THRESHOLDS["slew_derate"] = 1.0
 CORNER = "ss_100C_1v40"
 
 
-def small_session(tmp_path, name="small", ideal=False):
+def small_session(tmp_path, name="small", ideal=False, slew=100e-12):
     empty = tmp_path / "empty.spice"
     empty.write_text(".param vdd=1.4\n")
     env = Environment(header=empty, cells=empty, cell="none", vdd=1.4, step=1e-12, thresholds=THRESHOLDS,
                       receiver_caps={"rise": 1e-15, "fall": 1e-15})
     text, pins = netlist(CASES / "rc_two.spef")
     wires = [Wire("a", "a_drv", ("a_far",)), Wire("b", "b_drv", ("b_far",))]
-    stimuli = [Stimulus("one", ("rise", "quiet"), 100e-12), Stimulus("two", ("fall", "rise"), 100e-12)]
+    stimuli = [Stimulus("one", ("rise", "quiet"), slew), Stimulus("two", ("fall", "rise"), slew)]
     return Session(name, text, "reference", pins, wires, stimuli, env, ideal=ideal)
 
 
@@ -198,6 +199,44 @@ def test_a_rebuilt_order_above_n_is_refused(monkeypatch):
         rebuild("written.toml", record, rc_two())
 
 
+
+def test_a_rebuild_checks_the_settings_range_once_with_the_net_port_count(monkeypatch):
+    seen = []
+    method = METHODS["svdmor"]
+    monkeypatch.setitem(METHODS, "svdmor", replace(method, check=lambda settings, where, ports=None: seen.append(ports)))
+    record = {"method": "svdmor", "order": 4, "states": 4, "settings": {"rank": 2, "moments": 1, "point": "dc"}}
+    rebuild("written.toml", record, rc_two())
+    assert seen == [4]
+
+
+def test_only_written_settings_are_bounded_by_the_net_order():
+    # a sweep keeps settings whose Krylov space deflates below n, so only written settings are bounded
+    model = build_model(rc_two(), "prima", {"moments": 4})
+    assert model.order <= 12
+    with pytest.raises(IpmorError, match="moments 4 times 4 inputs is order 16"):
+        build_model(rc_two(), "prima", {"moments": 4}, bounded=True)
+
+
+def test_a_joined_bench_session_weights_each_part_by_its_stimuli(tmp_path):
+    session = small_session(tmp_path)
+    one, three = replace(session, stimuli=session.stimuli[:1]), replace(session, stimuli=session.stimuli * 3)
+    one.seconds, three.seconds = 4.0, 2.0
+    three.stimuli = three.stimuli[:3]
+    assert bench.joined([one, three]).seconds == pytest.approx((4.0 * 1 + 2.0 * 3) / 4, rel=1e-12, abs=0)
+    assert bench.joined([three, one]).seconds == pytest.approx((4.0 * 1 + 2.0 * 3) / 4, rel=1e-12, abs=0)
+
+
+
+def test_the_printed_speedup_is_the_least_of_the_models():
+    first = {"bus4_prima_speedup": 1.5, "bus4_prima_order": 28, "bus4_svdmor_speedup": 1.25}
+    second = {"bus4_svdmor_speedup": 1.25, "bus4_prima_speedup": 1.5}
+    for values in (first, second):
+        assert bench.least_speedup(values)[:2] == ("bus4_svdmor", 1.25)
+    assert bench.least_speedup({"a_speedup": 0.5, "b_speedup": 2.0})[:2] == ("a", 0.5)
+    with pytest.raises(IpmorError, match="no model's speedup was measured"):
+        bench.least_speedup({"bus4_prima_order": 28})
+
+
 def test_a_point_that_the_net_does_not_allow_is_refused():
     pins = {"pad0": ("pad", "pad0"), "pad1": ("pad", "pad1"), "tap0": ("tap", "tap0"), "tap1": ("tap", "tap1")}
     matrices = assemble(read_spef(CASES / "mesh_two.spef", supply=(), pins=pins))
@@ -316,6 +355,31 @@ def test_a_worker_count_below_one_is_refused_by_every_verb(monkeypatch, capsys, 
             in capsys.readouterr().err)
 
 
+
+def test_the_default_worker_count_is_the_cores_that_the_process_may_use(monkeypatch):
+    monkeypatch.setattr(os, "cpu_count", lambda: 8)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {2, 3, 4})
+    for arguments in (["study", "bus4"], ["compare", "mesh_large"], ["corner", CORNER, "--net", "bus4"],
+                      ["kit", CORNER]):
+        assert cli.parser().parse_args(arguments).jobs == 3, arguments
+
+
+def test_a_pinned_process_counts_its_own_cores():
+    need_tool("taskset")
+    done = subprocess.run(["taskset", "-c", "0", sys.executable, "-c",
+                           "from ipmor.processes import usable_cores; print(usable_cores())"],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split() == ["1"]
+
+
+def test_the_bench_takes_the_usable_cores_without_a_worker_count(monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 5})
+    monkeypatch.setattr(bench, "load_corner", lambda name: pytest.fail("stop here"))
+    monkeypatch.setattr(bench, "kit_bench", lambda corner_name, jobs: jobs)
+    assert bench.run(argparse.Namespace(bench="kit", corner=CORNER, jobs=None)) == 2
+
+
 # sessions
 
 def test_an_unknown_driver_cell_is_refused():
@@ -377,7 +441,9 @@ from pathlib import Path
 from test_refusals import small_session
 playback.BUILD = Path({build!r})
 try:
-    playback.run_sessions([small_session(Path({folder!r}), "first", True), small_session(Path({folder!r}), "second", True)], 2)
+    # two decks, so that both play
+    playback.run_sessions([small_session(Path({folder!r}), "first", True),
+                           small_session(Path({folder!r}), "second", True, slew=200e-12)], 2)
 except KeyboardInterrupt:
     print("interrupted", flush=True)
     sys.exit(130)
@@ -391,11 +457,16 @@ def test_an_interrupt_ends_the_ngspice_runs_and_removes_their_folders(tmp_path, 
                            folder=str(tmp_path))
     process = subprocess.Popen([sys.executable, "-c", script], stdout=subprocess.PIPE, text=True,
                                env=dict(os.environ))
-    for _ in range(1200):
-        if started.exists() and len(started.read_text().split()) == 2:
+    children = []
+    for _ in range(400):
+        children = [int(pid) for pid in started.read_text().split()] if started.exists() else []
+        if len(children) == 2 or process.poll() is not None:
             break
         time.sleep(0.05)
-    children = [int(pid) for pid in started.read_text().split()]
+    if len(children) != 2:
+        process.kill()
+    assert len(children) == 2, f"{len(children)} of 2 ngspice runs started within 400 polls"
+
     process.send_signal(signal.SIGINT)
     out, _ = process.communicate(timeout=30)
     assert process.returncode == 130 and "interrupted" in out

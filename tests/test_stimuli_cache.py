@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from conftest import fake_tool
-from ipmor import IpmorError, measure, playback
+from ipmor import IpmorError, measure, playback, processes
 from ipmor.playback import Environment, Session, Wire
 from ipmor.stimuli import Stimulus, bus_sets
 
@@ -115,7 +115,7 @@ def ngspice_runs(tmp_path, monkeypatch):
     monkeypatch.setattr(playback, "BUILD", tmp_path / "build")
     monkeypatch.setattr(playback, "_measure_stimulus", stand_in_measure)
     # a failed pool earlier in the test run leaves the stop flag set, and run_session alone never clears it
-    monkeypatch.setattr(playback, "STOPPING", threading.Event())
+    monkeypatch.setattr(processes, "STOPPING", threading.Event())
     return lambda: len(runs.read_text().split()) if runs.exists() else 0
 
 
@@ -230,9 +230,9 @@ def test_a_change_to_the_measuring_code_of_playback_misses_the_cache(tmp_path, n
 
 
 OUTSIDE_EDITS = [
-    ("worker_count", "return max(1, min(jobs, total // MEMORY_PER_WORKER))",
-     "return max(1, min(jobs, total // MEMORY_PER_WORKER, 4))"),
-    ("run_ngspice", 'OMP_NUM_THREADS="1"', 'OMP_NUM_THREADS="2"'),
+    ("split", "count = -(-len(session.stimuli) // (size or PART))", "count = -(-len(session.stimuli) // (size or 2 * PART))"),
+    ("join", "session.from_cache = all(part.from_cache for part in parts)",
+     "session.from_cache = any(part.from_cache for part in parts)"),
     ("run_sessions", 'label="play-back"', 'label="session"'),
 ]
 
@@ -271,7 +271,7 @@ def test_a_run_says_how_many_sessions_came_from_the_cache(tmp_path, ngspice_runs
         return [cache_session(tmp_path, "first"), cache_session(tmp_path, "second")]
 
     def summary():
-        return [line for line in capsys.readouterr().err.splitlines() if "sessions, " not in line]
+        return [line for line in capsys.readouterr().err.splitlines() if "sessions, " not in line and " workers" not in line]
 
     playback.run_sessions(sessions(), 2, label="bench bus")
     assert ngspice_runs() == 2
@@ -309,17 +309,17 @@ def test_ramp_from_liberty_slew():
 
 def test_worker_count_is_capped_by_memory(tmp_path):
     gib = 1024 ** 3
-    assert playback.worker_count(8, total=24 * gib) == 8
-    assert playback.worker_count(16, total=24 * gib) == 12
-    assert playback.worker_count(16, total=24 * gib - 1) == 11
-    assert playback.worker_count(3, total=1 * gib) == 1
-    assert playback.worker_count(1) == 1
+    assert processes.worker_count(8, total=24 * gib) == 8
+    assert processes.worker_count(16, total=24 * gib) == 12
+    assert processes.worker_count(16, total=24 * gib - 1) == 11
+    assert processes.worker_count(3, total=1 * gib) == 1
+    assert processes.worker_count(1) == 1
     with pytest.raises(IpmorError):
-        playback.worker_count(0)
+        processes.worker_count(0)
     garbled = tmp_path / "meminfo"
     garbled.write_text("MemFree: 10 kB\n")
     with pytest.raises(IpmorError, match="no MemTotal"):
-        playback.memory_bytes(garbled)
+        processes.memory_bytes(garbled)
 
 
 def long_session(tmp_path, count):

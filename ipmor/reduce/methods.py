@@ -51,8 +51,9 @@ METHODS = {
 }
 
 
-def check_settings(method, settings, where):
-    """Settings of a method, each present once with its own type and in its range; where names their file."""
+def check_settings(method, settings, where, ports=None):
+    """Settings of a method, each present once with its own type and in its range; where names their file, and
+    ports, where the net is known, bounds the settings that count ports."""
     if method not in METHODS:
         raise IpmorError(f"{where}: method {method!r} is not built (known: {', '.join(METHODS)})")
     wanted = METHODS[method].settings
@@ -77,29 +78,30 @@ def check_settings(method, settings, where):
     if "point" in settings and settings["point"] not in ("dc", "sr"):
         raise IpmorError(f"{where}: settings point must be dc or sr, not {settings['point']!r}")
     if METHODS[method].check:
-        METHODS[method].check(settings, where)
+        METHODS[method].check(settings, where, ports=ports)
     return settings
 
 
 def check_net(method, settings, matrices, where):
     """Settings that the net allows: a transfer point of the net and no more ports than it has."""
-    check_settings(method, settings, where)
+    check_settings(method, settings, where, ports=len(matrices.ports))
     if "point" in settings and settings["point"] not in points_of(matrices):
         raise IpmorError(f"{where}: settings point {settings['point']!r} is not one of this net's points "
                          f"({', '.join(points_of(matrices))}); s_r is defined only on a net with floating wires")
-    if METHODS[method].check:
-        METHODS[method].check(settings, where, ports=len(matrices.ports))
 
 
-def check_order(method, settings, matrices, where):
+def check_bound(method, settings, matrices, where):
     """A moment count whose Krylov space would pass the order n of the net is refused before it is built."""
-    check_net(method, settings, matrices, where)
     inputs = METHODS[method].inputs(matrices, settings)
     if settings["moments"] * inputs > matrices.size:
         raise IpmorError(f"{where}: settings moments {settings['moments']} times {inputs} inputs is order "
                          f"{settings['moments'] * inputs}, above the net's order n = {matrices.size}")
 
 
-def build_model(matrices, method, settings, where="settings", jobs=1):
+def build_model(matrices, method, settings, where="settings", jobs=1, bounded=False):
+    """The model of a method's settings; bounded refuses settings that pass the net's order, as written settings
+    must not."""
     check_net(method, settings, matrices, where)
+    if bounded:
+        check_bound(method, settings, matrices, where)
     return METHODS[method].build(matrices, settings, jobs)
