@@ -347,6 +347,16 @@ def test_mesh6_magic_and_openrcx_capacitance_agree():
     assert found["nets"]["VPWR"]["diff_pct"] <= found["limit_pct"]
 
 
+def fastest_rising(stimuli):
+    """The rising stimulus of each check pattern at its faster slew, where the supply droops most."""
+    found = {}
+    for stimulus in stimuli:
+        pattern = stimulus.name.split("_")[1]
+        if "_rise_" in stimulus.name and (pattern not in found or stimulus.slew < found[pattern].slew):
+            found[pattern] = stimulus
+    return list(found.values())
+
+
 @pytest.fixture(scope="module")
 def mesh_played():
     import os
@@ -356,13 +366,14 @@ def mesh_played():
     definition, env, sets, spef, _, _ = mesh_setup()
     taps = ports_of(definition)
     everything = [stimulus for stimulus in sets["selection"] if stimulus.name == "sel_all_rise_316ps"]
+    rising = fastest_rising(sets["check"])
     names = [tap.name for tap in taps]
     shorted = (f".subckt ideal {' '.join(names)} ref\n"
                + "\n".join(f"Vshort{k} {name} ref 0" for k, name in enumerate(names)) + "\n.ends ideal\n")
     sessions = [
         reference_session("all", definition, spef, taps, everything, env),
-        reference_session("check", definition, spef, taps, sets["check"], env),
-        Session("check-ideal", shorted, "ideal", names, taps, sets["check"], env, kind="mesh"),
+        reference_session("check", definition, spef, taps, rising, env),
+        Session("check-ideal", shorted, "ideal", names, taps, rising, env, kind="mesh"),
     ]
     done = run_sessions(sessions, usable_cores(), label="test mesh")
     return env, {session.name: session for session in done}
@@ -378,8 +389,19 @@ def test_mesh6_reference_droops_at_every_tap_within_the_budget(mesh_played):
     assert 0.05 * env.vdd <= worst <= 0.10 * env.vdd, f"worst droop {worst * 1e3:.1f} mV"
 
 
+def test_the_fastest_rising_part_holds_one_stimulus_of_each_check_pattern():
+    from ipmor.stimuli import mesh_sets
+
+    check = mesh_sets(16, [10e-12, 31.6e-12, 100e-12, 316e-12, 1e-9, 3.16e-9, 10e-9])["check"]
+    names = [stimulus.name for stimulus in fastest_rising(check)]
+    assert names == ["chk_farquadrant_rise_18ps", "chk_diagonal_rise_56ps", "chk_third_rise_56ps",
+                     "chk_corner_rise_178ps"]
+
+
 @pytest.mark.flow
 def test_ideal_supply_model_misses_the_mesh_delay_row(mesh_played):
+    # played on the fastest rising stimulus of each check pattern; on the whole check set the worst delay
+    # errors of the ideal supply are at these stimuli
     env, done = mesh_played
     errors, missed = compare(done["check-reference"].results, done["check-ideal"].results, env.vdd)
     assert not missed

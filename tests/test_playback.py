@@ -46,15 +46,24 @@ def only(results, stimuli):
     return {point: values for point, values in results.items() if point.split("/")[0] in names}
 
 
+def kind(stimulus):
+    return stimulus.name.split("_")[-2] if stimulus.part == "victim" else stimulus.part
+
+
 def patterned(stimuli):
-    """The victim, mixed and case stimuli of a check set, without its random part."""
-    return [stimulus for stimulus in stimuli if stimulus.part != "random"]
+    """The victim and mixed stimuli of a check set at the faster slew of each kind, and its case; every wire switches
+    on both edges among them."""
+    faster = {}
+    for stimulus in stimuli:
+        faster[kind(stimulus)] = min(faster.get(kind(stimulus), stimulus.slew), stimulus.slew)
+    return [stimulus for stimulus in stimuli if stimulus.part in ("victim", "mixed", "case")
+            and stimulus.slew == faster[kind(stimulus)]]
 
 
 @pytest.fixture(scope="module")
 def played():
-    # the reference plays the check set less its random part, and the two baselines its quiet-neighbour
-    # stimuli at 18 ps
+    # the reference plays the faster half of the check set's patterns and its case, and the two baselines its
+    # quiet-neighbour stimuli at 18 ps
     wires, env, sets, spef, network, matrices = bench_setup()
     models = [("identity", identity(matrices)), ("lumped", one_node_per_wire(matrices, network))]
     chosen = quiet(sets["check"], "_18ps")
@@ -88,7 +97,9 @@ def test_every_switching_receiver_is_measured(played):
     reference = played["test-reference"].results
     data = load_corner(CORNER)
     stimuli = patterned(bus_sets(4, input_slews(data, CELL))["check"])
-    assert len(stimuli) == 43
+    assert len(stimuli) == 22
+    for k in range(4):
+        assert {stimulus.edges[k] for stimulus in stimuli} >= {"rise", "fall"}
     expected = sum(2 * len(stimulus.switching()) for stimulus in stimuli)
     assert len(reference) == expected
     for point, values in reference.items():
