@@ -5,11 +5,12 @@ from conftest import CASES
 from ipmor import IpmorError
 from ipmor.network import assemble, moment
 from ipmor.reduce import Block, ReducedModel
-from ipmor.reduce.demor import (demor, dominant_inputs, impedance, passivity, relative_gain_array, scaled,
-                                sparsity)
+from ipmor.reduce.demor import (demor, dominant_inputs, impedance, passivity, poles, relative_gain_array,
+                                rga_weights, scaled, sparsity)
 from ipmor.reduce.shared import constant_modes
 from ipmor.reduce.transfer import point_matrix
 from ipmor.spef import read_spef
+from moments import load
 
 PINS = {"pad0": ("pad", "pad0"), "pad1": ("pad", "pad1"), "tap0": ("tap", "tap0"), "tap1": ("tap", "tap1")}
 
@@ -93,10 +94,20 @@ def test_a_submodel_matches_the_moments_of_its_dominant_inputs(mesh_two):
         full = np.linalg.solve(G, B[:, inputs])
         reduced = np.linalg.solve(block.G, block.B[:, inputs])
         for _ in range(moments):
-            assert np.allclose(block.L.T @ reduced, B[:, [i]].T @ full, rtol=1e-9)
+            assert np.allclose(block.L.T @ reduced, B[:, [i]].T @ full, rtol=1e-9, atol=0)
             full = -np.linalg.solve(G, C @ full)
             reduced = -np.linalg.solve(block.G, block.C @ reduced)
     assert moment(mesh_two.G, mesh_two.C, B, 0.0).shape == B.shape
+
+
+@pytest.mark.parametrize("moments, orders", [(3, [6, 6, 9]), (4, [8, 8, 10])])
+def test_each_submodel_spans_its_own_dominant_inputs_and_the_largest_sets_the_order(moments, orders):
+    # the grid has 10 nodes, which caps the third submodel at m = 4
+    grid = load("grid")
+    assert dominant_inputs(rga_weights(grid, "dc"), 0.1) == [(0, 2), (1, 2), (0, 1, 2)]
+    model = demor(grid, 0.1, moments, "dc")
+    assert [block.order for block in model.blocks] == orders
+    assert model.order == max(orders)
 
 
 # passivity
@@ -147,7 +158,7 @@ def test_asymmetry_of_k_just_inside_and_just_past_rounding():
     from ipmor.reduce.demor import ROUNDING
 
     inside = passivity(asymmetric(0.5 * ROUNDING))
-    assert inside.symmetric and inside.asymmetry == pytest.approx(0.5 * ROUNDING, rel=1e-6)
+    assert inside.symmetric and inside.asymmetry == pytest.approx(0.5 * ROUNDING, rel=1e-6, abs=0)
     past = passivity(asymmetric(2 * ROUNDING))
     assert not past.symmetric and not past.passive
 
@@ -156,6 +167,19 @@ def test_the_sweep_spans_the_poles():
     found = passivity(one_port([1.0, 1.0], [1e9, 1e12]))
     assert found.passive
     assert found.low_hz == pytest.approx(1e8 / (2 * np.pi)) and found.high_hz == pytest.approx(1e13 / (2 * np.pi))
+
+
+def test_the_sweep_refuses_a_model_that_turns_negative_past_its_largest_pole():
+    # the grid's model at threshold 0.3 and m = 1 has its largest pole at 0.258 THz and a Hermitian
+    # part that turns negative near 1.5 THz, so only the decade past the pole shows it
+    model = demor(load("grid"), 0.3, 1, "dc")
+    largest_hz = poles(model)[1] / (2 * np.pi)
+    assert 0.25e12 < largest_hz < 0.26e12
+    found = passivity(model)
+    assert not found.sweep and not found.passive
+    assert found.sweep_min < -0.3
+    assert found.sweep_hz > 5 * largest_hz
+    assert found.sweep_hz == pytest.approx(10 * largest_hz, rel=1e-9, abs=0)
 
 
 def test_prima_models_of_the_cases_are_passive(rc_two, mesh_two):

@@ -123,8 +123,8 @@ def test_spef_totals_nodes_and_ports(pair):
     network = load(SPEF, pair)
     assert sorted(network.nets) == ["bus0", "bus1"]
     bus0 = network.nets["bus0"]
-    assert network.totals["bus0"] == pytest.approx(15.4478e-15)
-    assert network.summed["bus0"] == pytest.approx(network.totals["bus0"], rel=1e-5)
+    assert network.totals["bus0"] == pytest.approx(15.4478e-15, rel=1e-6, abs=0)
+    assert network.summed["bus0"] == pytest.approx(network.totals["bus0"], rel=1e-5, abs=0)
     assert bus0["pins"] == {"bus0_drv", "bus0_far"}
     assert bus0["nodes"] == {"bus0_drv", "bus0:4", "bus0_far"}
     extract.check_spef(pair, network, SPEF)

@@ -33,7 +33,7 @@ def test_capacitance_matrix_of_a_netlist():
     C, negative = capacitance_matrix(text)
     assert not negative
     assert np.linalg.eigvalsh(C).min() > 0
-    assert C.sum() == pytest.approx((0.5 + 18 + 1 + 0.75 + 20 + 1.25) * 1e-15)
+    assert C.sum() == pytest.approx((0.5 + 18 + 1 + 0.75 + 20 + 1.25) * 1e-15, rel=1e-6, abs=0)
 
 
 def test_flipped_coupling_past_ground_is_indefinite():

@@ -208,8 +208,8 @@ def test_point_that_crosses_is_measured():
     source = np.clip((time - 1e-10) / 5e-10, 0.0, 1.0) * 1.4
     output = 1.4 - np.clip((time - 4e-10) / 1e-9, 0.0, 1.0) * 1.4
     figures = drivers.point_figures(time, source, output, DATA, session_at(), ("fall", 0, 0), 1.9e-9)
-    assert figures["delay"] == pytest.approx(9e-10 - 3.5e-10, rel=1e-9)
-    assert figures["slew"] == pytest.approx(6e-10, rel=1e-9)
+    assert figures["delay"] == pytest.approx(9e-10 - 3.5e-10, rel=1e-9, abs=0)
+    assert figures["slew"] == pytest.approx(6e-10, rel=1e-9, abs=0)
 
 
 # one arc point against a hand-written deck
@@ -240,7 +240,8 @@ def test_arc_point_against_hand_written_deck(tmp_path):
     assert len(measured) == 4, result.stdout[-2000:]
     for edge in ("rise", "fall"):
         for figure in ("delay", "slew"):
-            assert session.results[f"{edge}_3_3"][figure] == pytest.approx(measured[f"{edge}_{figure}"], rel=0.005)
+            wanted = measured[f"{edge}_{figure}"]
+            assert session.results[f"{edge}_3_3"][figure] == pytest.approx(wanted, rel=0.005, abs=0)
 
 
 # the written list

@@ -61,8 +61,8 @@ def test_kit_receiver_capacitance_matches_text(kit, kit_text):
     cell = block(kit_text, 'cell ("sky130_fd_sc_hd__dfxtp_1")')
     pin = block(cell, 'pin ("D")')
     read = kit["receivers"]["sky130_fd_sc_hd__dfxtp_1"]["D"]
-    assert read["rise_capacitance"] == pytest.approx(simple(pin, "rise_capacitance") * 1e-12, rel=1e-12)
-    assert read["fall_capacitance"] == pytest.approx(simple(pin, "fall_capacitance") * 1e-12, rel=1e-12)
+    assert read["rise_capacitance"] == pytest.approx(simple(pin, "rise_capacitance") * 1e-12, rel=1e-12, abs=0)
+    assert read["fall_capacitance"] == pytest.approx(simple(pin, "fall_capacitance") * 1e-12, rel=1e-12, abs=0)
     assert read["rise_capacitance"] != read["fall_capacitance"]
 
 
@@ -74,9 +74,9 @@ def test_kit_table_point_matches_text(kit, kit_text):
     (arc,) = kit["arcs"]["sky130_fd_sc_hd__buf_8"]
     read = arc["cell_rise"]
     assert arc["related_pin"] == "A"
-    assert read["index_1"][3] == pytest.approx(quoted(table, "index_1")[0][3] * 1e-9, rel=1e-12)
-    assert read["index_2"][4] == pytest.approx(quoted(table, "index_2")[0][4] * 1e-12, rel=1e-12)
-    assert read["values"][3][4] == pytest.approx(quoted(table, "values")[3][4] * 1e-9, rel=1e-12)
+    assert read["index_1"][3] == pytest.approx(quoted(table, "index_1")[0][3] * 1e-9, rel=1e-12, abs=0)
+    assert read["index_2"][4] == pytest.approx(quoted(table, "index_2")[0][4] * 1e-12, rel=1e-12, abs=0)
+    assert read["values"][3][4] == pytest.approx(quoted(table, "values")[3][4] * 1e-9, rel=1e-12, abs=0)
     assert read["values"][3][4] != read["values"][4][3]
 
 

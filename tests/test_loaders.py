@@ -41,7 +41,7 @@ def test_coupling_listed_twice_is_one_element():
     assert len(network.coupling_caps) == 4
     totals = net_capacitance(network)
     for net in ("a", "b"):
-        assert totals[net] == pytest.approx(network.totals[net], rel=1e-9)
+        assert totals[net] == pytest.approx(network.totals[net], rel=1e-9, abs=0)
 
 
 def test_mna_capacitance_equals_net_totals():
@@ -51,7 +51,7 @@ def test_mna_capacitance_equals_net_totals():
     for net in ("a", "b"):
         rows = [i for i, node in enumerate(matrices.nodes) if node.split(":")[0].split("_")[0] == net]
         diagonal = matrices.C.diagonal()[rows].sum()
-        assert diagonal == pytest.approx(network.totals[net], rel=1e-9)
+        assert diagonal == pytest.approx(network.totals[net], rel=1e-9, abs=0)
 
 
 def test_reference_capacitance_equals_net_totals():
@@ -59,7 +59,7 @@ def test_reference_capacitance_equals_net_totals():
     text, _ = netlist(CASE)
     totals = spice_capacitance(text)
     for net in ("a", "b"):
-        assert totals[net] == pytest.approx(network.totals[net], rel=1e-9)
+        assert totals[net] == pytest.approx(network.totals[net], rel=1e-9, abs=0)
 
 
 def test_matrices_are_symmetric_and_in_si_units():
@@ -69,7 +69,7 @@ def test_matrices_are_symmetric_and_in_si_units():
     assert matrices.C.diagonal().max() < 1e-13
     node = matrices.nodes.index("a:1")
     assert matrices.G[node, node] == pytest.approx(1 / 100 + 1 / 150)
-    assert matrices.C[node, node] == pytest.approx(4e-15 + 2e-15)
+    assert matrices.C[node, node] == pytest.approx(4e-15 + 2e-15, rel=1e-6, abs=0)
     assert np.allclose(matrices.B.sum(axis=0), 1.0)
 
 

@@ -63,11 +63,11 @@ def test_rc_ramp_against_closed_form(rc_raw):
     rise = measure.measure_edge(time, waves["in"], waves["in"], waves["out"], THRESHOLDS, VDD, "rise")
     fall = measure.measure_edge(time, waves["inb"], waves["inb"], waves["outb"], THRESHOLDS, VDD, "fall")
     for result in (rise, fall):
-        assert result["delay"] == pytest.approx(delay, rel=2e-3)
-        assert result["wire"] == pytest.approx(delay, rel=2e-3)
-        assert result["slew"] == pytest.approx(slew, rel=2e-3)
+        assert result["delay"] == pytest.approx(delay, rel=2e-3, abs=0)
+        assert result["wire"] == pytest.approx(delay, rel=2e-3, abs=0)
+        assert result["slew"] == pytest.approx(slew, rel=2e-3, abs=0)
         # the driver pin here is the source itself, a linear ramp whose 20% to 80% span is 0.6 of it
-        assert result["pin_slew"] == pytest.approx(0.6 * RAMP, rel=2e-3)
+        assert result["pin_slew"] == pytest.approx(0.6 * RAMP, rel=2e-3, abs=0)
 
 
 @pytest.mark.flow
@@ -77,9 +77,9 @@ def test_an_inverting_driver_is_measured_on_the_opposite_output_edge(rc_raw):
     time, waves = measure.read_raw(rc_raw, ["in", "inb", "outb"])
     delay = when(0.5) - (START + RAMP / 2)
     result = measure.measure_edge(time, waves["in"], waves["inb"], waves["outb"], THRESHOLDS, VDD, "rise", "fall")
-    assert result["delay"] == pytest.approx(delay, rel=2e-3)
-    assert result["wire"] == pytest.approx(delay, rel=2e-3)
-    assert result["slew"] == pytest.approx(when(0.8) - when(0.2), rel=2e-3)
+    assert result["delay"] == pytest.approx(delay, rel=2e-3, abs=0)
+    assert result["wire"] == pytest.approx(delay, rel=2e-3, abs=0)
+    assert result["slew"] == pytest.approx(when(0.8) - when(0.2), rel=2e-3, abs=0)
     swapped = measure.measure_edge(time, waves["in"], waves["inb"], waves["outb"], THRESHOLDS, VDD, "rise", "rise")
     assert swapped["delay"] is None and swapped["slew"] is None
 
@@ -97,8 +97,39 @@ def test_slew_derate_scales_slew():
     derated = dict(THRESHOLDS, slew_derate=0.5)
     plain = measure.measure_edge(time, wave, wave, wave, THRESHOLDS, VDD, "rise")["slew"]
     halved = measure.measure_edge(time, wave, wave, wave, derated, VDD, "rise")["slew"]
-    assert plain == pytest.approx(0.6e-9)
-    assert halved == pytest.approx(1.2e-9)
+    assert plain == pytest.approx(0.6e-9, rel=1e-6, abs=0)
+    assert halved == pytest.approx(1.2e-9, rel=1e-6, abs=0)
+
+
+def ramp(time, start, span, edge):
+    """A linear edge between 0 and VDD over span seconds from start."""
+    share = np.clip((time - start) / span, 0.0, 1.0)
+    return VDD * (share if edge == "rise" else 1.0 - share)
+
+
+def test_falling_wire_on_synthetic_ramps():
+    time = np.linspace(0.0, 4e-9, 4001)
+    source = ramp(time, 0.2e-9, 1e-9, "fall")
+    driver = ramp(time, 0.5e-9, 1e-9, "fall")
+    receiver = ramp(time, 0.9e-9, 2e-9, "fall")
+    result = measure.measure_edge(time, source, driver, receiver, THRESHOLDS, VDD, "fall")
+    assert result["delay"] == pytest.approx(1.9e-9 - 0.7e-9, rel=1e-9, abs=0)
+    assert result["wire"] == pytest.approx(1.9e-9 - 1.0e-9, rel=1e-9, abs=0)
+    assert result["slew"] == pytest.approx(1.2e-9, rel=1e-9, abs=0)
+    assert result["pin_slew"] == pytest.approx(0.6e-9, rel=1e-9, abs=0)
+
+
+def test_inverting_driver_delay_starts_at_the_input_edge_that_it_inverts():
+    # the input pulses high, so its fall at 2.7 ns is the wrong edge to time the delay from
+    time = np.linspace(0.0, 4e-9, 4001)
+    source = np.minimum(ramp(time, 0.2e-9, 1e-9, "rise"), ramp(time, 2.2e-9, 1e-9, "fall"))
+    driver = ramp(time, 0.5e-9, 1e-9, "fall")
+    receiver = ramp(time, 0.9e-9, 2e-9, "fall")
+    assert measure.crossing(time, source, 0.5 * VDD, "fall") == pytest.approx(2.7e-9, rel=1e-9, abs=0)
+    result = measure.measure_edge(time, source, driver, receiver, THRESHOLDS, VDD, "rise", "fall")
+    assert result["delay"] == pytest.approx(1.9e-9 - 0.7e-9, rel=1e-9, abs=0)
+    assert result["wire"] == pytest.approx(1.9e-9 - 1.0e-9, rel=1e-9, abs=0)
+    assert result["slew"] == pytest.approx(1.2e-9, rel=1e-9, abs=0)
 
 
 def test_crossing_interpolates():

@@ -185,13 +185,13 @@ def test_prima_on_a_mesh_matches_moments():
     Z0 = B.T @ start
     Z1 = -B.T @ np.linalg.solve(G, C @ start)
     G_r, C_r, B_r = block.G, block.C, block.B
-    assert np.allclose(B_r.T @ np.linalg.solve(G_r, B_r), Z0, rtol=1e-9)
-    assert np.allclose(-B_r.T @ np.linalg.solve(G_r, C_r @ np.linalg.solve(G_r, B_r)), Z1, rtol=1e-9)
+    assert np.allclose(B_r.T @ np.linalg.solve(G_r, B_r), Z0, rtol=1e-9, atol=0)
+    assert np.allclose(-B_r.T @ np.linalg.solve(G_r, C_r @ np.linalg.solve(G_r, B_r)), Z1, rtol=1e-9, atol=0)
 
     one = prima(matrices, 1)
     G_r, B_r = one.blocks[0].G, one.blocks[0].B
     assert one.order == 2
-    assert np.allclose(B_r.T @ np.linalg.solve(G_r, B_r), Z0, rtol=1e-9)
+    assert np.allclose(B_r.T @ np.linalg.solve(G_r, B_r), Z0, rtol=1e-9, atol=0)
 
 
 # droop against a hand calculation

@@ -32,9 +32,9 @@ def test_projection_is_of_the_bare_network(matrices):
     N = constant_modes(matrices)
     rest = remainder_basis(matrices, N, krylov_basis(matrices, 2))
     shared, block = model.blocks
-    assert np.allclose(shared.C, N.T @ matrices.C.toarray() @ N, rtol=1e-12, atol=1e-30) and not shared.G.any()
-    assert np.allclose(block.G, rest.T @ matrices.G.toarray() @ rest, rtol=1e-12, atol=1e-18)
-    assert np.allclose(block.C, rest.T @ matrices.C.toarray() @ rest, rtol=1e-12, atol=1e-30)
+    assert np.allclose(shared.C, N.T @ matrices.C.toarray() @ N, rtol=1e-12, atol=0) and not shared.G.any()
+    assert np.allclose(block.G, rest.T @ matrices.G.toarray() @ rest, rtol=1e-12, atol=0)
+    assert np.allclose(block.C, rest.T @ matrices.C.toarray() @ rest, rtol=1e-12, atol=0)
     assert np.allclose(block.B, rest.T @ matrices.B)
 
 
@@ -94,13 +94,14 @@ def test_moment_solves_shifted_system(matrices):
 
 
 def test_deflation_just_past_its_limit():
-    from ipmor.reduce.shared import DEFLATION, orthonormalise
+    from ipmor.reduce.shared import orthonormalise
 
+    # a column is dropped once less than 1e-10 of its norm is left
     first = np.zeros(6)
     first[0] = 1.0
-    for scale, kept in ((2.0, 2), (0.5, 1)):
+    for left, kept in ((2e-10, 2), (0.5e-10, 1)):
         second = first.copy()
-        second[1] = scale * DEFLATION
+        second[1] = left
         assert len(orthonormalise(np.array([first, second]).T, [])) == kept
 
 

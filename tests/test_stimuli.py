@@ -104,10 +104,11 @@ def test_a_set_missing_one_pair_of_levels_is_refused():
 def test_selection_and_check_slews_span_the_index_and_never_meet(sets):
     selection = sorted({stimulus.slew for stimulus in two_slew_kinds(sets["selection"])})
     check = sorted({stimulus.slew for stimulus in two_slew_kinds(sets["check"])})
-    assert selection == pytest.approx(INDEX, rel=1e-9)
-    assert check == pytest.approx(MIDPOINTS, rel=1e-9)
-    assert selection[0] == pytest.approx(10e-12) and selection[-1] == pytest.approx(10e-9)
-    assert check[-1] == pytest.approx(5.623e-9, rel=1e-3)
+    assert selection == pytest.approx(INDEX, rel=1e-9, abs=0)
+    assert check == pytest.approx(MIDPOINTS, rel=1e-9, abs=0)
+    assert selection[0] == pytest.approx(10e-12, rel=1e-6, abs=0)
+    assert selection[-1] == pytest.approx(10e-9, rel=1e-6, abs=0)
+    assert check[-1] == pytest.approx(5.623e-9, rel=1e-3, abs=0)
     assert all(abs(slew - point) > 0.1 * point for slew in check for point in INDEX)
     for name in ("selection", "check"):
         found = kinds_of(sets[name])
@@ -333,16 +334,17 @@ def test_the_share_takes_every_kind_both_edges_the_slowest_slews_and_the_case():
 
 def test_an_edge_takes_the_next_table_points_up():
     # 5.62 ns and 0.6 pF fall between points, so the 10 ns row and the 1.08 pF column are taken
-    assert edge_time(ARC, "rise", 5.623e-9, 0.6e-12) == pytest.approx(7e-10 + 5e-9 + 14e-10 + 5e-9)
-    assert edge_time(ARC, "fall", 10e-9, 5e-12) == pytest.approx(3.5e-10 + 3e-9 + 7e-10 + 3e-9)
-    assert edge_time(ARC, "rise", 1e-9, 232.079e-15) == pytest.approx(5e-10 + 4e-9 + 10e-10 + 4e-9)
+    assert edge_time(ARC, "rise", 5.623e-9, 0.6e-12) == pytest.approx(7e-10 + 5e-9 + 14e-10 + 5e-9, rel=1e-6, abs=0)
+    assert edge_time(ARC, "fall", 10e-9, 5e-12) == pytest.approx(3.5e-10 + 3e-9 + 7e-10 + 3e-9, rel=1e-6, abs=0)
+    assert edge_time(ARC, "rise", 1e-9, 232.079e-15) == pytest.approx(5e-10 + 4e-9 + 10e-10 + 4e-9, rel=1e-6, abs=0)
     with pytest.raises(IpmorError, match="input slew 1.2e-08 is beyond the last table point 1e-08"):
         edge_time(ARC, "rise", 12e-9, 1e-15)
 
 
 def test_a_load_past_the_table_goes_on_from_the_last_interval():
     # 1 pF past the last column on a slope of 1 ns per 3.92278 pF: 0.25492 ns more in each table
-    assert edge_time(ARC, "rise", 1e-9, 6e-12) == pytest.approx(6.5e-9 + 0.25492e-9 + 7e-9 + 0.25492e-9, rel=1e-5)
+    assert edge_time(ARC, "rise", 1e-9, 6e-12) == pytest.approx(6.5e-9 + 0.25492e-9 + 7e-9 + 0.25492e-9,
+                                                                 rel=1e-5, abs=0)
     assert edge_time(ARC, "fall", 1e-9, 6e-12) > edge_time(ARC, "fall", 1e-9, 5e-12)
 
 
@@ -355,11 +357,11 @@ def test_a_neighbour_switching_the_other_way_adds_its_coupling_to_the_load():
                               ("quiet", ("quiet", "fall", "quiet"))))
     found = timed([opposite, same, quiet], "cellx", even, loads, coupling)
     # wire 1 falls against two rising neighbours: 0.3 + 0.5 + 0.3 pF, read at the 5 pF point
-    assert found[0].need == pytest.approx(edge_time(even, "fall", 1e-9, 1.1e-12) + MARGIN)
-    assert found[0].need == pytest.approx(2.5e-10 + 3e-9 + 5e-10 + 3e-9 + MARGIN)
+    assert found[0].need == pytest.approx(edge_time(even, "fall", 1e-9, 1.1e-12) + MARGIN, rel=1e-6, abs=0)
+    assert found[0].need == pytest.approx(2.5e-10 + 3e-9 + 5e-10 + 3e-9 + MARGIN, rel=1e-6, abs=0)
     assert found[0].need > timed([opposite], "cellx", even, loads)[0].need
-    assert found[1].need == pytest.approx(edge_time(even, "rise", 1e-9, 0.3e-12) + MARGIN)
-    assert found[2].need == pytest.approx(edge_time(even, "fall", 1e-9, 0.3e-12) + MARGIN)
+    assert found[1].need == pytest.approx(edge_time(even, "rise", 1e-9, 0.3e-12) + MARGIN, rel=1e-6, abs=0)
+    assert found[2].need == pytest.approx(edge_time(even, "fall", 1e-9, 0.3e-12) + MARGIN, rel=1e-6, abs=0)
 
 
 def test_the_window_holds_the_slowest_edge_of_each_stimulus():
@@ -367,12 +369,12 @@ def test_the_window_holds_the_slowest_edge_of_each_stimulus():
     loads = [1e-12, 2e-15]
     found = timed(stimuli, "cellx", ARC, loads)
     slowest = max(edge_time(ARC, "rise", 1e-9, 1e-12), edge_time(ARC, "fall", 1e-9, 2e-15))
-    assert found[0].window == found[0].need == pytest.approx(slowest + MARGIN)
-    assert found[1].need == pytest.approx(edge_time(ARC, "fall", 1e-9, 2e-15) + MARGIN)
+    assert found[0].window == found[0].need == pytest.approx(slowest + MARGIN, rel=1e-6, abs=0)
+    assert found[1].need == pytest.approx(edge_time(ARC, "fall", 1e-9, 2e-15) + MARGIN, rel=1e-6, abs=0)
     assert found[0].cell == "cellx"
     # an inverting cell turns a rising input into a falling output
     inverted = timed(stimuli[1:], "cellx", dict(ARC, timing_sense="negative_unate"), loads)
-    assert inverted[0].need == pytest.approx(edge_time(ARC, "rise", 1e-9, 2e-15) + MARGIN)
+    assert inverted[0].need == pytest.approx(edge_time(ARC, "rise", 1e-9, 2e-15) + MARGIN, rel=1e-6, abs=0)
     with pytest.raises(IpmorError, match="stimulus both behind cellx: input slew 1.2e-08 is beyond"):
         timed([Stimulus("both", ("rise", "fall"), 12e-9)], "cellx", ARC, loads)
 
@@ -395,7 +397,8 @@ def tran_stops(text):
 def test_a_window_too_short_for_its_slowest_edge_is_refused(tmp_path):
     stimulus = timed([Stimulus("slow", ("rise", "fall"), 10e-9)], "cellx", ARC, [1e-12, 1e-12])[0]
     text = deck(small_session(tmp_path, [stimulus]))
-    assert tran_stops(text) == pytest.approx([START + input_crossing(stimulus, THRESHOLDS) + stimulus.window])
+    stop = START + input_crossing(stimulus, THRESHOLDS) + stimulus.window
+    assert tran_stops(text) == pytest.approx([stop], rel=1e-6, abs=0)
 
     short = replace(stimulus, window=0.5 * stimulus.need)
     message = (f"stimulus slow has a window of {short.window * 1e9:.3f} ns, and its slowest edge needs "
@@ -414,7 +417,8 @@ def test_a_stimulus_with_no_edge_time_or_another_cell_is_refused(tmp_path):
     with pytest.raises(IpmorError, match="stimulus hand was timed behind celly, not behind cellx"):
         deck(small_session(tmp_path, other))
     # ideal sources have no cell, so the fixed settle of the kind serves
-    assert tran_stops(deck(small_session(tmp_path, [hand], ideal=True))) == pytest.approx([START + 10e-9 / 0.6 + 8e-9])
+    stops = tran_stops(deck(small_session(tmp_path, [hand], ideal=True)))
+    assert stops == pytest.approx([START + 10e-9 / 0.6 + 8e-9], rel=1e-6, abs=0)
 
 
 def test_stimulus_sets_of_a_bus_take_the_wire_and_its_receivers_as_load(monkeypatch):
@@ -429,7 +433,7 @@ def test_stimulus_sets_of_a_bus_take_the_wire_and_its_receivers_as_load(monkeypa
     loads = [network.totals[wire.net] + 1.6e-15 * len(wire.receivers) for wire in wires]
     for stimulus in sets["selection"] + sets["check"]:
         slowest = max(edge_time(ARC, stimulus.edges[k], stimulus.slew, loads[k]) for k in stimulus.switching())
-        assert stimulus.window == stimulus.need == pytest.approx(slowest + MARGIN), stimulus.name
+        assert stimulus.window == stimulus.need == pytest.approx(slowest + MARGIN, rel=1e-6, abs=0), stimulus.name
         assert stimulus.cell == CELL
     assert len(sets["quick"]) == QUICK and all(stimulus in sets["check"] for stimulus in sets["quick"])
     assert sessions.stimulus_sets(definition, data, CELL)["quick"] == sets["quick"]

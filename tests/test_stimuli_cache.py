@@ -303,8 +303,8 @@ def test_sessions_of_one_deck_play_once(tmp_path, ngspice_runs, capsys):
 
 def test_ramp_from_liberty_slew():
     thresholds = {"slew_lower_rise": 0.2, "slew_upper_rise": 0.8, "slew_derate": 1.0}
-    assert playback.ramp(0.6e-9, thresholds, "rise") == pytest.approx(1e-9)
-    assert playback.ramp(0.6e-9, dict(thresholds, slew_derate=0.5), "rise") == pytest.approx(0.5e-9)
+    assert playback.ramp(0.6e-9, thresholds, "rise") == pytest.approx(1e-9, rel=1e-6, abs=0)
+    assert playback.ramp(0.6e-9, dict(thresholds, slew_derate=0.5), "rise") == pytest.approx(0.5e-9, rel=1e-6, abs=0)
 
 
 def test_worker_count_is_capped_by_memory(tmp_path):

@@ -82,7 +82,7 @@ def test_elmore_time_grounds_every_driver(two):
     G = np.array([[1 / 100, 0.0], [0.0, 1 / 300]])
     C = np.array([[3e-15 + 1.5e-15, -1.5e-15], [-1.5e-15, 4e-15 + 1.5e-15]])
     expected = np.linalg.solve(G, C @ np.ones(2))
-    assert port == "b_far" and tau == pytest.approx(expected[1], rel=1e-9)
+    assert port == "b_far" and tau == pytest.approx(expected[1], rel=1e-9, abs=0)
 
 
 # the shared block
@@ -170,8 +170,8 @@ def test_elmore_of_a_uniform_line_against_the_closed_form():
     found = elmore.estimates(matrices, "drv", ["r10", f"r{segments}"], THRESHOLDS, "rise")
     far = ohms * farads * segments * (segments + 1) / 2
     middle = ohms * farads * (10 * 11 / 2 + 10 * (segments - 10))
-    assert found[f"r{segments}"]["wire"] == pytest.approx(far, rel=1e-3)
-    assert found["r10"]["wire"] == pytest.approx(middle, rel=1e-3)
+    assert found[f"r{segments}"]["wire"] == pytest.approx(far, rel=1e-3, abs=0)
+    assert found["r10"]["wire"] == pytest.approx(middle, rel=1e-3, abs=0)
     assert found["r10"]["spread"] < found[f"r{segments}"]["spread"]
 
 
@@ -186,8 +186,8 @@ def test_elmore_worst_is_picked_in_both_orders(near_scale, far_scale, worst):
 
 
 def test_receiver_slew_adds_in_quadrature():
-    assert elmore.receiver_slew(30e-12, 40e-12) == pytest.approx(50e-12)
-    assert elmore.receiver_slew(30e-12, 0.0) == pytest.approx(30e-12)
+    assert elmore.receiver_slew(30e-12, 40e-12) == pytest.approx(50e-12, rel=1e-6, abs=0)
+    assert elmore.receiver_slew(30e-12, 0.0) == pytest.approx(30e-12, rel=1e-6, abs=0)
 
 
 # the constant modes played back
