@@ -1,7 +1,7 @@
 Design review cases
 ===================
 
-Every failing case raised by the reviews of the design is listed once below, under the key that the review gave it: R for the first review of the architecture, S for the second review, T for the review of the changed architecture, U for the fourth review's findings on the methods as built and V for its reading of the changed plan, W for the fifth review's findings, and B for a case found while building. Severity is high where a gate could pass a wrong model or fail a right one, medium where a stage would crash, report a wrong figure outside a gate or break a budget, and low where only cost or clarity suffers. A case whose part is not built yet names the pending row that holds it.
+Every failing case raised by the reviews of the design is listed once below, under the key that the review gave it: R for the first review of the architecture, S for the second review, T for the review of the changed architecture, U for the fourth review's findings on the methods as built and V for its reading of the changed plan, W for the fifth review's findings and Y for its reading of the changed plan, and B for a case found while building. Severity is high where a gate could pass a wrong model or fail a right one, medium where a stage would crash, report a wrong figure outside a gate or break a budget, and low where only cost or clarity suffers. A case whose part is not built yet names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -142,11 +142,61 @@ Every failing case raised by the reviews of the design is listed once below, und
      - low
      - The budget row was restated from the measured figure in the architecture. This project has not timed such a session on its own.
      - none
+   * - W1
+     - One set of ramp time, start time and driver resistance per cell, edge and input slew cannot follow a cell over its loads. On 6,956 transistor runs of buf_8 and a21oi_2 the best such set misses by 17% to 20% (buf_8) and 19% to 54% (a21oi_2), because at small loads and slow inputs the cell's edge lies outside the shapes that a ramp behind a resistance can take.
+     - high
+     - Not built yet. The source is held per point of a slew-by-load grid, and the fitted drivers stand on the pending list as ``unbuilt:drivers:ramp_resistance`` with the rows ``unbuilt:row:driver_delay`` and ``unbuilt:row:driver_slew``.
+     - none yet
+   * - W2
+     - Interpolating the source's parameters between grid points misses by 6.1% at best, while interpolating the 20%, 50% and 80% crossing times and solving the source at the point misses by 1.74% to 9.06% at held-back points, from six slews and four loads a decade down to two slews a decade.
+     - high
+     - Not built yet. The grid has five slews and four loads a decade, the crossings are interpolated bilinearly and the driver resistance per slew, under ``unbuilt:drivers:ramp_resistance``.
+     - none yet
+   * - W3
+     - The lumped table does not hold on a resistive load. On the bus4 driver-side pi and 24 others the effective capacitance misses by up to 15.3% in delay and 27.8% in slew at the cell output, and one source fitted to each pi meets 3.5% in all 416 cases.
+     - high
+     - Not built yet. Each driver port of a net is trained on its own pi with the fitted drivers (``unbuilt:drivers:ramp_resistance``), and the fast play-back that uses them stands as ``unbuilt:drivers:fast_playback``.
+     - none yet
+   * - W4
+     - Unit tests could not fail. ``pytest.approx`` keeps an absolute tolerance of 1e-12 and ``numpy.allclose`` one of 1e-8, so a capacitance in farads, a time in seconds or a moment in ohm-seconds passed whatever its value. A coupling stamped with the wrong sign off the diagonal moved the Elmore time from 1.2 ps to 2.1 ps and the Elmore test passed.
+     - high
+     - Every comparison of a value below 1e-6 in the tests gives ``abs=0`` or ``atol=0`` (58 comparisons in 12 test files). The wrong-sign stamp is kept as a must-fail patch.
+     - ``tests/faults/unit/elmore_coupling_sign.patch``, which ``tests/test_unit_faults.py`` applies to a copy and requires ``tests/test_svdmor.py::test_elmore_time_grounds_every_driver`` to fail
+   * - W5
+     - Four planted mutations survived every test that was run: deflation at 1e-3 (the test imported the constant that it judged), the DeMOR passivity sweep ending at the largest pole, a sense conductance of 1 S, and the DeMOR order counting the smallest submodel. Submodels built on every input, a falling slew with swapped thresholds and a delay taken from the input's other edge were caught only by flow tests.
+     - high
+     - Each has a unit test and a must-fail patch. The deflation test states its limit (a column with 2e-10 of its norm left is kept, one with 0.5e-10 dropped). The grid case's DeMOR model at threshold 0.3, m = 1 and DC has its largest pole at 0.258 THz and is negative at the sweep's end, -0.308 Ohm at 2.58 THz, so the sweep refuses it by its own figure. The written series term is 1 mOhm and the realised s^0 term with it left in matches the bare net to 1e-5 on three cases. The grid's DeMOR model at threshold 0.1, m = 4 and DC has order 10 with submodels of 8, 8 and 10 states. The two measuring mutations are judged on synthetic ramps.
+     - ``tests/test_unit_faults.py``: ``deflation_at_1e-3``, ``passivity_sweep_to_largest_pole``, ``sense_of_one_siemens``, ``demor_order_of_smallest``, ``demor_submodels_on_every_input``, ``fall_slew_thresholds_swapped`` and ``delay_from_other_input_edge`` under ``tests/faults/unit/``, each failing the test that its header names
    * - W6
      - The bus4 PRIMA model of order 16 met its check set at 4.87% wire delay and missed an unseen stimulus, rise quiet fall rise at 1922 ps behind buf_8, by 18.5% in slew at bus3_far (2.622 ns against 3.216 ns). The victim patterns had uniform neighbours and the covering array played each row at two slews, so a victim with one opposite and one quiet neighbour was seldom played.
      - high
      - The selection set plays every victim on both edges with every combination of its neighbours' edges at every index point (252 stimuli on bus4), both sets end with a fixed random part of 48 stimuli drawn once from a seed of each set by ``python -m ipmor.draws``, and the stimulus above is a fixed case of the check set. Chosen again, PRIMA at m = 1 misses the selection set by 48.94% in delay and 159.66% in wire delay at ``sel_w1_rise_so_3162ps/bus1_far``, a neighbour combination, after it had met the mixed patterns and the random part of the screen, and m = 2 (order 28) is written. Played on the new check set with buf_8 in a one-off run at commit 9331af7, the order-16 model meets the victim, mixed and random stimuli (4.87% at worst) and misses only the case, at 18.46% in slew. buf_8 plays the whole check set of 91 stimuli in the bus bench, and each other cell 17 of them (10 of the victim and mixed stimuli, 6 of the random part and the case), because with 12 of the random part the bus and mesh benches took 943 s side by side on two cores, past their 15 minutes.
      - ``tests/test_stimuli.py::test_every_victim_sees_every_neighbour_combination_on_both_edges_at_every_index_slew``, ``test_a_set_missing_one_neighbour_combination_is_refused``, ``test_the_random_parts_reproduce_from_their_seeds``, ``test_the_random_parts_share_no_stimulus_with_each_other_or_any_other_pattern`` and ``test_the_case_of_the_fifth_review_is_in_the_check_set_alone``; ``ipmor study bus4 --method prima`` at commit b44ed84 (``reports/bus4-prima.md``)
+   * - Y1
+     - OpenSTA 3.1 reading two libraries that define the same cells links each cell to the library read first and takes its tables from the one read last, with no warning, so the project's cells would be timed with the kit's tables.
+     - high
+     - Not built yet. OpenSTA will read only the project's library, with receivers as pin loads, under ``unbuilt:timing:opensta``.
+     - none yet
+   * - Y2
+     - A median of the OpenSTA delay error at 25% could not fail on one wrong wire: with one wire switching at a time, a wire read in kilo-ohms spoils 2 of 8 receiver points and the median stays below 7.3%.
+     - high
+     - Not built yet. The row sta_delay is the worst over every receiver at 10%, under ``unbuilt:row:sta_delay``.
+     - none yet
+   * - Y3
+     - A fitted Thevenin source at a mesh tap swings between ideal rails, so it cannot show the slowing of a drooped tap, and a mirrored current returns 140 fC per tap on falling edges.
+     - medium
+     - Not built yet. In the fast play-back each mesh tap will replay the cell's recorded supply current, and the droop error is printed and never gated, under ``unbuilt:drivers:fast_playback``.
+     - none yet
+   * - Y4
+     - The drivers bench at every fourth held-back point of six cells and a whole table refresh would break the CI budget (about 13.6 minutes on two cores against 8).
+     - medium
+     - Not built yet. The bench plays every eighth lumped point and bus0 and bus1 only, and the refresh one slew row and one load column, with the fitted drivers (``unbuilt:drivers:ramp_resistance``).
+     - none yet
+   * - Y5
+     - A load axis to 5 pF for every cell needs windows the plan did not give: a21oi_2 at a 10 ns input and 2.32 pF crosses 80% 68 ns after its input, so a 35 ns window never crosses.
+     - medium
+     - Not built yet. Each cell's load axis ends at the first knot above its kit max_capacitance and the nets' largest driver-side load, and each window is three times the table's delay plus transition, with the fitted drivers (``unbuilt:drivers:ramp_resistance``).
+     - none yet
    * - B1
      - OpenRCX orders a net's wires into a tree and drops every segment that closes a loop, so mesh6 written as one net came out as a spanning tree of 507 segments on 508 nodes.
      - high
