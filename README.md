@@ -17,7 +17,9 @@ make bench               # the bus and mesh benches on the check set
 make test                # set up, then pytest and signoff run signoff/ipmor.toml
 ```
 
-Each sets up a virtual environment in `.venv` and builds what it needs under `build/`. `JOBS=N` sets the number of ngspice workers (default: the core count), which is capped at one worker for each 2 GB of memory. The tests that need the kit, a tool or the built nets carry the marker `flow`, so `.venv/bin/python -m pytest -m "not flow"` runs the unit layer alone in a few seconds.
+Each sets up a virtual environment in `.venv` and builds what it needs under `build/`, and a stage draws and extracts only the nets that it reads. `JOBS=N` sets the number of ngspice workers (default: the cores that the process may run on, which `taskset` narrows), which is capped at one worker for each 2 GB of memory. Every long stage prints a line as each of its ngspice sessions ends. The tests that need the kit, a tool or the built nets carry the marker `flow`, so `.venv/bin/python -m pytest -m "not flow"` runs the unit layer alone in about half a minute on two cores.
+
+To study another net, write its definition to `nets/NAME.toml` in the form of `nets/bus4.toml` (a bus: wires, a driver and receivers on each) or `nets/mesh6.toml` (a mesh: rails, straps, pads and taps) and run `make study NET=NAME`. The net is drawn and extracted, the corner's time steps are chosen again with the net among bus4 and mesh6, and the study runs on it. A bus of other than four wires has no random part and no fixed case in its stimulus sets, because the generator draws them for four wires only.
 
 ## Tools
 
