@@ -98,7 +98,7 @@ def test_whole_net_written_adds_only_the_sense_term(name):
 
 @pytest.mark.parametrize("name", ["rc_two", "mesh_two", "grid"])
 def test_sense_term_is_one_milliohm_against_the_net(name):
-    # the series term stays in the s^0 term, where 1 mohm is less than 1e-5 of each net's largest entry
+    # the series term stays in the s^0 term, where 1 mOhm is less than 1e-5 of each net's largest entry
     matrices = load(name)
     found = realised_expansion(written(prima(matrices, 1)), 1)
     wanted = bare_expansion(matrices, 1)

@@ -19,6 +19,25 @@ make test                # set up, then pytest and signoff run signoff/ipmor.tom
 
 Each sets up a virtual environment in `.venv` and builds what it needs under `build/`, and a stage draws and extracts only the nets that it reads. `JOBS=N` sets the number of ngspice workers (default: the cores that the process may run on, which `taskset` narrows), which is capped at one worker for each 2 GB of memory. Every long stage prints a line as each of its ngspice sessions ends. The tests that need the kit, a tool or the built nets carry the marker `flow`, so `.venv/bin/python -m pytest -m "not flow"` runs the unit layer alone in about half a minute on two cores.
 
+The long stages took these times in two runs from a clean clone with an empty cache on 2026-12-21: `make study` pinned to three cores at commit d6e7ffa, and `.ci/run` pinned to two cores at commit 21a1211. The studies of the other methods and the benches were timed on 2026-12-20 at the commits named.
+
+| stage | cores | time | run |
+|---|---|---|---|
+| set-up of `.venv` | 3 | 74 s | `make study` at d6e7ffa |
+| draw and extract bus4 and mesh6 | 3 | 10 s | `make study` at d6e7ffa |
+| corner | 3 | 6 min 12 s | `make study` at d6e7ffa |
+| corner | 2 | 7 min 16 s | `.ci/run` at 21a1211 |
+| study bus4, PRIMA | 3 | 25 min 47 s | `make study` at d6e7ffa |
+| study bus4, PRIMA | 8 | 21.8 min | `ipmor study bus4` at b44ed84 |
+| study bus4, SVDMOR | 8 | 30.8 min | `ipmor study bus4 --method svdmor` at 9331af7 |
+| study bus4, DeMOR | 8 | 4.6 min | `ipmor study bus4 --method demor` at 9331af7 |
+| draw and extract mesh_large | 2 | 50 s | `.ci/run` at 21a1211 |
+| pytest | 2 | 3 min 16 s | `.ci/run` at 21a1211 |
+| bus and mesh benches side by side | 2 | 12 min 57 s | `ipmor bench bus` and `mesh` at da5ab09 |
+| `signoff run`, spec rows | 2 | 15 min 11 s | `.ci/run` at 21a1211 |
+| `signoff run`, faults | 2 | 3 min 13 s | `.ci/run` at 21a1211 |
+| `.ci/run` whole | 2 | 31 min 14 s | `.ci/run` at 21a1211 |
+
 To study another net, write its definition to `nets/NAME.toml` in the form of `nets/bus4.toml` (a bus: wires, a driver and receivers on each) or `nets/mesh6.toml` (a mesh: rails, straps, pads and taps) and run `make study NET=NAME`. The net is drawn and extracted, the corner's time steps are chosen again with the net among bus4 and mesh6, and the study runs on it. A bus of other than four wires has no random part and no fixed case in its stimulus sets, because the generator draws them for four wires only.
 
 ## Tools
