@@ -165,7 +165,7 @@ Every failing case raised by the reviews of the design is listed once below, und
    * - W5
      - Four planted mutations survived every test that was run: deflation at 1e-3 (the test imported the constant that it judged), the DeMOR passivity sweep ending at the largest pole, a sense conductance of 1 S, and the DeMOR order counting the smallest submodel. Submodels built on every input, a falling slew with swapped thresholds and a delay taken from the input's other edge were caught only by flow tests.
      - high
-     - Each has a unit test and a must-fail patch. The deflation test states its limit (a column with 2e-10 of its norm left is kept, one with 0.5e-10 dropped). The grid case's DeMOR model at threshold 0.3, m = 1 and DC has its largest pole at 0.258 THz and is negative at the sweep's end, -0.308 Ohm at 2.58 THz, so the sweep refuses it by its own figure. The written series term is 1 mOhm and the realised s^0 term with it left in matches the bare net to 1e-5 on three cases. The grid's DeMOR model at threshold 0.1, m = 4 and DC has order 10 with submodels of 8, 8 and 10 states. The two measuring mutations are judged on synthetic ramps.
+     - Each has a unit test and a must-fail patch. The deflation test states its limit (a column with 2e-10 of its norm left is kept, one with 0.5e-10 dropped). The grid case's DeMOR model at threshold 0.3, m = 1 and DC has its largest pole at 0.258 THz and is negative at the sweep's end, -0.308 Ohm at 2.58 THz, so the sweep refuses it by its own figure. The written series term is 1 mOhm, and the realised s^0 term with it left in matches the bare net to 1e-5 on three cases and misses it on wires_two, whose largest entry of 77.5 Ohm puts the series term at 1.29e-5 (a strict xfail). The grid's DeMOR model at threshold 0.1, m = 4 and DC has order 10 with submodels of 8, 8 and 10 states. The two measuring mutations are judged on synthetic ramps.
      - ``tests/test_unit_faults.py``: ``deflation_at_1e-3``, ``passivity_sweep_to_largest_pole``, ``sense_of_one_siemens``, ``demor_order_of_smallest``, ``demor_submodels_on_every_input``, ``fall_slew_thresholds_swapped`` and ``delay_from_other_input_edge`` under ``tests/faults/unit/``, each failing the test that its header names
    * - W6
      - The bus4 PRIMA model of order 16 met its check set at 4.87% wire delay and missed an unseen stimulus, rise quiet fall rise at 1922 ps behind buf_8, by 18.5% in slew at bus3_far (2.622 ns against 3.216 ns). The victim patterns had uniform neighbours and the covering array played each row at two slews, so a victim with one opposite and one quiet neighbour was seldom played.

@@ -106,6 +106,12 @@ def test_sense_term_is_one_milliohm_against_the_net(name):
     assert relative(found.moments[0] + np.diag(found.series), wanted.moments[0]) < 1e-5
 
 
+@pytest.mark.xfail(strict=True, reason="the largest s^0 entry of wires_two is 77.5 Ohm, so its 1 mOhm series term is "
+                                       "1.29e-5 of it, past the 1e-5 that the test asks")
+def test_sense_term_of_wires_two_against_the_net():
+    test_sense_term_is_one_milliohm_against_the_net("wires_two")
+
+
 # the parser
 
 def test_unknown_element_line_fails():
