@@ -1,5 +1,6 @@
 import argparse
 import importlib
+import signal
 import sys
 
 from . import IpmorError
@@ -64,9 +65,17 @@ def parser():
     return top
 
 
+def stop_on_termination():
+    """A termination ends a run as an interrupt does, so that its ngspice runs end and its run folders go."""
+    def interrupt(signum, frame):
+        raise KeyboardInterrupt
+    signal.signal(signal.SIGTERM, interrupt)
+
+
 def main(argv=None):
     args = parser().parse_args(argv)
     module = importlib.import_module(f"ipmor.{args.module}")
+    stop_on_termination()
     try:
         # refused before the nets are loaded, with the play-back's own words
         if getattr(args, "jobs", None) is not None and args.jobs < 1:

@@ -436,9 +436,10 @@ import sys
 signal.signal(signal.SIGINT, signal.default_int_handler)
 sys.path.insert(0, {root!r})
 sys.path.insert(0, {tests!r})
-from ipmor import playback
+from ipmor import cli, playback
 from pathlib import Path
 from test_refusals import small_session
+cli.stop_on_termination()
 playback.BUILD = Path({build!r})
 try:
     # two decks, so that both play
@@ -450,7 +451,8 @@ except KeyboardInterrupt:
 """
 
 
-def test_an_interrupt_ends_the_ngspice_runs_and_removes_their_folders(tmp_path, monkeypatch):
+@pytest.mark.parametrize("stop", [signal.SIGINT, signal.SIGTERM], ids=["interrupt", "termination"])
+def test_an_interrupt_ends_the_ngspice_runs_and_removes_their_folders(tmp_path, monkeypatch, stop):
     started = tmp_path / "started"
     fake_tool(tmp_path, monkeypatch, "ngspice", f'echo $$ >> "{started}"\nexec /bin/sleep 60')
     script = RUNNER.format(root=str(ROOT), tests=str(ROOT / "tests"), build=str(tmp_path / "build"),
@@ -467,7 +469,7 @@ def test_an_interrupt_ends_the_ngspice_runs_and_removes_their_folders(tmp_path, 
         process.kill()
     assert len(children) == 2, f"{len(children)} of 2 ngspice runs started within 400 polls"
 
-    process.send_signal(signal.SIGINT)
+    process.send_signal(stop)
     out, _ = process.communicate(timeout=30)
     assert process.returncode == 130 and "interrupted" in out
     for pid in children:
