@@ -19,7 +19,7 @@ make test                # set up, then pytest and signoff run signoff/ipmor.tom
 
 Each sets up a virtual environment in `.venv` and builds what it needs under `build/`, and a stage draws and extracts only the nets that it reads. `JOBS=N` sets the number of ngspice workers (default: the cores that the process may run on, which `taskset` narrows), which is capped at one worker for each 2 GB of memory. Every long stage prints a line as each of its ngspice sessions ends. The tests that need the kit, a tool or the built nets carry the marker `flow`, so `.venv/bin/python -m pytest -m "not flow"` runs the unit layer alone in about half a minute on two cores.
 
-The long stages took these times in two runs from a clean clone with an empty cache on 2026-12-21: `make study` pinned to three cores at commit d6e7ffa, and `.ci/run` pinned to two cores at commit 21a1211. The studies of the other methods and the benches were timed on 2026-12-20 at the commits named.
+The long stages took these times in runs from a clean clone with an empty cache on 2026-12-21: `make study` pinned to three cores at commit d6e7ffa, `.ci/run` pinned to two cores at commit 21a1211, and `make compare` and `ipmor kit` pinned to six cores at commit 2ed0e5f beside a CI run on the other two. The studies of the other methods and the benches were timed on 2026-12-20 at the commits named.
 
 | stage | cores | time | run |
 |---|---|---|---|
@@ -32,6 +32,8 @@ The long stages took these times in two runs from a clean clone with an empty ca
 | study bus4, SVDMOR | 8 | 30.8 min | `ipmor study bus4 --method svdmor` at 9331af7 |
 | study bus4, DeMOR | 8 | 4.6 min | `ipmor study bus4 --method demor` at 9331af7 |
 | draw and extract mesh_large | 2 | 50 s | `.ci/run` at 21a1211 |
+| compare mesh_large | 6 | 50 s | `make compare` at 2ed0e5f |
+| kit, 4116 runs | 6 | 7 min 9 s | `ipmor kit ss_100C_1v40` at 2ed0e5f |
 | pytest | 2 | 3 min 16 s | `.ci/run` at 21a1211 |
 | bus and mesh benches side by side | 2 | 12 min 57 s | `ipmor bench bus` and `mesh` at da5ab09 |
 | `signoff run`, spec rows | 2 | 15 min 11 s | `.ci/run` at 21a1211 |
@@ -195,7 +197,7 @@ On mesh6, PRIMA at m = 1 (order 16) misses the droop row by 12.55% on the all-ta
 
 The Elmore baseline misses the bound on the check set of bus4 by far (`reports/bus4-elmore.md`, commit 9331af7): 498.87% in wire delay at chk_random36_rrrr_7388ps/bus1_mid, where all four wires rise together and the measured wire delay is a few picoseconds, and 409.87% in slew at chk_w1_fall_same_56ps/bus1_far, where the neighbours switch with the victim and its coupling does not load it.
 
-On mesh_large with ideal current pulses (`reports/mesh_large.md`, `ipmor compare mesh_large` at commit 1755e3e, after the re-draw), PRIMA at its least order (m = 1, order 48) is within 0.08% of the peak droop at every tap, and DeMOR at threshold 0.1 (m = 1, order 1, 48 states) within 0.02%, against orders 200 and 24 in the paper. The 5% bound does not separate the two. That DeMOR model is not passive. The comparison gates nothing.
+On mesh_large with ideal current pulses (`reports/mesh_large.md`, `ipmor compare mesh_large` at commit 2ed0e5f), PRIMA at its least order (m = 1, order 48) and DeMOR at threshold 0.1 (m = 1, order 1, 48 states) are both within 0.04% of the peak droop at every tap, against orders 200 and 24 in the paper. An earlier run at commit 1755e3e, before the corner's steps were chosen per input slew, gave 0.08% and 0.02%. The 5% bound does not separate the two. That DeMOR model is not passive. The comparison gates nothing.
 
 ## Open items
 
