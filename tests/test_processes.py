@@ -36,3 +36,18 @@ def test_a_failed_session_ends_the_pool_and_removes_its_folders(tmp_path):
     with pytest.raises(IpmorError, match="session bad failed"):
         processes.pooled(play, [SimpleNamespace(name="good"), SimpleNamespace(name="bad")], 2, tmp_path, "stage")
     assert not list(tmp_path.iterdir())
+
+
+def test_worker_count_is_capped_by_memory(tmp_path):
+    gib = 1024 ** 3
+    assert processes.worker_count(8, total=24 * gib) == 8
+    assert processes.worker_count(16, total=24 * gib) == 12
+    assert processes.worker_count(16, total=24 * gib - 1) == 11
+    assert processes.worker_count(3, total=1 * gib) == 1
+    assert processes.worker_count(1) == 1
+    with pytest.raises(IpmorError):
+        processes.worker_count(0)
+    garbled = tmp_path / "meminfo"
+    garbled.write_text("MemFree: 10 kB\n")
+    with pytest.raises(IpmorError, match="no MemTotal"):
+        processes.memory_bytes(garbled)

@@ -307,21 +307,6 @@ def test_ramp_from_liberty_slew():
     assert playback.ramp(0.6e-9, dict(thresholds, slew_derate=0.5), "rise") == pytest.approx(0.5e-9, rel=1e-6, abs=0)
 
 
-def test_worker_count_is_capped_by_memory(tmp_path):
-    gib = 1024 ** 3
-    assert processes.worker_count(8, total=24 * gib) == 8
-    assert processes.worker_count(16, total=24 * gib) == 12
-    assert processes.worker_count(16, total=24 * gib - 1) == 11
-    assert processes.worker_count(3, total=1 * gib) == 1
-    assert processes.worker_count(1) == 1
-    with pytest.raises(IpmorError):
-        processes.worker_count(0)
-    garbled = tmp_path / "meminfo"
-    garbled.write_text("MemFree: 10 kB\n")
-    with pytest.raises(IpmorError, match="no MemTotal"):
-        processes.memory_bytes(garbled)
-
-
 def long_session(tmp_path, count):
     session = cache_session(tmp_path, "long")
     edges = (("rise", "quiet"), ("fall", "rise"), ("quiet", "fall"))
