@@ -35,7 +35,7 @@ build/nets/%/$(RC).spice: build/nets/%/$(RC).spef ipmor/reference.py
 
 # the time step is chosen on every net of the study, and again when that list of nets changes
 build/corners/$(CORNER).json: $(CORNER_NETS:%=build/nets/%/$(RC).spef) build/corners/$(CORNER).nets \
-		ipmor/liberty.py ipmor/step.py ipmor/stimuli.py ipmor/arcs.py decks/arc.sp
+		ipmor/liberty.py ipmor/header.py ipmor/step.py ipmor/stimuli.py ipmor/arcs.py decks/arc.sp
 	$(IPMOR) corner $(CORNER) $(CORNER_NETS:%=--net %) -j $(JOBS)
 
 # rewritten only when the list differs, so an unchanged list leaves the corner file as it is

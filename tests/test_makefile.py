@@ -8,7 +8,7 @@ from conftest import CASES, ROOT, need_tool
 
 CORNER = "ss_100C_1v40"
 SOURCES = ("pyproject.toml", "ipmor/layout.py", "ipmor/extract.py", "ipmor/reference.py", "ipmor/liberty.py",
-           "ipmor/step.py", "ipmor/stimuli.py", "ipmor/arcs.py", "decks/arc.sp", "tcl/draw.tcl", "tcl/extract.tcl",
+           "ipmor/header.py", "ipmor/step.py", "ipmor/stimuli.py", "ipmor/arcs.py", "decks/arc.sp", "tcl/draw.tcl", "tcl/extract.tcl",
            "nets/bus4.toml", "nets/mesh6.toml", "nets/mesh_large.toml", "nets/mesh_large.py")
 
 
