@@ -11,7 +11,7 @@ LARGE := mesh_large
 JOBS ?= $(shell nproc)
 RC := max
 
-.PHONY: setup draw extract corner reference study compare bench test clean FORCE
+.PHONY: setup draw extract corner reference study compare drivers bench test clean FORCE
 
 # the DEF and SPEF are read again by later stages, so make keeps them
 .SECONDARY:
@@ -59,6 +59,9 @@ nets/$(LARGE).toml: nets/$(LARGE).py
 
 compare: corner build/nets/$(LARGE)/$(RC).spef
 	$(IPMOR) compare $(LARGE) --corner $(CORNER) -j $(JOBS)
+
+drivers: corner $(NETS:%=build/nets/%/$(RC).spef)
+	$(IPMOR) drivers $(CORNER) -j $(JOBS)
 
 bench: corner $(NETS:%=build/nets/%/$(RC).spef)
 	$(IPMOR) bench bus --corner $(CORNER) -j $(JOBS)

@@ -11,7 +11,7 @@ from .corners import BUILD, ROOT, corner, kit_file, pdk_root
 from .header import CELL_NETLIST, _section, _subcircuits, cell_netlist, pin_roles, subckt_pins, write_header
 from .liberty import arc_states, kit_text
 from .playback import DECKS, OPPOSITE, START, ramp
-from .processes import pooled, run_logged, run_ngspice, tool
+from .processes import ngspice_session, pooled, run_logged, tool
 from .sessions import thresholds
 
 EDGES = ("rise", "fall")
@@ -233,14 +233,7 @@ def play(session, data, folder):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "deck.sp").write_text(arc_deck(session, data))
 
-    log = folder / "deck.log"
-    status = run_ngspice(folder, log)
-    text = log.read_text(errors="replace").lower()
-    trouble = [line for line in text.splitlines() if line.startswith("error") or "aborted" in line
-               or "timestep too small" in line]
-    if status != 0 or trouble:
-        raise IpmorError(f"session {session.name} failed ({trouble[0] if trouble else f'exit status {status}'}); "
-                         f"deck {folder / 'deck.sp'}, log {log}")
+    ngspice_session(folder, session.name)
 
     levels = thresholds(data)
     for point in session.points:

@@ -4,6 +4,7 @@ from dataclasses import dataclass, replace
 
 from . import IpmorError
 from .corners import corner
+from .drivers import drivers_bench
 from .kit import kit_bench
 from .liberty import drivers_from, load_corner, short
 from .playback import Session, join, run_sessions
@@ -67,6 +68,8 @@ def run(args):
     jobs = usable_cores() if args.jobs is None else args.jobs
     if args.bench == "kit":
         return kit_bench(corner_name, jobs)
+    if args.bench == "drivers":
+        return drivers_bench(corner_name, jobs)
     data = load_corner(corner_name)
     kind, quick = args.bench.removesuffix("_quick"), args.bench.endswith("_quick")
     written = read_models(corner_name, kind=kind, cells=data["arcs"])

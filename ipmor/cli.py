@@ -57,8 +57,14 @@ def parser():
     verb.add_argument("-j", "--jobs", type=int, default=default_jobs())
     verb.set_defaults(module="kit")
 
+    verb = verbs.add_parser("drivers", help="fit ramp-plus-resistance drivers on a slew-by-load grid and on each "
+                                            "driver port's pi, and score them at held-back points")
+    verb.add_argument("corner")
+    verb.add_argument("-j", "--jobs", type=int, default=default_jobs())
+    verb.set_defaults(module="drivers")
+
     verb = verbs.add_parser("bench", help="gate the written models on the check set (signoff bench)")
-    verb.add_argument("bench", choices=["bus", "mesh", "bus_quick", "mesh_quick", "kit"])
+    verb.add_argument("bench", choices=["bus", "mesh", "bus_quick", "mesh_quick", "kit", "drivers"])
     verb.add_argument("--corner", default=None, help="default: $SIGNOFF_CORNER, else ss_100C_1v40")
     verb.add_argument("-j", "--jobs", type=int, default=None)
     verb.set_defaults(module="bench")

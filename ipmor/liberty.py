@@ -252,6 +252,8 @@ def read_library(path, corner_name, cells=("sky130_fd_sc_hd__buf_8",), receivers
             "output": name,
             "function": library.word(output, "function", f"pin {name} of cell {cell_name}"),
             "inputs": [plain(pin.args[0]) for pin in inputs],
+            "max_capacitance_f": scaled(library.number(output, "max_capacitance", f"pin {name} of cell {cell_name}"),
+                                        cap_scale),
         }
 
         arcs[cell_name] = []

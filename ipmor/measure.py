@@ -43,7 +43,8 @@ def read_raw(path, names):
         waves = {}
         available = {trace.lower(): trace for trace in raw.get_trace_names()}
         for name in names:
-            key = f"v({name})".lower()
+            # a node's voltage by its name, a branch current as i(source)
+            key = (name if "(" in name else f"v({name})").lower()
             if key not in available:
                 raise IpmorError(f"{path}: no vector {key}")
             waves[name] = np.asarray(raw.get_trace(available[key]).get_wave(), dtype=float)

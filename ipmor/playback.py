@@ -12,7 +12,7 @@ from string import Template
 from . import IpmorError
 from . import measure
 from .corners import BUILD, ROOT
-from .processes import pooled, run_ngspice
+from .processes import ngspice_session, pooled
 
 DECKS = ROOT / "decks"
 START = 100e-12
@@ -136,12 +136,19 @@ def edge_parameters(k, edge, stimulus, environment):
             f"r{k}": ramp(stimulus.slew, environment.thresholds, "rise" if edge == "quiet" else edge)}
 
 
+def receiver_capacitance(caps, edge, sense):
+    """Pin capacitance of the receivers of a wire whose driver input takes edge: that of the wire's own edge,
+    the opposite one behind an inverting cell, and the mean of both on a quiet wire."""
+    if edge == "quiet":
+        return (caps["rise"] + caps["fall"]) / 2
+    return caps[edge if sense == "positive_unate" else OPPOSITE[edge]]
+
+
 def stimulus_parameters(stimulus, wires, environment):
     values = {}
     for k, edge in enumerate(stimulus.edges):
-        caps = environment.receiver_caps
         values.update(edge_parameters(k, edge, stimulus, environment))
-        values[f"c{k}"] = caps[edge] if edge in caps else (caps["rise"] + caps["fall"]) / 2
+        values[f"c{k}"] = receiver_capacitance(environment.receiver_caps, edge, environment.sense)
     return values
 
 
@@ -364,14 +371,14 @@ def measure_session(session, folder, output):
 MEASURING = ("measure_mesh", "_measure_stimulus", "expected_points", "measure_session")
 
 
-def measuring_source(text):
-    """Source of the measuring functions of a playback.py text, in the order of MEASURING."""
+def measuring_source(text, names=MEASURING, where="playback.py"):
+    """Source of the measuring functions of a module's text, in the order of names."""
     functions = {node.name: ast.get_source_segment(text, node) for node in ast.parse(text).body
                  if isinstance(node, ast.FunctionDef)}
-    missing = [name for name in MEASURING if name not in functions]
+    missing = [name for name in names if name not in functions]
     if missing:
-        raise IpmorError(f"playback.py has no measuring function {missing[0]} to key the cache by")
-    return "\n".join(functions[name] for name in MEASURING)
+        raise IpmorError(f"{where} has no measuring function {missing[0]} to key the cache by")
+    return "\n".join(functions[name] for name in names)
 
 
 MEASURING_SOURCE = measuring_source(Path(__file__).read_text())
@@ -398,14 +405,17 @@ def content_digest(points, seconds):
     return hashlib.sha256(text.encode()).hexdigest()
 
 
-def cached(path, session):
-    """Points and seconds of a cache entry, or None with a line naming an entry that can't be used."""
+def cached(path, session, expected=None):
+    """Points and seconds of a cache entry, or None with a line naming an entry that can't be used.
+
+    expected holds the point names that the entry must have, by default those of a play-back session."""
     if not path.is_file():
         return None
+    expected = expected_points(session) if expected is None else expected
     try:
         stored = json.loads(path.read_text())
         points, seconds = stored["points"], float(stored["seconds"])
-        if not isinstance(points, dict) or set(points) != expected_points(session):
+        if not isinstance(points, dict) or set(points) != expected:
             raise ValueError("its points are not those of the session")
     except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError) as error:
         reason = f"is unreadable ({error})"
@@ -461,15 +471,7 @@ def run_session(session, folder, prepared=None):
     (folder / "network.spice").write_text(session.network)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "deck.sp").write_text(text)
-    log = folder / "deck.log"
-    status = run_ngspice(folder, log)
-    output = log.read_text(errors="replace")
-    failed = [line for line in output.splitlines() if line.lower().startswith("error")
-              or "simulation(s) aborted" in line.lower() or "timestep too small" in line.lower()]
-    if status != 0 or failed:
-        reason = failed[0] if failed else f"exit status {status}"
-        raise IpmorError(f"session {session.name} failed ({reason}); deck {folder / 'deck.sp'}, log {log}")
-
+    output = ngspice_session(folder, session.name)
     session.results, session.seconds = measure_session(session, folder, output)
     write_cache(cache, session)
     return session

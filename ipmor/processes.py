@@ -68,6 +68,20 @@ def run_ngspice(folder, log):
                 RUNNING.discard(process)
 
 
+def ngspice_session(folder, name):
+    """Run deck.sp in a run folder; the text of its log, or an error naming the session, deck and log."""
+    folder = Path(folder)
+    log = folder / "deck.log"
+    status = run_ngspice(folder, log)
+    output = log.read_text(errors="replace")
+    failed = [line for line in output.splitlines() if line.lower().startswith("error")
+              or "simulation(s) aborted" in line.lower() or "timestep too small" in line.lower()]
+    if status != 0 or failed:
+        reason = failed[0] if failed else f"exit status {status}"
+        raise IpmorError(f"session {name} failed ({reason}); deck {folder / 'deck.sp'}, log {log}")
+    return output
+
+
 def memory_bytes(path="/proc/meminfo"):
     try:
         with open(path) as handle:

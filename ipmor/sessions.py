@@ -41,34 +41,38 @@ def ports_of(definition):
     return mesh_taps(definition) if definition.kind == "mesh" else bus_wires(definition)
 
 
+def driver_loads(definition, data):
+    """The capacitance that the driver of each wire or tap sees, and on a bus the coupling between each pair
+    of wires, in farads."""
+    if definition.kind == "mesh":
+        return [definition.tap_load] * len(mesh_taps(definition)), None
+    wires = bus_wires(definition)
+    receiver_cell, receiver_pin = receiver_of(definition)
+    try:
+        pin = data["receivers"][receiver_cell][receiver_pin]
+    except KeyError:
+        raise IpmorError(f"corner {data['corner']} has no capacitance of {receiver_cell} "
+                         f"pin {receiver_pin}") from None
+    # the driver sees the whole wire, its coupling included, and every receiver on it
+    network = read_spef(spef_path(definition.name, data["corner"]), supply=definition.supply,
+                        pins=definition.spef_pins())
+    receiver = max(pin["rise_capacitance"], pin["fall_capacitance"])
+    loads = [network.totals[wire.net] + len(wire.receivers) * receiver for wire in wires]
+    place = {wire.net: k for k, wire in enumerate(wires)}
+    coupling = [[0.0] * len(wires) for _ in wires]
+    for *_, first, second, value in network.couplings:
+        if first in place and second in place and first != second:
+            coupling[place[first]][place[second]] += value
+            coupling[place[second]][place[first]] += value
+    return loads, coupling
+
+
 def stimulus_sets(definition, data, cell):
     """Selection, check and quick stimuli of a net, each with the window that its edges need behind cell."""
     slews = input_slews(data, cell)
-    if definition.kind == "mesh":
-        taps = mesh_taps(definition)
-        sets = mesh_sets(len(taps), slews)
-        loads = [definition.tap_load] * len(taps)
-        coupling = None
-    else:
-        wires = bus_wires(definition)
-        sets = bus_sets(len(wires), slews)
-        receiver_cell, receiver_pin = receiver_of(definition)
-        try:
-            pin = data["receivers"][receiver_cell][receiver_pin]
-        except KeyError:
-            raise IpmorError(f"corner {data['corner']} has no capacitance of {receiver_cell} "
-                             f"pin {receiver_pin}") from None
-        # the driver sees the whole wire, its coupling included, and every receiver on it
-        network = read_spef(spef_path(definition.name, data["corner"]), supply=definition.supply,
-                            pins=definition.spef_pins())
-        receiver = max(pin["rise_capacitance"], pin["fall_capacitance"])
-        loads = [network.totals[wire.net] + len(wire.receivers) * receiver for wire in wires]
-        place = {wire.net: k for k, wire in enumerate(wires)}
-        coupling = [[0.0] * len(wires) for _ in wires]
-        for *_, first, second, value in network.couplings:
-            if first in place and second in place and first != second:
-                coupling[place[first]][place[second]] += value
-                coupling[place[second]][place[first]] += value
+    count = len(ports_of(definition))
+    sets = mesh_sets(count, slews) if definition.kind == "mesh" else bus_sets(count, slews)
+    loads, coupling = driver_loads(definition, data)
     arc = driver_arc(data, cell)
     sets = {name: timed(stimuli, cell, arc, loads, coupling) for name, stimuli in sets.items()}
     sets["quick"] = mesh_quick(sets["check"]) if definition.kind == "mesh" else bus_quick(sets["check"])

@@ -8,7 +8,7 @@ PACKAGE = ROOT / "ipmor"
 LAYERS = (
     ("__init__",),
     ("corners", "processes", "measure", "network", "realise", "spef", "stimuli"),
-    ("reduce",),
+    ("reduce", "source"),
     ("reduce.project",),
     ("reduce.shared", "reduce.transfer"),
     ("reduce.prima", "reduce.elmore"),
@@ -20,6 +20,7 @@ LAYERS = (
     ("sessions",),
     ("arcs",),
     ("kit", "step", "study"),
+    ("drivers",),
     ("bench", "comparison"),
     ("cli",),
     ("__main__",),

@@ -58,6 +58,7 @@ def test_a_study_of_a_net_of_the_list_keeps_the_list(tmp_path):
 
 @pytest.mark.parametrize("target, nets", [("study", {"bus4", "mesh6"}), ("bench", {"bus4", "mesh6"}),
                                           ("compare", {"bus4", "mesh6", "mesh_large"}),
+                                          ("drivers", {"bus4", "mesh6"}),
                                           ("test", {"bus4", "mesh6", "mesh_large"})])
 def test_a_stage_draws_only_the_nets_that_it_reads(tmp_path, target, nets):
     tree(tmp_path)

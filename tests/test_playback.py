@@ -204,3 +204,14 @@ def test_network_time_against_process_time(tmp_path, monkeypatch):
     reported = session.seconds * len(stimuli)
     assert spent > 0.5
     assert 0.6 * spent <= reported <= 1.05 * spent, f"reported {reported:.3f} s, spent {spent:.3f} s"
+
+
+@pytest.mark.parametrize("sense, edge, expected", [("positive_unate", "rise", 1.0e-15),
+                                                   ("positive_unate", "fall", 2.0e-15),
+                                                   ("negative_unate", "rise", 2.0e-15),
+                                                   ("negative_unate", "fall", 1.0e-15),
+                                                   ("negative_unate", "quiet", 1.5e-15)])
+def test_receivers_take_the_capacitance_of_their_wire_edge(sense, edge, expected):
+    # behind an inverting cell a rising input makes a falling wire, whose receivers take fall_capacitance
+    caps = {"rise": 1.0e-15, "fall": 2.0e-15}
+    assert playback.receiver_capacitance(caps, edge, sense) == pytest.approx(expected, rel=1e-12, abs=0)

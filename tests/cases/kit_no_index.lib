@@ -28,6 +28,7 @@ library ("kit_ss_100C_1v40") {
         }
         pin ("Y") {
             direction : "output";
+            max_capacitance : 1500.0000000;
             function : "(!A)";
             timing () {
                 cell_fall ("del_1_2_2") {

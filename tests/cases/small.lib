@@ -37,6 +37,7 @@ library ("small_ss_100C_1v40") {
         }
         pin ("X") {
             direction : "output";
+            max_capacitance : 1500.0000000;
             function : "(A)";
             timing () {
                 cell_fall ("del_1_2_3") {
