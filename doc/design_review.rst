@@ -80,8 +80,8 @@ Every failing case raised by the reviews of the design is listed once below, und
    * - R14
      - A missed ramp fit would drop a cell from the bus and mesh gates.
      - medium
-     - The gates play back transistor cells only. The fits are not built yet.
-     - ``unbuilt:drivers:ramp_resistance``
+     - The gates play back transistor cells only, so a fitted driver left out of ``drivers.toml`` removes no cell from them.
+     - ``ipmor bench bus`` and ``ipmor bench mesh``, which build their environments from the transistor cells alone
    * - R15
      - Receivers on quiet wires never cross and would count as failed points.
      - high
@@ -145,18 +145,18 @@ Every failing case raised by the reviews of the design is listed once below, und
    * - W1
      - One set of ramp time, start time and driver resistance per cell, edge and input slew cannot follow a cell over its loads. On 6,956 transistor runs of buf_8 and a21oi_2 the best such set misses by 17% to 20% (buf_8) and 19% to 54% (a21oi_2), because at small loads and slow inputs the cell's edge lies outside the shapes that a ramp behind a resistance can take.
      - high
-     - Not built yet. The source is held per point of a slew-by-load grid, and the fitted drivers stand on the pending list as ``unbuilt:drivers:ramp_resistance`` with the rows ``unbuilt:row:driver_delay`` and ``unbuilt:row:driver_slew``.
-     - none yet
+     - The source is solved per point of a slew-by-load grid: R_d of a slew at its largest load, t0 and t_r at the point so that the 50% crossing and the 20% to 80% time are met exactly. A point whose edge lies outside the form's shapes keeps both figures exact.
+     - ``tests/test_drivers.py::test_point_solve_meets_the_middle_crossing_and_span`` (shapes of 0.7 and 0.11 among its cases); ``ipmor drivers ss_100C_1v40`` (``reports/drivers-ss_100C_1v40.md``)
    * - W2
      - Interpolating the source's parameters between grid points misses by 6.1% at best, while interpolating the 20%, 50% and 80% crossing times and solving the source at the point misses by 1.74% to 9.06% at held-back points, from six slews and four loads a decade down to two slews a decade.
      - high
-     - Not built yet. The grid has five slews and four loads a decade, the crossings are interpolated bilinearly and the driver resistance per slew, under ``unbuilt:drivers:ramp_resistance``.
-     - none yet
+     - The grid has five slews and four loads a decade, the three crossings are interpolated bilinearly in linear slew and load and R_d linearly in slew, and t0 and t_r are solved at the point. At the midpoint of every grid cell the worst held-back error is 1.14% to 2.70% over the six cells.
+     - ``tests/test_drivers.py::test_bilinear_off_the_grid_and_in_the_last_interval``; ``ipmor drivers ss_100C_1v40``
    * - W3
      - The lumped table does not hold on a resistive load. On the bus4 driver-side pi and 24 others the effective capacitance misses by up to 15.3% in delay and 27.8% in slew at the cell output, and one source fitted to each pi meets 3.5% in all 416 cases.
      - high
-     - Not built yet. Each driver port of a net is trained on its own pi with the fitted drivers (``unbuilt:drivers:ramp_resistance``), and the fast play-back that uses them stands as ``unbuilt:drivers:fast_playback``.
-     - none yet
+     - Each driver port of bus4 is trained on its own pi from three admittance moments. The pis meet the bound at held-back slews for every cell (1.97% to 4.99%). On the full bus4 the sources of clkinv_4 and a21oi_2 miss (5.21% and 8.67% in slew), and they stand on the pending list as ``drivers:CELL`` (see B9). The fast play-back stands as ``unbuilt:drivers:fast_playback``.
+     - ``tests/test_drivers.py::test_moments_of_a_two_node_port_against_a_hand_calculation``; ``ipmor drivers ss_100C_1v40``; ``ipmor bench drivers``
    * - W4
      - Unit tests could not fail. ``pytest.approx`` keeps an absolute tolerance of 1e-12 and ``numpy.allclose`` one of 1e-8, so a capacitance in farads, a time in seconds or a moment in ohm-seconds passed whatever its value. A coupling stamped with the wrong sign off the diagonal moved the Elmore time from 1.2 ps to 2.1 ps and the Elmore test passed.
      - high
@@ -190,13 +190,13 @@ Every failing case raised by the reviews of the design is listed once below, und
    * - Y4
      - The drivers bench at every fourth held-back point of six cells and a whole table refresh would break the CI budget (about 13.6 minutes on two cores against 8).
      - medium
-     - Not built yet. The bench plays every eighth lumped point and bus0 and bus1 only, and the refresh one slew row and one load column, with the fitted drivers (``unbuilt:drivers:ramp_resistance``).
-     - none yet
+     - The bench plays every eighth lumped held-back point, the midpoint slews on every port's pi and bus0 and bus1 of the full bus4 for each written cell. With nand3_1 written it is 289 runs and took 88 s on two cores. The table refresh comes with the Liberty of the driver cells.
+     - ``ipmor bench drivers`` in ``signoff run``
    * - Y5
      - A load axis to 5 pF for every cell needs windows the plan did not give: a21oi_2 at a 10 ns input and 2.32 pF crosses 80% 68 ns after its input, so a 35 ns window never crosses.
      - medium
-     - Not built yet. Each cell's load axis ends at the first knot above its kit max_capacitance and the nets' largest driver-side load, and each window is three times the table's delay plus transition, with the fitted drivers (``unbuilt:drivers:ramp_resistance``).
-     - none yet
+     - Each cell's load axis ends at the first knot above its kit max_capacitance and the nets' largest driver-side load (5 pF for buf_8, 2.81 pF for clkinv_4, 889 fF for the others), and each window is three times the table's delay plus transition, taken on past the table in a straight line.
+     - ``tests/test_drivers.py::test_load_axes_end_at_the_first_knot_above_the_need`` and ``test_kit_window_goes_on_past_the_table``
    * - B1
      - OpenRCX orders a net's wires into a tree and drops every segment that closes a loop, so mesh6 written as one net came out as a spanning tree of 507 segments on 508 nodes.
      - high
@@ -232,6 +232,16 @@ Every failing case raised by the reviews of the design is listed once below, und
      - medium
      - The test's runner puts Python's SIGINT handler back, and a run that finds the pool stopping once it is registered kills its own ngspice.
      - ``tests/test_refusals.py::test_an_interrupt_ends_the_ngspice_runs_and_removes_their_folders``
+   * - B8
+     - Behind an inverting cell the bus decks loaded each receiver with the pin capacitance of the driver input's edge, so the rise_capacitance and fall_capacitance of dfxtp_1 D (1.478 fF and 1.534 fF) were swapped there.
+     - low
+     - A receiver takes the capacitance of its wire's edge, the opposite of the input's behind a negative-unate cell, and a quiet wire the mean of both.
+     - ``tests/test_playback.py::test_receivers_take_the_capacitance_of_their_wire_edge``
+   * - B9
+     - Sources trained on a pi whose other driver ports are grounded missed the full bus4 at held-back slews for every inverting cell (clkinv_4 7.07% in delay, a21oi_2 24.10% in slew), With clkinv_4 on bus2 at a 25 ps input, a quiet source held through the grid's mean R_d of 1983 Ohm left the middle receiver 8.6% early, and through half of it 1.7% early. Behind a weak holder a quiet neighbour moves with the victim, as the fifth review found for OpenSTA (W8).
+     - high
+     - A quiet source holds its rail through the cell's holding resistance, that of its output pushed 2% of the swing off the rail in an operating point. Each port's pi is built with the other driver ports grounded and with them held through that resistance, both are trained, and the form whose sources come closer on the full bus4 at the training slews is kept. The held-back bus4 figures of two earlier forms were seen before this choice was made: grounded pis with the quiet sources behind the port's fitted R_d, and pis held through the grid's mean R_d. clkinv_4 and a21oi_2 still miss (5.21% and 8.67% in slew) and stand as ``drivers:CELL``.
+     - ``tests/test_drivers.py::test_the_load_with_the_smaller_worst_error_is_kept``, ``test_moments_with_a_held_neighbour_against_a_hand_calculation`` and ``test_holding_resistance_against_a_hand_value``; ``ipmor drivers ss_100C_1v40``
    * - U1
      - The passivity sweep of DeMOR ended at 100 GHz, below the fastest poles, and called the bus4 model of order 37 passive although its Hermitian part is negative from about 200 GHz. K = sum L'C^-1 B is not symmetric for any DeMOR setting of bus4.
      - high
@@ -255,7 +265,7 @@ Every failing case raised by the reviews of the design is listed once below, und
    * - U5
      - With transistor cells on both sides no written model makes a whole run faster (mesh6 PRIMA 1.00, DeMOR 1.53 of the full net's time; bus4 PRIMA 0.99).
      - medium
-     - Not built yet. The fitted ramp-plus-resistance drivers and the fast play-back stand on the pending list as ``unbuilt:drivers:ramp_resistance``.
+     - The fitted drivers are built, and the fast play-back that uses them stands on the pending list as ``unbuilt:drivers:fast_playback``.
      - none yet
    * - U6
      - The kit's ss_100C_1v40 tables are 17% to 28% slower than the six cells simulated with the combined models.
@@ -280,8 +290,8 @@ Every failing case raised by the reviews of the design is listed once below, und
    * - V2
      - Driver fits trained a decade apart would miss every held-back slew by 16% to 21%.
      - high
-     - Not built yet. Training at index points and midpoints stands with the driver fits as ``unbuilt:drivers:ramp_resistance``.
-     - none yet
+     - The grid has five slews a decade, and every held-back slew lies midway between two of them, so no held-back point is a training point.
+     - ``tests/test_drivers.py::test_held_back_list_on_the_training_grid_is_refused``
    * - V3
      - With the covering array, six cells and six faults that each replay a whole bench, signoff would need 63 to 95 minutes.
      - medium

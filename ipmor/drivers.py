@@ -40,7 +40,7 @@ LOAD_KNOTS = tuple(float(f"{0.5e-15 * 10 ** (k / 4):.6g}") for k in range(24))
 WINDOW_TIMES = 3.0
 # the far node of a pi lags the near node by about its own R C
 FAR_TIMES = 3.0
-# samples kept of the supply current of a grid run
+# samples kept of the supply current of a grid run, over the span where it is above a share of its peak
 CURRENT_SAMPLES = 48
 CURRENT_FLOOR = 0.02
 # stimuli per full-bus run with fitted sources
@@ -496,11 +496,10 @@ def grid_tables(sessions, loads, shares):
 
 # errors
 
-def error_records(kind, point, measured, fitted):
-    """Delay and slew errors of one point by the bound's own measure."""
-    return [{"kind": kind, "figure": figure, "point": point, "error_pct": measure.error_pct(fitted[figure],
-                                                                                           measured[figure])}
-            for figure in ("delay", "slew")]
+def error_records(kind, point, measured, fitted, edge):
+    """Delay and slew errors of one point of an output edge by the bound's own measure."""
+    return [{"kind": kind, "figure": figure, "point": point, "edge": edge,
+             "error_pct": measure.error_pct(fitted[figure], measured[figure])} for figure in ("delay", "slew")]
 
 
 def worst_by_kind(records):
@@ -538,7 +537,7 @@ def lumped_errors(grid, sessions, shares, derate, kind="lumped"):
             source = lumped_source(grid[run.edge], run.slew, run.load.near, shares[run.edge])
             fitted = figures(crossings(source, run.load, shares[run.edge]), derate)
             records += error_records(kind, f"{run.edge} {run.slew * 1e12:.4g} ps {run.load.describe()}", measured,
-                                     fitted)
+                                     fitted, run.edge)
     return records
 
 
@@ -556,7 +555,8 @@ def pi_errors(fits, sessions, shares, derate, interpolate=True):
             for node, name in ((0, "near"), (1, "far")):
                 measured = figures(session.results[run.point][name], derate)
                 fitted = figures(crossings(source, run.load, shares[run.edge], node), derate)
-                records += error_records("pi", f"{port} {name} {run.edge} {run.slew * 1e12:.4g} ps", measured, fitted)
+                records += error_records("pi", f"{port} {name} {run.edge} {run.slew * 1e12:.4g} ps", measured, fitted,
+                                         run.edge)
     return records
 
 
@@ -691,14 +691,19 @@ def bus_fitted(transistor, data, cell, fits, hold, label):
 
 
 def bus_errors(transistor, fitted):
-    records = []
     points = {}
     for session in fitted:
         points.update(session.results)
+    sense = transistor.environment.sense
+    edges = {}
+    for stimulus in transistor.stimuli:
+        edge = stimulus.edges[stimulus.switching()[0]]
+        edges[stimulus.name] = edge if sense == "positive_unate" else OPPOSITE[edge]
+    records = []
     for point, values in transistor.results.items():
         if point not in points:
             raise IpmorError(f"point {point} has no fitted-source result")
-        records += error_records("bus", point, values, points[point])
+        records += error_records("bus", point, values, points[point], edges[point.split("/")[0]])
     return records
 
 
@@ -882,7 +887,8 @@ def run(args):
                    + bus_errors(buses[cell], fitted[cell]))
         worst = worst_by_kind(records)
         results[cell] = {"grid": tables[cell], "ports": fits[cell][load], "hold": holds[cell], "load": load,
-                         "scores": scores[cell], "worst": worst, "training": worst_by_kind(training_records),
+                         "scores": scores[cell], "worst": worst,
+                         "records": records, "training_records": training_records,
                          "miss": misses(worst), "kit": cell in kit_cells, "fit_seconds": fit_seconds[cell],
                          "runs": sum(len(session.runs) for session in grid[cell] + lumped[cell] + [
                              found for load in LOADS for found in training[cell][load] + pis[cell][load]]) + 1,
@@ -965,17 +971,21 @@ def drivers_report(path, corner_name, results, ports, run, times):
         lines.append(f"| {short(cell)} | {found['hold']:.0f} | " + " | ".join(
             f"{found['scores'][load]['bus', figure]['error_pct']:.2f}" for load in LOADS
             for figure in ("delay", "slew")) + f" | {found['load']} |")
-    lines += ["", "## Worst points", "", "| cell | kind | figure | training worst % | held-back worst % | at |",
-              "|---|---|---|---|---|---|"]
+    lines += ["", "## Worst points", "",
+              "Per output edge. The lumped grid is solved exactly at its knots, and the full bus4 is not trained on.",
+              "", "| cell | edge | kind | figure | training worst % | held-back worst % | at |",
+              "|---|---|---|---|---|---|---|"]
     for cell, found in results.items():
-        for kind in KINDS:
-            for figure in ("delay", "slew"):
-                record = found["worst"][kind, figure]
-                training = found["training"].get((kind, figure))
-                shown = f"{training['error_pct']:.2f}" if training else "0 (solved exactly)" if kind == "lumped" \
-                    else "not trained"
-                lines.append(f"| {short(cell)} | {kind} | {figure} | {shown} | {record['error_pct']:.2f} | "
-                             f"{record['point']} |")
+        for edge in EDGES:
+            held = worst_by_kind([record for record in found["records"] if record["edge"] == edge])
+            trained = worst_by_kind([record for record in found["training_records"] if record["edge"] == edge])
+            for kind in KINDS:
+                for figure in ("delay", "slew"):
+                    record = held[kind, figure]
+                    training = trained.get((kind, figure))
+                    shown = f"{training['error_pct']:.2f}" if training else "0" if kind == "lumped" else "none"
+                    lines.append(f"| {short(cell)} | {edge} | {kind} | {figure} | {shown} | "
+                                 f"{record['error_pct']:.2f} | {record['point']} |")
     lines += ["", "## Grid shape", "",
               "A slew whose largest-load edge lies outside the shapes that the form can make is held at the nearest "
               "shape, and a grid point whose edge is faster than a step behind its slew's R_d gets a lower R_d there.",

@@ -363,3 +363,38 @@ def test_holding_resistance_against_a_hand_value(tmp_path):
     for current in ("-2.000000e-05", "2.000000e-05"):
         found, _ = drivers.measure_hold(Held(), tmp_path, f"i(vforce) = {current}\n", {"vdd": 1.4})
         assert found["hold"]["ohm"] == pytest.approx(0.02 * 1.4 / 2e-5, rel=1e-9)
+
+
+@pytest.mark.flow
+def test_holding_resistance_against_a_resistive_load(tmp_path, monkeypatch):
+    # a second circuit: the quiet clkinv_4, its output high, into a resistor to ground that pulls it about
+    # 2% of the swing off its rail; the divider gives the resistance again
+    from conftest import need_tool
+    from ipmor.arcs import NODES, study_setup
+    from ipmor.header import pin_roles
+    from ipmor.liberty import load_corner
+
+    need_tool("ngspice")
+    monkeypatch.setattr(drivers, "BUILD", tmp_path)
+    data = load_corner("ss_100C_1v40")
+    cell = "sky130_fd_sc_hd__clkinv_4"
+    arc, side = drivers.cell_state(data, cell)
+    setup = study_setup(data, [cell])
+    session = drivers.HoldSession("hold clkinv_4", setup, cell, arc, side)
+    drivers.play_all([session], data, 1, "test hold")
+    hold = session.results["hold"]["ohm"]
+
+    vdd = data["vdd"]
+    external = hold * (1 - drivers.HOLD_SHARE) / drivers.HOLD_SHARE
+    roles = pin_roles(setup.netlists[cell], cell, arc["related_pin"], data["cells"][cell]["output"], side)
+    shutil.copyfile(setup.header, tmp_path / "header.spice")
+    shutil.copyfile(setup.netlists[cell], tmp_path / "cells.spice")
+    (tmp_path / "divider.sp").write_text(
+        f"* divider\n.include header.spice\n.include cells.spice\nVPWR vpwr 0 {vdd}\nVin in 0 0\n"
+        f"Xcell {' '.join(NODES[role] for role in roles)} {cell}\nRload out 0 {external:.6g}\n"
+        ".control\nop\nprint v(out)\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", "divider.sp"], cwd=tmp_path, capture_output=True, text=True)
+    (line,) = [line for line in done.stdout.splitlines() if line.strip().lower().startswith("v(out)")]
+    out = float(line.split("=")[1])
+    assert vdd - out == pytest.approx(drivers.HOLD_SHARE * vdd, rel=0.1)
+    assert external * (vdd - out) / out == pytest.approx(hold, rel=0.05)

@@ -13,6 +13,7 @@ make study              # set up, then the bus4 study at ss_100C_1v40 with PRIMA
 make study NET=mesh6     # the same for the supply mesh
 make study NET=bus4 METHOD=svdmor   # svdmor, demor or elmore in place of prima
 make compare             # PRIMA and DeMOR on mesh_large with ideal current pulses
+make drivers             # the fitted drivers: slew-by-load grid, port fits and held-back points
 make bench               # the bus and mesh benches on the check set
 make test                # set up, then pytest and signoff run signoff/ipmor.toml
 ```
@@ -66,7 +67,8 @@ Every stage reads files written by the stage before it, so each can be rerun alo
 | study | `ipmor study NET --method prima` | `models/ss_100C_1v40/NET/prima.toml`, `reports/NET-prima.md`, `build/study/ss_100C_1v40/NET-prima.csv` |
 | compare | `ipmor compare mesh_large` | `reports/mesh_large.md` |
 | kit | `ipmor kit ss_100C_1v40` | `models/ss_100C_1v40/kit.toml`, `reports/kit-ss_100C_1v40.md` |
-| bench | `ipmor bench bus`, `mesh`, `bus_quick`, `mesh_quick`, `kit` | `name = value` lines for signoff |
+| drivers | `ipmor drivers ss_100C_1v40` | `models/ss_100C_1v40/drivers.toml`, `reports/drivers-ss_100C_1v40.md` |
+| bench | `ipmor bench bus`, `mesh`, `bus_quick`, `mesh_quick`, `kit`, `drivers` | `name = value` lines for signoff |
 
 The corner stage reads the kit Liberty once. For each input slew of the selection sets, its maximum time step is the largest of 16, 8, 4, 2, 1, 0.5 and 0.25 ps at which halving the step moves no reference delay of any net it is given at that slew by more than 0.05% (with the 40 ps floor of the error measure). The ladder plays the victim kinds and mixed patterns of a bus (42 stimuli of bus4) and the tap patterns of a mesh, which cover every index point, and not the neighbour combinations or the random part, which would multiply its runs on a bus by about seven. A stimulus between two of those slews takes the smaller of their two steps. The corner file names the nets, and a stage refuses a net that is not among them. The corner file also records the state of each driver cell: its switching input (the first in pin order), the side-input levels that make the output follow it, and for mux2i_1 the level of A1 that simulation found slower, with the edge and point at which it was decided.
 
@@ -82,7 +84,7 @@ Four met2 wires of 2.5 mm, 0.14 um wide at a 0.28 um pitch, run west to east ove
 | busN_mid | receiver (dfxtp_1 D) | 1.25 mm |
 | busN_far | receiver (dfxtp_1 D) | 2.5 mm |
 
-Receivers are capacitors of the kit Liberty's rise or fall capacitance of sky130_fd_sc_hd__dfxtp_1 pin D, taken by the edge of their wire.
+Receivers are capacitors of the kit Liberty's rise or fall capacitance of sky130_fd_sc_hd__dfxtp_1 pin D, taken by the edge of their wire, which behind an inverting cell is the opposite of the driver input's edge.
 
 ## The net mesh6
 
@@ -121,6 +123,25 @@ The six driver cells come from the kit's plain SPICE netlists with the corner he
 | o21ai_4 | 28.5 | 26.9 | 3.1 | 4.7 | no |
 
 The figures are median absolute errors from `ipmor kit ss_100C_1v40` at commit 83fab2c (`reports/kit-ss_100C_1v40.md`). In the study set-up ngspice is faster than the tables, and with the older models and extracted layouts every cell comes within 9.1%, so the offset lies in the device models and netlists of the study set-up, not in the decks. A cell left out of the kit list still drives the study and the benches, because the reference and the models are played with the same transistor cells.
+
+## Fitted drivers
+
+A fitted driver is a Thevenin source that ramps from one rail to the other, starting t0 after the input crosses its threshold and lasting t_r, behind a resistance R_d. `ipmor drivers` simulates each of the six cells with its switching input in the corner file's side state at sixteen input slews (five a decade from 10 ps to 10 ns) and at four loads a decade from 0.5 fF to the first knot above both the cell's max_capacitance and the largest driver-side load of the corner's nets (5 pF for buf_8, 2.81 pF for clkinv_4 and 889 fF for the four small cells), both output edges. Each run's window is three times the kit table's delay plus transition at its point, taken on in a straight line past the table. The 20%, 50% and 80% crossings of the output and the supply current are kept per point. R_d of a slew is solved at its largest load, and at any point between knots the three crossings are interpolated bilinearly in linear slew and load, R_d linearly in slew, and t0 and t_r are solved so that the source into the load meets the 50% crossing and the 20% to 80% time exactly. The source's response into a capacitance or a pi is computed in closed form from the load's modes (`ipmor/source.py`).
+
+Every driver port of bus4 is trained on its own pi, which matches the first three moments of the port's driving-point admittance (O'Brien and Savarino, through `moment`) with the receivers' pin capacitance on. The cell drives the pi at the sixteen slews, and (t0, t_r, R_d) are fitted by least squares on the 50% crossing and 20% to 80% time at both nodes, each residual over max(value, 40 ps). Between slews the fitted sources' crossings at the near node are interpolated and the source is solved there. A quiet cell holds its wire through its holding resistance, the resistance of its output pushed 2% of the swing off its rail (an operating point in ngspice, 351 Ohm for buf_8 to 14.8 kOhm for mux2i_1), and a quiet source holds its rail through the same resistance. Each port's pi is built twice, with the other driver ports grounded and with them held through that resistance. Both are trained, both sets of sources are played on the full bus4 at the sixteen training slews, and the form with the smaller worst error there is kept. The strong cells keep the grounded pi and the four small cells the held one, because behind a weak holder a quiet neighbour moves with the victim, and with grounded neighbours their sources miss the bus at the training slews by 12.2% to 38.3% (nand3_1 14.9%).
+
+The held-back points, which no fit and no choice of form saw, are the midpoint of every cell of the lumped grid in both axes, the fifteen midpoint slews on each port's pi (near and far node), and the full extracted bus4 with the fitted source at every driver port against the transistor cells, each wire switching alone with its neighbours quiet, both edges, at the midpoint slews, at every receiver. The held-back bus4 figures of two earlier forms were seen before the choice of form was built (Design review cases, B9). A cell whose worst held-back delay or slew error of any kind misses 5% or 2 ps is left out of `models/ss_100C_1v40/drivers.toml` and stands on `signoff/pending` as `drivers:CELL`, and so is a cell that the kit list leaves out.
+
+| cell | lumped delay % | slew % | pi delay % | slew % | bus4 delay % | slew % | port pi | written |
+|---|---|---|---|---|---|---|---|---|
+| buf_8 | 1.35 | 1.29 | 3.64 | 4.40 | 4.00 | 4.11 | grounded | no, not in the kit list |
+| clkinv_4 | 1.84 | 1.99 | 3.51 | 4.99 | 3.75 | 5.21 | grounded | no |
+| nand3_1 | 2.38 | 1.94 | 3.95 | 2.18 | 4.71 | 3.08 | held | yes |
+| a21oi_2 | 1.94 | 1.56 | 3.36 | 2.21 | 7.95 | 8.67 | held | no |
+| mux2i_1 | 2.70 | 1.58 | 3.59 | 1.97 | 7.28 | 9.32 | held | no, not in the kit list |
+| o21ai_4 | 1.80 | 1.14 | 3.90 | 2.84 | 7.72 | 6.08 | held | no, not in the kit list |
+
+The figures are worst held-back errors from `ipmor drivers ss_100C_1v40` at commit RUNCOMMIT on six workers (`reports/drivers-ss_100C_1v40.md`, which gives the points, the training errors, the pis and the choice of each cell). The lumped grid meets the bound for every cell, and so do the port pis. The full bus4 is where the form falls short, and for every cell that misses there the worst points are at the two fastest midpoint slews (12.92 ps and 20.48 ps). The drivers bench plays every eighth lumped held-back point, the midpoint slews on every port's pi and bus0 and bus1 of the full bus4 (bus2 and bus3 mirror them) for every written cell, and prints the worst delay and slew errors for the rows driver_delay and driver_slew. It fails when no cell is written. The bus and mesh gates always use the transistor cells, so a cell left out here leaves them unchanged.
 
 ## Model path
 
@@ -189,6 +210,8 @@ Each sweep is in `reports/NET-METHOD.md`, which names the run that made it, and 
 | mux2i_1 (A1 = 1) | 0.0007 | 0.0006 | 0.0023 | below 0.0001 | below 0.0001 | 0.02 |
 | o21ai_4 | 0.0031 | 0.0030 | 0.012 | 0.0039 | 0.0032 | 0.39 |
 
+These runs loaded the receivers behind an inverting cell with the pin capacitance of the driver input's edge, so the rise_capacitance (1.478 fF) and fall_capacitance (1.534 fF) of dfxtp_1 D were swapped there, on a wire of about 570 fF. From commit 969fd4f the receivers take their wire's edge, and the benches play them so.
+
 buf_8, the strongest cell and the one whose output resistance is closest to the wire's, sets every written model's worst error. Behind the weaker cells the driver's own resistance rules the stage, and the same models are four to several hundred times closer to the reference. Each bus4 cell plays 452 points of the check set, 2712 in all.
 
 On bus4, PRIMA at m = 1 (order 16, 4 shared states and 12 of the remainder) meets the screen, the mixed patterns and the random part, and misses the rest of the selection set by 48.94% in delay and 159.66% in wire delay at sel_w1_rise_so_3162ps/bus1_far: bus1 rises at 3.16 ns with bus0 rising beside it and bus2 falling, and the model's far receiver crosses 50% 667 ps after the full net's (2.032 ns against 1.364 ns of stage delay) while its slew is within 0.2%. PRIMA at m = 2 (order 28, 4 + 24) is the lowest passing order of every method. On the check set with buf_8 in a one-off run at commit 9331af7, the order-16 model meets the victim, mixed and random stimuli (4.87% at worst) and misses only the case, by 18.46% in slew at bus3_far (2.622 ns against 3.216 ns). SVDMOR again needs every port. Rank 11 at DC with m = 1 (order 15) misses the screen by 16.25% in slew, and rank 8 with m = 2 and m = 3 and rank 9 with m = 2 (orders 20 to 28) meet the screen and miss the neighbour combinations by 45.5% to 46.3% in delay and 173% to 185% in wire delay. Rank 12 with m = 2 is the PRIMA model of order 28. At s_r the SVDMOR models miss far more, because the constant modes, which the shared block already holds, rule the bare net's transfer matrix there. The lowest DeMOR order that meets the bound is 10 (threshold 0.3 at DC, m = 3, 64 states; 1.89% delay, 2.37% slew, 2.49% wire), and it is not passive: K is asymmetric by 0.105 of its largest entry and the Hermitian part of Z̃(jω) reaches −3.63 Ω at 138 GHz. No DeMOR setting of bus4 is passive, so none is written, and `study:bus4:demor` holds the figures.
@@ -201,4 +224,4 @@ On mesh_large with ideal current pulses (`reports/mesh_large.md`, `ipmor compare
 
 ## Open items
 
-`signoff/pending` lists every figure not met yet and every part of the design not built yet. Beside the unbuilt parts, these items are open. No coupling capacitor of bus4 can be flipped with the reference C positive definite and a delay shift past the bound, so the flipped-coupling fault is not caught. Magic's lumped capacitance with its high-capacitance style is about 40% above OpenRCX's total with the kit's max rules on bus4, 16.7% above it on mesh6 and 27.5% above it on a 1.0 um met1 wire, all past the 15% bound, because the rules hold one width per layer and no area term. buf_8, mux2i_1 and o21ai_4 miss the 25% bound against the kit's tables in the study set-up (`kit:CELL`). DeMOR writes no model on either net, because none of its models is passive (`study:bus4:demor`, `study:mesh6:demor`), and the Elmore baseline misses the bus bound (`study:bus4:elmore`). The corner's steps are chosen on the 42 victim and mixed stimuli of bus4, and halving them moves a reference delay of the neighbour combinations by up to 0.139% and of the random part by up to 0.084%, past the ladder's 0.05% (`step:bus4:selection`, one-off run at commit 9331af7).
+`signoff/pending` lists every figure not met yet and every part of the design not built yet. Beside the unbuilt parts, these items are open. No coupling capacitor of bus4 can be flipped with the reference C positive definite and a delay shift past the bound, so the flipped-coupling fault is not caught. Magic's lumped capacitance with its high-capacitance style is about 40% above OpenRCX's total with the kit's max rules on bus4, 16.7% above it on mesh6 and 27.5% above it on a 1.0 um met1 wire, all past the 15% bound, because the rules hold one width per layer and no area term. buf_8, mux2i_1 and o21ai_4 miss the 25% bound against the kit's tables in the study set-up (`kit:CELL`). The fitted drivers of clkinv_4 and a21oi_2 miss 5% on the full bus4 at held-back slews (`drivers:CELL`), so nand3_1 is the one written cell. DeMOR writes no model on either net, because none of its models is passive (`study:bus4:demor`, `study:mesh6:demor`), and the Elmore baseline misses the bus bound (`study:bus4:elmore`). The corner's steps are chosen on the 42 victim and mixed stimuli of bus4, and halving them moves a reference delay of the neighbour combinations by up to 0.139% and of the random part by up to 0.084%, past the ladder's 0.05% (`step:bus4:selection`, one-off run at commit 9331af7).
