@@ -878,6 +878,8 @@ def run(args):
     play_all([session for cell in cells for session in fitted[cell]], data, args.jobs,
              f"drivers {args.corner} sources")
 
+    played = first + second + [*choices.values(), *buses.values()] + [
+        session for cell in cells for session in fitted[cell] + [found for load in LOADS for found in trials[cell][load]]]
     results = {}
     for cell in cells:
         load = chosen[cell]
@@ -906,7 +908,8 @@ def run(args):
         set_pending(f"drivers:{cell}", reason, PENDING)
     report = REPORTS / f"drivers-{args.corner}.md"
     drivers_report(report, args.corner, results, ports, run_facts,
-                   {"grid_s": grid_done - started, "all_s": clock.monotonic() - started, "jobs": args.jobs})
+                   {"grid_s": grid_done - started, "all_s": clock.monotonic() - started, "jobs": args.jobs,
+                    "sessions": played, "served": sum(session.from_cache for session in played)})
     for cell, found in results.items():
         status = "written" if cell in written else "left out of the kit list" if not found["kit"] else "left out"
         print(f"drivers {args.corner}: {short(cell)} {status}; " + ", ".join(
@@ -942,11 +945,12 @@ def drivers_report(path, corner_name, results, ports, run, times):
         "slews on each port's pi (near and far node), and the full extracted bus4 with the fitted source at every "
         "driver port against the transistor cells, each wire switching alone with its neighbours quiet, at every "
         "receiver. Error is |fit - transistor| over max(transistor, 40 ps). A cell whose worst held-back error of "
-        f"any kind passes {BOUND_PCT:g}% is left out of `models/{corner_name}/drivers.toml`, and so is a cell left "
+        f"any kind is above {BOUND_PCT:g}% is left out of `models/{corner_name}/drivers.toml`, and so is a cell left "
         "out of the kit list.", "",
         f"This report was written by `{run['command']}` at commit {run['commit']} on {run['date']}, on "
-        f"{times['jobs']} workers in {times['all_s'] / 60:.1f} min (grid and port training "
-        f"{times['grid_s'] / 60:.1f} min).", "",
+        f"{times['jobs']} workers in {times['all_s'] / 60:.1f} min, of which the grid, the held-back lumped points "
+        f"and the transistor-driven bus4 took {times['grid_s'] / 60:.1f} min; {times['served']} of its "
+        f"{len(times['sessions'])} sessions came from the cache.", "",
         "## Cells", "",
         "| cell | loads | end of load axis | grid and pi runs | bus4 stimuli | fit CPU s | lumped delay % | "
         "lumped slew % | "
