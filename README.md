@@ -20,7 +20,7 @@ make test                # set up, then pytest and signoff run signoff/ipmor.tom
 
 Each sets up a virtual environment in `.venv` and builds what it needs under `build/`, and a stage draws and extracts only the nets that it reads. `JOBS=N` sets the number of ngspice workers (default: the cores that the process may run on, which `taskset` narrows), which is capped at one worker for each 2 GB of memory. Every long stage prints a line as each of its ngspice sessions ends. The tests that need the kit, a tool or the built nets carry the marker `flow`, so `.venv/bin/python -m pytest -m "not flow"` runs the unit layer alone in about half a minute on two cores.
 
-The long stages took these times in runs from a clean clone with an empty cache on 2026-12-21: `make study` pinned to three cores at commit d6e7ffa, `.ci/run` pinned to two cores at commit 21a1211, and `make compare` and `ipmor kit` pinned to six cores at commit 2ed0e5f beside a CI run on the other two. The studies of the other methods and the benches were timed on 2026-12-20 at the commits named.
+The long stages took these times in runs from a clean clone with an empty cache on 2026-12-21: `make study` pinned to three cores at commit d6e7ffa, `.ci/run` pinned to two cores at commit 21a1211, `make compare` and `ipmor kit` pinned to six cores at commit 2ed0e5f beside a CI run on the other two, `ipmor drivers` pinned to six cores at commit 969fd4f, whose figures are those of the committed drivers file, and the drivers bench pinned to two cores at commit d14a541. The studies of the other methods and the benches were timed on 2026-12-20 at the commits named.
 
 | stage | cores | time | run |
 |---|---|---|---|
@@ -35,6 +35,8 @@ The long stages took these times in runs from a clean clone with an empty cache 
 | draw and extract mesh_large | 2 | 50 s | `.ci/run` at 21a1211 |
 | compare mesh_large | 6 | 50 s | `make compare` at 2ed0e5f |
 | kit, 4116 runs | 6 | 7 min 9 s | `ipmor kit ss_100C_1v40` at 2ed0e5f |
+| drivers, 8,320 cell runs and 1,488 bus4 stimuli with the cells | 6 | 24 min 14 s | `ipmor drivers ss_100C_1v40` at 969fd4f |
+| drivers bench, nand3_1, 289 runs | 2 | 1 min 35 s | `ipmor bench drivers` at d14a541 |
 | pytest | 2 | 3 min 16 s | `.ci/run` at 21a1211 |
 | bus and mesh benches side by side | 2 | 12 min 57 s | `ipmor bench bus` and `mesh` at da5ab09 |
 | `signoff run`, spec rows | 2 | 15 min 11 s | `.ci/run` at 21a1211 |
