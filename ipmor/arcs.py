@@ -10,7 +10,7 @@ from . import IpmorError, measure
 from .corners import BUILD, ROOT, corner, kit_file, pdk_root
 from .header import CELL_NETLIST, _section, _subcircuits, cell_netlist, pin_roles, subckt_pins, write_header
 from .liberty import arc_states, kit_text
-from .playback import DECKS, OPPOSITE, START, ramp
+from .playback import DECKS, OPPOSITE, START, fresh_folder, ramp
 from .processes import ngspice_session, pooled, run_logged, tool
 from .sessions import thresholds
 
@@ -224,10 +224,7 @@ def point_figures(time, source, output, data, session, point, window):
 
 
 def play(session, data, folder):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder = fresh_folder(folder)
     shutil.copyfile(session.setup.header, folder / "header.spice")
     shutil.copyfile(session.setup.netlists[session.cell], folder / "cells.spice")
     (folder / ".spiceinit").write_text("set num_threads=1\n")

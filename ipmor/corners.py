@@ -49,3 +49,12 @@ def spef_path(net, corner_name):
 
 def corner_file(corner_name):
     return BUILD / "corners" / f"{corner_name}.json"
+
+
+def write_whole(path, text):
+    """Write a file through a partial one beside it, so that a reader never sees half of it."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    partial.replace(path)

@@ -12,12 +12,12 @@ import numpy as np
 
 from . import IpmorError, measure
 from .arcs import EDGES, NODES, STEPS_PER_EDGE, study_setup
-from .corners import BUILD, ROOT, corner
+from .corners import BUILD, ROOT, corner, write_whole
 from .header import pin_roles
 from .kit import read_kit
 from .liberty import DRIVERS, load_corner, short
-from .playback import (DECKS, OPPOSITE, START, cache_key, cached, measuring_source, ramp, receiver_capacitance,
-                       run_sessions, write_cache)
+from .playback import (DECKS, OPPOSITE, START, cache_key, fresh_folder, measuring_source, ramp,
+                       receiver_capacitance, run_sessions, take_cached, write_cache)
 from .processes import ngspice_session, pooled
 from .record import PENDING, git_revision, set_pending
 from .sessions import (bus_wires, driver_loads, load_definition, load_net, net_environment, recorded_step,
@@ -252,17 +252,10 @@ MEASURING_SOURCE = measuring_source(Path(__file__).read_text(), MEASURING, "driv
 
 def play_cached(session, folder, files, text, measured, expected, levels):
     """Run a session's deck in a worker folder, or take its points from the cache."""
-    key = cache_key(text, [*files.values(), MEASURING_SOURCE], levels)
-    entry = BUILD / "cache" / f"{key}.json"
-    found = cached(entry, session, expected)
-    session.from_cache = found is not None
-    if found is not None:
-        session.results, session.seconds = found
+    entry = take_cached(session, cache_key(text, [*files.values(), MEASURING_SOURCE], levels), expected)
+    if session.from_cache:
         return session
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder = fresh_folder(folder)
     for name, content in files.items():
         if isinstance(content, Path):
             shutil.copyfile(content, folder / name)
@@ -740,10 +733,7 @@ def write_drivers(path, corner_name, cells, run):
                 lines += [f"{name}_{unit} = {toml_list(fit[name], 8)}" for name, unit in
                           (("start", "s"), ("ramp", "s"), ("resistance", "ohm"), ("first", "s"), ("middle", "s"),
                            ("last", "s"))]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text("\n".join(lines) + "\n")
-    partial.replace(path)
+    write_whole(path, "\n".join(lines) + "\n")
 
 
 def read_drivers(corner_name, cells):

@@ -5,7 +5,7 @@ import time
 from pathlib import Path
 
 from . import IpmorError
-from .corners import BUILD, ROOT, corner, net_dir, pdk_root, spef_path
+from .corners import BUILD, ROOT, corner, net_dir, pdk_root, spef_path, write_whole
 from .layout import def_text, load_net, magic_spice_path, path_points, tech_lef
 from .processes import run_logged, tool
 from .spef import read_spef
@@ -168,11 +168,7 @@ def compare(magic, openrcx, limit=CAPACITANCE_LIMIT):
 
 
 def write_comparison(result, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(json.dumps(result, indent=2) + "\n")
-    partial.replace(path)
+    write_whole(path, json.dumps(result, indent=2) + "\n")
 
 
 def check_capacitance(result, path):

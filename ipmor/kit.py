@@ -6,7 +6,7 @@ import tomllib
 
 from . import IpmorError
 from .arcs import SETUPS, arc_sessions, describe_arc, older_setup, point_key, run_arcs, study_setup
-from .corners import ROOT, corner
+from .corners import ROOT, corner, write_whole
 from .liberty import DRIVERS, load_corner, short
 from .record import PENDING, git_revision, set_pending
 
@@ -82,10 +82,7 @@ def write_kit(path, corner_name, medians, run):
             lines += ["", f"[cells.{cell}]", f"delay_median_pct = {found['delay']:.4f}",
                       f"slew_median_pct = {found['slew']:.4f}", f"delay_points = {found['delay_points']}",
                       f"slew_points = {found['slew_points']}"]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text("\n".join(lines) + "\n")
-    partial.replace(path)
+    write_whole(path, "\n".join(lines) + "\n")
 
 
 def read_kit(corner_name, cells):

@@ -10,7 +10,7 @@ from liberty.parser import LibertyParser
 from liberty.types import EscapedString
 
 from . import IpmorError
-from .corners import corner, corner_file, liberty_path
+from .corners import corner, corner_file, liberty_path, write_whole
 
 DRIVERS = (
     "sky130_fd_sc_hd__buf_8",
@@ -297,11 +297,7 @@ def read_corner(name, cells=("sky130_fd_sc_hd__buf_8",), receivers=(("sky130_fd_
 
 
 def write_corner(data, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(json.dumps(data, sort_keys=True, indent=2) + "\n")
-    partial.replace(path)
+    write_whole(path, json.dumps(data, sort_keys=True, indent=2) + "\n")
 
 
 def load_corner(name):

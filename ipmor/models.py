@@ -1,7 +1,7 @@
 import tomllib
 
 from . import IpmorError, layout
-from .corners import ROOT, corner_file
+from .corners import ROOT, corner_file, write_whole
 from .measure import FIGURES
 from .reduce.methods import check_settings
 
@@ -35,10 +35,7 @@ def write_model(path, net, corner_name, model, cell, selection, run):
         lines += [f"{figure}_err_pct = {value:.4f}" for figure, value in found.items() if figure != "points"]
     if "passivity" in selection:
         lines += ["", "[passivity]"] + [f"{key} = {value:.6g}" for key, value in selection["passivity"].items()]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text("\n".join(lines) + "\n")
-    partial.replace(path)
+    write_whole(path, "\n".join(lines) + "\n")
 
 
 def net_definition(path, net):

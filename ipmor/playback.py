@@ -449,23 +449,36 @@ def session_key(session):
     return text, cache_key(text, [environment.header, environment.cells, session.network], environment.thresholds)
 
 
+def take_cached(session, key, expected=None):
+    """The cache entry of a key, with the session filled from it where the entry holds the session."""
+    entry = BUILD / "cache" / f"{key}.json"
+    found = cached(entry, session, expected)
+    session.from_cache = found is not None
+    if found is not None:
+        session.results, session.seconds = found
+    return entry
+
+
+def fresh_folder(folder):
+    """A worker's run folder, emptied."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
 def run_session(session, folder, prepared=None):
     """Run one session in a worker's folder; results per point, from the cache where it holds them.
 
     prepared is the session's deck and key where the caller has built them already."""
     environment = session.environment
     text, key = prepared or session_key(session)
-    cache = BUILD / "cache" / f"{key}.json"
-    found = cached(cache, session)
-    session.from_cache = found is not None
-    if found is not None:
-        session.results, session.seconds = found
+    cache = take_cached(session, key)
+    if session.from_cache:
         return session
 
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder = fresh_folder(folder)
     shutil.copyfile(environment.header, folder / "header.spice")
     shutil.copyfile(environment.cells, folder / "cells.spice")
     (folder / "network.spice").write_text(session.network)

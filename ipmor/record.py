@@ -1,6 +1,6 @@
 import subprocess
 
-from .corners import ROOT
+from .corners import ROOT, write_whole
 
 PENDING = ROOT / "signoff" / "pending"
 
@@ -24,6 +24,4 @@ def set_pending(key, reason, path=PENDING):
     lines = [line for line in path.read_text().splitlines() if line.split(maxsplit=1)[:1] != [key]]
     if reason is not None:
         lines.append(f"{key}  {reason}")
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text("\n".join(lines) + "\n")
-    partial.replace(path)
+    write_whole(path, "\n".join(lines) + "\n")

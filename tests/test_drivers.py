@@ -374,8 +374,11 @@ def test_holding_resistance_against_a_resistive_load(tmp_path, monkeypatch):
     from ipmor.header import pin_roles
     from ipmor.liberty import load_corner
 
+    from ipmor import playback
+
     need_tool("ngspice")
     monkeypatch.setattr(drivers, "BUILD", tmp_path)
+    monkeypatch.setattr(playback, "BUILD", tmp_path)
     data = load_corner("ss_100C_1v40")
     cell = "sky130_fd_sc_hd__clkinv_4"
     arc, side = drivers.cell_state(data, cell)
