@@ -6,18 +6,18 @@ Each pi matches the first three moments of the port's driving-point admittance w
 
 Held-back points were never seen by a fit: the midpoint of every grid cell in both axes, the midpoint slews on each port's pi (near and far node), and the full extracted bus4 with the fitted source at every driver port against the transistor cells, each wire switching alone with its neighbours quiet, at every receiver. Error is |fit - transistor| over max(transistor, 40 ps). A cell whose worst held-back error of any kind is above 5% is left out of `models/ss_100C_1v40/drivers.toml`, and so is a cell left out of the kit list.
 
-This report was written by `ipmor drivers ss_100C_1v40` at commit 921cfcc on 2026-12-21, on 8 workers in 4.2 min, of which the grid, the held-back lumped points and the transistor-driven bus4 took 0.1 min; 726 of its 726 sessions came from the cache.
+This report was written by `ipmor drivers ss_100C_1v40` at commit 26696e5 on 2026-12-21, on 6 workers in 6.3 min, of which the grid, the held-back lumped points and the transistor-driven bus4 took 0.1 min; 726 of its 726 sessions came from the cache.
 
 ## Cells
 
 | cell | loads | end of load axis | grid and pi runs | bus4 stimuli | fit CPU s | lumped delay % | lumped slew % | pi delay % | pi slew % | bus4 delay % | bus4 slew % | written |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| buf_8 | 17 | 5000 fF | 1521 | 248 | 25 | 1.35 | 1.29 | 3.64 | 4.40 | 4.00 | 4.11 | no, not in the kit list |
-| clkinv_4 | 16 | 2812 fF | 1459 | 248 | 35 | 1.84 | 1.99 | 3.51 | 4.99 | 3.75 | 5.21 | no |
-| nand3_1 | 14 | 889.1 fF | 1335 | 248 | 43 | 2.38 | 1.94 | 3.95 | 2.18 | 4.71 | 3.08 | yes |
-| a21oi_2 | 14 | 889.1 fF | 1335 | 248 | 35 | 1.94 | 1.56 | 3.36 | 2.21 | 7.95 | 8.67 | no |
-| mux2i_1 | 14 | 889.1 fF | 1335 | 248 | 56 | 2.70 | 1.58 | 3.59 | 1.97 | 7.28 | 9.32 | no, not in the kit list |
-| o21ai_4 | 14 | 889.1 fF | 1335 | 248 | 27 | 1.80 | 1.14 | 3.90 | 2.84 | 7.72 | 6.08 | no, not in the kit list |
+| buf_8 | 17 | 5000 fF | 1521 | 248 | 43 | 1.35 | 1.29 | 3.64 | 4.40 | 4.00 | 4.11 | no, not in the kit list |
+| clkinv_4 | 16 | 2812 fF | 1459 | 248 | 49 | 1.84 | 1.99 | 3.51 | 4.99 | 3.75 | 5.21 | no |
+| nand3_1 | 14 | 889.1 fF | 1335 | 248 | 59 | 2.38 | 1.94 | 3.95 | 2.18 | 4.71 | 3.08 | yes |
+| a21oi_2 | 14 | 889.1 fF | 1335 | 248 | 46 | 1.94 | 1.56 | 3.36 | 2.21 | 7.95 | 8.67 | no |
+| mux2i_1 | 14 | 889.1 fF | 1335 | 248 | 84 | 2.70 | 1.58 | 3.59 | 1.97 | 7.28 | 9.32 | no, not in the kit list |
+| o21ai_4 | 14 | 889.1 fF | 1335 | 248 | 43 | 1.80 | 1.14 | 3.90 | 2.84 | 7.72 | 6.08 | no, not in the kit list |
 
 ## Port load
 
