@@ -1012,8 +1012,8 @@ def drivers_bench(corner_name, jobs):
     levels = thresholds(data)
     shares = {edge: fractions(levels, edge) for edge in EDGES}
     derate = levels["slew_derate"]
-    setup = study_setup(data, list(written), os.environ.get("SIGNOFF_HEADER"),
-                        os.environ.get("SIGNOFF_NETLIST") if DRIVERS[0] in written else None)
+    # signoff's netlist of its bench's one cell is refused unless it is the kit's, and serves that cell if written
+    setup = study_setup(data, list(written), os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
 
     plans = {}
     sessions, transistors = [], []
