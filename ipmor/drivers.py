@@ -11,17 +11,18 @@ from string import Template
 import numpy as np
 
 from . import IpmorError, measure
-from .arcs import EDGES, NODES, STEPS_PER_EDGE, study_setup
+from .arcs import EDGES, NODES, STEPS_PER_EDGE, input_edge, number, study_setup
 from .corners import BUILD, ROOT, corner, write_whole
 from .header import pin_roles
 from .kit import read_kit
 from .liberty import DRIVERS, load_corner, short
-from .playback import (DECKS, OPPOSITE, START, cache_key, fresh_folder, measuring_source, ramp,
-                       receiver_capacitance, run_sessions, take_cached, write_cache)
+from .playback import (DECKS, START, cache_key, fresh_folder, input_crossing, measuring_source, ramp,
+                       receiver_capacitance, run_sessions, take_cached, transient_seconds, write_cache)
 from .processes import ngspice_session, pooled
 from .record import PENDING, git_revision, set_pending
 from .sessions import (bus_wires, driver_loads, load_definition, load_net, net_environment, recorded_step,
                        reference_session, thresholds)
+from .sessions import cell_state as recorded_state
 from .source import (Load, Source, admittance_moments, crossings, figures, fit_port, fractions, lumped_source,
                      pi_of, port_source, solve_point, solve_resistance)
 from .stimuli import Stimulus, driver_arc, timed
@@ -119,10 +120,6 @@ def run_plan(arc, edge, slew, load, data):
     return {"stop": START + crossing + window, "step": transition / STEPS_PER_EDGE, "window": window}
 
 
-def input_edge(arc, edge):
-    return edge if arc["timing_sense"] == "positive_unate" else OPPOSITE[edge]
-
-
 # cell sessions
 
 @dataclass
@@ -145,10 +142,6 @@ class CellSession:
     results: dict = field(default_factory=dict)
     seconds: float = 0.0
     from_cache: bool = False
-
-
-def number(value):
-    return f"{value:.10g}"
 
 
 def cell_deck(session, data):
@@ -230,18 +223,14 @@ def measure_run(path, session, run, data, window):
 
 
 def measure_cell_session(session, folder, output, data):
-    seconds = [float(line.split("=")[1]) for line in output.splitlines()
-               if line.strip().startswith("Transient analysis time")]
-    if len(seconds) != len(session.runs):
-        raise IpmorError(f"session {session.name}: {len(seconds)} transient runs reported for "
-                         f"{len(session.runs)} runs; log {folder / 'deck.log'}")
+    seconds = transient_seconds(output, len(session.runs), session.name, folder / "deck.log")
     points = {}
     for run in session.runs:
         raw = folder / f"{run.point}.raw"
         plan = run_plan(session.arc, run.edge, run.slew, run.load, data)
         points[run.point] = measure_run(raw, session, run, data, plan["window"])
         raw.unlink()
-    return points, sum(seconds) / len(seconds)
+    return points, seconds
 
 
 # a function that reads a raw file or a log belongs in this list, so that a change to it misses the cache
@@ -280,7 +269,7 @@ def play_cell(session, folder, data):
 # holding resistance of a quiet cell
 
 # a quiet cell's output is pushed this share of the swing off its rail, where its transistors are in their
-# linear region; its resistance there is about two thirds of the switching R_d
+# linear region; its resistance there is about 0.6 of the grid's R_d of the edge that ends at that rail
 HOLD_SHARE = 0.02
 
 
@@ -344,18 +333,11 @@ class SourceSession:
     from_cache: bool = False
 
 
-def input_time(stimulus, levels):
-    """Time at which the switching input of a stimulus crosses its threshold."""
-    edge = stimulus.edges[stimulus.switching()[0]]
-    share = levels[f"input_{edge}"] if edge == "rise" else 1 - levels[f"input_{edge}"]
-    return START + share * ramp(stimulus.slew, levels, edge)
-
-
 def source_begin(stimulus, drive, levels):
     """Input crossing time of a stimulus in a deck of fitted sources, late enough that every source starts
     after START, since a fitted ramp may start before the input crosses."""
     earliest = min((source.start for edge, source in drive if edge in EDGES), default=0.0)
-    return max(input_time(stimulus, levels), START - earliest)
+    return max(START + input_crossing(stimulus, levels), START - earliest)
 
 
 def source_deck(session):
@@ -375,13 +357,14 @@ def source_deck(session):
         begin = source_begin(stimulus, drive, levels)
         stop = begin + stimulus.window
         for k, (edge, source) in enumerate(drive):
-            low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0) if edge == "fall" else (source, source)
-            if edge in ("rise", "fall"):
+            if edge == "quiet":
+                level, resistance = source
+                values = {"a": level, "b": level, "s": START, "e": 2 * START, "r": resistance}
+            else:
+                low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
                 first = begin + source.start
                 values = {"a": low, "b": high, "s": first, "e": first + max(source.ramp, 1e-15),
                           "r": source.resistance}
-            else:
-                values = {"a": low[0], "b": low[0], "s": START, "e": 2 * START, "r": low[1]}
             values["c"] = receiver_capacitance(session.receiver_caps, stimulus.edges[k], session.sense)
             runs += [f"alterparam {key}{k}={number(value)}" for key, value in values.items()]
         step = number(session.data["max_step_s"])
@@ -395,11 +378,7 @@ def source_deck(session):
 
 
 def measure_source_session(session, folder, output):
-    seconds = [float(line.split("=")[1]) for line in output.splitlines()
-               if line.strip().startswith("Transient analysis time")]
-    if len(seconds) != len(session.stimuli):
-        raise IpmorError(f"session {session.name}: {len(seconds)} transient runs reported for "
-                         f"{len(session.stimuli)} stimuli; log {folder / 'deck.log'}")
+    seconds = transient_seconds(output, len(session.stimuli), session.name, folder / "deck.log")
     levels = thresholds(session.data)
     vdd = session.data["vdd"]
     points = {}
@@ -416,7 +395,7 @@ def measure_source_session(session, folder, output):
                                    f"{session.name} {stimulus.name} receiver {receiver}")
                 points[f"{stimulus.name}/{receiver}"] = figures(found, levels["slew_derate"])
         raw.unlink()
-    return points, sum(seconds) / len(seconds)
+    return points, seconds
 
 
 def play_sources(session, folder):
@@ -446,7 +425,8 @@ def play_all(sessions, data, jobs, label):
 # the lumped grid
 
 def cell_state(data, cell):
-    state = data["states"][cell]
+    """The arc of a cell's switching input and its side levels, as the corner file records them."""
+    state = recorded_state(data, cell)
     arc = driver_arc(data, cell)
     if arc["related_pin"] != state["input"]:
         raise IpmorError(f"corner {data['corner']}: cell {cell} switches {state['input']}, its arc "
@@ -599,9 +579,9 @@ def port_sessions(data, setup, cell, ports, slews, label):
     return sessions
 
 
-def fit_ports(sessions, grid, shares, derate):
+def fit_ports(sessions, grid, shares):
     """Per port and edge, the fitted source at each training slew and its crossings at the near node."""
-    fits, records = {}, []
+    fits = {}
     for session in sessions:
         for run in session.runs:
             fit = fits.setdefault(session.port, {}).setdefault(run.edge, {
@@ -644,7 +624,8 @@ def drives(stimuli, wires, fits, hold, arc, shares, vdd):
             if edge == "quiet":
                 drive.append(("quiet", (0.0 if quiet == "fall" else vdd, hold)))
                 continue
-            out = edge if arc["timing_sense"] == "positive_unate" else OPPOSITE[edge]
+            # the sense maps an input edge to its output edge and back
+            out = input_edge(arc, edge)
             fit = fits[wire.driver][out]
             drive.append((out, port_source(fit, stimulus.slew, fit["load"], shares[out])))
         found.append(drive)
@@ -691,7 +672,7 @@ def bus_errors(transistor, fitted):
     edges = {}
     for stimulus in transistor.stimuli:
         edge = stimulus.edges[stimulus.switching()[0]]
-        edges[stimulus.name] = edge if sense == "positive_unate" else OPPOSITE[edge]
+        edges[stimulus.name] = input_edge({"timing_sense": sense}, edge)
     records = []
     for point, values in transistor.results.items():
         if point not in points:
@@ -848,7 +829,7 @@ def run(args):
     fits, fit_seconds, trials = {}, {}, {}
     for cell in cells:
         begun = clock.process_time()
-        fits[cell] = {load: fit_ports(training[cell][load], tables[cell], shares, derate) for load in LOADS}
+        fits[cell] = {load: fit_ports(training[cell][load], tables[cell], shares) for load in LOADS}
         fit_seconds[cell] = clock.process_time() - begun
         trials[cell] = {load: bus_fitted(choices[cell], data, cell, fits[cell][load], holds[cell], f"choice {load}")
                         for load in LOADS}

@@ -340,14 +340,19 @@ def expected_points(session):
     return names
 
 
+def transient_seconds(output, count, name, log):
+    """Mean transient time of a session's runs from its log text, which must report count of them."""
+    seconds = [float(line.split("=")[1]) for line in output.splitlines()
+               if line.strip().startswith("Transient analysis time")]
+    if len(seconds) != count:
+        raise IpmorError(f"session {name}: {len(seconds)} transient runs reported for {count} runs; log {log}")
+    return sum(seconds) / count
+
+
 def measure_session(session, folder, output):
     """Points and mean transient time of a finished session, from its log text and its raw files."""
     log = folder / "deck.log"
-    seconds = [float(line.split("=")[1]) for line in output.splitlines()
-               if line.strip().startswith("Transient analysis time")]
-    if len(seconds) != len(session.stimuli):
-        raise IpmorError(f"session {session.name}: {len(seconds)} transient runs reported for "
-                         f"{len(session.stimuli)} stimuli; log {log}")
+    seconds = transient_seconds(output, len(session.stimuli), session.name, log)
 
     environment = session.environment
     points = {}
@@ -363,12 +368,12 @@ def measure_session(session, folder, output):
     if set(points) != expected_points(session):
         raise IpmorError(f"session {session.name}: measured {len(points)} points, not the "
                          f"{len(expected_points(session))} of its stimuli; log {log}")
-    return points, sum(seconds) / len(seconds)
+    return points, seconds
 
 
 # a new function that reads a raw file or the log belongs in this list, or the cache would
 # go on serving what the old code measured
-MEASURING = ("measure_mesh", "_measure_stimulus", "expected_points", "measure_session")
+MEASURING = ("measure_mesh", "_measure_stimulus", "expected_points", "transient_seconds", "measure_session")
 
 
 def measuring_source(text, names=MEASURING, where="playback.py"):

@@ -93,14 +93,6 @@ def share_at(now, ramp, rates, weight):
     return 1 - total
 
 
-def travelled(time, source, load, node=0, shape=None):
-    """Share of the swing travelled at a node at times after the input crossing; before the source starts, none."""
-    rates, weights = shape if shape is not None else modes(load, source.resistance)
-    rates, weight = [float(rate) for rate in rates], [float(part) for part in weights[node]]
-    times = np.atleast_1d(np.asarray(time, dtype=float))
-    return np.array([share_at(now - source.start, source.ramp, rates, weight) for now in times])
-
-
 def crossing_time(source, load, share, node=0, shape=None):
     """Time after the input crossing at which a node has travelled share of the swing."""
     rates, weights = shape if shape is not None else modes(load, source.resistance)

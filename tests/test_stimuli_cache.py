@@ -209,7 +209,9 @@ MEASURING_EDITS = [
      'values["window"] = None if start is None else stop - start - 1e-12'),
     ("expected_points", 'names |= {f"{stimulus.name}/{tap.name}" for tap in session.wires}',
      'names |= {f"{stimulus.name}/{tap.name}" for tap in session.wires[1:]}'),
-    ("measure_session", "return points, sum(seconds) / len(seconds)", "return points, max(seconds)"),
+    ("measure_session", "seconds = transient_seconds(output, len(session.stimuli), session.name, log)",
+     "seconds = 2 * transient_seconds(output, len(session.stimuli), session.name, log)"),
+    ("transient_seconds", "return sum(seconds) / count", "return max(seconds)"),
 ]
 
 
