@@ -242,6 +242,11 @@ Every failing case raised by the reviews of the design is listed once below, und
      - high
      - A quiet source holds its rail through the cell's holding resistance, that of its output pushed 2% of the swing off the rail in an operating point. Each port's pi is built with the other driver ports grounded and with them held through that resistance, both are trained, and the form whose sources come closer on the full bus4 at the training slews is kept. The held-back bus4 figures of two earlier forms were seen before this choice was made: grounded pis with the quiet sources behind the port's fitted R_d, and pis held through the grid's mean R_d. clkinv_4 and a21oi_2 still miss (5.21% and 8.67% in slew) and stand as ``drivers:CELL``.
      - ``tests/test_drivers.py::test_the_load_with_the_smaller_worst_error_is_kept``, ``test_moments_with_a_held_neighbour_against_a_hand_calculation`` and ``test_holding_resistance_against_a_hand_value``; ``ipmor drivers ss_100C_1v40``
+   * - B10
+     - No document named ngspice's mode. Under the kit's spinit (``ngbehavior=hsa``) nand3_1 rises slower; its written driver fails 5% on the full bus4 at held-back slews.
+     - low
+     - The README names the default mode and this failure.
+     - none; documents only
    * - U1
      - The passivity sweep of DeMOR ended at 100 GHz, below the fastest poles, and called the bus4 model of order 37 passive although its Hermitian part is negative from about 200 GHz. K = sum L'C^-1 B is not symmetric for any DeMOR setting of bus4.
      - high

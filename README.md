@@ -51,7 +51,7 @@ To study another net, write its definition to `nets/NAME.toml` in the form of `n
 |---|---|
 | Magic | reads the DEF, runs DRC, saves `nets/NAME.mag`, writes the GDS and the lumped capacitance |
 | OpenROAD (OpenRCX) | extraction with the kit's rules `rules.openrcx.sky130A.max.calibre` |
-| ngspice | every play-back, with KLU and one thread per run |
+| ngspice | every play-back, with KLU, one thread per run and ngspice's default mode (each run folder's `.spiceinit` selects no compatibility mode, so the kit's spinit with `ngbehavior=hsa` is not read) |
 | signoff | the project's sign-off; `make test` ends with `signoff run signoff/ipmor.toml` |
 
 Only a last line of `SIGNOFF PASS` from signoff is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which `.ci/run` prints.
@@ -142,6 +142,8 @@ The held-back points, which no fit and no choice of form saw, are the midpoint o
 | a21oi_2 | 1.94 | 1.56 | 3.36 | 2.21 | 7.95 | 8.67 | held | no |
 | mux2i_1 | 2.70 | 1.58 | 3.59 | 1.97 | 7.28 | 9.32 | held | no, not in the kit list |
 | o21ai_4 | 1.80 | 1.14 | 3.90 | 2.84 | 7.72 | 6.08 | held | no, not in the kit list |
+
+These figures hold in ngspice's default mode. Under the kit's spinit (`ngbehavior=hsa`) the cells' rising edges are slower, and the written nand3_1 driver fails the 5% bound on the full bus4 at held-back slews.
 
 The figures are worst held-back errors from `ipmor drivers ss_100C_1v40` at commit 26696e5 (`reports/drivers-ss_100C_1v40.md`, which gives the points, the training errors, the pis and the choice of each cell). The lumped grid meets the bound for every cell, and so do the port pis. The full bus4 is where the form falls short, and the figure that misses of every cell that misses there is worst at one of the two fastest midpoint slews (12.92 ps and 20.48 ps). The drivers bench plays every eighth lumped held-back point, the midpoint slews on every port's pi and bus0 and bus1 of the full bus4 (bus2 and bus3 mirror them) for every written cell, and prints the worst delay and slew errors for the rows driver_delay and driver_slew. It fails when no cell is written. The bus and mesh gates always use the transistor cells, so a cell left out here leaves them unchanged.
 
